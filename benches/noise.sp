@@ -1,0 +1,31 @@
+genshade noise: output noise from 100 Hz to 10 kHz over the gain at the centre
+.include ../cells/genshade.spice
+.include fixture.spice
+
+vsig src 0 dc {vdd/2} ac 1
+rsource src in 10k
+* the core with each follower closed on its own net, so the resistor nodes are one level down
+xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 genshade_core
+cload out 0 2p
+
+* res_xhigh_po makes no body noise in .noise, so each poly resistor gets the 4kT/R of a plain
+* resistor of its value, carried in by a noiseless current-controlled source
+rnoise_s1 nn_s1 0 2meg
+vnoise_s1 nn_s1 0 dc 0
+fnoise_s1 xdut.va1 out vnoise_s1 1
+rnoise_s2 nn_s2 0 2meg
+vnoise_s2 nn_s2 0 dc 0
+fnoise_s2 xdut.va2 w4 vnoise_s2 1
+rnoise_vcm nn_vcm 0 1meg
+vnoise_vcm nn_vcm 0 dc 0
+fnoise_vcm vcm 0 vnoise_vcm 1
+
+.control
+ac dec 400 400 2.5k
+meas ac gain_centre max vm(out)
+noise v(out) vsig dec 50 100 10k
+setplot noise2
+let vn_in_uv = onoise_total/ac1.gain_centre*1e6
+print vn_in_uv
+.endc
+.end

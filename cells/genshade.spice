@@ -1,0 +1,92 @@
+* genshade: shadow band-pass filter, core with follower loops brought out, and the IP
+.subckt genshade_core in vcm ibias ictl_f ictl_q vdd vss w1 fb1 w2 fb2 w3 fb3 w4 fb4
+
+* x1: integrator 1, w1 = 2 vcm - va1, TA1 into C1
+x1 vcm vcm va1 fb1 w1 fb1 v1 ib_dda1 ib_ta1 vcm vdd vss ddta
+
+* x2: integrator 2, w2 = v1 + in - va2, TA2 into C2
+x2 v1 in va2 fb2 w2 fb2 vo ib_dda2 ib_ta2 vcm vdd vss ddta
+
+* x3: centre stage and output follower, va1 = (1 + A1) vo
+x3 vo vo fb3 fb3 w3 fb3 va1 ib_dda3 ictl_f vcm vdd vss ddta
+xr_s1 va1 fb3 vss sky130_fd_pr__res_xhigh_po_0p35 l=271   ; R_S1, 2 MOhm; R_S1 times the va1 node stays under 1 us
+
+* x4: Q stage, va2 = (1 + A2) vo
+x4 vo vo fb4 fb4 w4 fb4 va2 ib_dda4 ictl_q vcm vdd vss ddta
+xr_s2 va2 fb4 vss sky130_fd_pr__res_xhigh_po_0p35 l=271   ; R_S2, 2 MOhm
+
+xbias ibias ib_dda1 ib_dda2 ib_dda3 ib_dda4 ib_ta1 ib_ta2 vdd vss bias
+xvcm vcm vdd vss vcm
+
+* C1, 9 units of 1.8 pF, and C2, 45 units, so C2/C1 = 5 sets Q_core with matched TAs
+xc1_1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_2 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_3 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_4 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_5 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_6 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_7 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_8 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_9 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_1 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_2 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_3 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_4 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_5 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_6 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_7 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_8 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_9 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_10 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_11 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_12 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_13 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_14 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_15 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_16 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_17 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_18 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_19 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_20 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_21 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_22 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_23 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_24 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_25 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_26 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_27 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_28 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_29 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_30 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_31 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_32 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_33 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_34 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_35 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_36 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_37 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_38 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_39 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_40 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_41 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_42 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_43 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_44 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_45 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* wire loads, estimates
+cw_v1 v1 vss 20f
+cw_vo vo vss 40f
+cw_va1 va1 vss 20f
+cw_va2 va2 vss 20f
+cw_fb1 fb1 vss 20f
+cw_fb2 fb2 vss 20f
+cw_fb3 fb3 vss 40f
+cw_fb4 fb4 vss 20f
+
+.ends genshade_core
+
+* the IP: each follower closed on its own feedback net, out is x3's
+.subckt genshade in out vcm ibias ictl_f ictl_q vdd vss
+xcore in vcm ibias ictl_f ictl_q vdd vss w1 w1 w2 w2 out out w4 w4 genshade_core
+.ends genshade

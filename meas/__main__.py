@@ -1,0 +1,220 @@
+"""Command line: python3 -m meas COMMAND ..."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from .centre import centre
+from .errors import MeasureError
+from .loop import margins, middlebrook
+from .raw import RawError, find_plot, find_plots, read_raw, vector
+from .spectrum import amplitude, rejection_db, thd
+from .worst import worst
+
+
+class UsageError(Exception):
+    pass
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        command = self.prog.split()[1:]
+        raise UsageError(f"{' '.join(command)}: {message}" if command else message)
+
+
+def _figure(name, value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} came out as {value}")
+    return f"{name} = {value:.6g}"
+
+
+def _frequency_label(hz):
+    return f"{hz:.0f}" if hz == round(hz) else f"{hz:g}".replace(".", "p")
+
+
+def _trace(plot, node):
+    return vector(plot, plot.scale), vector(plot, node)
+
+
+def run_fc(args):
+    plot = find_plot(read_raw(args.raw), "ac")
+    result = centre(*_trace(plot, args.node))
+    return [
+        ("fc_hz", result.fc_hz),
+        ("q", result.q),
+        ("peak_db", 20 * math.log10(result.peak_gain)),
+    ]
+
+
+def run_tuning(args):
+    plots = find_plots(read_raw(args.raw), "ac")
+    results = []
+    for index, plot in enumerate(plots):
+        try:
+            results.append(centre(*_trace(plot, args.node)))
+        except MeasureError as error:
+            raise MeasureError(f"setting {index}: {error}") from None
+    if not 0 <= args.nominal < len(results):
+        raise MeasureError(f"nominal setting {args.nominal} is not among the {len(results)} settings")
+    if args.low >= args.high:
+        raise MeasureError(f"tuning range {args.low:g} to {args.high:g} Hz is empty")
+
+    q_nominal = results[args.nominal].q
+    in_range = [result.q for result in results if args.low <= result.fc_hz <= args.high]
+    if len(in_range) < 2:
+        raise MeasureError(
+            f"{len(in_range)} settings have fc within {args.low:g} to {args.high:g} Hz, at least 2 are needed"
+        )
+
+    lines = [
+        ("fc_min_hz", min(result.fc_hz for result in results)),
+        ("fc_max_hz", max(result.fc_hz for result in results)),
+        ("q_nominal", q_nominal),
+        ("q_drift_pct", 100 * (max(in_range) - min(in_range)) / q_nominal),
+    ]
+    for index, result in enumerate(results):
+        lines += [(f"fc_{index}_hz", result.fc_hz), (f"q_{index}", result.q)]
+    return lines
+
+
+def run_thd(args):
+    plot = find_plot(read_raw(args.raw), "tran")
+    if args.f0_vector is not None:
+        f0 = float(np.real(vector(plot, args.f0_vector)[0]))
+        if not math.isfinite(f0) or f0 <= 0:
+            raise MeasureError(f"vector '{args.f0_vector}' gives a frequency of {f0:g} Hz")
+    else:
+        f0 = args.f0
+    value = thd(*_trace(plot, args.node), f0, harmonics=args.harmonics, settle=args.settle)
+    return [("thd_pct", value), ("f0_hz", f0)]
+
+
+def run_tone(args):
+    plot = find_plot(read_raw(args.raw), "tran")
+    t, v = _trace(plot, args.node)
+    tones = sorted({args.pass_hz, *args.stop})
+    if len(tones) != len(args.stop) + 1:
+        raise MeasureError("the pass tone and the stop tones must all differ")
+    amplitudes = amplitude(t, v, tones, settle=args.settle, base=args.base)
+    ratio, worst_hz = rejection_db(t, v, args.pass_hz, args.stop, args.base, settle=args.settle)
+    lines = [(f"a_{_frequency_label(hz)}_mv", 1e3 * a) for hz, a in zip(tones, amplitudes)]
+    return lines + [("rejection_db", ratio), ("worst_hz", worst_hz)]
+
+
+def run_pm(args):
+    if args.loops < 1:
+        raise MeasureError("--loops must be at least 1")
+    plot = find_plot(read_raw(args.raw), "ac")
+    freq = vector(plot, plot.scale)
+    lines = []
+    pm = {}
+    ugf = {}
+    for loop in range(1, args.loops + 1):
+        try:
+            gain = middlebrook(vector(plot, f"tv{loop}"), vector(plot, f"ti{loop}"))
+            result = margins(freq, gain, args.gain_at)
+        except (MeasureError, RawError) as error:
+            raise MeasureError(f"loop {loop}: {error}") from None
+        pm[loop] = result.pm_deg
+        ugf[loop] = result.ugf_hz
+        lines += [
+            (f"pm{loop}_deg", result.pm_deg),
+            (f"ugf{loop}_hz", result.ugf_hz),
+            (f"gain{loop}_db", result.gain_db),
+        ]
+    worst_loop, pm_min = worst(pm, "min")
+    lines += [("gain_at_hz", args.gain_at), ("pm_min_deg", pm_min), ("ugf_min_hz", worst(ugf, "min")[1]), ("worst_loop", worst_loop)]
+    return lines
+
+
+def run_worst(args):
+    values = {}
+    for pair in args.values:
+        name, equals, text = pair.partition("=")
+        if not equals or not name:
+            raise MeasureError(f"'{pair}' is not NAME=VALUE")
+        if name in values:
+            raise MeasureError(f"'{name}' is given twice")
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise MeasureError(f"value of '{name}' is not a number: '{text}'") from None
+    name, value = worst(values, args.sense)
+    return [("worst_index", list(values).index(name)), ("worst_value", value)]
+
+
+def _parser():
+    parser = _Parser(prog="meas", description="Sign-off measurements on ngspice raw files.")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
+
+    command = commands.add_parser("fc", help="centre frequency, Q and peak gain")
+    command.add_argument("raw")
+    command.add_argument("--node", default="v(out)")
+    command.set_defaults(run=run_fc)
+
+    command = commands.add_parser("tuning", help="fc range and Q drift over the control settings")
+    command.add_argument("raw")
+    command.add_argument("--node", default="v(out)")
+    command.add_argument("--nominal", type=int, required=True)
+    command.add_argument("--low", type=float, default=800.0)
+    command.add_argument("--high", type=float, default=1600.0)
+    command.set_defaults(run=run_tuning)
+
+    command = commands.add_parser("thd", help="total harmonic distortion")
+    command.add_argument("raw")
+    command.add_argument("--node", default="v(out)")
+    source = command.add_mutually_exclusive_group(required=True)
+    source.add_argument("--f0", type=float)
+    source.add_argument("--f0-vector", dest="f0_vector")
+    command.add_argument("--settle", type=float)
+    command.add_argument("--harmonics", type=int, default=9)
+    command.set_defaults(run=run_thd)
+
+    command = commands.add_parser("tone", help="tone amplitudes and stop-band rejection")
+    command.add_argument("raw")
+    command.add_argument("--node", default="v(out)")
+    command.add_argument("--pass", dest="pass_hz", type=float, required=True)
+    command.add_argument("--stop", type=float, nargs="+", required=True)
+    command.add_argument("--base", type=float, required=True)
+    command.add_argument("--settle", type=float)
+    command.set_defaults(run=run_tone)
+
+    command = commands.add_parser("pm", help="phase margin of each follower loop")
+    command.add_argument("raw")
+    command.add_argument("--loops", type=int, required=True)
+    command.add_argument("--gain-at", type=float, default=1e3, help="frequency of the loop gain that is printed (Hz)")
+    command.set_defaults(run=run_pm)
+
+    command = commands.add_parser("worst", help="worst of NAME=VALUE pairs")
+    command.add_argument("--sense", required=True, choices=("min", "max"))
+    command.add_argument("values", nargs="+", metavar="NAME=VALUE")
+    command.set_defaults(run=run_worst)
+    return parser
+
+
+def _one_line(error):
+    return " ".join(str(error).split())
+
+
+def main(argv=None):
+    try:
+        args = _parser().parse_args(argv)
+        lines = [_figure(name, value) for name, value in args.run(args)]
+    except UsageError as error:
+        print(f"meas: {_one_line(error)}", file=sys.stderr)
+        return 2
+    except (MeasureError, RawError) as error:
+        print(f"meas: {_one_line(error)}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        print(f"meas: internal error, {type(error).__name__}: {_one_line(error)}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

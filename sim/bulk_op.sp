@@ -1,0 +1,52 @@
+genshade bulk operating point: source-to-bulk voltage of every input device, and each DDA bulk against the mean of its inputs
+.include ../cells/genshade.spice
+.include ../benches/fixture.spice
+
+vsig src 0 dc {vdd/2}
+rsource src in 10k
+xdut in out vcm ibias ictl_f ictl_q vdd 0 genshade
+cload out 0 2p
+
+* the pseudo-resistors reach 100 GOhm, so the default gmin would load the bulks
+.options gmin=1e-15
+
+.control
+op
+* x1
+let vsb_dda_plus_1_mv = (v(xdut.xcore.x1.src) - v(xdut.xcore.x1.bp))*1e3
+let vsb_dda_minus_1_mv = (v(xdut.xcore.x1.src) - v(xdut.xcore.x1.bm))*1e3
+let bulk_error_plus_1_mv = (v(xdut.xcore.x1.bp) - v(vcm))*1e3
+let bulk_error_minus_1_mv = (v(xdut.xcore.x1.bm) - (v(xdut.xcore.va1) + v(xdut.w1))/2)*1e3
+let vsb_ta_in_1_mv = (v(xdut.xcore.x1.ta_src_p) - v(xdut.w1))*1e3
+let vsb_ta_vcm_1_mv = (v(xdut.xcore.x1.ta_src_n) - v(vcm))*1e3
+print vsb_dda_plus_1_mv vsb_dda_minus_1_mv bulk_error_plus_1_mv bulk_error_minus_1_mv vsb_ta_in_1_mv vsb_ta_vcm_1_mv
+
+* x2
+let vsb_dda_plus_2_mv = (v(xdut.xcore.x2.src) - v(xdut.xcore.x2.bp))*1e3
+let vsb_dda_minus_2_mv = (v(xdut.xcore.x2.src) - v(xdut.xcore.x2.bm))*1e3
+let bulk_error_plus_2_mv = (v(xdut.xcore.x2.bp) - (v(xdut.xcore.v1) + v(in))/2)*1e3
+let bulk_error_minus_2_mv = (v(xdut.xcore.x2.bm) - (v(xdut.xcore.va2) + v(xdut.w2))/2)*1e3
+let vsb_ta_in_2_mv = (v(xdut.xcore.x2.ta_src_p) - v(xdut.w2))*1e3
+let vsb_ta_vcm_2_mv = (v(xdut.xcore.x2.ta_src_n) - v(vcm))*1e3
+print vsb_dda_plus_2_mv vsb_dda_minus_2_mv bulk_error_plus_2_mv bulk_error_minus_2_mv vsb_ta_in_2_mv vsb_ta_vcm_2_mv
+
+* x3
+let vsb_dda_plus_3_mv = (v(xdut.xcore.x3.src) - v(xdut.xcore.x3.bp))*1e3
+let vsb_dda_minus_3_mv = (v(xdut.xcore.x3.src) - v(xdut.xcore.x3.bm))*1e3
+let bulk_error_plus_3_mv = (v(xdut.xcore.x3.bp) - v(xdut.xcore.vo))*1e3
+let bulk_error_minus_3_mv = (v(xdut.xcore.x3.bm) - v(out))*1e3
+let vsb_ta_in_3_mv = (v(xdut.xcore.x3.ta_src_p) - v(out))*1e3
+let vsb_ta_vcm_3_mv = (v(xdut.xcore.x3.ta_src_n) - v(vcm))*1e3
+print vsb_dda_plus_3_mv vsb_dda_minus_3_mv bulk_error_plus_3_mv bulk_error_minus_3_mv vsb_ta_in_3_mv vsb_ta_vcm_3_mv
+
+* x4
+let vsb_dda_plus_4_mv = (v(xdut.xcore.x4.src) - v(xdut.xcore.x4.bp))*1e3
+let vsb_dda_minus_4_mv = (v(xdut.xcore.x4.src) - v(xdut.xcore.x4.bm))*1e3
+let bulk_error_plus_4_mv = (v(xdut.xcore.x4.bp) - v(xdut.xcore.vo))*1e3
+let bulk_error_minus_4_mv = (v(xdut.xcore.x4.bm) - v(xdut.w4))*1e3
+let vsb_ta_in_4_mv = (v(xdut.xcore.x4.ta_src_p) - v(xdut.w4))*1e3
+let vsb_ta_vcm_4_mv = (v(xdut.xcore.x4.ta_src_n) - v(vcm))*1e3
+print vsb_dda_plus_4_mv vsb_dda_minus_4_mv bulk_error_plus_4_mv bulk_error_minus_4_mv vsb_ta_in_4_mv vsb_ta_vcm_4_mv
+
+.endc
+.end
