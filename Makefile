@@ -4,6 +4,10 @@ CONFIG := signoff/genshade.toml
 PYTHON ?= python3
 TYPICAL_BENCHES := fc tone thd noise power
 
+# control currents of the 0.8 kHz setting, from the Q-hold law at tt (printed by the tuning bench)
+ICTL_F_800 := 4.3n
+ICTL_Q_800 := 1p
+
 .PHONY: all schematic typical test pytest signoff bulk-op offset-low crossings clean
 
 all: schematic
@@ -35,6 +39,24 @@ pytest:
 signoff: schematic
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
+
+# Design-review runs outside CI; each prints its figures and keeps its decks and logs in build/review
+REVIEW_CORNERS := "tt 27 0.60 typical typical" "ss 0 0.57 high high" "ff 70 0.63 low low" \
+	"ss 70 0.57 typical typical" "sf 70 0.57 typical typical" "ff 70 0.57 low low"
+
+bulk-op:
+	@for corner in $(REVIEW_CORNERS); do \
+	  set -- $$corner; echo "== bulk operating point at $$*"; \
+	  sim/run.sh build/review/bulk_op/$$1_$$2_$$3 sim/bulk_op.sp $$@ || exit 1; \
+	done
+
+# Offset at the 0.8 kHz setting of the Q-hold law, 30 fixed-seed samples at tt
+OFFSET_LOW_AT := --at ictl_f_nom=$(ICTL_F_800) --at ictl_q_nom=$(ICTL_Q_800)
+offset-low: schematic
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt $(OFFSET_LOW_AT) --out build/review/offset_low
+
+crossings: schematic
+	sim/crossings.sh build/crossings
 
 clean:
 	rm -rf build

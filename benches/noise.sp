@@ -22,10 +22,12 @@ fnoise_vcm vcm 0 vnoise_vcm 1
 
 .control
 ac dec 400 400 2.5k
-meas ac gain_centre max vm(out)
-noise v(out) vsig dec 50 100 10k
+set appendwrite
+write noise.raw v(out)
+
+* a points-per-summary value makes ngspice list every device's integrated noise
+noise v(out) vsig dec 50 100 10k 1
 setplot noise2
-let vn_in_uv = onoise_total/ac1.gain_centre*1e6
-print vn_in_uv
+write noise.raw
 .endc
 .end

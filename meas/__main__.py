@@ -9,6 +9,7 @@ import numpy as np
 from .centre import centre
 from .errors import MeasureError
 from .loop import margins, middlebrook
+from .noise import split
 from .raw import RawError, find_plot, find_plots, read_raw, vector
 from .spectrum import amplitude, rejection_db, thd
 from .worst import worst
@@ -130,6 +131,21 @@ def run_pm(args):
     return lines
 
 
+def run_noise(args):
+    plots = read_raw(args.raw)
+    freq, response = _trace(find_plot(plots, "ac"), args.node)
+    gain = float(np.max(np.abs(response)))
+    if not gain > 0:
+        raise MeasureError("the AC gain is zero")
+    summaries = [plot for plot in plots if plot.name.lower().startswith("integrated noise")]
+    if len(summaries) != 1:
+        raise MeasureError(f"expected one integrated noise plot, found {len(summaries)}")
+    total, groups = split(summaries[0].vectors)
+    lines = [("gain_centre", gain), ("vn_in_uv", total / gain * 1e6)]
+    lines += [(f"vn_{group}_uv", rms / gain * 1e6) for group, rms in groups.items()]
+    return lines
+
+
 def run_worst(args):
     values = {}
     for pair in args.values:
@@ -187,6 +203,11 @@ def _parser():
     command.add_argument("--loops", type=int, required=True)
     command.add_argument("--gain-at", type=float, default=1e3, help="frequency of the loop gain that is printed (Hz)")
     command.set_defaults(run=run_pm)
+
+    command = commands.add_parser("noise", help="input-referred noise and its split by block")
+    command.add_argument("raw")
+    command.add_argument("--node", default="v(out)")
+    command.set_defaults(run=run_noise)
 
     command = commands.add_parser("worst", help="worst of NAME=VALUE pairs")
     command.add_argument("--sense", required=True, choices=("min", "max"))

@@ -1,0 +1,39 @@
+#!/usr/bin/env bash
+# The shortest filter benches at the crossings that the specification's ranges allow, outside sign-off
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+out=${1:-$root/build/crossings}
+mkdir -p "$out"
+
+# name process temp vdd res cap
+crossings="
+ss_cold_rc_low      ss  0 0.57 low  low
+ss_cold_r_low_c_high ss 0 0.57 low  high
+ff_hot_lowv         ff 70 0.57 low  low
+ff_hot_rc_high      ff 70 0.63 high high
+ff_hot_r_high_c_low ff 70 0.63 high low
+ss_hot_lowv         ss 70 0.57 typical typical
+sf_hot_lowv         sf 70 0.57 typical typical
+sf_typ              sf 27 0.60 typical typical
+fs_typ              fs 27 0.60 typical typical
+"
+
+status=0
+while read -r name process temp vdd res cap; do
+  [ -n "$name" ] || continue
+  echo "== $name ($process, $temp C, $vdd V, res $res, cap $cap)"
+  for bench in fc pm; do
+    dir="$out/$name/$bench"
+    if "$root/sim/run.sh" "$dir" "$root/benches/$bench.sp" "$process" "$temp" "$vdd" "$res" "$cap" > /dev/null; then
+      (cd "$root" && python3 -m meas "$bench" "$dir/$bench.raw" $([ "$bench" = pm ] && echo --loops 4 --gain-at 1e4)) \
+        | tee "$dir/figures.txt" | grep -E '^(fc_hz|q|pm_min_deg|ugf_min_hz|worst_loop) ' || status=1
+    else
+      status=1
+    fi
+  done
+  "$root/sim/run.sh" "$out/$name/bulk_op" "$root/sim/bulk_op.sp" "$process" "$temp" "$vdd" "$res" "$cap" \
+    | awk '{ v = $3 + 0; if (v < 0) v = -v } /bulk_error/ && v > worst_error { worst_error = v }
+           /vsb_dda/ && $3 + 0 > worst_vsb { worst_vsb = $3 + 0 }
+           END { printf "bulk_error_worst_mv = %.2f\nvsb_dda_worst_mv = %.1f\n", worst_error, worst_vsb }' || status=1
+done <<< "$crossings"
+exit $status
