@@ -8,7 +8,7 @@ TYPICAL_BENCHES := fc tone thd noise power
 ICTL_F_800 := 4.3n
 ICTL_Q_800 := 1p
 
-.PHONY: all schematic typical test pytest signoff bulk-op offset-low crossings clean
+.PHONY: all schematic typical test pytest signoff input-device bulk-op offset-low crossings clean
 
 all: schematic
 
@@ -43,6 +43,12 @@ signoff: schematic
 # Design-review runs outside CI; each prints its figures and keeps its decks and logs in build/review
 REVIEW_CORNERS := "tt 27 0.60 typical typical" "ss 0 0.57 high high" "ff 70 0.63 low low" \
 	"ss 70 0.57 typical typical" "sf 70 0.57 typical typical" "ff 70 0.57 low low"
+
+input-device:
+	@for corner in "tt 27 0.60" "ss 0 0.57 high high" "ff 70 0.63 low low"; do \
+	  set -- $$corner; echo "== input device at $$*"; \
+	  sim/run.sh build/review/input_device/$$1 sim/input_device.sp $$@ || exit 1; \
+	done
 
 bulk-op:
 	@for corner in $(REVIEW_CORNERS); do \

@@ -4,41 +4,49 @@
 * DDA bias reference
 xbias_diode ib_dda ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit at ib_dda (15 nA), L=4 for mirror accuracy
 
-* tail, 4 units
-xtail_1 src ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 4 x ib_dda = 60 nA
+* DDA tail, 9 units
+xtail_1 src ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 9 x ib_dda = 135 nA, sets the pair gm for the x1 crossover
 xtail_2 src ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tail unit, same as xbias_diode
 xtail_3 src ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tail unit, same as xbias_diode
 xtail_4 src ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tail unit, same as xbias_diode
+xtail_5 src ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tail unit, same as xbias_diode
+xtail_6 src ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tail unit, same as xbias_diode
+xtail_7 src ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tail unit, same as xbias_diode
+xtail_8 src ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tail unit, same as xbias_diode
+xtail_9 src ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tail unit, same as xbias_diode
 
-* plus input divider
-xcap_yp1 bp yp1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, large against the bulk load and for low pseudo-resistor noise
+* DDA plus input divider
+xcap_yp1 bp yp1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, large against the pair bulk capacitance
 xcap_yp2 bp yp2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, matches xcap_yp1
-xpseudo_yp1_a yp1 bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; short for the bulk DC error at ss_cold (junction leakage)
-xpseudo_yp1_b bp yp1 yp1 bp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum-ish, VGS = 0
-xpseudo_yp2_a yp2 bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum-ish, VGS = 0
-xpseudo_yp2_b bp yp2 yp2 bp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum-ish, VGS = 0
 
-* minus input divider
+* DDA minus input divider
 xcap_ym1 bm ym1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, matches xcap_yp1
 xcap_ym2 bm ym2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, matches xcap_yp1
-xpseudo_ym1_a ym1 bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum-ish, VGS = 0
-xpseudo_ym1_b bm ym1 ym1 bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum-ish, VGS = 0
-xpseudo_ym2_a ym2 bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum-ish, VGS = 0
-xpseudo_ym2_b bm ym2 ym2 bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum-ish, VGS = 0
 
-* bulk-driven pair, two units a side for a common-centroid layout (ABBA)
-xpair_p_a o1 vss src bp sky130_fd_pr__pfet_01v8_lvt w=8.5 l=14 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; 15 nA; W/L from headroom at ff_hot and ss_cold, area for offset
-xpair_p_b o1 vss src bp sky130_fd_pr__pfet_01v8_lvt w=8.5 l=14 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; 15 nA, unit of the pair
-xpair_m_a dm vss src bm sky130_fd_pr__pfet_01v8_lvt w=8.5 l=14 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; 15 nA, unit of the pair
-xpair_m_b dm vss src bm sky130_fd_pr__pfet_01v8_lvt w=8.5 l=14 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; 15 nA, unit of the pair
+* Every pseudo-resistor is two devices with each well tied to its own source side, so I(V) is odd.
+* The x1 minus inputs swing in opposite directions, and an odd characteristic leaves bm unrectified.
+xpseudo_yp1_a yp1 bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=20, longest lvt bin, for R at ff_hot
+xpseudo_yp1_b bp yp1 yp1 yp1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror image of xpseudo_yp1_a, own well on yp1
+xpseudo_yp2_a yp2 bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=20, longest lvt bin, for R at ff_hot
+xpseudo_yp2_b bp yp2 yp2 yp2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror image of xpseudo_yp2_a, own well on yp2
+xpseudo_ym1_a ym1 bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=20, longest lvt bin, for R at ff_hot
+xpseudo_ym1_b bm ym1 ym1 ym1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror image of xpseudo_ym1_a, own well on ym1
+xpseudo_ym2_a ym2 bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=20, longest lvt bin, for R at ff_hot
+xpseudo_ym2_b bm ym2 ym2 ym2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror image of xpseudo_ym2_a, own well on ym2
 
-* mirror load
-xload_m dm dm vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; 30 nA; wide to keep the pair VDS at ff_hot
-xload_p o1 dm vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; 30 nA, matches xload_m
+* DDA bulk-driven pair, two units a side for a common-centroid layout (ABBA)
+xpair_p_a o1 vss src bp sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; 67 nA; W/L from pair VDS at ff_hot against tail VDS at ss_cold, area for offset
+xpair_p_b o1 vss src bp sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; unit of the pair
+xpair_m_a dm vss src bm sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; unit of the pair
+xpair_m_b dm vss src bm sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; unit of the pair
 
-* class-A stage
-xgain w o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58 ; 240 nA; wide so o1 stays near dm
-xsource_1 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 x ib_dda = 240 nA, for the x3 load
+* DDA mirror load
+xload_m dm dm vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 ; 67 nA; W/L from the pair VDS at ff_hot, area from the x1 offset
+xload_p o1 dm vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 ; matches xload_m
+
+* DDA class-A stage
+xgain w o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 ad=87 as=87 pd=600.6 ps=600.6 ; 345 nA; L=0.5 keeps its gate small on o1 for the x3 margin
+xsource_1 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 23 x ib_dda = 345 nA, gm for the x3 load
 xsource_2 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
 xsource_3 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
 xsource_4 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
@@ -54,10 +62,17 @@ xsource_13 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 
 xsource_14 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
 xsource_15 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
 xsource_16 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
+xsource_17 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
+xsource_18 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
+xsource_19 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
+xsource_20 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
+xsource_21 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
+xsource_22 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
+xsource_23 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
 
-* Miller compensation
-xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 ; 0.3 pF, sized for x3 (2.6 pF and 2 MOhm)
-xnull cz w vss sky130_fd_pr__res_xhigh_po_0p35 l=525 ; about 3.9 MOhm as simulated, puts the Miller zero in the left half-plane for x3
+* DDA Miller compensation
+xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, set by the x3 phase margin
+xnull cz w vss sky130_fd_pr__res_xhigh_po_0p35 l=160 ; about 1.18 MOhm, zero placed for the x3 margin
 
 * TA bias reference
 xref     ib_ta ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; ib_ta (6.5 nA at tt); W/L 2 keeps ib_ta at 0.12 V or more at ss_cold for the sink outside
