@@ -2,7 +2,9 @@ genshade thd: 50 mV peak at the centre found at this corner
 .include ../cells/genshade.spice
 .include fixture.spice
 
-vmid mid 0 dc {vdd/2}
+* v1_shift moves the input's DC level down, which moves v1 (the C1 node) up by the same amount
+.param v1_shift=0
+vmid mid 0 dc {vdd/2 - v1_shift}
 vsig src mid dc 0 sin(0 50m 1k) ac 1
 rsource src in 10k
 xdut in out vcm ibias ictl_f ictl_q vdd 0 genshade

@@ -4,16 +4,13 @@ genshade tuning: centre and Q along the Q-hold law, from below 0.8 kHz to above 
 
 vsig src 0 dc {vdd/2} ac 1
 rsource src in 10k
-xdut in out vcm ibias ictl_f ictl_q vdd 0 genshade
+* the core with each follower closed on its own net, so that va1, va2 and vo are one level down
+xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 genshade_core
 cload out 0 2p
 
 .control
-save v(out)
+save v(out) v(xdut.va1) v(xdut.va2) v(xdut.vo)
 set appendwrite
-
-* TA transconductance per nA of control current and R_S, from the TA block bench and the kit at tt
-set gm_per_amp = 29.6
-set r_s = 2.0e6
 set q_target = 2
 
 * the core alone, both control currents off, gives f_core and Q_core
@@ -27,31 +24,42 @@ let edge = peak/sqrt(2)
 meas ac f_low when vm(out)=edge rise=1
 meas ac f_high when vm(out)=edge fall=1
 let q_core = f_core/(f_high - f_low)
-let f_core_hz = f_core
-print f_core_hz q_core
 set f_core = $&f_core
 set q_core = $&q_core
 
-* 1 + A1 = (f / f_core)^2 and 1 + A2 = (Q_core / Q) sqrt(1 + A1), each A = gS R_S
+* The law is 1 + A1 = (f / f_core)^2 and 1 + A2 = (Q_core / Q) sqrt(1 + A1). Each setting
+* measures va1/vo and va2/vo at 100 Hz and scales its control current until both gains hold,
+* because the shadow TA's g is not quite proportional to its current.
 foreach f_set 780 800 900 1000 1200 1400 1600 1700
   let a1 = ($f_set/$f_core)^2 - 1
   let a2 = ($q_core/$q_target)*sqrt(1 + a1) - 1
-  let i_f = a1/($gm_per_amp*$r_s)
-  let i_q = a2/($gm_per_amp*$r_s)
-  if i_f < 1e-12
-    let i_f = 1e-12
+  set a1 = $&a1
+  set a2 = $&a2
+  let i_f = $a1/7e7
+  let i_q = $a2/7e7
+  set i_f = $&i_f
+  set i_q = $&i_q
+  repeat 4
+    alterparam ictl_f_nom = $i_f
+    alterparam ictl_q_nom = $i_q
+    reset
+    ac lin 1 100 100
+    let a1_now = real(v(xdut.va1)/v(xdut.vo)) - 1
+    let a2_now = real(v(xdut.va2)/v(xdut.vo)) - 1
+    let i_f = $i_f*$a1/a1_now
+    let i_q = $i_q*$a2/a2_now
+    set i_f = $&i_f
+    set i_q = $&i_q
   end
-  if i_q < 1e-12
-    let i_q = 1e-12
-  end
-  let ictl_f_na_$f_set = i_f*1e9
-  let ictl_q_na_$f_set = i_q*1e9
-  print ictl_f_na_$f_set ictl_q_na_$f_set
-  alterparam ictl_f_nom = $&i_f
-  alterparam ictl_q_nom = $&i_q
+  alterparam ictl_f_nom = $i_f
+  alterparam ictl_q_nom = $i_q
   reset
   ac dec 200 100 10k
   write tuning.raw v(out)
+  let ictl_f_na_$f_set = $i_f*1e9
+  let ictl_q_na_$f_set = $i_q*1e9
+  let a1_$f_set = real(v(xdut.va1)[0]/v(xdut.vo)[0]) - 1
+  print ictl_f_na_$f_set ictl_q_na_$f_set a1_$f_set
 end
 .endc
 .end

@@ -75,37 +75,97 @@ xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, set by the x3 phase mar
 xnull cz w vss sky130_fd_pr__res_xhigh_po_0p35 l=160 ; about 1.18 MOhm, zero placed for the x3 margin
 
 * TA bias reference
-xref     ib_ta ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; ib_ta (6.5 nA at tt); W/L 2 keeps ib_ta at 0.12 V or more at ss_cold for the sink outside
+xref       ib_ta ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; ib_ta (5 nA at 27 C); tails copy it 4 times
 
 * TA tails
-xtail_p  ta_src_p ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; 12.7 nA at 0.12 V VSD; 256 um2 keeps the tail share of the offset near 1 mV
-xtail_n  ta_src_n ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; matched to xtail_p
+xtail_p    ta_src_p ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58   ; 20 nA; L=8 for tail ro at 0.1 V VSD
+xtail_n    ta_src_n ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58   ; matched to xtail_p
 
-* The pair gates sit on ib_ta rather than vss. The tail VSD is then the difference of two
-* pfet_01v8_lvt gate drives and holds 0.11 to 0.13 V at every corner, and the sources
-* ride about 0.17 V above the input wells, which raises gmb/I to about 7 per volt.
-xin_p    ta_dr_p  ib_ta ta_src_p ta_in sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; 12.7 nA; W/L 16 sets the tail VSD, 64 um2 for 4 mV offset share per device
-xin_n    ta_dr_n  ib_ta ta_src_n vcm   sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; matched to xin_p
+* The pair gates get their own copy of the ib_ta level (ta_vgate). Tied straight to ib_ta,
+* the gate-to-bulk capacitance of xin_p couples ta_in into the tail gates, and that
+* modulation gives 0.8% HD2 in quadrature at 1 kHz.
+xgate_copy ta_gate_n ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; 3.2 nA at tt, 0.64 of xref
+xgate_diode ta_gate_n ta_gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 3.2 nA
+xgate_sink ta_vgate ta_gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; 3.2 nA, matched to xgate_diode
+xgate_ref  ta_vgate ta_vgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 3.2 nA; same size and current as xgate_copy, so ta_vgate sits at the ib_ta level
 
-* TA triode degeneration, bulks on the input wells
-xdeg_p   ta_src_n ib_ta ta_src_p ta_in sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; k = 0.5 of xin_p for the lowest HD3
-xdeg_n   ta_src_p ib_ta ta_src_n vcm   sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; k = 0.5 of xin_n
+* TA input pair, bulk-driven
+xin_p      ta_dr_p ta_vgate ta_src_p ta_in sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 20 nA; W/L 16 sets the tail VSD, 64 um2 for matching
+xin_n      ta_dr_n ta_vgate ta_src_n vcm   sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; matched to xin_p
 
-* TA sink mirror, ta_in side, 1:3
-xdiode_p ta_dr_p ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; 12.7 nA; lvt and W/L 2 leave 0.12 V VDS on xin_p at ss_cold
-xsink_1  ota  ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; unit of the 1:3 output sink
-xsink_2  ota  ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; unit of the 1:3 output sink
-xsink_3  ota  ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; unit of the 1:3 output sink
+* Triode degeneration, k = 0.5 in total, split 12 to 20 on purpose. Only ta_in moves,
+* so the curvature of gmb against bulk voltage gives HD2, and the wider device on the
+* vcm well cancels most of it.
+xdeg_p     ta_src_n ta_vgate ta_src_p ta_in sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 12 of the 32 um of degeneration, for HD2 cancellation
+xdeg_n     ta_src_p ta_vgate ta_src_n vcm   sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; 20 of the 32 um of degeneration, for HD2 cancellation
 
-* TA flip, vcm side
-xdiode_n ta_dr_n ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; matched to xdiode_p
-xflip_n  ta_flip ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; 12.7 nA into the pfet flip
-xflip_p  ta_flip ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 12.7 nA; W/L 4 keeps xflip_n above 0.13 V VDS at ss_cold
+* Every nfet mirror device below is one self-cascode unit: an 8/1 upper device over a
+* 2/2 lower device with a shared gate. The aspect ratio of 8 between them holds the
+* lower device in triode at 50 to 60 mV and multiplies the ro of the upper one.
+* Units are repeated instances, placed common-centroid per mirror.
 
-* TA source mirror, 1:3
-xta_source_1 ota ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; unit of the 1:3 output source
-xta_source_2 ota ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; unit of the 1:3 output source
-xta_source_3 ota ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; unit of the 1:3 output source
+* TA mirror input, ta_in side (3 units)
+xdiode_p1_top ta_dr_p ta_dr_p ta_mid_dp1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, upper device of the unit
+xdiode_p1_bot ta_mid_dp1 ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, lower device; its 4 um2 sets unit matching
+xdiode_p2_top ta_dr_p ta_dr_p ta_mid_dp2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
+xdiode_p2_bot ta_mid_dp2 ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
+xdiode_p3_top ta_dr_p ta_dr_p ta_mid_dp3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
+xdiode_p3_bot ta_mid_dp3 ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
+
+* TA mirror input, vcm side (3 units)
+xdiode_n1_top ta_dr_n ta_dr_n ta_mid_dn1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
+xdiode_n1_bot ta_mid_dn1 ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
+xdiode_n2_top ta_dr_n ta_dr_n ta_mid_dn2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
+xdiode_n2_bot ta_mid_dn2 ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
+xdiode_n3_top ta_dr_n ta_dr_n ta_mid_dn3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
+xdiode_n3_bot ta_mid_dn3 ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
+
+* Partial positive feedback, one unit per side against three diode units (m = 1/3), as in
+* the source paper's TA. It doubles g per nA of output current and so doubles g Ro.
+xppf_p_top ta_dr_p ta_dr_n ta_mid_pp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58      ; 5 nA, m = 1/3 of the diode units
+xppf_p_bot ta_mid_pp ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; 5 nA, unit
+xppf_n_top ta_dr_n ta_dr_p ta_mid_pn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58      ; 5 nA, matched to xppf_p
+xppf_n_bot ta_mid_pn ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; 5 nA, unit
+
+* TA output sink, 4 units (4/3 of the diode current)
+xsink_1_top ota ta_dr_p ta_mid_s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; 5 nA, unit of the 20 nA sink
+xsink_1_bot ta_mid_s1 ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; 5 nA, unit
+xsink_2_top ota ta_dr_p ta_mid_s2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; 5 nA, unit
+xsink_2_bot ta_mid_s2 ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; 5 nA, unit
+xsink_3_top ota ta_dr_p ta_mid_s3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; 5 nA, unit
+xsink_3_bot ta_mid_s3 ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; 5 nA, unit
+xsink_4_top ota ta_dr_p ta_mid_s4 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; 5 nA, unit
+xsink_4_bot ta_mid_s4 ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; 5 nA, unit
+
+* TA flip, vcm side, 3 units (1:1 of the diode current)
+xflip_n1_top ta_flip ta_dr_n ta_mid_fn1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 5 nA, unit
+xflip_n1_bot ta_mid_fn1 ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 5 nA, unit
+xflip_n2_top ta_flip ta_dr_n ta_mid_fn2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 5 nA, unit
+xflip_n2_bot ta_mid_fn2 ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 5 nA, unit
+xflip_n3_top ta_flip ta_dr_n ta_mid_fn3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 5 nA, unit
+xflip_n3_bot ta_mid_fn3 ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 5 nA, unit
+
+* The pfet units are an 8/1 upper device over a 2/4 lower device (ratio 16, about 90 mV
+* on the lower device). Note that their VSG reaches 0.48 V at ss_cold, which leaves
+* xflip_n with under 0.1 V there.
+
+* TA flip diode, 3 units
+xflip_p1_top ta_flip ta_flip ta_mid_fp1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, upper device of the unit
+xflip_p1_bot ta_mid_fp1 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, lower device; 8 um2 for pfet matching
+xflip_p2_top ta_flip ta_flip ta_mid_fp2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit
+xflip_p2_bot ta_mid_fp2 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
+xflip_p3_top ta_flip ta_flip ta_mid_fp3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit
+xflip_p3_bot ta_mid_fp3 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
+
+* TA output source, 4 units
+xsource_1_top ota ta_flip ta_mid_so1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit of the 20 nA source
+xsource_1_bot ta_mid_so1 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
+xsource_2_top ota ta_flip ta_mid_so2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit
+xsource_2_bot ta_mid_so2 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
+xsource_3_top ota ta_flip ta_mid_so3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit
+xsource_3_bot ta_mid_so3 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
+xsource_4_top ota ta_flip ta_mid_so4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit
+xsource_4_bot ta_mid_so4 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
 
 * wire and well loads, estimates
 cest_bp bp vss 100f ; estimate: n-well to substrate and routing
@@ -119,6 +179,7 @@ cwell_n  vcm   vss 30f   ; estimate, n-well of xin_n and xdeg_n to substrate plu
 cw_dr_p  ta_dr_p  vss 5f    ; estimate, wire
 cw_dr_n  ta_dr_n  vss 5f    ; estimate, wire
 cw_flip  ta_flip  vss 5f    ; estimate, wire
+cw_vgate ta_vgate vss 5f    ; estimate, wire
 cw_ota   ota   vss 5f    ; estimate, wire
 
 .ends ddta

@@ -9,7 +9,7 @@ x2 v1 in va2 fb2 w2 fb2 vo ib_dda2 ib_ta2 vcm vdd vss ddta
 
 * x3: centre stage and output follower, va1 = (1 + A1) vo
 x3 vo vo fb3 fb3 w3 fb3 va1 ib_dda3 ictl_f vcm vdd vss ddta
-xr_s1 va1 fb3 vss sky130_fd_pr__res_xhigh_po_0p35 l=271   ; R_S1, 2 MOhm; R_S1 times the va1 node stays under 1 us
+xr_s1 va1 fb3 vss sky130_fd_pr__res_xhigh_po_0p35 l=542   ; R_S1, 4 MOhm, so that TA3 reaches A1 = 4 (1.6 kHz) at 1 uS
 
 * x4: Q stage, va2 = (1 + A2) vo
 x4 vo vo fb4 fb4 w4 fb4 va2 ib_dda4 ictl_q vcm vdd vss ddta
@@ -19,15 +19,16 @@ xbias ibias ib_dda1 ib_dda2 ib_dda3 ib_dda4 ib_ta1 ib_ta2 vdd vss bias
 xvcm vcm vdd vss vcm
 
 * C1, 9 units of 1.8 pF, and C2, 45 units, so C2/C1 = 5 sets Q_core with matched TAs
-xc1_1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1_2 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1_3 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1_4 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1_5 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1_6 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1_7 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1_8 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1_9 v1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xr_lead v1 c1_top vss sky130_fd_pr__res_xhigh_po_0p35 l=124   ; 0.9 MOhm; R C1 = 15 us of phase lead cancels the loop delay that lifts Q with the centre
+xc1_1 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_2 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_3 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_4 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_5 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_6 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_7 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_8 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_9 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_1 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_2 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_3 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
