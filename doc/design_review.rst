@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, budgets, CPU time) and reported only faults they could show. A second reading of the plan added two more cases (R1 and R2 below). Each case has its test or run, and the last column says what that run gave on the schematic on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - what it gave
+   * - 1
+     - The kit's pfet_01v8 cannot carry the pair current at 0.6 V: with the gate at vss and source and bulk at 0.3 V, W/L = 10 carries 19 fA at tt, 0.6 fA at ss_cold and 1.2 pA at ff_hot, so the wells would have to be forward-biased by VDD/2.
+     - serious
+     - Every bulk-driven pair and every gate-driven pMOS is pfet_01v8_lvt, the low-threshold flavour of the same 1.8 V pMOS, each in its own n-well (42 nA, 1.1 nA and 0.86 uA in the same conditions).
+     - ``make input-device``; ``make bulk-op`` prints each input device's source-to-bulk voltage and each bulk's DC error against the mean of its inputs.
+     - Source above bulk at most 133 mV (DDA) and 180 mV (TA) at tt, 174 mV at ss_cold, 20 mV at ff_hot. Bulk DC error 7 mV at tt, 71 mV at ss_cold, 0.2 mV at ff_hot, against the 10 mV target: missed at ss_cold. The error is common-mode (both bulks of a pair move together), so out moves by far less (offset row met).
+   * - 2
+     - x3's noise reaches out unfiltered, and the first noise budget did not close (about 515 uVrms with each DDTA at 3 uV/sqrt(Hz)).
+     - serious
+     - x3 runs at three times the others' bias. The mirror loads are sized for low gm against the pair.
+     - The noise bench (row noise), which prints each block's integrated share beside the total.
+     - 209 uVrms at tt (row 300). Shares: x3 156, x1 132, x2 84, x4 60, vcm divider 11, R_S1 16, R_S2 5 uVrms. The x3 share is still above the plan's target of 0.6 uV/sqrt(Hz).
+   * - 3
+     - Loop delays lower 1/Q by w0 times the delay, so Q rises with the centre.
+     - serious
+     - The followers were sped up (85 to 105 kHz for x1 and x2, 340 kHz for x3 at tt), and a 0.9 MOhm resistor in series with C1 adds 15 us of lead that cancels the remaining delay (R_S1 into va1, the TA poles near 70 kHz, the followers) at every setting, because both scale with w0. The tuning bench keeps the plain Q-hold law.
+     - The tuning bench (rows q_drift, tuning_low, tuning_high); the pm bench prints each follower's unity-gain frequency.
+     - Q from 2.022 to 2.033 between 787 and 1741 Hz, a drift of 0.47% (row 10%).
+   * - 4
+     - The first tone bench could not tell a band-pass from a low-pass with the same poles.
+     - serious
+     - The tone bench adds a 100 Hz tone and reports the smaller of the two ratios.
+     - The tone bench (rows function_tt, function) and the planted fault input_on_x1, which wires in to x1's spare plus input.
+     - 26.1 dB at tt. The fault fails function_tt, as it must.
+   * - 5
+     - The stability benches had nowhere to open the follower loops.
+     - serious
+     - genshade_core brings out each follower's output w_k and its feedback net fb_k, which carries its minus inputs, the TA input, R_S and out. genshade ties them.
+     - The pm and pm_schematic benches open each loop between w_k and fb_k by a double injection and print all four margins.
+     - Worst 54.6 deg (x3 at tt), 58.2 at ss_cold, 63.4 at ff_hot. At the crossing ss, 0 C, 0.57 V with low resistors and capacitors x3 has 49.1 deg.
+   * - 6
+     - Start-up at ss_cold is slow, because the pseudo-resistors reach hundreds of GOhm.
+     - serious
+     - The row is 300 ms. A power-on fast-settle across the pseudo-resistors is the planned fix. It is not built yet.
+     - The startup bench at every corner (row startup).
+     - 187 ms at tt, 2.5 ms at ff_hot, 500 ms at ss_cold and 563 ms at ss_cold with low resistors and high capacitors: missed, pending.
+   * - 7
+     - The largest junction forward bias is at a corner that CI does not run (slow pMOS, 70 C, 0.57 V).
+     - minor
+     - ss and sf at 70 C and 0.57 V were added to the runs outside CI.
+     - ``make bulk-op`` and ``make crossings`` at those points.
+     - Source above bulk 98 mV (ss) and 104 mV (sf). The bulk DC error reaches 73 mV (ss) and 110 mV (sf), against 10 mV: missed, common-mode as under finding 1.
+   * - 8
+     - x3's follower, with the heaviest load and twice the loop gain, has the least phase margin.
+     - minor
+     - Cc (0.2 pF) and its 1.2 MOhm nulling resistor are sized for x3, and its class-A stage carries 1 uA.
+     - The pm bench's x3 margin at every corner.
+     - x3 is the worst loop at every corner: 54.6 / 58.2 / 63.4 deg at tt / ss_cold / ff_hot.
+   * - 9
+     - The output offset approaches its row at the 0.8 kHz setting, where 1 + A1 is near 1.
+     - minor
+     - Larger pair and mirror devices in x1 and TA1 (x1 offset sigma 14 mV, TA 13.5 mV by block benches).
+     - The offset bench (row offset) and ``make offset-low``, the same 30 samples at the 0.8 kHz setting.
+     - 37.7 mV at the nominal setting and 58.3 mV at 0.8 kHz (3 sigma, row 60): met, with little margin at 0.8 kHz.
+   * - R1
+     - Mismatch offset collects on v1 (the C1 node), where no locked row sees it, and can push TA1 out of its linear range.
+     - serious
+     - Not fixed yet. The project row v1_offset holds v1 to 50 mV at 3 sigma (TA1 keeps g within 5% over 150 mV, and v1 swings 100 mV peak at a 50 mV input), and thd_v1_shifted runs THD at every corner with v1 moved 50 mV either way.
+     - The offset bench prints v1; rows v1_offset and thd_v1_shifted.
+     - The case holds: v1 is 110 mV at 3 sigma at tt (99.9 mV at 0.8 kHz), and at ss_cold v1 sits 66 mV high even without mismatch. THD with v1 moved 50 mV is at most 1.52% (ff_hot), but moved by the measured 110 mV it reaches 2.9% at ss_cold. v1_offset is pending.
+   * - R2
+     - Resistors and capacitors move independently, but every corner moves them together, which hides the worst centre frequency.
+     - serious
+     - Not fixed yet. Two corners were added to the configuration, ss at 0 C and 0.57 V with low resistors and high capacitors, and ff at 70 C and 0.63 V with high resistors and low capacitors, and the project row fc_passive_crossings holds the centre there to 800 to 1200 Hz.
+     - The fc bench at those corners (rows fc, fc_passive_crossings).
+     - The case holds: 743 Hz and 1240 Hz. Pending.
+
+The crossings were run once outside CI with ``make crossings`` (fc, pm and the bulk operating point at nine points). Besides the cases above, the fs corner at 27 C gives no band-pass at all: the filter latches with vo near vdd, because x1's class-A device needs 27 mV more gate drive there than its mirror load gives, so x1 cannot pull its output below vcm. This is listed as pending and is being mended.
+
+res_xhigh_po loses its temperature coefficient in ngspice (about -2.5e-3 per K on the body). R_S1 and R_S2 set A1 and A2, so at 70 C the real A1 is about 11% lower than simulated and the centre about 2.7% lower, and at 0 C A1 is about 7% higher and the centre about 1.6% higher. Q moves by a similar share through R_S2. The corner figures above do not include this.

@@ -17,19 +17,25 @@ H(s) = s C1 g2 / (s^2 C1 C2 + s C1 g2 (1 + A2) + g1 g2 (1 + A1)), with A1 = gS1 
 
 ## Results
 
-The design is a first cut on transistors (schematic with estimated wire loads). Figures are from `signoff run signoff/genshade.toml` on the schematic, run on 2026-12-24; the worst corner is named.
+The whole filter is on transistors as a schematic with junction areas and estimated wire loads; no block is drawn yet. Every figure below comes from `signoff run signoff/genshade.toml` on 2026-12-24 (configuration genshade, kind models), and the corner column names where the worst value was found. Rows that are not met stand in signoff/pending with their reason.
 
-| row | limit | figure | where |
+| row | limit | figure | corner |
 |---|---|---|---|
-| centre frequency, typical (fc_tt) | 950 to 1050 Hz | 1013 Hz | tt |
-| supply power (power) | at most 4 uW | 1.70 uW | tt |
-| phase margin (pm, pm_schematic) | at least 50 deg | 51.5 deg | tt, x3 |
-| output offset, 3 sigma (offset) | within 60 mV | 47.9 mV | tt, 30 samples |
-| THD at 50 mV (thd) | at most 2% | 1.67% | tt |
-| band-pass function, typical (function_tt) | at least 24 dB | 22.4 dB, not met | tt |
-| noise (noise) | at most 300 uVrms | 335 uVrms, not met | tt |
+| centre frequency, typical (fc_tt) | 950 to 1050 Hz | 1012 Hz | tt |
+| centre frequency, every corner (fc) | 800 to 1200 Hz | 743 Hz, not met (798 Hz at ss_cold, 1147 Hz at ff_hot) | ss_cold, low R, high C |
+| Q drift, 0.8 to 1.6 kHz (q_drift) | at most 10% | 0.47% | tt |
+| tuning range (tuning_low, tuning_high) | 0.8 and 1.6 kHz reached | 787 Hz to 1741 Hz | tt |
+| input-referred noise, 100 Hz to 10 kHz (noise) | at most 300 uVrms | 209 uVrms | tt |
+| THD at 50 mV peak (thd) | at most 2% (1% stretch) | 1.12% | ff_hot |
+| follower phase margin (pm, pm_schematic) | at least 50 deg | 54.6 deg | tt, x3 |
+| output offset, 3 sigma (offset) | within 60 mV | 37.7 mV | tt, 30 samples |
+| supply power (power) | at most 4 uW | 2.12 uW | tt |
+| band-pass function, typical (function_tt) | at least 24 dB | 26.1 dB | tt |
+| band-pass function, every corner (function) | at least 20 dB | 19.5 dB, not met (21.3 dB at ss_cold) | ss_cold, low R, high C |
+| start-up to 10 mV (startup) | at most 300 ms | 563 ms, not met (187 ms at tt) | ss_cold, low R, high C |
+| model against transistors (model_fc) | within 5% | no model yet | |
 
-Every row that is not met stands in signoff/pending with its reason.
+The project adds three rows of its own. fc_passive_crossings holds the centre to 800 to 1200 Hz with the resistors and capacitors at opposite corners (743 and 1240 Hz, not met). v1_offset holds the DC level of the C1 node to 50 mV at 3 sigma (110 mV, not met). thd_v1_shifted repeats the THD run with v1 moved 50 mV either way (1.52% at ff_hot, met).
 
 ## Set-up
 
@@ -43,3 +49,48 @@ make test       # the extractor tests, then signoff run on every configuration i
 `.ci/run` installs the Python packages (numpy, pytest) and checks the tools first, then calls `make test`.
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command. signoff judges every row of the specification over the corners and mismatch, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+
+## Design
+
+The nominal setting puts the centre at 1 kHz with Q = 2. The figures below were read at tt from the tuning bench (which measures f_core and Q_core with both control currents off, and A1 and A2 as va1/vo and va2/vo) and from the kit's device values.
+
+| quantity | value |
+|---|---|
+| f_core, Q_core (control currents off) | 716 Hz, 2.08 |
+| C1, C2 | 16.2 pF, 81 pF (9 and 45 units of 1.8 pF, so C2/C1 = 5 exactly) |
+| g1, g2 (core TAs at 4.4 nA each) | about 0.17 uS |
+| R_S1, R_S2 | 4 MOhm, 2 MOhm (res_xhigh_po) |
+| lead resistor in series with C1 | 0.9 MOhm (R C1 = 15 us) |
+| A1, A2 at 1 kHz | 0.95, 0.45 |
+| ictl_f, ictl_q at 1 kHz (27 C, PTAT) | 6.6 nA, 6.2 nA |
+| ictl_f, ictl_q at 0.8 and 1.6 kHz | 1.6 and 2.1 nA, 36 and 20 nA |
+
+The Q-hold law is 1 + A2 = (Q_core / Q) sqrt(1 + A1), with 1 + A1 = (f / f_core)^2. We keep the loop delay out of it with the lead resistor on C1: the loop x3, R_S1, x1, TA1, x2, TA2 holds about 15 us of delay, which would lift Q with the centre, and R C1 gives the same amount of lead. Both scale with w0, so the law holds over the whole range.
+
+Current at tt, from the design values (the power bench measures 3.53 uA in all):
+
+| block | current |
+|---|---|
+| x1, x2, x4 DDA (15 nA reference, 135 nA tail, 345 nA class A) | 0.50 uA each |
+| x3 DDA (three times the others' bias, for its 2 pF load and its noise) | 1.49 uA |
+| TA1, TA2 (core, 4.4 nA reference) | 76 nA each |
+| TA3, TA4 (shadow, at the nominal control currents) | about 110 nA each |
+| bias (ibias 100 nA and its 20 nA copy) | 0.12 uA |
+| vcm divider | 0.15 uA |
+
+### Devices
+
+The specification names pfet_01v8 for the bulk-driven devices. We use pfet_01v8_lvt, the low-threshold flavour of the same 1.8 V pMOS, each in its own n-well. With its gate at vss and source and bulk at 0.3 V, a pfet_01v8 of W/L = 10 carries 19 fA at tt, 0.6 fA at ss_cold and 1.2 pA at ff_hot, where the lvt device carries 42 nA, 1.1 nA and 0.86 uA (`make input-device`). A bulk-driven pair on the standard device would need its wells forward-biased by the whole of VDD/2.
+
+Every MOS has its junction areas, matched devices are repeated instances of one unit, and the wire-load estimates sit in one group at the end of each netlist. res_xhigh_po has no temperature coefficient and no body noise in ngspice, so the noise bench adds each poly resistor's 4kT/R itself through a noiseless controlled source, and the missing coefficient (about -2.5e-3 per K on R_S1 and R_S2) is left out of the corner figures, as noted in doc/design_review.rst.
+
+### Runs outside CI
+
+| target | what it runs |
+|---|---|
+| `make input-device` | pfet_01v8 against pfet_01v8_lvt at tt, ss_cold and ff_hot |
+| `make bulk-op` | source-to-bulk voltage of every input device and each bulk's DC error, at the corners and the hot crossings |
+| `make offset-low` | the offset bench at the 0.8 kHz setting, 30 samples |
+| `make crossings` | fc, pm and the bulk operating point at the crossings of the specification's ranges |
+
+They use `sim/run.sh`, which puts the kit's model header for any corner in front of a bench deck and runs ngspice once, because sign-off only runs the corners of its configuration.
