@@ -120,9 +120,9 @@ xdiode_n2_bot ta_mid_dn2 ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=
 xdiode_n3_top ta_dr_n ta_dr_n ta_mid_dn3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
 xdiode_n3_bot ta_mid_dn3 ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
 
-* Partial positive feedback, one unit per side against three diode units (m = 1/3), as in
+* Partial positive feedback, one unit per side against three diode units (a ratio of 1/3), as in
 * the source paper's TA. It doubles g per nA of output current and so doubles g Ro.
-xppf_p_top ta_dr_p ta_dr_n ta_mid_pp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58      ; 5 nA, m = 1/3 of the diode units
+xppf_p_top ta_dr_p ta_dr_n ta_mid_pp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58      ; 5 nA, a feedback ratio of 1/3 against the three diode units
 xppf_p_bot ta_mid_pp ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; 5 nA, unit
 xppf_n_top ta_dr_n ta_dr_p ta_mid_pn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58      ; 5 nA, matched to xppf_p
 xppf_n_bot ta_mid_pn ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; 5 nA, unit

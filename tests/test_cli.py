@@ -41,12 +41,12 @@ def fails(*args):
     return result.stderr
 
 
-def test_cases_match_their_generator(tmp_path, cases):
+def test_cases_are_reproducible(tmp_path, cases):
     make_cases.main(tmp_path)
     for name in make_cases.CASES:
-        committed, fresh = read_raw(cases / name), read_raw(tmp_path / name)
-        assert [plot.name for plot in committed] == [plot.name for plot in fresh]
-        for old, new in zip(committed, fresh):
+        first, again = read_raw(cases / name), read_raw(tmp_path / name)
+        assert [plot.name for plot in first] == [plot.name for plot in again]
+        for old, new in zip(first, again):
             assert list(old.vectors) == list(new.vectors)
             for key in old.vectors:
                 assert np.allclose(old.vectors[key], new.vectors[key], rtol=1e-12, atol=1e-300)

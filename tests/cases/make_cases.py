@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
-"""Writes the raw files in this folder: python3 tests/cases/make_cases.py"""
+"""Writes the raw test inputs into a folder: python3 tests/cases/make_cases.py FOLDER (the tests do it in a temporary one)."""
 
 import sys
 from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
 
 
 def _type_of(name):
@@ -188,10 +187,12 @@ CASES = {
 }
 
 
-def main(folder=HERE):
+def main(folder):
     for name, (build, binary) in CASES.items():
         write_raw(Path(folder) / name, build(), binary)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else HERE)
+    if len(sys.argv) != 2:
+        sys.exit("usage: make_cases.py FOLDER")
+    main(sys.argv[1])

@@ -60,12 +60,12 @@ The nominal setting puts the centre at 1 kHz with Q = 2. The figures below were 
 | C1, C2 | 16.2 pF, 81 pF (9 and 45 units of 1.8 pF, so C2/C1 = 5 exactly) |
 | g1, g2 (core TAs at 4.4 nA each) | about 0.17 uS |
 | R_S1, R_S2 | 4 MOhm, 2 MOhm (res_xhigh_po) |
-| lead resistor in series with C1 | 0.9 MOhm (R C1 = 15 us) |
+| resistor in series with C1 | 0.9 MOhm (R C1 = 15 us) |
 | A1, A2 at 1 kHz | 0.95, 0.45 |
 | ictl_f, ictl_q at 1 kHz (27 C, PTAT) | 6.6 nA, 6.2 nA |
 | ictl_f, ictl_q at 0.8 and 1.6 kHz | 1.6 and 2.1 nA, 36 and 20 nA |
 
-The Q-hold law is 1 + A2 = (Q_core / Q) sqrt(1 + A1), with 1 + A1 = (f / f_core)^2. We keep the loop delay out of it with the lead resistor on C1: the loop x3, R_S1, x1, TA1, x2, TA2 holds about 15 us of delay, which would lift Q with the centre, and R C1 gives the same amount of lead. Both scale with w0, so the law holds over the whole range.
+The Q-hold law is 1 + A2 = (Q_core / Q) sqrt(1 + A1), with 1 + A1 = (f / f_core)^2. We keep the loop delay out of it with a resistor in series with C1. The loop x3, R_S1, x1, TA1, x2, TA2 holds about 15 us of delay, which would lift Q with the centre, and R C1 gives the same amount of phase lead. Both scale with w0, so the law holds over the whole range.
 
 Current at tt, from the design values (the power bench measures 3.53 uA in all):
 
