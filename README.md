@@ -94,3 +94,21 @@ Every MOS has its junction areas, matched devices are repeated instances of one 
 | `make crossings` | fc, pm and the bulk operating point at the crossings of the specification's ranges |
 
 They use `sim/run.sh`, which puts the kit's model header for any corner in front of a bench deck and runs ngspice once, because sign-off only runs the corners of its configuration.
+
+### Benches
+
+Each bench is a plain ngspice deck in benches/ that feeds the IP from {vdd}, drives in through 10 kOhm at VDD/2, loads out with 2 pF and sinks PTAT currents from ibias (100 nA at 27 C), ictl_f and ictl_q (benches/fixture.spice). The measurements on the raw files are the `meas` package (`python3 -m meas COMMAND`), which the tests in tests/ cover.
+
+| bench | what it does | figures |
+|---|---|---|
+| fc | AC at the nominal setting | fc_hz, q |
+| tuning | measures f_core and Q_core, then sets eight control pairs along the Q-hold law from 780 Hz to 1.7 kHz, each trimmed until va1/vo and va2/vo give the law's A1 and A2 | fc_min_hz, fc_max_hz, q_drift_pct |
+| noise | .noise with each poly resistor's thermal noise added, over the centre gain | vn_in_uv and each block's share |
+| thd | finds the centre at its own corner, then a 50 mV peak tone there | thd_pct |
+| tone | 20 mV each at 100 Hz, 1 kHz and 10 kHz | rejection_db |
+| pm, pm_schematic | opens each follower between w_k and fb_k with a voltage and a current injection | pm1_deg to pm4_deg, ugf and loop gain at 10 kHz, pm_min_deg |
+| offset | DC with mismatch, 30 fixed seeds at tt | vos_mv, v1_mv |
+| power | idle transient, every current from vdd | p_uw |
+| startup | 10 us supply ramp from zero, 600 ms | settle_ms |
+
+pm_schematic simulates build/schematic/ddta_schematic.spice, a copy of the ddta schematic under another name that `make schematic` writes, so it keeps judging the schematic once the ddta has a layout. The noise, offset and tuning benches instantiate genshade_core with each w_k tied to its fb_k in the deck, which is the same circuit as genshade. They do so because sign-off rewrites a probe two levels down (xdut.xcore.va1) into the flattened name of an extracted cell, so their probes and noise sources must sit one level down.
