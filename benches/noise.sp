@@ -9,10 +9,17 @@ xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 genshade_core
 cload out 0 2p
 
 * res_xhigh_po makes no body noise in .noise, so each poly resistor gets the 4kT/R of a plain
-* resistor of its value, carried in by a noiseless current-controlled source
-rnoise_s1 nn_s1 0 2meg
+* resistor of its value, carried in by a noiseless current-controlled source. The values follow
+* cells/genshade.spice (R_S1 4 MOhm, R_S2 2 MOhm, the 0.9 MOhm lead resistor on C1) and the
+* vcm divider's Thevenin resistance (1 MOhm). The DDAs' 1.2 MOhm nulling resistors are left out:
+* each sits in series with 0.2 pF, and by hand its noise refers to the DDA input as under
+* 10 nV/sqrt(Hz) at 10 kHz.
+rnoise_s1 nn_s1 0 4meg
 vnoise_s1 nn_s1 0 dc 0
 fnoise_s1 xdut.va1 out vnoise_s1 1
+rnoise_lead nn_lead 0 0.9meg
+vnoise_lead nn_lead 0 dc 0
+fnoise_lead xdut.v1 xdut.c1_top vnoise_lead 1
 rnoise_s2 nn_s2 0 2meg
 vnoise_s2 nn_s2 0 dc 0
 fnoise_s2 xdut.va2 w4 vnoise_s2 1

@@ -18,13 +18,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Every bulk-driven pair and every gate-driven pMOS is pfet_01v8_lvt, the low-threshold flavour of the same 1.8 V pMOS, each in its own n-well (42 nA, 1.1 nA and 0.86 uA in the same conditions).
      - ``make input-device``; ``make bulk-op`` prints each input device's source-to-bulk voltage and each bulk's DC error against the mean of its inputs.
-     - Source above bulk at most 133 mV (DDA) and 180 mV (TA) at tt, 174 mV at ss_cold, 20 mV at ff_hot. Bulk DC error 7 mV at tt, 71 mV at ss_cold, 0.2 mV at ff_hot, against the 10 mV target: missed at ss_cold. The error is common-mode (both bulks of a pair move together), so out moves by far less (offset row met).
+     - Source above bulk at most 133 mV (DDA) and 180 mV (TA) at tt, 174 mV at ss_cold, 20 mV at ff_hot. Bulk DC error 7 mV at tt, 71 mV at ss_cold, 0.2 mV at ff_hot, against the 10 mV target: missed at ss_cold. While a DDA's inputs sit together the error is nearly common-mode (x1 at ss_cold: 54.8 mV plus, 51.9 mV minus), and out sits 6.7 mV from VDD/2 at ss_cold without mismatch (offset bench run outside CI). But at ss_cold the bulks stay near 0.34 V whatever their inputs, so where the two inputs of one side sit apart the error turns differential: with in 50 mV low (ss, 0 C, 0.57 V, low resistors, high capacitors), x2's plus bulk is 5 mV from the mean of its inputs and its minus bulk 53 mV (see R1). Not mended yet.
    * - 2
      - x3's noise reaches out unfiltered, and the first noise budget did not close (about 515 uVrms with each DDTA at 3 uV/sqrt(Hz)).
      - serious
      - x3 runs at three times the others' bias. The mirror loads are sized for low gm against the pair.
      - The noise bench (row noise), which prints each block's integrated share beside the total.
-     - 209 uVrms at tt (row 300). Shares: x3 156, x1 132, x2 84, x4 60, vcm divider 11, R_S1 16, R_S2 5 uVrms. The x3 share is still above the plan's target of 0.6 uV/sqrt(Hz).
+     - 208 uVrms at tt (row 300). Shares: x3 139, x1 124, x2 78, x4 48, vcm divider 11, R_S1 11, R_S2 5, the lead resistor on C1 3 uVrms. The x3 share is still above the plan's target of 0.6 uV/sqrt(Hz).
    * - 3
      - Loop delays lower 1/Q by w0 times the delay, so Q rises with the centre.
      - serious
@@ -42,13 +42,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - genshade_core brings out each follower's output w_k and its feedback net fb_k, which carries its minus inputs, the TA input, R_S and out. genshade ties them.
      - The pm and pm_schematic benches open each loop between w_k and fb_k by a double injection and print all four margins.
-     - Worst 54.6 deg (x3 at tt), 58.2 at ss_cold, 63.4 at ff_hot. At the crossing ss, 0 C, 0.57 V with low resistors and capacitors x3 has 49.1 deg.
+     - Worst 54.5 deg (x3 at tt), 58.0 at ss_cold, 63.4 at ff_hot. At the crossing ss, 0 C, 0.57 V with low resistors and capacitors x3 has 48.9 deg.
    * - 6
      - Start-up at ss_cold is slow, because the pseudo-resistors reach hundreds of GOhm.
      - serious
-     - The row is 300 ms. A power-on fast-settle across the pseudo-resistors is the planned fix. It is not built yet.
+     - The row is 300 ms, with a design target of 150 ms. A power-on fast-settle across the pseudo-resistors is the fix if the row is missed. It is not built, because the row is met.
      - The startup bench at every corner (row startup).
-     - 187 ms at tt, 2.5 ms at ff_hot, 500 ms at ss_cold and 563 ms at ss_cold with low resistors and high capacitors: missed, pending.
+     - 225 ms at tt, 5.3 ms at ss_cold, 2.5 ms at ff_hot and 171 ms at ss_cold with low resistors and high capacitors: met, but above the 150 ms target at tt. The row judges out only: at ss_cold x1's plus bulk is still 81 mV from its operating point at 600 ms, while out stays within 10 mV of its own from 5.3 ms on (a run of the startup deck with the bulk probed, outside CI).
    * - 7
      - The largest junction forward bias is at a corner that CI does not run (slow pMOS, 70 C, 0.57 V).
      - minor
@@ -60,19 +60,19 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - Cc (0.2 pF) and its 1.2 MOhm nulling resistor are sized for x3, and its class-A stage carries 1 uA.
      - The pm bench's x3 margin at every corner.
-     - x3 is the worst loop at every corner: 54.6 / 58.2 / 63.4 deg at tt / ss_cold / ff_hot.
+     - x3 is the worst loop at every corner: 54.5 / 58.0 / 63.4 deg at tt / ss_cold / ff_hot.
    * - 9
      - The output offset approaches its row at the 0.8 kHz setting, where 1 + A1 is near 1.
      - minor
      - Larger pair and mirror devices in x1 and TA1 (x1 offset sigma 14 mV, TA 13.5 mV by block benches).
      - The offset bench (row offset) and ``make offset-low``, the same 30 samples at the 0.8 kHz setting.
-     - 37.7 mV at the nominal setting and 58.3 mV at 0.8 kHz (3 sigma, row 60): met, with little margin at 0.8 kHz.
+     - 30.8 mV at the nominal setting and 46.7 mV at 0.8 kHz (3 sigma, row 60): met.
    * - R1
      - Mismatch offset collects on v1 (the C1 node), where no locked row sees it, and can push TA1 out of its linear range.
      - serious
      - Not fixed yet. The project row v1_offset holds v1 to 50 mV at 3 sigma (TA1 keeps g within 5% over 150 mV, and v1 swings 100 mV peak at a 50 mV input), and thd_v1_shifted runs THD at every corner with v1 moved 50 mV either way.
      - The offset bench prints v1; rows v1_offset and thd_v1_shifted.
-     - The case holds: v1 is 110 mV at 3 sigma at tt (99.9 mV at 0.8 kHz), and at ss_cold v1 sits 66 mV high even without mismatch. THD with v1 moved 50 mV is at most 1.52% (ff_hot), but moved by the measured 110 mV it reaches 2.9% at ss_cold. v1_offset is pending.
+     - The case holds: v1 is 103 mV at 3 sigma at tt (92.9 mV at 0.8 kHz); without mismatch it sits 4 mV from VDD/2 at tt, 3.5 mV at ss_cold and 12 mV at ff_hot. THD with the input 50 mV low reaches 2.00% at ss_cold with low resistors and high capacitors and 1.87% at ss_cold, and 3.9% at ss_cold with the input 110 mV low. At that crossing (a run of the thd deck with internal probes, outside CI) the input's shift does not move v1 by 50 mV but by 147 mV, because x2's bulks do not follow their inputs (finding 1), and at 0.51 V peak TA1's pfet output source is left with 60 mV. v1_offset and thd_v1_shifted are pending.
    * - R2
      - Resistors and capacitors move independently, but every corner moves them together, which hides the worst centre frequency.
      - serious
@@ -80,6 +80,6 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The fc bench at those corners (rows fc, fc_passive_crossings).
      - The case holds: 743 Hz and 1240 Hz. Pending.
 
-The crossings were run once outside CI with ``make crossings`` (fc, pm and the bulk operating point at nine points). Besides the cases above, the fs corner at 27 C gives no band-pass at all: the filter latches with vo near vdd, because x1's class-A device needs 27 mV more gate drive there than its mirror load gives, so x1 cannot pull its output below vcm. This is listed as pending and is being mended.
+The crossings were run once outside CI with ``make crossings`` (fc, pm and the bulk operating point at nine points). Besides the cases above, the fs corner at 27 C gives no band-pass at all: the filter latches with vo near vdd, because x1's class-A device needs 27 mV more gate drive there than its mirror load gives, so x1 cannot pull its output below vcm. This is listed as pending and is not mended yet.
 
 res_xhigh_po loses its temperature coefficient in ngspice (about -2.5e-3 per K on the body). R_S1 and R_S2 set A1 and A2, so at 70 C the real A1 is about 11% lower than simulated and the centre about 2.7% lower, and at 0 C A1 is about 7% higher and the centre about 1.6% higher. Q moves by a similar share through R_S2. The corner figures above do not include this.

@@ -26,3 +26,7 @@ With R_S1 at 2 MOhm, 1.6 kHz needs A1 = 4, so TA3 would need 2 uS, and its g pea
 Bias copies drift with VDS at the corners
 -----------------------------------------
 At ss_cold the core TA currents came out 5 to 10% low and at ff_hot 5 to 9% high. The bias mirrors are in weak inversion with outputs that sit 0.15 to 0.3 V from their diode voltages, and DIBL moved the copies. The pfet units are now 16/8 and the nfet units 8/16, which brought the error to about 3%. The centre at ss_cold rose from 705 to 730 Hz with this alone.
+
+The simulator's gmin loaded the bulks
+-------------------------------------
+The filter benches ran with ngspice's default gmin, 1 pS across every junction, while the pseudo-resistors that set each bulk reach 100 GOhm and more (10 pS) at ss_cold. Only the bulk operating-point run set gmin lower. Reading the op point at ss_cold showed x1's two bulks 17 mV apart in their DC errors (60 and 43 mV), which gave the DDA about 40 mV of systematic output offset and put out 22 mV from VDD/2 with no mismatch. Every bench now takes gmin = 1 fS from the fixture. After the change out sits 6.7 mV from VDD/2 at ss_cold, the offset at tt fell from 37.7 to 30.8 mV at 3 sigma, start-up at ss_cold fell from 500 ms to 5.3 ms, and start-up at tt rose from 187 to 225 ms. The THD with the input 50 mV low rose to 2.00% at ss_cold with low resistors and high capacitors, which misses its row.

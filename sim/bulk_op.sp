@@ -7,9 +7,6 @@ rsource src in 10k
 xdut in out vcm ibias ictl_f ictl_q vdd 0 genshade
 cload out 0 2p
 
-* the pseudo-resistors reach 100 GOhm, so the default gmin would load the bulks
-.options gmin=1e-15
-
 .control
 op
 * x1

@@ -21,21 +21,21 @@ The whole filter is on transistors as a schematic with junction areas and estima
 
 | row | limit | figure | corner |
 |---|---|---|---|
-| centre frequency, typical (fc_tt) | 950 to 1050 Hz | 1012 Hz | tt |
-| centre frequency, every corner (fc) | 800 to 1200 Hz | 743 Hz, not met (798 Hz at ss_cold, 1147 Hz at ff_hot) | ss_cold, low R, high C |
-| Q drift, 0.8 to 1.6 kHz (q_drift) | at most 10% | 0.47% | tt |
+| centre frequency, typical (fc_tt) | 950 to 1050 Hz | 1011 Hz | tt |
+| centre frequency, every corner (fc) | 800 to 1200 Hz | 744 Hz, not met (799 Hz at ss_cold, 1147 Hz at ff_hot) | ss_cold, low R, high C |
+| Q drift, 0.8 to 1.6 kHz (q_drift) | at most 10% | 0.45% | tt |
 | tuning range (tuning_low, tuning_high) | 0.8 and 1.6 kHz reached | 787 Hz to 1741 Hz | tt |
-| input-referred noise, 100 Hz to 10 kHz (noise) | at most 300 uVrms | 209 uVrms | tt |
+| input-referred noise, 100 Hz to 10 kHz (noise) | at most 300 uVrms | 208 uVrms | tt |
 | THD at 50 mV peak (thd) | at most 2% (1% stretch) | 1.12% | ff_hot |
-| follower phase margin (pm, pm_schematic) | at least 50 deg | 54.6 deg | tt, x3 |
-| output offset, 3 sigma (offset) | within 60 mV | 37.7 mV | tt, 30 samples |
+| follower phase margin (pm, pm_schematic) | at least 50 deg | 54.5 deg | tt, x3 |
+| output offset, 3 sigma (offset) | within 60 mV | 30.8 mV | tt, 30 samples |
 | supply power (power) | at most 4 uW | 2.12 uW | tt |
 | band-pass function, typical (function_tt) | at least 24 dB | 26.1 dB | tt |
 | band-pass function, every corner (function) | at least 20 dB | 19.5 dB, not met (21.3 dB at ss_cold) | ss_cold, low R, high C |
-| start-up to 10 mV (startup) | at most 300 ms | 563 ms, not met (187 ms at tt) | ss_cold, low R, high C |
+| start-up to 10 mV (startup) | at most 300 ms | 225 ms (171 ms at ss_cold with low R and high C, 5.3 ms at ss_cold) | tt |
 | model against transistors (model_fc) | within 5% | no model yet | |
 
-The project adds three rows of its own. fc_passive_crossings holds the centre to 800 to 1200 Hz with the resistors and capacitors at opposite corners (743 and 1240 Hz, not met). v1_offset holds the DC level of the C1 node to 50 mV at 3 sigma (110 mV, not met). thd_v1_shifted repeats the THD run with v1 moved 50 mV either way (1.52% at ff_hot, met).
+The project adds three rows of its own. fc_passive_crossings holds the centre to 800 to 1200 Hz with the resistors and capacitors at opposite corners (744 and 1240 Hz, not met). v1_offset holds the DC level of the C1 node to 50 mV at 3 sigma (103 mV, not met). thd_v1_shifted repeats the THD run with the input's DC level moved 50 mV either way, which moves v1 the other way (2.00% at ss_cold with low R and high C, not met).
 
 ## Set-up
 
@@ -82,7 +82,7 @@ Current at tt, from the design values (the power bench measures 3.53 uA in all):
 
 The specification names pfet_01v8 for the bulk-driven devices. We use pfet_01v8_lvt, the low-threshold flavour of the same 1.8 V pMOS, each in its own n-well. With its gate at vss and source and bulk at 0.3 V, a pfet_01v8 of W/L = 10 carries 19 fA at tt, 0.6 fA at ss_cold and 1.2 pA at ff_hot, where the lvt device carries 42 nA, 1.1 nA and 0.86 uA (`make input-device`). A bulk-driven pair on the standard device would need its wells forward-biased by the whole of VDD/2.
 
-Every MOS has its junction areas, matched devices are repeated instances of one unit, and the wire-load estimates sit in one group at the end of each netlist. res_xhigh_po has no temperature coefficient and no body noise in ngspice, so the noise bench adds each poly resistor's 4kT/R itself through a noiseless controlled source, and the missing coefficient (about -2.5e-3 per K on R_S1 and R_S2) is left out of the corner figures, as noted in doc/design_review.rst.
+Every MOS has its junction areas, matched devices are repeated instances of one unit, and the wire-load estimates sit in one group at the end of each netlist. The pseudo-resistors reach 100 GOhm and more, so the benches set ngspice's gmin to 1 fS (benches/fixture.spice); its default of 1 pS across every junction loads the bulks and moved the offset, v1 and start-up figures. res_xhigh_po has no temperature coefficient and no body noise in ngspice, so the noise bench adds each poly resistor's 4kT/R itself through a noiseless controlled source, and the missing coefficient (about -2.5e-3 per K on R_S1 and R_S2) is left out of the corner figures, as noted in doc/design_review.rst.
 
 ### Runs outside CI
 
