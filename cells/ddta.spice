@@ -1,5 +1,5 @@
 * ddta: multiple-input bulk-driven DDA with a Miller class-A stage, and a bulk-driven TA
-.subckt ddta yp1 yp2 ym1 ym2 w ta_in ota ib_dda ib_ta vcm vdd vss
+.subckt ddta yp1 yp2 ym1 ym2 w ta_in ota ib_dda ib_ta vcm vdd vss bp bm
 
 * DDA bias reference
 xbias_diode ib_dda ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit at ib_dda (15 nA), L=4 for mirror accuracy
@@ -166,20 +166,5 @@ xsource_3_top ota ta_flip ta_mid_so3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=
 xsource_3_bot ta_mid_so3 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
 xsource_4_top ota ta_flip ta_mid_so4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit
 xsource_4_bot ta_mid_so4 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
-
-* wire and well loads, estimates
-cest_bp bp vss 100f ; estimate: n-well to substrate and routing
-cest_bm bm vss 100f ; estimate: n-well to substrate and routing
-cest_o1 o1 vss 10f ; estimate
-cest_dm dm vss 10f ; estimate
-cest_src src vss 10f ; estimate
-cest_w w vss 10f ; estimate
-cwell_p  ta_in vss 30f   ; estimate, n-well of xin_p and xdeg_p to substrate plus wire
-cwell_n  vcm   vss 30f   ; estimate, n-well of xin_n and xdeg_n to substrate plus wire
-cw_dr_p  ta_dr_p  vss 5f    ; estimate, wire
-cw_dr_n  ta_dr_n  vss 5f    ; estimate, wire
-cw_flip  ta_flip  vss 5f    ; estimate, wire
-cw_vgate ta_vgate vss 5f    ; estimate, wire
-cw_ota   ota   vss 5f    ; estimate, wire
 
 .ends ddta

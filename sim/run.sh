@@ -9,7 +9,9 @@ mkdir -p "$out"
 {
   head -n 1 "$deck"
   "$root/sim/header.sh" "$@"
-  for cell in ddta bias vcm; do echo ".include $root/cells/$cell.spice"; done
+  [ -f "$root/build/schematic/ddta.spice" ] || { echo "run.sh: run make schematic first" >&2; exit 1; }
+  echo ".include $root/build/schematic/ddta.spice"
+  for cell in bias vcm; do echo ".include $root/cells/$cell.spice"; done
   tail -n +2 "$deck" | sed -E "s|^\.include +([^/].*)$|.include $deck_dir/\1|"
 } > "$out/run.sp"
 
