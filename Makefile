@@ -8,7 +8,7 @@ TYPICAL_BENCHES := fc tone thd noise power
 ICTL_F_800 := 1.6n
 ICTL_Q_800 := 2.13n
 
-.PHONY: all schematic typical test pytest signoff input-device bulk-op offset-low crossings clean
+.PHONY: all schematic typical test pytest signoff input-device bulk-op offset-low mismatch-fc crossings clean
 
 all: schematic
 
@@ -42,9 +42,16 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/ (the locked limits files are included by them, not run alone)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: schematic
-	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config | tee build/signoff_$$name.log; \
+	  tail -n 1 build/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off of $$name failed"; status=1; }; \
+	done; exit $$status
 
 # Design-review runs outside CI; each prints its figures and keeps its decks and logs in build/review
 REVIEW_CORNERS := "tt 27 0.60 typical typical" "ss 0 0.57 high high" "ff 70 0.63 low low" \
@@ -62,10 +69,20 @@ bulk-op: schematic
 	  sim/run.sh build/review/bulk_op/$$1_$$2_$$3 sim/bulk_op.sp $$@ || exit 1; \
 	done
 
-# Offset at the 0.8 kHz setting of the Q-hold law, 30 fixed-seed samples at tt
+# Offset at the 0.8 kHz setting of the Q-hold law, 200 fixed-seed samples at tt, with the 95% bound on sigma
 OFFSET_LOW_AT := --at ictl_f_nom=$(ICTL_F_800) --at ictl_q_nom=$(ICTL_Q_800)
 offset-low: schematic
-	$(SIGNOFF) sim $(CONFIG) offset --corner tt $(OFFSET_LOW_AT) --out build/review/offset_low
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 200 $(OFFSET_LOW_AT) --out build/review/offset_low
+	@for figure in vos_mv v1_mv; do \
+	  $(PYTHON) -m meas spread --figure $$figure build/review/offset_low/spec/offset/tt_*sample_*/run.log || exit 1; \
+	done
+
+# Centre and Q over the 30 fixed seeds of the mismatch rows, at tt
+mismatch-fc: schematic
+	$(SIGNOFF) sim $(CONFIG) fc --corner tt --samples 30 --out build/review/mismatch_fc
+	@for figure in fc_hz q; do \
+	  $(PYTHON) -m meas spread --figure $$figure build/review/mismatch_fc/spec/fc/tt_sample_*/post.log || exit 1; \
+	done
 
 crossings: schematic
 	sim/crossings.sh build/crossings

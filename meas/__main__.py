@@ -10,6 +10,9 @@ from .centre import centre
 from .errors import MeasureError
 from .loop import margins, middlebrook
 from .noise import split
+from .settle import settle_time
+from .spread import read_figure, spread
+from .tuning import q_drift
 from .raw import RawError, find_plot, find_plots, read_raw, vector
 from .spectrum import amplitude, rejection_db, thd
 from .worst import worst
@@ -60,24 +63,52 @@ def run_tuning(args):
             raise MeasureError(f"setting {index}: {error}") from None
     if not 0 <= args.nominal < len(results):
         raise MeasureError(f"nominal setting {args.nominal} is not among the {len(results)} settings")
-    if args.low >= args.high:
-        raise MeasureError(f"tuning range {args.low:g} to {args.high:g} Hz is empty")
 
     q_nominal = results[args.nominal].q
-    in_range = [result.q for result in results if args.low <= result.fc_hz <= args.high]
-    if len(in_range) < 2:
-        raise MeasureError(
-            f"{len(in_range)} settings have fc within {args.low:g} to {args.high:g} Hz, at least 2 are needed"
-        )
-
+    drift, q_low, q_high = q_drift([(result.fc_hz, result.q) for result in results], args.low, args.high, q_nominal)
     lines = [
         ("fc_min_hz", min(result.fc_hz for result in results)),
         ("fc_max_hz", max(result.fc_hz for result in results)),
         ("q_nominal", q_nominal),
-        ("q_drift_pct", 100 * (max(in_range) - min(in_range)) / q_nominal),
+        ("q_low", q_low),
+        ("q_high", q_high),
+        ("q_drift_pct", drift),
     ]
     for index, result in enumerate(results):
         lines += [(f"fc_{index}_hz", result.fc_hz), (f"q_{index}", result.q)]
+    return lines
+
+
+def run_startup(args):
+    plot = find_plot(read_raw(args.raw), "tran")
+    t = vector(plot, plot.scale)
+
+    def target(name):
+        values = np.real(vector(plot, name))
+        if len(values) == 0 or not math.isfinite(values[0]):
+            raise MeasureError(f"vector '{name}' holds no operating point")
+        return float(values[0])
+
+    out_dc = target(args.node_op)
+    mid = target(args.vdd_op) / 2
+    if abs(out_dc - mid) > args.op_window:
+        raise MeasureError(
+            f"the operating point of {args.node} is {1e3 * (out_dc - mid):.4g} mV from VDD/2, "
+            f"beyond {1e3 * args.op_window:g} mV: the filter is latched"
+        )
+    lines = [("settle_ms", 1e3 * settle_time(t, np.real(vector(plot, args.node)), out_dc, args.tol, args.tail))]
+
+    bulks = {}
+    for node in args.bulks:
+        try:
+            bulks[node] = 1e3 * settle_time(t, np.real(vector(plot, f"v({node})")), target(f"{node}_op"), args.tol, args.tail)
+        except (MeasureError, RawError) as error:
+            raise MeasureError(f"{node}: {error}") from None
+    if bulks:
+        slowest, bulk_ms = worst(bulks, "max")
+        lines += [("out_dc_mv", 1e3 * (out_dc - mid)), ("bulk_settle_ms", bulk_ms), ("slowest_bulk", list(bulks).index(slowest))]
+    else:
+        lines += [("out_dc_mv", 1e3 * (out_dc - mid))]
     return lines
 
 
@@ -146,6 +177,18 @@ def run_noise(args):
     return lines
 
 
+def run_spread(args):
+    values = []
+    for path in args.logs:
+        try:
+            text = open(path, encoding="utf-8", errors="replace").read()
+        except OSError as error:
+            raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+        values.append(read_figure(text, args.figure, path))
+    result = spread(values)
+    return [(f"{args.figure}_{name}", value) if name != "samples" else (name, value) for name, value in result.items()]
+
+
 def run_worst(args):
     values = {}
     for pair in args.values:
@@ -208,6 +251,22 @@ def _parser():
     command.add_argument("raw")
     command.add_argument("--node", default="v(out)")
     command.set_defaults(run=run_noise)
+
+    command = commands.add_parser("startup", help="settling of out and the DDA bulks after the supply ramp")
+    command.add_argument("raw")
+    command.add_argument("--node", default="v(out)")
+    command.add_argument("--node-op", dest="node_op", default="out_op", help="vector holding the operating point of --node")
+    command.add_argument("--vdd-op", dest="vdd_op", default="vdd_op", help="vector holding the supply at the operating point")
+    command.add_argument("--bulks", nargs="*", default=[], help="nodes written as v(NODE), with their operating point in NODE_op")
+    command.add_argument("--tol", type=float, default=10e-3, help="settling band (V)")
+    command.add_argument("--tail", type=float, default=0.1, help="share of the run at its end that must lie in the band")
+    command.add_argument("--op-window", dest="op_window", type=float, default=60e-3, help="largest distance of the operating point from VDD/2 (V)")
+    command.set_defaults(run=run_startup)
+
+    command = commands.add_parser("spread", help="mean, sigma and its 95% upper bound of a figure over sample logs")
+    command.add_argument("--figure", required=True)
+    command.add_argument("logs", nargs="+", metavar="LOG")
+    command.set_defaults(run=run_spread)
 
     command = commands.add_parser("worst", help="worst of NAME=VALUE pairs")
     command.add_argument("--sense", required=True, choices=("min", "max"))

@@ -62,13 +62,13 @@ def test_fc(cases):
     # v(in) is flat, so it has no peak
     assert "lowest frequency" in fails("fc", cases / "fc.raw", "--node", "v(in)")
     assert "no vector 'v(x)'" in fails("fc", cases / "fc.raw", "--node", "v(x)")
-    assert "6 ac plots" in fails("fc", cases / "tuning.raw")
+    assert "7 ac plots" in fails("fc", cases / "tuning.raw")
 
 
 def test_tuning(cases):
     values = figures("tuning", cases / "tuning.raw", "--nominal", make_cases.TUNING_NOMINAL)
     settings = make_cases.TUNING
-    names = ["fc_min_hz", "fc_max_hz", "q_nominal", "q_drift_pct"]
+    names = ["fc_min_hz", "fc_max_hz", "q_nominal", "q_low", "q_high", "q_drift_pct"]
     for index in range(len(settings)):
         names += [f"fc_{index}_hz", f"q_{index}"]
     assert list(values) == names
@@ -76,19 +76,47 @@ def test_tuning(cases):
     assert values["fc_min_hz"] == pytest.approx(700.0, rel=5e-3)
     assert values["fc_max_hz"] == pytest.approx(1800.0, rel=5e-3)
     assert values["q_nominal"] == pytest.approx(2.0, rel=2e-3)
-    # only the settings from 850 Hz to 1.5 kHz count towards the drift
-    assert values["q_drift_pct"] == pytest.approx(100 * (2.05 - 1.9) / 2.0, abs=0.1)
+    # the sweep overshoots both ends: Q is taken at exactly 800 Hz and 1.6 kHz, between the
+    # settings either side, and the 2.3 and 1.5 of the outer settings do not count
+    q_low = 2.3 + (800 - 700) / (850 - 700) * (2.05 - 2.3)
+    q_high = 1.9 + (1600 - 1500) / (1800 - 1500) * (1.5 - 1.9)
+    assert values["q_low"] == pytest.approx(q_low, rel=5e-3)
+    assert values["q_high"] == pytest.approx(q_high, rel=5e-3)
+    assert values["q_drift_pct"] == pytest.approx(100 * (q_low - q_high) / 2.0, abs=0.3)
     for index, (fc, q, _) in enumerate(settings):
         assert values[f"fc_{index}_hz"] == pytest.approx(fc, rel=5e-3)
         assert values[f"q_{index}"] == pytest.approx(q, rel=5e-3)
 
-    wide = figures("tuning", cases / "tuning.raw", "--nominal", 0, "--low", 600, "--high", 2000)
-    assert wide["q_nominal"] == pytest.approx(2.3, rel=2e-3)
-    assert wide["q_drift_pct"] == pytest.approx(100 * (2.3 - 1.5) / 2.3, abs=0.1)
-
-    assert "at least 2" in fails("tuning", cases / "tuning.raw", "--nominal", 2, "--low", 900, "--high", 1100)
-    assert "nominal setting 6" in fails("tuning", cases / "tuning.raw", "--nominal", 6)
+    # sweeps that stop short of either end, or hold too few settings inside
+    assert "no setting lies below 650 Hz" in fails("tuning", cases / "tuning.raw", "--nominal", 2, "--low", 650)
+    assert "no setting lies above 1900 Hz" in fails("tuning", cases / "tuning.raw", "--nominal", 2, "--high", 1900)
+    assert "at least 5" in fails("tuning", cases / "tuning.raw", "--nominal", 2, "--low", 900, "--high", 1400)
+    assert "nominal setting 7" in fails("tuning", cases / "tuning.raw", "--nominal", 7)
     assert "required" in fails("tuning", cases / "tuning.raw")
+
+
+def test_startup(cases):
+    case = make_cases.STARTUP
+    raw = cases / "startup.raw"
+    values = figures("startup", raw, "--bulks", "bp1", "bm1")
+    assert list(values) == ["settle_ms", "out_dc_mv", "bulk_settle_ms", "slowest_bulk"]
+    start, tau = case["out"]
+    assert values["settle_ms"] == pytest.approx(1e3 * tau * np.log(abs(start) / case["tol"]), rel=1e-2)
+    assert values["out_dc_mv"] == pytest.approx(1e3 * (case["out_dc"] - case["vdd"] / 2), abs=1e-6)
+    _, step, tau_bulk = case["bulks"]["bm1"]
+    assert values["bulk_settle_ms"] == pytest.approx(1e3 * tau_bulk * np.log(abs(step) / case["tol"]), rel=1e-2)
+    assert values["slowest_bulk"] == 1
+
+    # the bulks in the other order pick the other index
+    assert figures("startup", raw, "--bulks", "bm1", "bp1")["slowest_bulk"] == 0
+    assert list(figures("startup", raw)) == ["settle_ms", "out_dc_mv"]
+
+    # a latch that passed through the band, a trace that never settles, and a latched operating point
+    assert "not settled" in fails("startup", raw, "--node", "v(latch)")
+    assert "not settled" in fails("startup", raw, "--node", "v(slow)")
+    assert "latched" in fails("startup", raw, "--node-op", "latch_op")
+    assert "bm2: no vector" in fails("startup", raw, "--bulks", "bp1", "bm2")
+    assert "tolerance must be positive" in fails("startup", raw, "--tol", "0")
 
 
 def test_thd(cases):
@@ -182,6 +210,7 @@ COMMANDS = [
     ("thd.raw", ["thd", "--f0", "1000", "--settle", "5e-3"]),
     ("tone.raw", ["tone", "--pass", "1000", "--stop", "100", "10000", "--base", "100", "--settle", "0.01"]),
     ("pm.raw", ["pm", "--loops", "4"]),
+    ("startup.raw", ["startup", "--bulks", "bp1"]),
 ]
 
 

@@ -108,6 +108,7 @@ TUNING = [
     (850.0, 2.05, 1.1),
     (1000.0, 2.0, 1.2),
     (1200.0, 1.95, 1.3),
+    (1350.0, 1.92, 1.35),
     (1500.0, 1.9, 1.4),
     (1800.0, 1.5, 1.5),
 ]
@@ -116,6 +117,19 @@ TUNING_NOMINAL = 2
 THD = dict(f0=1000.0, dc=0.3, fundamental=0.05, second=0.02, third=0.01, stop=20e-3, settle=5e-3)
 
 TONE = dict(tones=(100.0, 1000.0, 10000.0), drive=0.02, gains=(0.25, 2.0, 0.2), stop=30e-3, settle=10e-3)
+
+# out and two bulks settle exponentially from the ramp (start, time constant); latch runs to the rail
+# after passing through the band, and slow never reaches it within the run
+STARTUP = dict(
+    vdd=0.6,
+    out_dc=0.304,
+    stop=0.6,
+    tol=10e-3,
+    out=(-0.304, 20e-3),
+    bulks={"bp1": (0.30, 0.1, 10e-3), "bm1": (0.31, -0.1, 50e-3)},
+    latched_op=0.59,
+    slow_tau=1.0,
+)
 
 # (loop gain at DC, first pole, second pole); loop 3 has the least margin and loop 2 the lowest ugf
 PM_LOOPS = [
@@ -178,12 +192,31 @@ def pm_case():
     return [("pm bench", "AC Analysis", vectors)]
 
 
+def startup_case():
+    case = STARTUP
+    t = time_grid(case["stop"], 200e-6, seed=3)
+    start, tau = case["out"]
+    vectors = {"time": t, "v(out)": case["out_dc"] + start * np.exp(-t / tau)}
+    for name, value in (("out_op", case["out_dc"]), ("vdd_op", case["vdd"]), ("latch_op", case["latched_op"])):
+        vectors[name] = np.zeros_like(t)
+        vectors[name][0] = value
+    # passes through the band at 30 ms on its way to the rail
+    vectors["v(latch)"] = np.minimum(case["out_dc"] * t / 30e-3, case["vdd"] - 0.01)
+    vectors["v(slow)"] = case["out_dc"] + start * np.exp(-t / case["slow_tau"])
+    for name, (dc, step, tau_bulk) in case["bulks"].items():
+        vectors[f"v({name})"] = dc + step * np.exp(-t / tau_bulk)
+        vectors[f"{name}_op"] = np.zeros_like(t)
+        vectors[f"{name}_op"][0] = dc
+    return [("startup bench", "Transient Analysis", vectors)]
+
+
 CASES = {
     "fc.raw": (fc_case, False),
     "tuning.raw": (tuning_case, True),
     "thd.raw": (thd_case, True),
     "tone.raw": (tone_case, True),
     "pm.raw": (pm_case, True),
+    "startup.raw": (startup_case, True),
 }
 
 
