@@ -8,9 +8,9 @@ TYPICAL_BENCHES := fc tone thd noise power
 ICTL_F_800 := 1.6n
 ICTL_Q_800 := 2.13n
 
-.PHONY: all schematic typical test pytest signoff input-device bulk-op offset-low mismatch-fc crossings clean
+.PHONY: all schematic layout typical test pytest signoff input-device bulk-op offset-low mismatch-fc crossings clean
 
-all: schematic
+all: schematic layout
 
 # Schematic copies with the ddta's estimated wire loads, which stay out of cells/ddta.spice because LVS
 # reads it: ddta.spice serves the filter benches until the ddta is drawn, and the renamed copies serve
@@ -32,6 +32,19 @@ build/schematic/genshade_schematic.spice: cells/genshade.spice
 	  echo ".include ddta_schematic.spice"; \
 	  sed -E -e 's/\<ddta$$/ddta_schematic/' -e 's/\<(genshade_core|genshade)\>/\1_schematic/g' $<; } > $@
 
+# The drawn ddta, from the kit's device generators; the picture in doc/ is made from it by layout/plot.py
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ddta.gds
+
+build/layout/ddta.gds: layout/ddta.tcl
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(@D)/magic.log 2>&1 || { tail -n 20 $(@D)/magic.log; exit 1; }
+	@grep -q '^ddta:' $(@D)/magic.log || { tail -n 20 $(@D)/magic.log; exit 1; }
+
+doc/ddta_layout.png: build/layout/ddta.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
 # The filter at typical, with its figures
 typical: schematic
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt
@@ -45,7 +58,7 @@ pytest:
 # every configuration in signoff/ (the locked limits files are included by them, not run alone)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: schematic
+signoff: schematic layout
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

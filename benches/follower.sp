@@ -1,0 +1,52 @@
+genshade follower: the drawn ddta as x3's follower with its centre-stage load, loop opened between w and fb by a double injection
+.include ../cells/vcm.spice
+
+vsupply vdd 0 dc {vdd}
+
+* x3's PTAT sinks: ib_dda from the bias block, ib_ta the centre control current
+bib_dda ib_dda 0 i=45n*(temper+273.15)/300.15*(1-exp(-max(v(ib_dda),0)/20m))
+bib_ta ib_ta 0 i=6.6n*(temper+273.15)/300.15*(1-exp(-max(v(ib_ta),0)/20m))
+
+* 1 fS keeps gmin four decades below the pseudo-resistors on the bulks
+.options gmin=1e-15
+
+xvcm vcm vdd 0 vcm
+vsig src 0 dc {vdd/2}
+rsource src vo 10k
+
+* x3 as in genshade_core, with w brought out
+xdut vo vo fb fb w fb va1 ib_dda ib_ta vcm vdd 0 bp bm ddta
+xr_s1 va1 fb 0 sky130_fd_pr__res_xhigh_po_0p35 l=542   ; R_S1, 4 MOhm
+cload fb 0 2p                                          ; out pin
+cw_fb fb 0 40f                                         ; wire estimate of the level above
+cw_va1 va1 0 20f                                       ; wire estimate of the level above
+
+* x1's minus input on va1: its two input units on its bm bulk, the second on fb1 (at vcm), and its pseudo-resistors
+xx1_cap_ym1 x1_bm va1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xx1_cap_ym2 x1_bm vcm sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xx1_pseudo_ym1_a va1 x1_bm x1_bm x1_bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xx1_pseudo_ym1_b x1_bm va1 va1 va1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xx1_pseudo_ym2_a vcm x1_bm x1_bm x1_bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xx1_pseudo_ym2_b x1_bm vcm vcm vcm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* loop break, closed at DC through the series source
+vinj fb w dc 0 ac 0
+iinj 0 w dc 0 ac 0
+
+.control
+save v(w) v(fb) i(vinj)
+
+* voltage injection gives tv = -v(w)/v(fb), current injection ti = i_w/i_fb
+alter vinj acmag=1
+ac dec 50 10k 100meg
+let tv = -v(w)/v(fb)
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 50 10k 100meg
+let ti = (1 + i(vinj))/(-i(vinj))
+
+let tv1 = ac1.tv
+let ti1 = ti
+write pm.raw tv1 ti1
+.endc
+.end
