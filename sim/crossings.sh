@@ -18,15 +18,21 @@ sf_typ              sf 27 0.60 typical typical
 fs_typ              fs 27 0.60 typical typical
 "
 
+declare -A options=(
+  [fc]=""
+  [pm]="--loops 4 --gain-at 1e4"
+  [tone]="--pass 1000 --stop 100 10000 --base 100 --settle 6e-3"
+)
+
 status=0
 while read -r name process temp vdd res cap; do
   [ -n "$name" ] || continue
   echo "== $name ($process, $temp C, $vdd V, res $res, cap $cap)"
-  for bench in fc pm; do
+  for bench in fc pm tone; do
     dir="$out/$name/$bench"
     if "$root/sim/run.sh" "$dir" "$root/benches/$bench.sp" "$process" "$temp" "$vdd" "$res" "$cap" > /dev/null; then
-      (cd "$root" && python3 -m meas "$bench" "$dir/$bench.raw" $([ "$bench" = pm ] && echo --loops 4 --gain-at 1e4)) \
-        | tee "$dir/figures.txt" | grep -E '^(fc_hz|q|pm_min_deg|ugf_min_hz|worst_loop) ' || status=1
+      (cd "$root" && python3 -m meas "$bench" "$dir/$bench.raw" ${options[$bench]}) \
+        | tee "$dir/figures.txt" | grep -E '^(fc_hz|q|pm_min_deg|ugf_min_hz|worst_loop|rejection_db) ' || status=1
     else
       status=1
     fi
