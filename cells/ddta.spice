@@ -23,29 +23,48 @@ xcap_yp2 bp yp2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, matches xcap_yp
 xcap_ym1 bm ym1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, matches xcap_yp1
 xcap_ym2 bm ym2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, matches xcap_yp1
 
+* Pseudo-resistor bias. Each terminal of a pseudo-resistor gets a level-shifted copy, one
+* replica diode below it carrying about 0.4 pA, and every pseudo device takes its gate from the
+* copy of its own source side. Its current is then twice the replica current at every corner
+* (R about UT / (4 I), some GOhm), where the gate at VGS = 0 spread R over four decades.
+xps_source ps_ref ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; ib_dda / 100 (about 150 pA) for the replica sinks
+xps_diode ps_ref ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=84 l=10 ad=24.36 as=24.36 pd=168.58 ps=168.58 ; W/L 400 times a sink, so each sink carries about 0.4 pA
+xshift_bp g_bp g_bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on bp
+xshift_bm g_bm g_bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on bm
+xshift_yp1 g_yp1 g_yp1 yp1 yp1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on yp1
+xshift_yp2 g_yp2 g_yp2 yp2 yp2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on yp2
+xshift_ym1 g_ym1 g_ym1 ym1 ym1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on ym1
+xshift_ym2 g_ym2 g_ym2 ym2 ym2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on ym2
+xshift_sink_bp g_bp ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/400 of xps_diode by W/L
+xshift_sink_bm g_bm ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/400 of xps_diode by W/L
+xshift_sink_yp1 g_yp1 ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/400 of xps_diode by W/L
+xshift_sink_yp2 g_yp2 ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/400 of xps_diode by W/L
+xshift_sink_ym1 g_ym1 ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/400 of xps_diode by W/L
+xshift_sink_ym2 g_ym2 ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/400 of xps_diode by W/L
+
 * Every pseudo-resistor is two devices with each well tied to its own source side, so I(V) is odd.
 * The x1 minus inputs swing in opposite directions, and an odd characteristic leaves bm unrectified.
-xpseudo_yp1_a yp1 bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=20, longest lvt bin, for R at ff_hot
-xpseudo_yp1_b bp yp1 yp1 yp1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror image of xpseudo_yp1_a, own well on yp1
-xpseudo_yp2_a yp2 bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=20, longest lvt bin, for R at ff_hot
-xpseudo_yp2_b bp yp2 yp2 yp2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror image of xpseudo_yp2_a, own well on yp2
-xpseudo_ym1_a ym1 bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=20, longest lvt bin, for R at ff_hot
-xpseudo_ym1_b bm ym1 ym1 ym1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror image of xpseudo_ym1_a, own well on ym1
-xpseudo_ym2_a ym2 bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=20, longest lvt bin, for R at ff_hot
-xpseudo_ym2_b bm ym2 ym2 ym2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror image of xpseudo_ym2_a, own well on ym2
+xpseudo_yp1_a yp1 g_bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bp, so its replica current draws under UT/8 from bp
+xpseudo_yp1_b bp g_yp1 yp1 yp1 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror image of xpseudo_yp1_a, own well on yp1
+xpseudo_yp2_a yp2 g_bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bp, so its replica current draws under UT/8 from bp
+xpseudo_yp2_b bp g_yp2 yp2 yp2 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror image of xpseudo_yp2_a, own well on yp2
+xpseudo_ym1_a ym1 g_bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bm, so its replica current draws under UT/8 from bm
+xpseudo_ym1_b bm g_ym1 ym1 ym1 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror image of xpseudo_ym1_a, own well on ym1
+xpseudo_ym2_a ym2 g_bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bm, so its replica current draws under UT/8 from bm
+xpseudo_ym2_b bm g_ym2 ym2 ym2 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror image of xpseudo_ym2_a, own well on ym2
 
 * DDA bulk-driven pair, two units a side for a common-centroid layout (ABBA)
-xpair_p_a o1 vss src bp sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; 67 nA; W/L from pair VDS at ff_hot against tail VDS at ss_cold, area for offset
-xpair_p_b o1 vss src bp sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; unit of the pair
-xpair_m_a dm vss src bm sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; unit of the pair
-xpair_m_b dm vss src bm sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; unit of the pair
+xpair_p_a o1 vss src bp sky130_fd_pr__pfet_01v8_lvt w=4.25 l=14 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 ; 67 nA; W/L 0.3 lifts src for pair VSD at fs, 59.5 um2 for offset
+xpair_p_b o1 vss src bp sky130_fd_pr__pfet_01v8_lvt w=4.25 l=14 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 ; unit of the pair
+xpair_m_a dm vss src bm sky130_fd_pr__pfet_01v8_lvt w=4.25 l=14 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 ; unit of the pair
+xpair_m_b dm vss src bm sky130_fd_pr__pfet_01v8_lvt w=4.25 l=14 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 ; unit of the pair
 
 * DDA mirror load
-xload_m dm dm vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 ; 67 nA; W/L from the pair VDS at ff_hot, area from the x1 offset
-xload_p o1 dm vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 ; matches xload_m
+xload_m dm dm vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6 ; 67 nA; W/L 240 for pair VSD at fs and ff_hot; L=0.5 as xgain, so o1 = dm at every skew
+xload_p o1 dm vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6 ; matches xload_m
 
 * DDA class-A stage
-xgain w o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 ad=87 as=87 pd=600.6 ps=600.6 ; 345 nA; L=0.5 keeps its gate small on o1 for the x3 margin
+xgain w o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 ad=174 as=174 pd=1201 ps=1201 ; 345 nA; W/L five times xload_m at the same L, for its 5.1 times the current
 xsource_1 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 23 x ib_dda = 345 nA, gm for the x3 load
 xsource_2 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
 xsource_3 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
