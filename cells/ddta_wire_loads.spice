@@ -1,6 +1,6 @@
 * ddta wire and well loads, estimates; make puts them into the schematic copies, since LVS reads cells/ddta.spice
-cest_bp bp vss 100f ; estimate: n-well to substrate and routing
-cest_bm bm vss 100f ; estimate: n-well to substrate and routing
+cest_bp bp vss 20f ; estimate, routing; the well junction is a diode in genshade_core
+cest_bm bm vss 20f ; estimate, routing; the well junction is a diode in genshade_core
 cest_o1 o1 vss 10f ; estimate
 cest_dm dm vss 10f ; estimate
 cest_src src vss 10f ; estimate

@@ -4,6 +4,7 @@
 set -euo pipefail
 process=$1 temp=$2 vdd=$3 res=${4:-typical} cap=${5:-typical} seed=${6:-}
 kit="$PDK_ROOT/sky130A/libs.tech/combined"
+root=$(cd "$(dirname "$0")/.." && pwd)
 
 short() { case $1 in typical) echo nom ;; high|low) echo "$1" ;; *) echo "header.sh: res and cap are typical, high or low, not '$1'" >&2; exit 2 ;; esac; }
 res_short=$(short "$res")
@@ -38,6 +39,8 @@ cat <<HEADER
 .include $kit/corners/$process/specialized_cells.spice
 .include $kit/rescap/$rescap.spice
 .include $kit/rescap/${rescap}__lin.spice
+.include $root/sim/well_diode.spice
+.include $PDK_ROOT/sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice
 .option seed=${seed:-1}
 .temp $temp
 .param vdd=$vdd
