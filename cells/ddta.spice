@@ -53,11 +53,17 @@ xpseudo_ym1_b bm g_ym1 ym1 ym1 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436
 xpseudo_ym2_a ym2 g_bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bm, so its replica current draws under UT/8 from bm
 xpseudo_ym2_b bm g_ym2 ym2 ym2 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror image of xpseudo_ym2_a, own well on ym2
 
+* Pair gate lift. The pair gates sit on an nfet diode fed by a pfet at VSG = vdd/2, which is
+* near vss when the pfets are slow or the nfets fast, and about 0.17 V at fs. It lifts src there,
+* where o1 sits high and src low, and the pair would otherwise fall into triode.
+xlift_source vlift vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.1 nA at tt, follows pfet strength
+xlift_diode vlift vlift vss vss sky130_fd_pr__nfet_01v8_lvt w=108 l=4 ad=31.32 as=31.32 pd=216.58 ps=216.58 ; vlift 60 mV at tt, 20 mV at ss_cold, 170 mV at fs
+
 * DDA bulk-driven pair, two units a side for a common-centroid layout (ABBA)
-xpair_p_a o1 vss src bp sky130_fd_pr__pfet_01v8_lvt w=4.25 l=14 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 ; 67 nA; W/L 0.3 lifts src for pair VSD at fs, 59.5 um2 for offset
-xpair_p_b o1 vss src bp sky130_fd_pr__pfet_01v8_lvt w=4.25 l=14 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 ; unit of the pair
-xpair_m_a dm vss src bm sky130_fd_pr__pfet_01v8_lvt w=4.25 l=14 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 ; unit of the pair
-xpair_m_b dm vss src bm sky130_fd_pr__pfet_01v8_lvt w=4.25 l=14 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 ; unit of the pair
+xpair_p_a o1 vlift src bp sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; 67 nA; W/L 1.2 keeps the source junctions near the bulks, 59.5 um2 for offset
+xpair_p_b o1 vlift src bp sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; unit of the pair
+xpair_m_a dm vlift src bm sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; unit of the pair
+xpair_m_b dm vlift src bm sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; unit of the pair
 
 * DDA mirror load
 xload_m dm dm vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6 ; 67 nA; W/L 240 for pair VSD at fs and ff_hot; L=0.5 as xgain, so o1 = dm at every skew
