@@ -96,8 +96,8 @@ xsource_22 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 
 xsource_23 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
 
 * DDA Miller compensation
-xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, set by the x3 phase margin
-xnull cz w vss sky130_fd_pr__res_xhigh_po_0p35 l=160 ; about 1.18 MOhm, zero placed for the x3 margin
+xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.3 pF, 55 deg for x3 at ss, 0 C, 0.57 V with low R and C
+xnull cz w vss sky130_fd_pr__res_xhigh_po_0p35 l=220 ; about 1.6 MOhm, zero placed for the x3 margin
 
 * TA bias reference
 xref       ib_ta ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; ib_ta (5 nA at 27 C); tails copy it 4 times
