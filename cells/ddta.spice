@@ -23,24 +23,26 @@ xcap_yp2 bp yp2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, matches xcap_yp
 xcap_ym1 bm ym1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, matches xcap_yp1
 xcap_ym2 bm ym2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, matches xcap_yp1
 
-* Pseudo-resistor bias. Each terminal of a pseudo-resistor gets a level-shifted copy, one
-* replica diode below it carrying about 0.4 pA, and every pseudo device takes its gate from the
-* copy of its own source side. Its current is then twice the replica current at every corner
-* (R about UT / (4 I), some GOhm), where the gate at VGS = 0 spread R over four decades.
+* Pseudo-resistor bias. Each terminal of a pseudo-resistor gets a level-shifted copy from a
+* replica diode carrying about 0.2 pA, and every pseudo device takes its gate from the copy of
+* its own source side, so I(V) stays odd. A pseudo device then carries twice the replica current,
+* and R is about UT / (4 I), 30 GOhm, at every corner where the gate at VGS = 0 spread R over four
+* decades. Where the pfets are fast and hot the replica runs out of VSG and R falls to the VGS = 0
+* value (0.5 GOhm at ff_hot).
 xps_source ps_ref ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; ib_dda / 100 (about 150 pA) for the replica sinks
-xps_diode ps_ref ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=84 l=10 ad=24.36 as=24.36 pd=168.58 ps=168.58 ; W/L 400 times a sink, so each sink carries about 0.4 pA
+xps_diode ps_ref ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=84 l=5 ad=24.36 as=24.36 pd=168.58 ps=168.58 ; W/L 800 times a sink, so each sink carries about 0.2 pA
 xshift_bp g_bp g_bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on bp
 xshift_bm g_bm g_bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on bm
 xshift_yp1 g_yp1 g_yp1 yp1 yp1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on yp1
 xshift_yp2 g_yp2 g_yp2 yp2 yp2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on yp2
 xshift_ym1 g_ym1 g_ym1 ym1 ym1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on ym1
 xshift_ym2 g_ym2 g_ym2 ym2 ym2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on ym2
-xshift_sink_bp g_bp ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/400 of xps_diode by W/L
-xshift_sink_bm g_bm ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/400 of xps_diode by W/L
-xshift_sink_yp1 g_yp1 ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/400 of xps_diode by W/L
-xshift_sink_yp2 g_yp2 ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/400 of xps_diode by W/L
-xshift_sink_ym1 g_ym1 ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/400 of xps_diode by W/L
-xshift_sink_ym2 g_ym2 ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/400 of xps_diode by W/L
+xshift_sink_bp g_bp ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/800 of xps_diode by W/L
+xshift_sink_bm g_bm ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/800 of xps_diode by W/L
+xshift_sink_yp1 g_yp1 ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/800 of xps_diode by W/L
+xshift_sink_yp2 g_yp2 ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/800 of xps_diode by W/L
+xshift_sink_ym1 g_ym1 ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/800 of xps_diode by W/L
+xshift_sink_ym2 g_ym2 ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/800 of xps_diode by W/L
 
 * Every pseudo-resistor is two devices with each well tied to its own source side, so I(V) is odd.
 * The x1 minus inputs swing in opposite directions, and an odd characteristic leaves bm unrectified.
