@@ -23,12 +23,12 @@ xcap_yp2 bp yp2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, matches xcap_yp
 xcap_ym1 bm ym1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, matches xcap_yp1
 xcap_ym2 bm ym2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, matches xcap_yp1
 
-* Pseudo-resistor bias. Each terminal of a pseudo-resistor gets a level-shifted copy from a
-* replica diode carrying about 0.2 pA, and every pseudo device takes its gate from the copy of
-* its own source side, so I(V) stays odd. A pseudo device then carries twice the replica current,
-* and R is about UT / (4 I), 30 GOhm, at every corner where the gate at VGS = 0 spread R over four
-* decades. Where the pfets are fast and hot the replica runs out of VSG and R falls to the VGS = 0
-* value (0.5 GOhm at ff_hot).
+* Pseudo-resistor bias. Each terminal of a pseudo-resistor gets a copy shifted down by the VSG
+* of a replica diode carrying about 0.2 pA, and every pseudo device takes its gate from the copy
+* of its own source side, so I(V) stays odd. A pseudo device then carries twice the replica
+* current, and R is about UT / (4 I), some tens of GOhm, where the gate at VGS = 0 spread R over
+* four decades of corners. Where the pfets are fast and hot, the replica runs out of VSG and R
+* falls to its VGS = 0 value (0.5 GOhm at ff_hot).
 xps_source ps_ref ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; ib_dda / 100 (about 150 pA) for the replica sinks
 xps_diode ps_ref ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=84 l=5 ad=24.36 as=24.36 pd=168.58 ps=168.58 ; W/L 800 times a sink, so each sink carries about 0.2 pA
 xshift_bp g_bp g_bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on bp
@@ -46,13 +46,13 @@ xshift_sink_ym2 g_ym2 ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=
 
 * Every pseudo-resistor is two devices with each well tied to its own source side, so I(V) is odd.
 * The x1 minus inputs swing in opposite directions, and an odd characteristic leaves bm unrectified.
-xpseudo_yp1_a yp1 g_bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bp, so its replica current draws under UT/8 from bp
+xpseudo_yp1_a yp1 g_bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bp, so the draw of xshift_bp moves bp by about UT/8
 xpseudo_yp1_b bp g_yp1 yp1 yp1 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror image of xpseudo_yp1_a, own well on yp1
-xpseudo_yp2_a yp2 g_bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bp, so its replica current draws under UT/8 from bp
+xpseudo_yp2_a yp2 g_bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bp, so the draw of xshift_bp moves bp by about UT/8
 xpseudo_yp2_b bp g_yp2 yp2 yp2 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror image of xpseudo_yp2_a, own well on yp2
-xpseudo_ym1_a ym1 g_bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bm, so its replica current draws under UT/8 from bm
+xpseudo_ym1_a ym1 g_bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bm, so the draw of xshift_bm moves bm by about UT/8
 xpseudo_ym1_b bm g_ym1 ym1 ym1 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror image of xpseudo_ym1_a, own well on ym1
-xpseudo_ym2_a ym2 g_bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bm, so its replica current draws under UT/8 from bm
+xpseudo_ym2_a ym2 g_bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bm, so the draw of xshift_bm moves bm by about UT/8
 xpseudo_ym2_b bm g_ym2 ym2 ym2 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror image of xpseudo_ym2_a, own well on ym2
 
 * Pair gate lift. The pair gates sit on an nfet diode fed by a pfet at VSG = vdd/2, which is
@@ -62,7 +62,7 @@ xlift_source vlift vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218
 xlift_diode vlift vlift vss vss sky130_fd_pr__nfet_01v8_lvt w=108 l=4 ad=31.32 as=31.32 pd=216.58 ps=216.58 ; vlift 60 mV at tt, 20 mV at ss_cold, 170 mV at fs
 
 * DDA bulk-driven pair, two units a side for a common-centroid layout (ABBA)
-xpair_p_a o1 vlift src bp sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; 67 nA; W/L 1.2 keeps the source junctions near the bulks, 59.5 um2 for offset
+xpair_p_a o1 vlift src bp sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; 67 nA; W/L 1.2 limits the source-junction forward bias at slow corners, 59.5 um2 for offset
 xpair_p_b o1 vlift src bp sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; unit of the pair
 xpair_m_a dm vlift src bm sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; unit of the pair
 xpair_m_b dm vlift src bm sky130_fd_pr__pfet_01v8_lvt w=8.5 l=7 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; unit of the pair
