@@ -25,18 +25,18 @@ xcap_ym2 bm ym2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, matches xcap_yp
 
 * Pseudo-resistor bias. Each terminal of a pseudo-resistor gets a copy shifted down by the VSG
 * of a replica diode carrying about 0.2 pA, and every pseudo device takes its gate from the copy
-* of its own source side, so I(V) stays odd. A pseudo device then carries twice the replica
-* current, and R is about UT / (4 I), some tens of GOhm, where the gate at VGS = 0 spread R over
+* of its own source side, so I(V) stays odd. A pseudo device then carries the replica current,
+* and R is about UT / (2 I), some tens of GOhm, where the gate at VGS = 0 spread R over
 * four decades of corners. Where the pfets are fast and hot, the replica runs out of VSG and R
 * falls to its VGS = 0 value (0.5 GOhm at ff_hot).
 xps_source ps_ref ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; ib_dda / 100 (about 150 pA) for the replica sinks
 xps_diode ps_ref ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=84 l=5 ad=24.36 as=24.36 pd=168.58 ps=168.58 ; W/L 800 times a sink, so each sink carries about 0.2 pA
-xshift_bp g_bp g_bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on bp
-xshift_bm g_bm g_bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on bm
-xshift_yp1 g_yp1 g_yp1 yp1 yp1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on yp1
-xshift_yp2 g_yp2 g_yp2 yp2 yp2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on yp2
-xshift_ym1 g_ym1 g_ym1 ym1 ym1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on ym1
-xshift_ym2 g_ym2 g_ym2 ym2 ym2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of half a pseudo device, own well on ym2
+xshift_bp g_bp g_bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of a pseudo device, own well on bp
+xshift_bm g_bm g_bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of a pseudo device, own well on bm
+xshift_yp1 g_yp1 g_yp1 yp1 yp1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of a pseudo device, own well on yp1
+xshift_yp2 g_yp2 g_yp2 yp2 yp2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of a pseudo device, own well on yp2
+xshift_ym1 g_ym1 g_ym1 ym1 ym1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of a pseudo device, own well on ym1
+xshift_ym2 g_ym2 g_ym2 ym2 ym2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of a pseudo device, own well on ym2
 xshift_sink_bp g_bp ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/800 of xps_diode by W/L
 xshift_sink_bm g_bm ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/800 of xps_diode by W/L
 xshift_sink_yp1 g_yp1 ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink unit, 1/800 of xps_diode by W/L
@@ -46,14 +46,14 @@ xshift_sink_ym2 g_ym2 ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=
 
 * Every pseudo-resistor is two devices with each well tied to its own source side, so I(V) is odd.
 * The x1 minus inputs swing in opposite directions, and an odd characteristic leaves bm unrectified.
-xpseudo_yp1_a yp1 g_bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bp, so the draw of xshift_bp moves bp by about UT/8
-xpseudo_yp1_b bp g_yp1 yp1 yp1 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror image of xpseudo_yp1_a, own well on yp1
-xpseudo_yp2_a yp2 g_bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bp, so the draw of xshift_bp moves bp by about UT/8
-xpseudo_yp2_b bp g_yp2 yp2 yp2 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror image of xpseudo_yp2_a, own well on yp2
-xpseudo_ym1_a ym1 g_bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bm, so the draw of xshift_bm moves bm by about UT/8
-xpseudo_ym1_b bm g_ym1 ym1 ym1 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror image of xpseudo_ym1_a, own well on ym1
-xpseudo_ym2_a ym2 g_bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xshift_bm, so the draw of xshift_bm moves bm by about UT/8
-xpseudo_ym2_b bm g_ym2 ym2 ym2 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror image of xpseudo_ym2_a, own well on ym2
+xpseudo_yp1_a yp1 g_bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=20, longest lvt bin, for R where the replica runs out of VSG; same as xshift_bp
+xpseudo_yp1_b bp g_yp1 yp1 yp1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror image of xpseudo_yp1_a, own well on yp1
+xpseudo_yp2_a yp2 g_bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=20, longest lvt bin, for R where the replica runs out of VSG; same as xshift_bp
+xpseudo_yp2_b bp g_yp2 yp2 yp2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror image of xpseudo_yp2_a, own well on yp2
+xpseudo_ym1_a ym1 g_bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=20, longest lvt bin, for R where the replica runs out of VSG; same as xshift_bm
+xpseudo_ym1_b bm g_ym1 ym1 ym1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror image of xpseudo_ym1_a, own well on ym1
+xpseudo_ym2_a ym2 g_bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=20, longest lvt bin, for R where the replica runs out of VSG; same as xshift_bm
+xpseudo_ym2_b bm g_ym2 ym2 ym2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror image of xpseudo_ym2_a, own well on ym2
 
 * Pair gate lift. The pair gates sit on an nfet diode fed by a pfet at VSG = vdd/2, which is
 * near vss when the pfets are slow or the nfets fast, and about 0.17 V at fs. It lifts src there,
