@@ -1,50 +1,87 @@
 * bias: ibias mirrored to the four DDAs and the two core TAs
 .subckt bias ibias ib_dda1 ib_dda2 ib_dda3 ib_dda4 ib_ta1 ib_ta2 vdd vss
 
+* Every pfet on the ibias line, and every nfet of the core TA references, is a self-cascode unit:
+* a long lower device under an upper device of 8 times its W/L, with a shared gate. The upper
+* device holds the lower one at the same drain voltage in the diode and in each copy, because
+* the TA sinks sit 0.2 V lower than their diode at ss, 0 C and 0.3 V higher at ff, 70 C.
+
 * ibias diode, 10 units of 10 nA
-xref_p1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit; W/L of 20 in all; L=8 so the copies lose under 3% to their lower VSD
-xref_p2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xref_p3 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xref_p4 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xref_p5 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xref_p6 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xref_p7 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xref_p8 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xref_p9 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xref_p10 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xref_p1_top ibias ibias ref_mid1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p1_bot ref_mid1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p2_top ibias ibias ref_mid2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p2_bot ref_mid2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p3_top ibias ibias ref_mid3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p3_bot ref_mid3 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p4_top ibias ibias ref_mid4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p4_bot ref_mid4 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p5_top ibias ibias ref_mid5 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p5_bot ref_mid5 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p6_top ibias ibias ref_mid6 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p6_bot ref_mid6 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p7_top ibias ibias ref_mid7 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p7_bot ref_mid7 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p8_top ibias ibias ref_mid8 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p8_bot ref_mid8 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p9_top ibias ibias ref_mid9 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p9_bot ref_mid9 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p10_top ibias ibias ref_mid10 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p10_bot ref_mid10 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
 
-* copy into the nfet reference, 20 nA
-xcopy_p1 nref ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA
-xcopy_p2 nref ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA
+* copy into the DDA reference, 20 nA
+xcopy_p1_top nref ibias copy_mid1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device of the unit
+xcopy_p1_bot copy_mid1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit
+xcopy_p2_top nref ibias copy_mid2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device of the unit
+xcopy_p2_bot copy_mid2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit
 
-* nfet reference diode, four units of 5 nA
+* copy into the TA reference, 10 nA; its upper device is 9 times a unit's, so copy_ta_mid sits a
+* PTAT 0.14 to 0.17 V below vdd for the shunt wells below
+xcopy_ta_top ntaref ibias copy_ta_mid vdd sky130_fd_pr__pfet_01v8_lvt w=146 l=1 ad=42.34 as=42.34 pd=292.58 ps=292.58   ; W/L 73 times the lower device, for the shunt well bias
+xcopy_ta_bot copy_ta_mid ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit
+
+* DDA reference diode, four units of 5 nA
 xref_n1 nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA unit; L=16 against DIBL, because the outputs sit 0.15 V from the diode voltage
-xref_n2 nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xref_n3 nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xref_n4 nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref_n2 nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA unit
+xref_n3 nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA unit
+xref_n4 nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA unit
 
 * DDA references, three units each and nine for x3
 xdda1_n1 ib_dda1 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 15 nA
-xdda1_n2 ib_dda1 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda1_n3 ib_dda1 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdda1_n2 ib_dda1 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda1_n3 ib_dda1 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
 xdda2_n1 ib_dda2 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 15 nA
-xdda2_n2 ib_dda2 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda2_n3 ib_dda2 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdda2_n2 ib_dda2 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda2_n3 ib_dda2 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
 xdda4_n1 ib_dda4 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 15 nA
-xdda4_n2 ib_dda4 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda4_n3 ib_dda4 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdda4_n2 ib_dda4 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda4_n3 ib_dda4 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
 xdda3_n1 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 45 nA, x3 carries the output load and sets the noise
-xdda3_n2 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda3_n3 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda3_n4 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda3_n5 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda3_n6 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda3_n7 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda3_n8 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda3_n9 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdda3_n2 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda3_n3 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda3_n4 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda3_n5 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda3_n6 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda3_n7 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda3_n8 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda3_n9 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
 
-* core TA references; TA1 and TA2 must match because g1/g2 sets Q_core
-xta1_n1 ib_ta1 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58   ; 4.4 nA, 7/8 of a unit by width, for f_core near 0.72 kHz
-xta2_n1 ib_ta2 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58   ; 4.4 nA, the same as xta1_n1
+* TA reference diode, two units of 5 nA
+xtaref_n1_top ntaref ntaref taref_mid1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xtaref_n1_bot taref_mid1 ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA unit, L=16 for matching
+xtaref_n2_top ntaref ntaref taref_mid2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xtaref_n2_bot taref_mid2 ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA unit, L=16 for matching
+
+* core TA sinks; TA1 and TA2 must match because g1/g2 sets Q_core
+xta1_top ib_ta1 ntaref ta1_mid vss sky130_fd_pr__nfet_01v8_lvt w=136 l=2 ad=39.44 as=39.44 pd=272.58 ps=272.58   ; upper device, 8.5 units by width
+xta1_bot ta1_mid ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=68 l=16 ad=19.72 as=19.72 pd=136.58 ps=136.58   ; 42 nA, 8.5 units, sets fc_tt with the shunt
+xta2_top ib_ta2 ntaref ta2_mid vss sky130_fd_pr__nfet_01v8_lvt w=136 l=2 ad=39.44 as=39.44 pd=272.58 ps=272.58   ; upper device, the same as xta1_top
+xta2_bot ta2_mid ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=68 l=16 ad=19.72 as=19.72 pd=136.58 ps=136.58   ; 42 nA, the same as xta1_bot
+
+* The core TA's g per unit of current rises about 11% from 0 to 70 C with the body factor of its
+* bulk-driven pair. Each sink is shared between the ddta's TA reference and a shunt pfet whose
+* well is forward-biased by copy_ta_mid, so the shunt's share grows with the same body factor
+* and the TA gets 3.5% more than PTAT at ss, 0 C and 1.4% less at ff, 70 C.
+xshunt1 ib_ta1 ib_ta1 vdd copy_ta_mid sky130_fd_pr__pfet_01v8_lvt w=56 l=8 ad=16.24 as=16.24 pd=112.58 ps=112.58   ; takes 38 of the 42 nA; L=8 as in the ddta's TA reference
+xshunt2 ib_ta2 ib_ta2 vdd copy_ta_mid sky130_fd_pr__pfet_01v8_lvt w=56 l=8 ad=16.24 as=16.24 pd=112.58 ps=112.58   ; the same as xshunt1
 
 .ends bias

@@ -75,19 +75,19 @@ xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, set by the x3 phase mar
 xnull cz w vss sky130_fd_pr__res_xhigh_po_0p35 l=160 ; about 1.18 MOhm, zero placed for the x3 margin
 
 * TA bias reference
-xref       ib_ta ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; ib_ta (5 nA at 27 C); tails copy it 4 times
+xref       ib_ta ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58     ; ib_ta (4.4 nA at 27 C); W/L 2 keeps the pin 0.1 V above vss at ss, 0 C
 
 * TA tails
-xtail_p    ta_src_p ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58   ; 20 nA; L=8 for tail ro at 0.1 V VSD
-xtail_n    ta_src_n ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58   ; matched to xtail_p
+xtail_p    ta_src_p ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58   ; 4 x ib_ta; L=8 for tail ro at 0.1 V VSD
+xtail_n    ta_src_n ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58   ; matched to xtail_p
 
 * The pair gates get their own copy of the ib_ta level (ta_vgate). Tied straight to ib_ta,
 * the gate-to-bulk capacitance of xin_p couples ta_in into the tail gates, and that
 * modulation gives 0.8% HD2 in quadrature at 1 kHz.
-xgate_copy ta_gate_n ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; 3.2 nA at tt, 0.64 of xref
+xgate_copy ta_gate_n ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; 3.2 nA at tt, 0.7 of xref
 xgate_diode ta_gate_n ta_gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 3.2 nA
 xgate_sink ta_vgate ta_gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; 3.2 nA, matched to xgate_diode
-xgate_ref  ta_vgate ta_vgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 3.2 nA; same size and current as xgate_copy, so ta_vgate sits at the ib_ta level
+xgate_ref  ta_vgate ta_vgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 3.2 nA; at twice xgate_copy's density, so ta_vgate sits below ib_ta and the tails keep 0.1 V
 
 * TA input pair, bulk-driven
 xin_p      ta_dr_p ta_vgate ta_src_p ta_in sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 20 nA; W/L 16 sets the tail VSD, 64 um2 for matching
@@ -145,26 +145,25 @@ xflip_n2_bot ta_mid_fn2 ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0
 xflip_n3_top ta_flip ta_dr_n ta_mid_fn3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 5 nA, unit
 xflip_n3_bot ta_mid_fn3 ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 5 nA, unit
 
-* The pfet units are an 8/1 upper device over a 2/4 lower device (ratio 16, about 90 mV
-* on the lower device). Note that their VSG reaches 0.48 V at ss_cold, which leaves
-* xflip_n with under 0.1 V there.
+* The pfet units are an 8/1 upper device over an 8/4 lower device (ratio 4, about 40 mV
+* on the lower device).
 
 * TA flip diode, 3 units
 xflip_p1_top ta_flip ta_flip ta_mid_fp1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, upper device of the unit
-xflip_p1_bot ta_mid_fp1 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, lower device; 8 um2 for pfet matching
+xflip_p1_bot ta_mid_fp1 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, lower device; W/L 2 keeps xflip_n out of triode at ss, 0 C up to 30 nA of ib_ta
 xflip_p2_top ta_flip ta_flip ta_mid_fp2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit
-xflip_p2_bot ta_mid_fp2 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
+xflip_p2_bot ta_mid_fp2 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
 xflip_p3_top ta_flip ta_flip ta_mid_fp3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit
-xflip_p3_bot ta_mid_fp3 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
+xflip_p3_bot ta_mid_fp3 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
 
 * TA output source, 4 units
 xsource_1_top ota ta_flip ta_mid_so1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit of the 20 nA source
-xsource_1_bot ta_mid_so1 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
+xsource_1_bot ta_mid_so1 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
 xsource_2_top ota ta_flip ta_mid_so2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit
-xsource_2_bot ta_mid_so2 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
+xsource_2_bot ta_mid_so2 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
 xsource_3_top ota ta_flip ta_mid_so3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit
-xsource_3_bot ta_mid_so3 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
+xsource_3_bot ta_mid_so3 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
 xsource_4_top ota ta_flip ta_mid_so4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit
-xsource_4_bot ta_mid_so4 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
+xsource_4_bot ta_mid_so4 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
 
 .ends ddta
