@@ -34,9 +34,9 @@ xcopy_p1_bot copy_mid1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.6
 xcopy_p2_top nref ibias copy_mid2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device of the unit
 xcopy_p2_bot copy_mid2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit
 
-* copy into the TA reference, 10 nA; its upper device is 9 times a unit's, so copy_ta_mid sits a
-* PTAT 0.14 to 0.17 V below vdd for the shunt wells below
-xcopy_ta_top ntaref ibias copy_ta_mid vdd sky130_fd_pr__pfet_01v8_lvt w=146 l=1 ad=42.34 as=42.34 pd=292.58 ps=292.58   ; W/L 73 times the lower device, for the shunt well bias
+* Copy into the TA reference, 10 nA. Its upper device is 150 times the lower one by W/L, so
+* copy_ta_mid sits 0.15 to 0.18 V below vdd, nearly PTAT, and biases the shunt wells below.
+xcopy_ta_top ntaref ibias copy_ta_mid vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=2 ad=174 as=174 pd=1200.58 ps=1200.58   ; W/L 150 times the lower device, for the shunt well bias
 xcopy_ta_bot copy_ta_mid ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit
 
 * DDA reference diode, four units of 5 nA
@@ -72,16 +72,17 @@ xtaref_n2_top ntaref ntaref taref_mid2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 
 xtaref_n2_bot taref_mid2 ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA unit, L=16 for matching
 
 * core TA sinks; TA1 and TA2 must match because g1/g2 sets Q_core
-xta1_top ib_ta1 ntaref ta1_mid vss sky130_fd_pr__nfet_01v8_lvt w=136 l=2 ad=39.44 as=39.44 pd=272.58 ps=272.58   ; upper device, 8.5 units by width
-xta1_bot ta1_mid ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=68 l=16 ad=19.72 as=19.72 pd=136.58 ps=136.58   ; 42 nA, 8.5 units, sets fc_tt with the shunt
-xta2_top ib_ta2 ntaref ta2_mid vss sky130_fd_pr__nfet_01v8_lvt w=136 l=2 ad=39.44 as=39.44 pd=272.58 ps=272.58   ; upper device, the same as xta1_top
-xta2_bot ta2_mid ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=68 l=16 ad=19.72 as=19.72 pd=136.58 ps=136.58   ; 42 nA, the same as xta1_bot
+xta1_top ib_ta1 ntaref ta1_mid vss sky130_fd_pr__nfet_01v8_lvt w=139 l=2 ad=40.31 as=40.31 pd=278.58 ps=278.58   ; upper device, 8.7 units by width
+xta1_bot ta1_mid ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=69.5 l=16 ad=20.155 as=20.155 pd=139.58 ps=139.58   ; 43 nA, 8.7 units, sets fc_tt through the shunt split
+xta2_top ib_ta2 ntaref ta2_mid vss sky130_fd_pr__nfet_01v8_lvt w=139 l=2 ad=40.31 as=40.31 pd=278.58 ps=278.58   ; upper device, the same as xta1_top
+xta2_bot ta2_mid ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=69.5 l=16 ad=20.155 as=20.155 pd=139.58 ps=139.58   ; 43 nA, the same as xta1_bot
 
 * The core TA's g per unit of current rises about 11% from 0 to 70 C with the body factor of its
 * bulk-driven pair. Each sink is shared between the ddta's TA reference and a shunt pfet whose
 * well is forward-biased by copy_ta_mid, so the shunt's share grows with the same body factor
-* and the TA gets 3.5% more than PTAT at ss, 0 C and 1.4% less at ff, 70 C.
-xshunt1 ib_ta1 ib_ta1 vdd copy_ta_mid sky130_fd_pr__pfet_01v8_lvt w=56 l=8 ad=16.24 as=16.24 pd=112.58 ps=112.58   ; takes 38 of the 42 nA; L=8 as in the ddta's TA reference
+* and the TA gets 2 to 3% more than PTAT at 0 C and 1.5 to 2% less at 70 C.
+xshunt1 ib_ta1 ib_ta1 vdd copy_ta_mid sky130_fd_pr__pfet_01v8_lvt w=56 l=8 ad=16.24 as=16.24 pd=112.58 ps=112.58   ; takes 39 of the 43 nA; L=8 as in the ddta's TA reference
 xshunt2 ib_ta2 ib_ta2 vdd copy_ta_mid sky130_fd_pr__pfet_01v8_lvt w=56 l=8 ad=16.24 as=16.24 pd=112.58 ps=112.58   ; the same as xshunt1
+
 
 .ends bias
