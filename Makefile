@@ -5,10 +5,10 @@ PYTHON ?= python3
 TYPICAL_BENCHES := fc tone thd noise power
 
 # control currents of the 0.8 kHz setting, from the Q-hold law at tt (printed by the tuning bench)
-ICTL_F_800 := 1.6n
-ICTL_Q_800 := 2.13n
+ICTL_F_800 := 1.81n
+ICTL_Q_800 := 2.25n
 
-.PHONY: all schematic typical test pytest signoff input-device bulk-op offset-low crossings clean
+.PHONY: all schematic typical test pytest signoff input-device bulk-op offset-low crossings fc-factors tuning-corners clean
 
 all: schematic
 
@@ -69,6 +69,24 @@ offset-low: schematic
 
 crossings: schematic
 	sim/crossings.sh build/crossings
+
+# The centre's factors at the five corners of the configuration: core TA g (replica), the TA1
+# reference current, A1, the follower gains at 1 kHz and one MIM unit, with fc by formula
+# (ideal followers, then with x1 and x2's gains) beside the AC peak
+fc-factors: schematic
+	sim/fc_factors.sh build/review/fc_factors
+
+# The retuning sweep at the slow and fast corners, then the voltage left at the control pins
+# at ss, 0 C, 0.57 V over the control currents
+TUNING_CORNERS := ss_cold ff_hot
+tuning-corners: schematic
+	@for corner in $(TUNING_CORNERS); do \
+	  echo "== tuning at $$corner"; \
+	  $(SIGNOFF) sim $(CONFIG) tuning --corner $$corner --out build/review/tuning_corners/$$corner \
+	    | grep -oE '(f_core|fc_min_hz|fc_max_hz|q_drift_pct|ictl_f_na_1600|ictl_f_na_1700)=[-0-9.e+]+' || exit 1; \
+	done
+	@echo "== control pins at ss, 0 C, 0.57 V"
+	@sim/run.sh build/review/pin_headroom sim/pin_headroom.sp ss 0 0.57 high high
 
 clean:
 	rm -rf build

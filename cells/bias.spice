@@ -34,9 +34,8 @@ xcopy_p1_bot copy_mid1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.6
 xcopy_p2_top nref ibias copy_mid2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device of the unit
 xcopy_p2_bot copy_mid2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit
 
-* Copy into the TA reference, 10 nA. Its upper device is 150 times the lower one by W/L, so
-* copy_ta_mid sits 0.15 to 0.18 V below vdd, nearly PTAT, and biases the shunt wells below.
-xcopy_ta_top ntaref ibias copy_ta_mid vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=2 ad=174 as=174 pd=1200.58 ps=1200.58   ; W/L 150 times the lower device, for the shunt well bias
+* copy into the TA reference, 10 nA
+xcopy_ta_top ntaref ibias copy_ta_mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device of the unit
 xcopy_ta_bot copy_ta_mid ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit
 
 * DDA reference diode, four units of 5 nA
@@ -72,17 +71,25 @@ xtaref_n2_top ntaref ntaref taref_mid2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 
 xtaref_n2_bot taref_mid2 ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA unit, L=16 for matching
 
 * core TA sinks; TA1 and TA2 must match because g1/g2 sets Q_core
-xta1_top ib_ta1 ntaref ta1_mid vss sky130_fd_pr__nfet_01v8_lvt w=139 l=2 ad=40.31 as=40.31 pd=278.58 ps=278.58   ; upper device, 8.7 units by width
-xta1_bot ta1_mid ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=69.5 l=16 ad=20.155 as=20.155 pd=139.58 ps=139.58   ; 43 nA, 8.7 units, sets fc_tt through the shunt split
-xta2_top ib_ta2 ntaref ta2_mid vss sky130_fd_pr__nfet_01v8_lvt w=139 l=2 ad=40.31 as=40.31 pd=278.58 ps=278.58   ; upper device, the same as xta1_top
-xta2_bot ta2_mid ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=69.5 l=16 ad=20.155 as=20.155 pd=139.58 ps=139.58   ; 43 nA, the same as xta1_bot
+xta1_top ib_ta1 ntaref ta1_mid vss sky130_fd_pr__nfet_01v8_lvt w=155 l=2 ad=44.95 as=44.95 pd=310.58 ps=310.58   ; upper device, 9.7 units by width
+xta1_bot ta1_mid ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=77.5 l=16 ad=22.475 as=22.475 pd=155.58 ps=155.58   ; 48 nA, 9.7 units, sets fc_tt through the shunt split
+xta2_top ib_ta2 ntaref ta2_mid vss sky130_fd_pr__nfet_01v8_lvt w=155 l=2 ad=44.95 as=44.95 pd=310.58 ps=310.58   ; upper device, the same as xta1_top
+xta2_bot ta2_mid ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=77.5 l=16 ad=22.475 as=22.475 pd=155.58 ps=155.58   ; 48 nA, the same as xta1_bot
 
 * The core TA's g per unit of current rises about 11% from 0 to 70 C with the body factor of its
 * bulk-driven pair. Each sink is shared between the ddta's TA reference and a shunt pfet whose
-* well is forward-biased by copy_ta_mid, so the shunt's share grows with the same body factor
-* and the TA gets 2 to 3% more than PTAT at 0 C and 1.5 to 2% less at 70 C.
-xshunt1 ib_ta1 ib_ta1 vdd copy_ta_mid sky130_fd_pr__pfet_01v8_lvt w=56 l=8 ad=16.24 as=16.24 pd=112.58 ps=112.58   ; takes 39 of the 43 nA; L=8 as in the ddta's TA reference
-xshunt2 ib_ta2 ib_ta2 vdd copy_ta_mid sky130_fd_pr__pfet_01v8_lvt w=56 l=8 ad=16.24 as=16.24 pd=112.58 ps=112.58   ; the same as xshunt1
+* well is forward-biased by a PTAT voltage, so the shunt's share grows with the same body factor
+* and the TA gets about 5% more than PTAT at 0 C and 6 to 10% less at 70 C.
+xshunt1 ib_ta1 ib_ta1 vdd vshunt sky130_fd_pr__pfet_01v8_lvt w=56 l=8 ad=16.24 as=16.24 pd=112.58 ps=112.58   ; takes 44 of the 48 nA; L=8 as in the ddta's TA reference
+xshunt2 ib_ta2 ib_ta2 vdd vshunt sky130_fd_pr__pfet_01v8_lvt w=56 l=8 ad=16.24 as=16.24 pd=112.58 ps=112.58   ; the same as xshunt1
 
+* Shunt well bias, vshunt = vdd - n Ut ln(200), about 0.17 V at 27 C. The follower runs 1 nA at a
+* density 200 times below xwell_diode's; its own well sits on its source, and the 1 nA keeps the
+* forward junction current of the shunt wells (tens of pA at 70 C) from pulling vshunt.
+xwell_sink well_gate nref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=16 ad=0.464 as=0.464 pd=3.78 ps=3.78   ; 1 nA, a fifth of a DDA reference unit
+xwell_diode well_gate well_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 1 nA at 0.5 nA per square, weak inversion
+xwell_source vshunt ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78   ; 1 nA, a tenth of an ibias unit
+xwell_follower_1 vss well_gate vshunt vshunt sky130_fd_pr__pfet_01v8_lvt w=800 l=4 ad=232 as=232 pd=1600.58 ps=1600.58   ; 0.5 nA; W/L 400 in all, split at the model's 1 mm width limit; L=4 against DIBL
+xwell_follower_2 vss well_gate vshunt vshunt sky130_fd_pr__pfet_01v8_lvt w=800 l=4 ad=232 as=232 pd=1600.58 ps=1600.58   ; 0.5 nA, the other half of the follower
 
 .ends bias

@@ -33,7 +33,7 @@ xcap_unit cap_top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .control
 save v(out) v(in) v(vcm) v(xdut.va1) v(xdut.va2) v(xdut.vo) v(xdut.v1) v(w1) v(w2) v(w4) v(ibias) v(ictl_f) v(ictl_q)
-save v(vdd) v(xbias_r.copy_ta_mid) i(vib_ta1) i(vib_ta2) i(vout_1) i(vout_2) i(vcap) v(ta1_r) v(ta2_r)
+save v(vdd) v(xbias_r.vshunt) i(vib_ta1) i(vib_ta2) i(vout_1) i(vout_2) i(vcap) v(ta1_r) v(ta2_r)
 
 op
 let ib_ta1_na = -i(vib_ta1)*1e9
@@ -42,8 +42,8 @@ let vds_ta1_mv = v(ta1_r)*1e3
 let v_ibias_mv = v(ibias)*1e3
 let v_ictl_f_mv = v(ictl_f)*1e3
 let v_ictl_q_mv = v(ictl_q)*1e3
-let vfb_mv = (v(vdd) - v(xbias_r.copy_ta_mid))*1e3
-print vfb_mv ib_ta1_na ib_ta2_na vds_ta1_mv v_ibias_mv v_ictl_f_mv v_ictl_q_mv
+let shunt_well_mv = (v(vdd) - v(xbias_r.vshunt))*1e3
+print shunt_well_mv ib_ta1_na ib_ta2_na vds_ta1_mv v_ibias_mv v_ictl_f_mv v_ictl_q_mv
 
 * shadow gains at 100 Hz, as the tuning bench reads them
 ac lin 1 100 100
