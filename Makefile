@@ -83,7 +83,8 @@ tuning-corners: schematic
 	@for corner in $(TUNING_CORNERS); do \
 	  echo "== tuning at $$corner"; \
 	  $(SIGNOFF) sim $(CONFIG) tuning --corner $$corner --out build/review/tuning_corners/$$corner \
-	    | grep -oE '(f_core|fc_min_hz|fc_max_hz|q_drift_pct|ictl_f_na_1600|ictl_f_na_1700)=[-0-9.e+]+' || exit 1; \
+	    | grep -oE '(f_core|ictl_f_na_1600|ictl_q_na_1600)=[-0-9.e+]+' || exit 1; \
+	  grep -E '^(q_drift|tuning_low|tuning_high),' build/review/tuning_corners/$$corner/spec/values.csv | cut -d, -f1,3,4; \
 	done
 	@echo "== control pins at ss, 0 C, 0.57 V"
 	@sim/run.sh build/review/pin_headroom sim/pin_headroom.sp ss 0 0.57 high high

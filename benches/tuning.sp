@@ -35,8 +35,8 @@ foreach f_set 780 800 900 1000 1200 1400 1600 1700
   let a2 = ($q_core/$q_target)*sqrt(1 + a1) - 1
   set a1 = $&a1
   set a2 = $&a2
-  let i_f = $a1/7e7
-  let i_q = $a2/7e7
+  let i_f = $a1/3.5e8
+  let i_q = $a2/1.75e8
   set i_f = $&i_f
   set i_q = $&i_q
   repeat 4

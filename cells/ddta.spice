@@ -75,16 +75,16 @@ xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, set by the x3 phase mar
 xnull cz w vss sky130_fd_pr__res_xhigh_po_0p35 l=160 ; about 1.18 MOhm, zero placed for the x3 margin
 
 * TA bias reference
-xref       ib_ta ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58     ; ib_ta (4.4 nA at 27 C); W/L 2 keeps the pin 0.1 V above vss at ss, 0 C
+xref       ib_ta ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58     ; ib_ta (4.4 nA at 27 C); W/L 4 keeps a control pin 0.1 V above vss at 20 nA at ss, 0 C
 
 * TA tails
-xtail_p    ta_src_p ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58   ; 4 x ib_ta; L=8 for tail ro at 0.1 V VSD
-xtail_n    ta_src_n ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58   ; matched to xtail_p
+xtail_p    ta_src_p ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=8 ad=37.12 as=37.12 pd=256.58 ps=256.58   ; 4 x ib_ta; L=8 for tail ro at 0.1 V VSD
+xtail_n    ta_src_n ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=8 ad=37.12 as=37.12 pd=256.58 ps=256.58   ; matched to xtail_p
 
 * The pair gates get their own copy of the ib_ta level (ta_vgate). Tied straight to ib_ta,
 * the gate-to-bulk capacitance of xin_p couples ta_in into the tail gates, and that
 * modulation gives 0.8% HD2 in quadrature at 1 kHz.
-xgate_copy ta_gate_n ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; 3.2 nA at tt, 0.7 of xref
+xgate_copy ta_gate_n ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58     ; 3.2 nA at tt, 0.7 of xref
 xgate_diode ta_gate_n ta_gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 3.2 nA
 xgate_sink ta_vgate ta_gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; 3.2 nA, matched to xgate_diode
 xgate_ref  ta_vgate ta_vgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 3.2 nA; at twice xgate_copy's density, so ta_vgate sits below ib_ta and the tails keep 0.1 V
