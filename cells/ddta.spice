@@ -145,25 +145,26 @@ xflip_n2_bot ta_mid_fn2 ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0
 xflip_n3_top ta_flip ta_dr_n ta_mid_fn3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 5 nA, unit
 xflip_n3_bot ta_mid_fn3 ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 5 nA, unit
 
-* The pfet units are an 8/1 upper device over an 8/4 lower device (ratio 4, about 40 mV
-* on the lower device).
+* The pfet units are a 16/0.5 upper device over an 8/4 lower device (ratio 16, about 70 mV
+* on the lower device). The lower device's W/L of 2 keeps xflip_n out of triode at ss_cold
+* up to 30 nA of ib_ta, which the centre stage needs for 1.6 kHz there.
 
 * TA flip diode, 3 units
-xflip_p1_top ta_flip ta_flip ta_mid_fp1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, upper device of the unit
-xflip_p1_bot ta_mid_fp1 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, lower device; W/L 2 keeps xflip_n out of triode at ss, 0 C up to 30 nA of ib_ta
-xflip_p2_top ta_flip ta_flip ta_mid_fp2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit
+xflip_p1_top ta_flip ta_flip ta_mid_fp1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 5 nA, upper device of the unit
+xflip_p1_bot ta_mid_fp1 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, lower device; 32 um2 for pfet matching
+xflip_p2_top ta_flip ta_flip ta_mid_fp2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 5 nA, unit
 xflip_p2_bot ta_mid_fp2 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
-xflip_p3_top ta_flip ta_flip ta_mid_fp3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit
+xflip_p3_top ta_flip ta_flip ta_mid_fp3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 5 nA, unit
 xflip_p3_bot ta_mid_fp3 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
 
 * TA output source, 4 units
-xsource_1_top ota ta_flip ta_mid_so1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit of the 20 nA source
+xsource_1_top ota ta_flip ta_mid_so1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 5 nA, unit of the 20 nA source
 xsource_1_bot ta_mid_so1 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
-xsource_2_top ota ta_flip ta_mid_so2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit
+xsource_2_top ota ta_flip ta_mid_so2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 5 nA, unit
 xsource_2_bot ta_mid_so2 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
-xsource_3_top ota ta_flip ta_mid_so3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit
+xsource_3_top ota ta_flip ta_mid_so3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 5 nA, unit
 xsource_3_bot ta_mid_so3 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
-xsource_4_top ota ta_flip ta_mid_so4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 nA, unit
+xsource_4_top ota ta_flip ta_mid_so4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 5 nA, unit
 xsource_4_bot ta_mid_so4 ta_flip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
 
 .ends ddta

@@ -8,9 +8,9 @@ rsource src in 10k
 xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 genshade_core
 cload out 0 2p
 
-* Replica of the core TA bias and of TA1 and TA2, each TA driven on ta_in and held at its own
-* vcm on ota, so the source current is the TA's output current. Its own vcm divider keeps the
-* replicas' well currents off the filter's vcm.
+* Replica of the core TA bias and of TA1 and TA2 on their own vcm divider, each TA driven on
+* ta_in against it. Each output is held at VDD/2 by a source to ground, so that the output
+* current, which the source measures, stays off the divider.
 bibias_r ibias_r 0 i=ibias_nom*(temper+273.15)/300.15*(1-exp(-max(v(ibias_r),0)/20m))
 xbias_r ibias_r dda1_r dda2_r dda3_r dda4_r ta1_r ta2_r vdd 0 bias
 xvcm_r vcm_r vdd 0 vcm
@@ -18,8 +18,8 @@ vib_ta1 ta1_r ta1_x dc 0
 vib_ta2 ta2_r ta2_x dc 0
 vdrive_1 in1_r vcm_r dc 0 ac 1
 vdrive_2 in2_r vcm_r dc 0 ac 1
-vout_1 ota1_r vcm_r dc 0
-vout_2 ota2_r vcm_r dc 0
+vout_1 ota1_r 0 dc {vdd/2}
+vout_2 ota2_r 0 dc {vdd/2}
 xta1_r vcm_r vcm_r w1_r w1_r w1_r in1_r ota1_r dda1_r ta1_x vcm_r vdd 0 bp1_r bm1_r ddta
 xta2_r vcm_r vcm_r w2_r w2_r w2_r in2_r ota2_r dda2_r ta2_x vcm_r vdd 0 bp2_r bm2_r ddta
 cbp1_r bp1_r 0 100f
