@@ -8,7 +8,7 @@ TYPICAL_BENCHES := fc tone thd noise power
 ICTL_F_800 := 1.81n
 ICTL_Q_800 := 2.25n
 
-.PHONY: all schematic typical test pytest signoff input-device bulk-op offset-low crossings fc-factors tuning-corners clean
+.PHONY: all schematic typical test pytest signoff input-device bulk-op offset-low crossings fc-factors tuning-corners ddta-blocks clean
 
 all: schematic
 
@@ -88,6 +88,22 @@ tuning-corners: schematic
 	done
 	@echo "== control pins at ss, 0 C, 0.57 V"
 	@sim/run.sh build/review/pin_headroom sim/pin_headroom.sp ss 0 0.57 high high
+
+# Block benches of the ddta on the core TA bias at tt: the TA's g over +-150 mV and its output
+# resistance, x1's follower with 100 mV at 1 kHz, the DDA and TA offsets over 30 fixed mismatch
+# seeds, and the TA's g against its PTAT bias at tt, ss_cold and ff_hot
+ddta-blocks: schematic
+	@echo "== TA g against input, output resistance"
+	@sim/run.sh build/review/ta_block sim/ta_block.sp tt 27 0.60
+	@echo "== x1 follower, 100 mV peak at 1 kHz"
+	@sim/run.sh build/review/follower_thd sim/follower_thd.sp tt 27 0.60
+	@grep -o 'THD: [0-9.e+-]* %' build/review/follower_thd/run.log
+	@echo "== offsets, 30 seeds"
+	@sim/block_offsets.sh build/review/block_offsets
+	@for corner in "tt 27 0.60" "ss 0 0.57" "ff 70 0.63"; do \
+	  set -- $$corner; echo "== TA g against its bias at $$*"; \
+	  sim/run.sh build/review/ta_gm/$$1 sim/ta_gm.sp $$@ | paste -d' ' - - - - - - - - || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,14 +1,14 @@
-ddta TA transconductance: g at vcm per unit of PTAT bias (named by its 27 C value), and g over +-150 mV of input
-.param ib_ta_nom=4.4n ib_dda_nom=15n vin=0
+ddta TA transconductance at vcm against its PTAT bias current (named by its 27 C value)
+.param ib_ta_nom=4.4n ib_dda_nom=15n
 
-* supply and the block's own references; a block bench may use ideal sources
+* supply and ideal references for the block alone
 vsupply vdd 0 dc {vdd}
 vcm vcm 0 dc {vdd/2}
 bib_ta ib_ta 0 i=ib_ta_nom*(temper+273.15)/300.15*(1-exp(-max(v(ib_ta),0)/20m))
 bib_dda ib_dda 0 i=ib_dda_nom*(temper+273.15)/300.15*(1-exp(-max(v(ib_dda),0)/20m))
 
 * TA input against vcm, output held at vcm so the source current is the TA's
-vdrive ta_in vcm dc {vin} ac 1
+vdrive ta_in vcm dc 0 ac 1
 vout ota vcm dc 0
 
 * the DDA part closed as a follower at vcm
