@@ -5,8 +5,8 @@ PYTHON ?= python3
 TYPICAL_BENCHES := fc tone thd noise power
 
 # control currents of the 0.8 kHz setting, from the Q-hold law at tt (printed by the tuning bench)
-ICTL_F_800 := 1.81n
-ICTL_Q_800 := 2.25n
+ICTL_F_800 := 0.99n
+ICTL_Q_800 := 1.31n
 
 .PHONY: all schematic typical test pytest signoff input-device bulk-op offset-low crossings fc-factors tuning-corners ddta-blocks clean
 
