@@ -5,10 +5,10 @@ PYTHON ?= python3
 TYPICAL_BENCHES := fc tone thd noise power
 
 # control currents of the 0.8 kHz setting, from the Q-hold law at tt (printed by the tuning bench)
-ICTL_F_800 := 1.6n
-ICTL_Q_800 := 2.13n
+ICTL_F_800 := 0.99n
+ICTL_Q_800 := 1.31n
 
-.PHONY: all schematic layout typical test pytest signoff input-device bulk-op offset-low mismatch-fc crossings clean
+.PHONY: all schematic layout typical test pytest signoff input-device bulk-op offset-low mismatch-fc crossings fc-factors tuning-corners ddta-blocks clean
 
 all: schematic layout
 
@@ -99,6 +99,41 @@ mismatch-fc: schematic
 
 crossings: schematic
 	sim/crossings.sh build/crossings
+
+# The centre's factors at the five corners of the configuration: core TA g (replica), the TA1
+# reference current, A1, the follower gains at 1 kHz and one MIM unit, with fc by formula
+# (ideal followers, then with x1 and x2's gains) beside the AC peak
+fc-factors: schematic
+	sim/fc_factors.sh build/review/fc_factors
+
+# The retuning sweep at the slow and fast corners, then the voltage left at the control pins
+# at ss, 0 C, 0.57 V over the control currents
+TUNING_CORNERS := ss_cold ff_hot
+tuning-corners: schematic
+	@for corner in $(TUNING_CORNERS); do \
+	  echo "== tuning at $$corner"; \
+	  $(SIGNOFF) sim $(CONFIG) tuning --corner $$corner --out build/review/tuning_corners/$$corner \
+	    | grep -oE '(f_core|ictl_f_na_1600|ictl_q_na_1600)=[-0-9.e+]+' || exit 1; \
+	  grep -E '^(q_drift|tuning_low|tuning_high),' build/review/tuning_corners/$$corner/spec/values.csv | cut -d, -f1,3,4; \
+	done
+	@echo "== control pins at ss, 0 C, 0.57 V"
+	@sim/run.sh build/review/pin_headroom sim/pin_headroom.sp ss 0 0.57 high high
+
+# Block benches of the ddta on the core TA bias at tt: the TA's g over +-150 mV and its output
+# resistance, x1's follower with 100 mV at 1 kHz, the DDA and TA offsets over 30 fixed mismatch
+# seeds, and the TA's g against its PTAT bias at tt, ss_cold and ff_hot
+ddta-blocks: schematic
+	@echo "== TA g against input, output resistance"
+	@sim/run.sh build/review/ta_block sim/ta_block.sp tt 27 0.60
+	@echo "== x1 follower, 100 mV peak at 1 kHz"
+	@sim/run.sh build/review/follower_thd sim/follower_thd.sp tt 27 0.60
+	@grep -o 'THD: [0-9.e+-]* %' build/review/follower_thd/run.log
+	@echo "== offsets, 30 seeds"
+	@sim/block_offsets.sh build/review/block_offsets
+	@for corner in "tt 27 0.60" "ss 0 0.57" "ff 70 0.63"; do \
+	  set -- $$corner; echo "== TA g against its bias at $$*"; \
+	  sim/run.sh build/review/ta_gm/$$1 sim/ta_gm.sp $$@ | paste -d' ' - - - - - - - - || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,50 +1,95 @@
 * bias: ibias mirrored to the four DDAs and the two core TAs
 .subckt bias ibias ib_dda1 ib_dda2 ib_dda3 ib_dda4 ib_ta1 ib_ta2 vdd vss
 
+* Every pfet on the ibias line, and every nfet of the core TA references, is a self-cascode unit:
+* a long lower device under an upper device of 8 times its W/L, with a shared gate. The upper
+* device holds the lower one at the same drain voltage in the diode and in each copy, because
+* the TA sinks sit 0.2 V lower than their diode at ss, 0 C and 0.3 V higher at ff, 70 C.
+
 * ibias diode, 10 units of 10 nA
-xref_p1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit; W/L of 20 in all; L=8 so the copies lose under 3% to their lower VSD
-xref_p2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xref_p3 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xref_p4 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xref_p5 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xref_p6 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xref_p7 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xref_p8 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xref_p9 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xref_p10 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xref_p1_top ibias ibias ref_mid1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p1_bot ref_mid1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p2_top ibias ibias ref_mid2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p2_bot ref_mid2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p3_top ibias ibias ref_mid3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p3_bot ref_mid3 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p4_top ibias ibias ref_mid4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p4_bot ref_mid4 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p5_top ibias ibias ref_mid5 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p5_bot ref_mid5 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p6_top ibias ibias ref_mid6 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p6_bot ref_mid6 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p7_top ibias ibias ref_mid7 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p7_bot ref_mid7 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p8_top ibias ibias ref_mid8 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p8_bot ref_mid8 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p9_top ibias ibias ref_mid9 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p9_bot ref_mid9 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
+xref_p10_top ibias ibias ref_mid10 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xref_p10_bot ref_mid10 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit, L=8 for matching
 
-* copy into the nfet reference, 20 nA
-xcopy_p1 nref ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA
-xcopy_p2 nref ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA
+* copy into the DDA reference, 20 nA
+xcopy_p1_top nref ibias copy_mid1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device of the unit
+xcopy_p1_bot copy_mid1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit
+xcopy_p2_top nref ibias copy_mid2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device of the unit
+xcopy_p2_bot copy_mid2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit
 
-* nfet reference diode, four units of 5 nA
+* copy into the TA reference, 10 nA
+xcopy_ta_top ntaref ibias copy_ta_mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device of the unit
+xcopy_ta_bot copy_ta_mid ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 10 nA unit
+
+* DDA reference diode, four units of 5 nA
 xref_n1 nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA unit; L=16 against DIBL, because the outputs sit 0.15 V from the diode voltage
-xref_n2 nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xref_n3 nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xref_n4 nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref_n2 nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA unit
+xref_n3 nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA unit
+xref_n4 nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA unit
 
 * DDA references, three units each and nine for x3
 xdda1_n1 ib_dda1 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 15 nA
-xdda1_n2 ib_dda1 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda1_n3 ib_dda1 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdda1_n2 ib_dda1 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda1_n3 ib_dda1 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
 xdda2_n1 ib_dda2 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 15 nA
-xdda2_n2 ib_dda2 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda2_n3 ib_dda2 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdda2_n2 ib_dda2 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda2_n3 ib_dda2 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
 xdda4_n1 ib_dda4 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 15 nA
-xdda4_n2 ib_dda4 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda4_n3 ib_dda4 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdda4_n2 ib_dda4 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda4_n3 ib_dda4 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
 xdda3_n1 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 45 nA, x3 carries the output load and sets the noise
-xdda3_n2 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda3_n3 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda3_n4 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda3_n5 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda3_n6 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda3_n7 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda3_n8 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdda3_n9 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdda3_n2 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda3_n3 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda3_n4 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda3_n5 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda3_n6 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda3_n7 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda3_n8 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
+xdda3_n9 ib_dda3 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit
 
-* core TA references; TA1 and TA2 must match because g1/g2 sets Q_core
-xta1_n1 ib_ta1 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58   ; 4.4 nA, 7/8 of a unit by width, for f_core near 0.72 kHz
-xta2_n1 ib_ta2 nref vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58   ; 4.4 nA, the same as xta1_n1
+* TA reference diode, two units of 5 nA
+xtaref_n1_top ntaref ntaref taref_mid1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xtaref_n1_bot taref_mid1 ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA unit, L=16 for matching
+xtaref_n2_top ntaref ntaref taref_mid2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; upper device, W/L 8 times the lower one
+xtaref_n2_bot taref_mid2 ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA unit, L=16 for matching
+
+* core TA sinks; TA1 and TA2 must match because g1/g2 sets Q_core
+xta1_top ib_ta1 ntaref ta1_mid vss sky130_fd_pr__nfet_01v8_lvt w=155 l=2 ad=44.95 as=44.95 pd=310.58 ps=310.58   ; upper device, 9.7 units by width
+xta1_bot ta1_mid ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=77.5 l=16 ad=22.475 as=22.475 pd=155.58 ps=155.58   ; 48 nA, 9.7 units, sets the centre through the shunt split
+xta2_top ib_ta2 ntaref ta2_mid vss sky130_fd_pr__nfet_01v8_lvt w=155 l=2 ad=44.95 as=44.95 pd=310.58 ps=310.58   ; upper device, the same as xta1_top
+xta2_bot ta2_mid ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=77.5 l=16 ad=22.475 as=22.475 pd=155.58 ps=155.58   ; 48 nA, the same as xta1_bot
+
+* The core TA's g per unit of current rises about 11% from 0 to 70 C with the body factor of its
+* bulk-driven pair. Each sink is shared between the ddta's TA reference and a shunt pfet whose
+* well is forward-biased by a PTAT voltage, so the shunt's share grows with the same body factor
+* and the TA gets about 5% more than PTAT at 0 C and 6 to 10% less at 70 C.
+xshunt1 ib_ta1 ib_ta1 vdd vshunt sky130_fd_pr__pfet_01v8_lvt w=112 l=8 ad=32.48 as=32.48 pd=224.58 ps=224.58   ; takes 44 of the 48 nA; L=8 as in the ddta's TA reference
+xshunt2 ib_ta2 ib_ta2 vdd vshunt sky130_fd_pr__pfet_01v8_lvt w=112 l=8 ad=32.48 as=32.48 pd=224.58 ps=224.58   ; the same as xshunt1
+
+* Shunt well bias, vshunt = vdd - n Ut ln(200), about 0.17 V at 27 C. The follower runs 1 nA at a
+* density 200 times below xwell_diode's; its own well sits on its source, and the 1 nA keeps the
+* forward junction current of the shunt wells (tens of pA at 70 C) from pulling vshunt.
+xwell_sink well_gate nref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=16 ad=0.464 as=0.464 pd=3.78 ps=3.78   ; 1 nA, a fifth of a DDA reference unit
+xwell_diode well_gate well_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 1 nA at 0.5 nA per square, weak inversion
+xwell_source vshunt ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78   ; 1 nA, a tenth of an ibias unit
+xwell_follower_1 vss well_gate vshunt vshunt sky130_fd_pr__pfet_01v8_lvt w=800 l=4 ad=232 as=232 pd=1600.58 ps=1600.58   ; 0.5 nA; W/L 400 in all, split at the model's 1 mm width limit; L=4 against DIBL
+xwell_follower_2 vss well_gate vshunt vshunt sky130_fd_pr__pfet_01v8_lvt w=800 l=4 ad=232 as=232 pd=1600.58 ps=1600.58   ; 0.5 nA, the other half of the follower
 
 .ends bias
