@@ -35,12 +35,22 @@ let e34 = (e3 + e4 + abs(e3 - e4))/2
 let error_mv = (e12 + e34 + abs(e12 - e34))/2
 print error_mv
 
-* follower gains at 100 Hz and 1 kHz, each against what its inputs ask for
+* Follower gains at 100 Hz and 1 kHz, taken as 1 minus the output's error against what the inputs
+* ask for, as a share of the largest input signal. x2's three inputs nearly cancel at 100 Hz
+* (v1 + in - va2 is about 1% of v1 and in there), so its plain ratio w2 / (v1 + in - va2) turns a
+* 0.1% weighting error between two inputs into 10%; the ratios are printed beside for reading.
 ac dec 1 100 1k
-let gain_1 = mag(v(w1)/(2*v(vcm) - v(xdut.va1)))
-let gain_2 = mag(v(w2)/(v(xdut.v1) + v(in) - v(xdut.va2)))
-let gain_3 = mag(v(out)/v(xdut.vo))
-let gain_4 = mag(v(w4)/v(xdut.vo))
+let scale_1 = (mag(v(xdut.va1)) + mag(v(w1)) + abs(mag(v(xdut.va1)) - mag(v(w1))))/2
+let scale_2a = (mag(v(xdut.v1)) + mag(v(in)) + abs(mag(v(xdut.v1)) - mag(v(in))))/2
+let scale_2b = (mag(v(xdut.va2)) + mag(v(w2)) + abs(mag(v(xdut.va2)) - mag(v(w2))))/2
+let scale_2 = (scale_2a + scale_2b + abs(scale_2a - scale_2b))/2
+let scale_3 = (mag(v(xdut.vo)) + mag(v(out)) + abs(mag(v(xdut.vo)) - mag(v(out))))/2
+let scale_4 = (mag(v(xdut.vo)) + mag(v(w4)) + abs(mag(v(xdut.vo)) - mag(v(w4))))/2
+let gain_1 = 1 - mag(v(w1) - (2*v(vcm) - v(xdut.va1)))/scale_1
+let gain_2 = 1 - mag(v(w2) - (v(xdut.v1) + v(in) - v(xdut.va2)))/scale_2
+let gain_3 = 1 - mag(v(out) - v(xdut.vo))/scale_3
+let gain_4 = 1 - mag(v(w4) - v(xdut.vo))/scale_4
+let ratio_2 = mag(v(w2)/(v(xdut.v1) + v(in) - v(xdut.va2)))
 let gain_1_100 = gain_1[0]
 let gain_1_1k = gain_1[1]
 let gain_2_100 = gain_2[0]
@@ -49,7 +59,9 @@ let gain_3_100 = gain_3[0]
 let gain_3_1k = gain_3[1]
 let gain_4_100 = gain_4[0]
 let gain_4_1k = gain_4[1]
-print gain_1_100 gain_1_1k gain_2_100 gain_2_1k gain_3_100 gain_3_1k gain_4_100 gain_4_1k
+let ratio_2_100 = ratio_2[0]
+let ratio_2_1k = ratio_2[1]
+print gain_1_100 gain_1_1k gain_2_100 gain_2_1k gain_3_100 gain_3_1k gain_4_100 gain_4_1k ratio_2_100 ratio_2_1k
 
 let g12 = (vecmin(gain_1) + vecmin(gain_2) - abs(vecmin(gain_1) - vecmin(gain_2)))/2
 let g34 = (vecmin(gain_3) + vecmin(gain_4) - abs(vecmin(gain_3) - vecmin(gain_4)))/2
