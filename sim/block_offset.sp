@@ -27,11 +27,13 @@ cbm_2 bm_2 0 100f
 save v(fb) v(vcm) i(vout_2)
 op
 let dda_offset_mv = (v(fb) - v(vcm))*1e3
+print dda_offset_mv
 let i_zero = i(vout_2)
 set i_zero = $&i_zero
+
 dc vdrive_2 -1m 1m 1m
 let g = (i(vout_2)[2] - i(vout_2)[0])/2m
-let ta_offset_mv = $i_zero/g[0]*1e3
-print dda_offset_mv ta_offset_mv
+let ta_offset_mv = -$i_zero/g*1e3
+print ta_offset_mv
 .endc
 .end
