@@ -5,8 +5,8 @@ PYTHON ?= python3
 TYPICAL_BENCHES := fc tone thd noise power
 
 # control currents of the 0.8 kHz setting, from the Q-hold law at tt (printed by the tuning bench)
-ICTL_F_800 := 0.99n
-ICTL_Q_800 := 1.31n
+ICTL_F_800 := 0.197n
+ICTL_Q_800 := 0.424n
 
 .PHONY: all schematic layout typical test pytest signoff input-device bulk-op offset-low mismatch-fc crossings fc-factors tuning-corners ddta-blocks clean
 

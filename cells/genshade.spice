@@ -19,7 +19,7 @@ xbias ibias ib_dda1 ib_dda2 ib_dda3 ib_dda4 ib_ta1 ib_ta2 vdd vss bias
 xvcm vcm vdd vss vcm
 
 * C1, 9 units of 1.8 pF, and C2, 45 units, so C2/C1 = 5 sets Q_core with matched TAs
-xr_lead v1 c1_top vss sky130_fd_pr__res_xhigh_po_0p35 l=186   ; 1.37 MOhm; R C1 = 22 us of phase lead cancels the loop delay that lifts Q with the centre
+xr_lead v1 c1_top vss sky130_fd_pr__res_xhigh_po_0p35 l=221   ; 1.63 MOhm; R C1 = 26 us of phase lead cancels the loop delay that lifts Q with the centre
 xc1_1 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_2 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_3 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
