@@ -113,8 +113,11 @@ tuning-corners: schematic
 	@for corner in $(TUNING_CORNERS); do \
 	  echo "== tuning at $$corner"; \
 	  $(SIGNOFF) sim $(CONFIG) tuning --corner $$corner --out build/review/tuning_corners/$$corner \
-	    | grep -oE '(f_core|ictl_f_na_1600|ictl_q_na_1600)=[-0-9.e+]+' || exit 1; \
-	  grep -E '^(q_drift|tuning_low|tuning_high),' build/review/tuning_corners/$$corner/spec/values.csv | cut -d, -f1,3,4; \
+	    | grep -oE '(f_core|ictl_f_na_1600|ictl_q_na_1600)=[-0-9.e+]+'; \
+	  $(PYTHON) -m meas tuning build/review/tuning_corners/$$corner/spec/tuning/$$corner/tuning.raw --nominal 3 --range-only \
+	    | grep -E '^fc_(min|max)_hz' || exit 1; \
+	  grep -E '^q_drift,' build/review/tuning_corners/$$corner/spec/values.csv | cut -d, -f1,3,4 \
+	    || echo "q_drift not judged: the sweep does not span 0.8 to 1.6 kHz here"; \
 	done
 	@echo "== control pins at ss, 0 C, 0.57 V"
 	@sim/run.sh build/review/pin_headroom sim/pin_headroom.sp ss 0 0.57 high high

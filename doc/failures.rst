@@ -30,3 +30,39 @@ At ss_cold the core TA currents came out 5 to 10% low and at ff_hot 5 to 9% high
 The simulator's gmin loaded the bulks
 -------------------------------------
 The filter benches ran with ngspice's default gmin, 1 pS across every junction, while the pseudo-resistors that set each bulk reach 100 GOhm and more (10 pS) at ss_cold. Only the bulk operating-point run set gmin lower. Reading the op point at ss_cold showed x1's two bulks 17 mV apart in their DC errors (60 and 43 mV), which gave the DDA about 40 mV of systematic output offset and put out 22 mV from VDD/2 with no mismatch. Every bench now takes gmin = 1 fS from the fixture. After the change out sits 6.7 mV from VDD/2 at ss_cold, the offset at tt fell from 37.7 to 30.8 mV at 3 sigma, start-up at ss_cold fell from 500 ms to 5.3 ms, and start-up at tt rose from 187 to 225 ms. The THD with the input 50 mV low rose to 2.00% at ss_cold with low resistors and high capacitors, which misses its row.
+
+Bias copies lost their share at ss_cold
+---------------------------------------
+At ss_cold the core TA currents came out 6.7% low: the plain nfet copy of ibias sat at 0.116 V of VDS against 0.337 V on its diode. Every pfet on the ibias line and every core TA reference is now a self-cascode unit, so each copy sits at its diode's drain voltage, and the copy error fell from -7.1 / +6.6% to about 1%.
+
+Core TA g drifts with temperature
+---------------------------------
+With the copies mended, the core TA's g per unit of PTAT current still rose about 11% from 0 to 70 C, from the body factor of its bulk-driven pair (process moves it under 1%). Each core TA sink is now shared with a shunt pfet whose well sits a PTAT voltage below vdd, so the shunt's share grows with the same body factor. Three levels for that well were tried before the one that stands. A self-cascode mid node and a low-density follower on the ibias line both gave sub-PTAT levels (149 to 168 mV and 197 to 223 mV from 0 to 70 C) and corrected process only. A common-gate stack at 0.1 nA was pulled down at 70 C by the shunt wells' forward junction current. The level now comes from a VGS difference in weak inversion at 1 nA, with L = 4 against DIBL (L = 2 over-corrected by 16% at ff, 70 C). The core g now moves -3.3 / +1.7% over the corners.
+
+1.6 kHz out of reach at ss_cold
+-------------------------------
+TA3's g stalled near 0.5 uS at ss_cold because its flip device went into triode and the ictl_f pin fell below the 50 mV its sink needs. The pfet mirror units' lower devices are now 8/4, the TA reference is W/L 4, and R_S1 is 10 MOhm, so 1.6 kHz needs about 23 nA at ss_cold with the pin about 0.1 V above vss. R_S1 at 14 MOhm was tried and dropped: the Q drift at tt rose to 4.3% and the tuning trim diverged at ss_cold.
+
+The filter latched at fs
+------------------------
+At fs, 27 C the filter sat with vo near vdd. x1's class-A device (L = 0.5) needed 27 mV more gate drive than its mirror load (L = 1) gave, and the pair had only 20 to 30 mV of VSD left. The load and the class-A device are now at one length with their W/L doubled, and the pair gates sit on a lift node (about 60 mV at tt, 20 mV at ss_cold, 170 mV at fs) that raises the pair's sources where the nfets are fast. Weaker pairs were tried first: 8.5/14 left fc at 843 Hz at fs, and 4.25/14 reached 906 Hz but raised the noise to 250 uVrms.
+
+The bulks did not follow their inputs
+-------------------------------------
+With each pseudo-resistor at VGS = 0 its resistance spread over four decades of corners, from 20 TOhm at ss_cold (where the pair's forward source junction lifted every bulk by 52 to 71 mV) to about 0.5 GOhm at ff_hot (where x2 followed at 0.82 at 100 Hz). Each pseudo-resistor gate now takes a copy of its own source side shifted down by a replica diode at about 0.2 pA, which holds R near UT / (2 I), tens of GOhm. The bulk error is now under 4 mV at every corner of the configuration. A replica current of 1.5 pA was tried twice: with 0.84/20 devices it cut the bulk errors to 2.5 mV but let x2 lose its 100 Hz gain, and with 0.42/20 devices on the merged circuit it gave 27 mV of bulk error at ss_cold with the input shifted and 19 mV at sf, 70 C. At sf and ss, 70 C, 0.57 V the pair's source junctions are forward-biased by 130 to 160 mV and carry 3 to 5 pA each, more than the replica current, so the bulks still sit 43 to 47 mV high there.
+
+The stronger pair cost x3 its margin
+------------------------------------
+After the fs fix, x3 fell to 50.4 deg at ss, 0 C, 0.57 V with resistors and capacitors low. Cc is now 0.3 pF and the nulling resistor 1.6 MOhm, which gives 60.9 deg there.
+
+Loop delay after the follower changes
+-------------------------------------
+With the new DDA and the 10 MOhm R_S1, the Q along the tuning law rose from 2.08 at 0.8 kHz to 2.17 at 1.6 kHz (4.4%). The lead resistor on C1 went from 1.37 to 1.63 MOhm (26 us of lead), and the drift fell to 0.14%.
+
+The centre balance after the follower fix
+-----------------------------------------
+Once the followers held their gain at ff_hot, the centre there rose by about 5%, and the passive crossings spread from 820 to 1225 Hz. The resistors move the centre through sqrt(1 + A1), so a smaller A1 at the nominal setting makes them count for less. The core TA sinks went up 12% (f_core 767 Hz at tt, A1 0.63), which brought the spread to 811 to 1190 Hz.
+
+Layout
+------
+The first LVS found xsource_a's gate and well floating, because via boxes centred off the grid were rounded to 0.255 um and lost their cut. Every via pad is now centred on the grid. The first DRC run found vdd wells 0.67 um apart (wells of one net now overlap), top-plate via3 1.0 um from a MIM bottom plate (moved to 2.0 um), and stubs of one net too close (bridged). A first layout fault, the pair's wells merged by closing their gap, moved the placement so that two stubs collided and the build stopped before LVS; it was replaced by the well-tap slip. The TA mirror's 8 um devices were first drawn as two 4 um fingers, which falls in another model bin and moved the extracted filter's centre by 2.5%; they are now single 8 um fingers.

@@ -64,6 +64,15 @@ def run_tuning(args):
     if not 0 <= args.nominal < len(results):
         raise MeasureError(f"nominal setting {args.nominal} is not among the {len(results)} settings")
 
+    if args.range_only:
+        lines = [
+            ("fc_min_hz", min(result.fc_hz for result in results)),
+            ("fc_max_hz", max(result.fc_hz for result in results)),
+        ]
+        for index, result in enumerate(results):
+            lines += [(f"fc_{index}_hz", result.fc_hz), (f"q_{index}", result.q)]
+        return lines
+
     q_nominal = results[args.nominal].q
     drift, q_low, q_high = q_drift([(result.fc_hz, result.q) for result in results], args.low, args.high, q_nominal)
     lines = [
@@ -220,6 +229,8 @@ def _parser():
     command.add_argument("--nominal", type=int, required=True)
     command.add_argument("--low", type=float, default=800.0)
     command.add_argument("--high", type=float, default=1600.0)
+    command.add_argument("--range-only", dest="range_only", action="store_true",
+                         help="the centres reached and each setting's Q, without the drift, for a sweep that need not span the range")
     command.set_defaults(run=run_tuning)
 
     command = commands.add_parser("thd", help="total harmonic distortion")

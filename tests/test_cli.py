@@ -92,6 +92,12 @@ def test_tuning(cases):
     assert "no setting lies above 1900 Hz" in fails("tuning", cases / "tuning.raw", "--nominal", 2, "--high", 1900)
     assert "at least 5" in fails("tuning", cases / "tuning.raw", "--nominal", 2, "--low", 900, "--high", 1400)
     assert "nominal setting 7" in fails("tuning", cases / "tuning.raw", "--nominal", 7)
+
+    # the range alone, for a corner whose sweep does not span 0.8 to 1.6 kHz
+    short = figures("tuning", cases / "tuning.raw", "--nominal", 2, "--low", 650, "--range-only")
+    assert list(short)[:2] == ["fc_min_hz", "fc_max_hz"]
+    assert short["fc_min_hz"] == values["fc_min_hz"]
+    assert "q_drift_pct" not in short
     assert "required" in fails("tuning", cases / "tuning.raw")
 
 
