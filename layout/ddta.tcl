@@ -282,8 +282,10 @@ band ta 0 {
     ota ta_flip ta_dr_p ta_dr_n vdd
     ta_gate_n ta_vgate ib_ta ta_src_p ta_src_n ta_in vcm
 }
-band dda 55 {
-    vss vdd ib_dda src dm o1 w bp bm cz yp1 yp2 ym1 ym2
+band dda 66 {
+    vss vdd vcm vlift ib_dda ps_ref src dm
+    o1 w g_bp g_bm g_yp1 g_yp2 g_ym1 g_ym2 bp bm
+    cz yp1 yp2 ym1 ym2
 }
 
 set nlvt sky130_fd_pr__nfet_01v8_lvt
@@ -301,65 +303,76 @@ mim xcap_ym1 22.4 22.4 bm ym1
 mim xcap_ym2 22.4 22.4 bm ym2
 mim xcap_yp2 22.4 22.4 bp yp2
 
-# DDA Miller compensation, 0.2 pF and 8 x 20 of xhigh_po
-mim xcc 10 10 o1 cz gap 3.0
-resistor xnull 20 8 cz w gap 3.0
+# DDA Miller compensation, 0.3 pF and 10 x 22 of xhigh_po
+mim xcc 12 12 o1 cz gap 3.0
+resistor xnull 22 10 cz w gap 3.0
 
-# DDA pair, ABBA, each unit in its own well on its own bulk; the tail goes on its left
-row dda below 53
-mos xpair_p_a $plvt 8.5 7 1 {o1 vss src bp} gap 2.2
-mos xpair_m_a $plvt 8.5 7 1 {dm vss src bm} gap 2.2
-mos xpair_m_b $plvt 8.5 7 1 {dm vss src bm} gap 2.2
-mos xpair_p_b $plvt 8.5 7 1 {o1 vss src bp} gap 2.2
+# DDA bias diode and tail (9 fingers of 8/4), then the pair gate lift (6 fingers of 18/4)
+row dda below 1
+mos xbias_diode $plvt 8 4 1 {ib_dda ib_dda vdd vdd} gap 2.2
+mos xtail $plvt 8 4 9 {src ib_dda vdd vdd}
+mos xlift_source $plvt 0.42 20 1 {vlift vcm vdd vdd} gap 2.2
+mos xlift_diode $nlvt 18 4 6 {vlift vlift vss vss} gap 2.2
 
-# TA mirror units: an 8/1 upper device by the channel and, over it, a lower device with
-# the same gate, 2/2 in the nfet mirror and 2/4 in the pfet one. The lower device's gate
-# and mid-point stubs run down onto the upper device's own, and its rail stub onto the
-# upper device's tap, so a unit takes four stubs at the closest metal3 pitch; its ring
-# shares the upper device's well or substrate.
-proc mirror_unit {name device lower_l rail drain gate mid args} {
+# DDA pair, ABBA, each unit in its own well on its own bulk
+mos xpair_p_a $plvt 8.5 7 1 {o1 vlift src bp} gap 2.2
+mos xpair_m_a $plvt 8.5 7 1 {dm vlift src bm} gap 2.2
+mos xpair_m_b $plvt 8.5 7 1 {dm vlift src bm} gap 2.2
+mos xpair_p_b $plvt 8.5 7 1 {o1 vlift src bp} gap 2.2
+
+# TA mirror units: the upper device by the channel and, over it, the lower device with
+# the same gate. The lower device's gate and mid-point stubs run down onto the upper
+# device's own, and its rail stub onto the upper device's tap, so a unit takes four stubs
+# at the closest metal3 pitch; its ring shares the upper device's well or substrate.
+set nfet_unit {{8 1} {2 2}}
+set pfet_unit {{16 0.5} {8 4}}
+
+proc mirror_unit {name device sizes rail drain gate mid args} {
     set options [dict merge {gap {}} $args]
-    set upper [mos_cell $device 8 1 1]
-    set lower [mos_cell $device 2 $lower_l 1]
+    lassign $sizes upper_size lower_size
+    lassign $upper_size upper_w upper_l
+    lassign $lower_size lower_w lower_l
+    set upper [mos_cell $device $upper_w $upper_l 1]
+    set lower [mos_cell $device $lower_w $lower_l 1]
     set half [expr {max([ring_half_width $upper], [ring_half_width $lower])}]
     set gap [dict get $options gap]
     if {$gap eq ""} { set gap [expr {[string match *pfet* $device] ? 0.5 : 1.2}] }
     set cx [advance $gap $half]
-    mos ${name}_top $device 8 1 1 [list $drain $gate $mid $rail] x $cx pins {1.11 -1.11 -0.37 0.37}
+    mos ${name}_top $device $upper_w $upper_l 1 [list $drain $gate $mid $rail] x $cx pins {1.11 -1.11 -0.37 0.37}
     set lift [expr {2 * [half_height $upper] - 0.03}]
-    mos ${name}_bot $device 2 $lower_l 1 [list $mid $gate $rail $rail] x $cx lift $lift pins {{} 0.37 -0.37 1.11}
+    mos ${name}_bot $device $lower_w $lower_l 1 [list $mid $gate $rail $rail] x $cx lift $lift pins {{} 0.37 -0.37 1.11}
 }
 
 # TA nfet mirror, common-centroid with a dummy unit at each end
 row ta below 0
-mirror_unit xmirror_dummy_l $nlvt 2 vss vss vss vss gap 2.2
-mirror_unit xppf_p $nlvt 2 vss ta_dr_p ta_dr_n ta_mid_pp
-mirror_unit xsink_1 $nlvt 2 vss ota ta_dr_p ta_mid_s1
-mirror_unit xdiode_p1 $nlvt 2 vss ta_dr_p ta_dr_p ta_mid_dp1
-mirror_unit xflip_n1 $nlvt 2 vss ta_flip ta_dr_n ta_mid_fn1
-mirror_unit xdiode_n1 $nlvt 2 vss ta_dr_n ta_dr_n ta_mid_dn1
-mirror_unit xdiode_n2 $nlvt 2 vss ta_dr_n ta_dr_n ta_mid_dn2
-mirror_unit xsink_2 $nlvt 2 vss ota ta_dr_p ta_mid_s2
-mirror_unit xflip_n2 $nlvt 2 vss ta_flip ta_dr_n ta_mid_fn2
-mirror_unit xsink_3 $nlvt 2 vss ota ta_dr_p ta_mid_s3
-mirror_unit xdiode_p2 $nlvt 2 vss ta_dr_p ta_dr_p ta_mid_dp2
-mirror_unit xdiode_p3 $nlvt 2 vss ta_dr_p ta_dr_p ta_mid_dp3
-mirror_unit xflip_n3 $nlvt 2 vss ta_flip ta_dr_n ta_mid_fn3
-mirror_unit xdiode_n3 $nlvt 2 vss ta_dr_n ta_dr_n ta_mid_dn3
-mirror_unit xsink_4 $nlvt 2 vss ota ta_dr_p ta_mid_s4
-mirror_unit xppf_n $nlvt 2 vss ta_dr_n ta_dr_p ta_mid_pn
-mirror_unit xmirror_dummy_r $nlvt 2 vss vss vss vss
+mirror_unit xmirror_dummy_l $nlvt $nfet_unit vss vss vss vss gap 2.2
+mirror_unit xppf_p $nlvt $nfet_unit vss ta_dr_p ta_dr_n ta_mid_pp
+mirror_unit xsink_1 $nlvt $nfet_unit vss ota ta_dr_p ta_mid_s1
+mirror_unit xdiode_p1 $nlvt $nfet_unit vss ta_dr_p ta_dr_p ta_mid_dp1
+mirror_unit xflip_n1 $nlvt $nfet_unit vss ta_flip ta_dr_n ta_mid_fn1
+mirror_unit xdiode_n1 $nlvt $nfet_unit vss ta_dr_n ta_dr_n ta_mid_dn1
+mirror_unit xdiode_n2 $nlvt $nfet_unit vss ta_dr_n ta_dr_n ta_mid_dn2
+mirror_unit xsink_2 $nlvt $nfet_unit vss ota ta_dr_p ta_mid_s2
+mirror_unit xflip_n2 $nlvt $nfet_unit vss ta_flip ta_dr_n ta_mid_fn2
+mirror_unit xsink_3 $nlvt $nfet_unit vss ota ta_dr_p ta_mid_s3
+mirror_unit xdiode_p2 $nlvt $nfet_unit vss ta_dr_p ta_dr_p ta_mid_dp2
+mirror_unit xdiode_p3 $nlvt $nfet_unit vss ta_dr_p ta_dr_p ta_mid_dp3
+mirror_unit xflip_n3 $nlvt $nfet_unit vss ta_flip ta_dr_n ta_mid_fn3
+mirror_unit xdiode_n3 $nlvt $nfet_unit vss ta_dr_n ta_dr_n ta_mid_dn3
+mirror_unit xsink_4 $nlvt $nfet_unit vss ota ta_dr_p ta_mid_s4
+mirror_unit xppf_n $nlvt $nfet_unit vss ta_dr_n ta_dr_p ta_mid_pn
+mirror_unit xmirror_dummy_r $nlvt $nfet_unit vss vss vss vss
 
 # TA pfet mirror, sources round the flip diode, a dummy unit at each end
-mirror_unit xflip_dummy_l $plvt 4 vdd vdd vdd vdd gap 2.2
-mirror_unit xsource_1 $plvt 4 vdd ota ta_flip ta_mid_so1
-mirror_unit xflip_p1 $plvt 4 vdd ta_flip ta_flip ta_mid_fp1
-mirror_unit xsource_2 $plvt 4 vdd ota ta_flip ta_mid_so2
-mirror_unit xflip_p2 $plvt 4 vdd ta_flip ta_flip ta_mid_fp2
-mirror_unit xsource_3 $plvt 4 vdd ota ta_flip ta_mid_so3
-mirror_unit xflip_p3 $plvt 4 vdd ta_flip ta_flip ta_mid_fp3
-mirror_unit xsource_4 $plvt 4 vdd ota ta_flip ta_mid_so4
-mirror_unit xflip_dummy_r $plvt 4 vdd vdd vdd vdd
+mirror_unit xflip_dummy_l $plvt $pfet_unit vdd vdd vdd vdd gap 2.2
+mirror_unit xsource_1 $plvt $pfet_unit vdd ota ta_flip ta_mid_so1
+mirror_unit xflip_p1 $plvt $pfet_unit vdd ta_flip ta_flip ta_mid_fp1
+mirror_unit xsource_2 $plvt $pfet_unit vdd ota ta_flip ta_mid_so2
+mirror_unit xflip_p2 $plvt $pfet_unit vdd ta_flip ta_flip ta_mid_fp2
+mirror_unit xsource_3 $plvt $pfet_unit vdd ota ta_flip ta_mid_so3
+mirror_unit xflip_p3 $plvt $pfet_unit vdd ta_flip ta_flip ta_mid_fp3
+mirror_unit xsource_4 $plvt $pfet_unit vdd ota ta_flip ta_mid_so4
+mirror_unit xflip_dummy_r $plvt $pfet_unit vdd vdd vdd vdd
 
 # TA input pair and degeneration over the nfet mirror, common-centroid: each input device
 # and xdeg_n in two halves round xdeg_p, every device in a well on its own bulk. The
@@ -373,17 +386,19 @@ mos xin_n_b $plvt 16 2 1 {ta_dr_n ta_vgate ta_src_n vcm} gap 2.2
 mos xdeg_n_b $plvt 10 2 1 {ta_src_p ta_vgate ta_src_n vcm}
 mos xin_p_b $plvt 16 2 1 {ta_dr_p ta_vgate ta_src_p ta_in} gap 2.2
 
-# DDA mirror load, MPPM between dummies, each side 2 x 6 fingers of 10/1
+# DDA mirror load, MPPM between dummies, each side 2 x 6 fingers of 10/0.5
 row dda below
-mos xload_dummy_l $nlvt 10 1 2 {vss vss vss vss} gap 2.2
-mos xload_m_a $nlvt 10 1 6 {dm dm vss vss}
-mos xload_p_a $nlvt 10 1 6 {o1 dm vss vss}
-mos xload_p_b $nlvt 10 1 6 {o1 dm vss vss}
-mos xload_m_b $nlvt 10 1 6 {dm dm vss vss}
-mos xload_dummy_r $nlvt 10 1 2 {vss vss vss vss}
+mos xload_dummy_l $nlvt 10 0.5 2 {vss vss vss vss} gap 2.2
+mos xload_m_a $nlvt 10 0.5 6 {dm dm vss vss}
+mos xload_p_a $nlvt 10 0.5 6 {o1 dm vss vss}
+mos xload_p_b $nlvt 10 0.5 6 {o1 dm vss vss}
+mos xload_m_b $nlvt 10 0.5 6 {dm dm vss vss}
+mos xload_dummy_r $nlvt 10 0.5 2 {vss vss vss vss}
 
-# DDA class-A stage, 30 fingers of 10/0.5
-mos xgain $nlvt 10 0.5 30 {w o1 vss vss}
+# DDA class-A stage, 60 fingers of 10/0.5 in two devices, one over the other
+mos xgain_a $nlvt 10 0.5 30 {w o1 vss vss} gap 2.2 pins {-9 -3 3 9}
+lassign $devices(xgain_a) cell x
+mos xgain_b $nlvt 10 0.5 30 {w o1 vss vss} x $x lift [expr {2 * [half_height $cell] - 0.03}] pins {{} -3 3 9}
 
 # DDA class-A source, 23 fingers of 8/4 in two devices, one over the other in one vdd
 # well, with their pins at the same x
@@ -391,34 +406,55 @@ mos xsource_a $plvt 8 4 12 {w ib_dda vdd vdd} gap 2.2 pins {-18 -6 6 18}
 lassign $devices(xsource_a) cell x
 mos xsource_b $plvt 8 4 11 {w ib_dda vdd vdd} x $x lift [expr {2 * [half_height $cell] - 0.03}] pins {-18 -6 6 18}
 
-# DDA pseudo-resistors, the bulk-side device by the channel and the input-side one over it
+# DDA pseudo-resistors and their gate shifts, one stack per input: the bulk-side device
+# by the channel, the input-side one over it, then the input's replica and, on the first
+# input of each side, the bulk's replica, every one in its own well
 row dda above
 foreach input {yp1 yp2 ym1 ym2} {
     set bulk [expr {[string index $input 1] eq "p" ? "bp" : "bm"}]
-    mos xpseudo_${input}_a $plvt 0.42 20 1 [list $input $bulk $bulk $bulk] gap 3.0
-    set x [lindex $devices(xpseudo_${input}_a) 1]
-    mos xpseudo_${input}_b $plvt 0.42 20 1 [list $bulk $input $input $input] x [expr {$x + 3.0}] lift 4.0
+    mos xpseudo_${input}_a $plvt 0.42 20 1 [list $input g_$bulk $bulk $bulk] gap 3.0 pins {-8.6 0 2.2 0}
+    lassign $devices(xpseudo_${input}_a) cell x
+    mos xpseudo_${input}_b $plvt 0.42 20 1 [list $bulk g_$input $input $input] x [expr {$x + 3.0}] lift 4.0 pins {-8.6 0 2.2 0}
+    mos xshift_$input $plvt 0.42 20 1 [list g_$input g_$input $input $input] x [expr {$x + 6.0}] lift 8.0 pins {-8.6 0 2.2 0}
+    if {[string index $input 2] eq "1"} {
+        mos xshift_$bulk $plvt 0.42 20 1 [list g_$bulk g_$bulk $bulk $bulk] x [expr {$x + 9.0}] lift 12.0 pins {-8.6 0 2.2 0}
+    }
+    set cursor($row_key) [expr {$x + 9.0 + [ring_half_width $cell]}]
 }
 
-# DDA bias diode and tail (9 fingers of 8/4), left of the pair
-row dda below 1
-mos xbias_diode $plvt 8 4 1 {ib_dda ib_dda vdd vdd} gap 2.2
-mos xtail $plvt 8 4 9 {src ib_dda vdd vdd}
+# Replica current reference (4 fingers of 21/5) and the six sinks, stacked, each a step
+# right of the one below so that their drain stubs clear each other
+row dda below
+mos xps_source $plvt 0.42 20 1 {ps_ref ib_dda vdd vdd} gap 2.2
+mos xps_diode $nlvt 21 5 4 {ps_ref ps_ref vss vss} gap 2.2
+set step 0
+foreach terminal {bp bm yp1 yp2 ym1 ym2} {
+    if {$step == 0} {
+        mos xshift_sink_$terminal $nlvt 0.42 20 1 [list g_$terminal ps_ref vss vss] gap 2.2 pins {-3.5 0 2.6 0}
+        lassign $devices(xshift_sink_$terminal) cell x
+        set lift_step [expr {2 * [half_height $cell] - 0.03}]
+    } else {
+        mos xshift_sink_$terminal $nlvt 0.42 20 1 [list g_$terminal ps_ref vss vss] \
+            x [expr {$x + $step}] lift [expr {$lift_step * $step}] pins {{} 0 2.6 0}
+    }
+    incr step
+}
+set cursor($row_key) [expr {$x + $step + [ring_half_width $cell]}]
 
 # TA reference, tails and gate copy, after the input pair
 row ta above
-mos xref $plvt 8 8 1 {ib_ta ib_ta vdd vdd} gap 2.2
-mos xtail_p $plvt 16 8 2 {ta_src_p ib_ta vdd vdd}
-mos xtail_n $plvt 16 8 2 {ta_src_n ib_ta vdd vdd}
-mos xgate_copy $plvt 4 8 1 {ta_gate_n ib_ta vdd vdd}
+mos xref $plvt 16 8 2 {ib_ta ib_ta vdd vdd} gap 2.2
+mos xtail_p $plvt 16 8 8 {ta_src_p ib_ta vdd vdd}
+mos xtail_n $plvt 16 8 8 {ta_src_n ib_ta vdd vdd}
+mos xgate_copy $plvt 16 8 1 {ta_gate_n ib_ta vdd vdd}
 mos xgate_ref $plvt 4 8 1 {ta_vgate ta_vgate vdd vdd}
 row ta below
-mos xgate_diode $nlvt 2 4 1 {ta_gate_n ta_gate_n vss vss} gap 2.2
+mos xgate_diode $nlvt 2 4 1 {ta_gate_n ta_gate_n vss vss} gap 6.0
 mos xgate_sink $nlvt 2 4 1 {ta_vgate ta_gate_n vss vss}
 
 # supply links between the bands, left of every device
 set link_x -4.0
-foreach net {vss vdd} {
+foreach net {vss vdd vcm} {
     lappend stubs [list ta $net $link_x $track(dda,$net)]
     lappend stubs [list dda $net $link_x $track(dda,$net)]
     set link_x [expr {$link_x - 1.0}]
