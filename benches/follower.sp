@@ -30,15 +30,16 @@ xx1_pseudo_ym1_b x1_bm va1 va1 va1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.
 xx1_pseudo_ym2_a vcm x1_bm x1_bm x1_bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xx1_pseudo_ym2_b x1_bm vcm vcm vcm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* x3's well junctions to the substrate, the estimates of genshade_core
-dwell_bp 0 bp sky130_fd_pr__model__parasitic__diode_ps2nw area=253 pj=210
-dwell_bm 0 bm sky130_fd_pr__model__parasitic__diode_ps2nw area=253 pj=210
-dwell_yp1 0 vo sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_yp2 0 vo sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_ym1 0 fb sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_ym2 0 fb sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_ta_in 0 fb sky130_fd_pr__model__parasitic__diode_ps2nw area=161 pj=106
-dwell_vcm 0 vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=189 pj=122
+* x3's well junctions to the substrate, with the n-well areas and perimeters of the drawn ddta
+* (every well of one net summed; bp and bm take two pair units, two pseudo devices and a replica)
+dwell_bp 0 bp sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226.0
+dwell_bm 0 bm sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226.0
+dwell_yp1 0 vo sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_yp2 0 vo sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_ym1 0 fb sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_ym2 0 fb sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_ta_in 0 fb sky130_fd_pr__model__parasitic__diode_ps2nw area=200.3 pj=124.9
+dwell_vcm 0 vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
 
 * loop break, closed at DC through the series source
 vinj fb w dc 0 ac 0

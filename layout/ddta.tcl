@@ -280,10 +280,10 @@ band ta 0 {
      ta_mid_s1 ta_mid_s2 ta_mid_s3 ta_mid_s4 ta_mid_fn1 ta_mid_fn2 ta_mid_fn3
      ta_mid_fp1 ta_mid_fp2 ta_mid_fp3 ta_mid_so1 ta_mid_so2 ta_mid_so3 ta_mid_so4}
     ota ta_flip ta_dr_p ta_dr_n vdd
-    ta_gate_n ta_vgate ib_ta ta_src_p ta_src_n ta_in vcm
+    ta_gate_n ta_vgate vlift ib_ta ta_src_p ta_src_n ta_in vcm
 }
 band dda 66 {
-    vss vdd vcm vlift ib_dda ps_ref src dm
+    vss vdd vlift ib_dda ps_ref src dm
     o1 w g_bp g_bm g_yp1 g_yp2 g_ym1 g_ym2 bp bm
     cz yp1 yp2 ym1 ym2
 }
@@ -307,12 +307,10 @@ mim xcap_yp2 22.4 22.4 bp yp2
 mim xcc 12 12 o1 cz gap 3.0
 resistor xnull 22 10 cz w gap 3.0
 
-# DDA bias diode and tail (9 fingers of 8/4), then the pair gate lift (6 fingers of 18/4)
+# DDA bias diode and tail (9 fingers of 8/4)
 row dda below 1
 mos xbias_diode $plvt 8 4 1 {ib_dda ib_dda vdd vdd} gap 2.2
 mos xtail $plvt 8 4 9 {src ib_dda vdd vdd}
-mos xlift_source $plvt 0.42 20 1 {vlift vcm vdd vdd} gap 2.2
-mos xlift_diode $nlvt 18 4 6 {vlift vlift vss vss} gap 2.2
 
 # DDA pair, ABBA, each unit in its own well on its own bulk
 mos xpair_p_a $plvt 8.5 7 1 {o1 vlift src bp} gap 2.2
@@ -452,9 +450,14 @@ row ta below
 mos xgate_diode $nlvt 2 4 1 {ta_gate_n ta_gate_n vss vss} gap 6.0
 mos xgate_sink $nlvt 2 4 1 {ta_vgate ta_gate_n vss vss}
 
+# DDA pair gate lift (6 fingers of 18/4), in the TA band beside vcm; vlift goes up by a link
+mos xlift_diode $nlvt 18 4 6 {vlift vlift vss vss} gap 2.2
+row ta above
+mos xlift_source $plvt 0.42 20 1 {vlift vcm vdd vdd} gap 2.2
+
 # supply links between the bands, left of every device
 set link_x -4.0
-foreach net {vss vdd vcm} {
+foreach net {vss vdd vlift} {
     lappend stubs [list ta $net $link_x $track(dda,$net)]
     lappend stubs [list dda $net $link_x $track(dda,$net)]
     set link_x [expr {$link_x - 1.0}]
@@ -544,6 +547,7 @@ foreach net {yp1 yp2 ym1 ym2 w ta_in ota ib_dda ib_ta vcm vdd vss bp bm} {
 
 # placements and size, for the log
 foreach name [lsort [array names devices]] { puts "device $name $devices($name)" }
+foreach entry $footprints { if {[lindex $entry 5] ne ""} { puts "well $entry" } }
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts "ddta: [expr {($x2 - $x1) * 0.005}] x [expr {($y2 - $y1) * 0.005}] um"
