@@ -420,8 +420,8 @@ foreach input {yp1 yp2 ym1 ym2} {
     set cursor($row_key) [expr {$x + 9.0 + [ring_half_width $cell]}]
 }
 
-# Replica current reference (4 fingers of 21/5) and the six sinks, stacked, each a step
-# right of the one below so that their drain stubs clear each other
+# Replica current reference (4 fingers of 21/5, in the bin of 84/5) and the six sinks,
+# stacked, each a step right of the one below so that their drain stubs clear each other
 row dda below
 mos xps_source $plvt 0.42 20 1 {ps_ref ib_dda vdd vdd} gap 2.2
 mos xps_diode $nlvt 21 5 4 {ps_ref ps_ref vss vss} gap 2.2
@@ -455,7 +455,7 @@ mos xlift_diode $nlvt 18 4 6 {vlift vlift vss vss} gap 2.2
 row ta above
 mos xlift_source $plvt 0.42 20 1 {vlift vcm vdd vdd} gap 2.2
 
-# supply links between the bands, left of every device
+# links between the bands, left of every device
 set link_x -4.0
 foreach net {vss vdd vlift} {
     lappend stubs [list ta $net $link_x $track(dda,$net)]
