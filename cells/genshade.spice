@@ -85,44 +85,41 @@ cw_fb2 fb2 vss 20f
 cw_fb3 fb3 vss 40f
 cw_fb4 fb4 vss 20f
 
-* Well junctions to the substrate, estimates. One ps2nw diode (anode vss) for each floating n-well
-* of each ddta, sized from the device sizes with each device in its own well, drawn L + 1.5 um by
-* W + 1.0 um (0.29 um diffusion each side, 0.18 um well enclosure, a tap). The layout will give the
-* real areas. They live here and not in the ddta schematic, because LVS would refuse them.
-* bp, bm: two pair units 8.5/7, two pseudo devices and one level-shift diode of 0.42/20
-* yp1 to ym2: one pseudo device and one level-shift diode; ta_in: xin_p and xdeg_p; vcm: xin_n and xdeg_n
-dwell_bp_1 vss bp1 sky130_fd_pr__model__parasitic__diode_ps2nw area=253 pj=210
-dwell_bm_1 vss bm1 sky130_fd_pr__model__parasitic__diode_ps2nw area=253 pj=210
-dwell_yp1_1 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_yp2_1 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_ym1_1 vss va1 sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_ym2_1 vss fb1 sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_ta_in_1 vss fb1 sky130_fd_pr__model__parasitic__diode_ps2nw area=161 pj=106
-dwell_vcm_1 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=189 pj=122
-dwell_bp_2 vss bp2 sky130_fd_pr__model__parasitic__diode_ps2nw area=253 pj=210
-dwell_bm_2 vss bm2 sky130_fd_pr__model__parasitic__diode_ps2nw area=253 pj=210
-dwell_yp1_2 vss v1 sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_yp2_2 vss in sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_ym1_2 vss va2 sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_ym2_2 vss fb2 sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_ta_in_2 vss fb2 sky130_fd_pr__model__parasitic__diode_ps2nw area=161 pj=106
-dwell_vcm_2 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=189 pj=122
-dwell_bp_3 vss bp3 sky130_fd_pr__model__parasitic__diode_ps2nw area=253 pj=210
-dwell_bm_3 vss bm3 sky130_fd_pr__model__parasitic__diode_ps2nw area=253 pj=210
-dwell_yp1_3 vss vo sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_yp2_3 vss vo sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_ym1_3 vss fb3 sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_ym2_3 vss fb3 sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_ta_in_3 vss fb3 sky130_fd_pr__model__parasitic__diode_ps2nw area=161 pj=106
-dwell_vcm_3 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=189 pj=122
-dwell_bp_4 vss bp4 sky130_fd_pr__model__parasitic__diode_ps2nw area=253 pj=210
-dwell_bm_4 vss bm4 sky130_fd_pr__model__parasitic__diode_ps2nw area=253 pj=210
-dwell_yp1_4 vss vo sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_yp2_4 vss vo sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_ym1_4 vss fb4 sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_ym2_4 vss fb4 sky130_fd_pr__model__parasitic__diode_ps2nw area=61 pj=92
-dwell_ta_in_4 vss fb4 sky130_fd_pr__model__parasitic__diode_ps2nw area=161 pj=106
-dwell_vcm_4 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=189 pj=122
+* Well junctions to the substrate. One ps2nw diode (anode vss) for each floating n-well net of
+* each ddta, with the area and perimeter of the wells drawn on that net in layout/ddta.tcl. They
+* carry the junction current only (sim/well_diode.spice), and live here because LVS refuses them.
+dwell_bp_1 vss bp1 sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226
+dwell_bm_1 vss bm1 sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226
+dwell_yp1_1 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_yp2_1 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_ym1_1 vss va1 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_ym2_1 vss fb1 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_ta_in_1 vss fb1 sky130_fd_pr__model__parasitic__diode_ps2nw area=200.3 pj=124.9
+dwell_vcm_1 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
+dwell_bp_2 vss bp2 sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226
+dwell_bm_2 vss bm2 sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226
+dwell_yp1_2 vss v1 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_yp2_2 vss in sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_ym1_2 vss va2 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_ym2_2 vss fb2 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_ta_in_2 vss fb2 sky130_fd_pr__model__parasitic__diode_ps2nw area=200.3 pj=124.9
+dwell_vcm_2 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
+dwell_bp_3 vss bp3 sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226
+dwell_bm_3 vss bm3 sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226
+dwell_yp1_3 vss vo sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_yp2_3 vss vo sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_ym1_3 vss fb3 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_ym2_3 vss fb3 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_ta_in_3 vss fb3 sky130_fd_pr__model__parasitic__diode_ps2nw area=200.3 pj=124.9
+dwell_vcm_3 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
+dwell_bp_4 vss bp4 sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226
+dwell_bm_4 vss bm4 sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226
+dwell_yp1_4 vss vo sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_yp2_4 vss vo sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_ym1_4 vss fb4 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_ym2_4 vss fb4 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_ta_in_4 vss fb4 sky130_fd_pr__model__parasitic__diode_ps2nw area=200.3 pj=124.9
+dwell_vcm_4 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
 
 .ends genshade_core
 
