@@ -1,5 +1,5 @@
 * testbench fixture: supply, PTAT pin currents, output load
-.param ibias_nom=100n ictl_f_nom=1.4n ictl_q_nom=1.8n
+.param ibias_nom=100n ictl_f_nom=1.227n ictl_q_nom=2.0n
 
 * the startup bench rewrites the PWL into a ramp; elsewhere it is flat
 vsupply vdd 0 dc {vdd} pwl(0 {vdd} 10u {vdd})

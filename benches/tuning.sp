@@ -30,8 +30,14 @@ set q_core = $&q_core
 * The law is 1 + A1 = (f / f_core)^2 and 1 + A2 = (Q_core / Q) sqrt(1 + A1). Each setting
 * measures va1/vo and va2/vo at 100 Hz and scales its control current until both gains hold,
 * because the shadow TA's g is not quite proportional to its current.
-foreach f_set 780 800 900 1000 1200 1400 1600 1700
-  let a1 = ($f_set/$f_core)^2 - 1
+* A setting below f_core cannot be reached, so the lowest one goes to 1% above f_core instead,
+* which still lies below 0.8 kHz wherever f_core does.
+foreach f_set 780 800 900 1000 1100 1200 1300 1400 1500 1600 1700
+  let f_target = $f_set
+  if f_target < 1.01*$f_core
+    let f_target = 1.01*$f_core
+  end
+  let a1 = (f_target/$f_core)^2 - 1
   let a2 = ($q_core/$q_target)*sqrt(1 + a1) - 1
   set a1 = $&a1
   set a2 = $&a2

@@ -71,10 +71,10 @@ xtaref_n2_top ntaref ntaref taref_mid2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 
 xtaref_n2_bot taref_mid2 ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA unit, L=16 for matching
 
 * core TA sinks; TA1 and TA2 must match because g1/g2 sets Q_core
-xta1_top ib_ta1 ntaref ta1_mid vss sky130_fd_pr__nfet_01v8_lvt w=173.6 l=2 ad=50.34 as=50.34 pd=347.78 ps=347.78   ; upper device, 9.7 units by width
-xta1_bot ta1_mid ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=86.8 l=16 ad=25.17 as=25.17 pd=174.18 ps=174.18   ; 48 nA, 9.7 units, sets the centre through the shunt split
-xta2_top ib_ta2 ntaref ta2_mid vss sky130_fd_pr__nfet_01v8_lvt w=173.6 l=2 ad=50.34 as=50.34 pd=347.78 ps=347.78   ; upper device, the same as xta1_top
-xta2_bot ta2_mid ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=86.8 l=16 ad=25.17 as=25.17 pd=174.18 ps=174.18   ; 48 nA, the same as xta1_bot
+xta1_top ib_ta1 ntaref ta1_mid vss sky130_fd_pr__nfet_01v8_lvt w=178.8 l=2 ad=51.85 as=51.85 pd=358.18 ps=358.18   ; upper device, 9.7 units by width
+xta1_bot ta1_mid ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=89.4 l=16 ad=25.93 as=25.93 pd=179.38 ps=179.38   ; 49 nA, 9.7 units, sets the centre through the shunt split
+xta2_top ib_ta2 ntaref ta2_mid vss sky130_fd_pr__nfet_01v8_lvt w=178.8 l=2 ad=51.85 as=51.85 pd=358.18 ps=358.18   ; upper device, the same as xta1_top
+xta2_bot ta2_mid ntaref vss vss sky130_fd_pr__nfet_01v8_lvt w=89.4 l=16 ad=25.93 as=25.93 pd=179.38 ps=179.38   ; 48 nA, the same as xta1_bot
 
 * The core TA's g per unit of current rises about 11% from 0 to 70 C with the body factor of its
 * bulk-driven pair. Each sink is shared between the ddta's TA reference and a shunt pfet whose
