@@ -83,3 +83,73 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 The crossings were run once outside CI with ``make crossings`` (fc, pm and the bulk operating point at nine points). Besides the cases above, the fs corner at 27 C gives no band-pass at all: the filter latches with vo near vdd, because x1's class-A device needs 27 mV more gate drive there than its mirror load gives, so x1 cannot pull its output below vcm. This is listed as pending and is not mended yet.
 
 res_xhigh_po loses its temperature coefficient in ngspice (about -2.5e-3 per K on the body). R_S1 and R_S2 set A1 and A2, so at 70 C the real A1 is about 11% lower than simulated and the centre about 2.7% lower, and at 0 C A1 is about 7% higher and the centre about 1.6% higher. Q moves by a similar share through R_S2. The corner figures above do not include this.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole filter on transistors was reviewed by reading its netlists, benches and sign-off run, by reading its waveforms at each corner, and by short runs that split the centre into its factors. The last column gives what each test or run gave on 2026-12-24, on the extracted ddta unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - what it gave
+   * - W1
+     - The centre spread from 744 to 1240 Hz. The core g moved -13.2 / +12.5%, as much as the capacitors.
+     - serious
+     - Self-cascode copies of ibias at their diodes' drain voltages, a PTAT-biased shunt beside each core TA reference against the pair's body-factor drift, and a smaller A1 (0.51) at the nominal setting so that the resistors move the centre less.
+     - Rows fc, fc_passive_crossings, fc_skew and function; ``make fc-factors``.
+     - 802.3 to 1198.9 Hz over all seven corners, met by 0.3% and 0.1%. The core g moves -3.7 / +1.0% (fc-factors, schematic).
+   * - W2
+     - The bulks did not follow their inputs: 52 to 71 mV high at 0 C, follower gain 0.82 at 100 Hz at ff_hot. The wells' junctions to the substrate were not modelled.
+     - serious
+     - Pseudo-resistor gates from replica level shifts at about 0.2 pA. A ps2nw diode for each floating well in genshade_core, with the drawn areas.
+     - Bench bulk, rows bulk_error and follower_gain at the input's DC level and 50 mV either side.
+     - Bulk error under 4 mV at every corner but sf_hot_low_supply (47 mV, the pair's forward source junctions at 70 C and 0.57 V). Follower gain 0.973 at the cold corners, 0.941 to 0.969 elsewhere. Both pending.
+   * - W3
+     - The filter latched at fs, 27 C.
+     - serious
+     - Class-A device and DDA load at one length, the pair gates on a lift node.
+     - Corners fs_room and sf_hot_low_supply with rows fc_skew and function_skew; ``make crossings``.
+     - 1022 and 929 Hz, 25.9 and 25.0 dB. No point of make crossings latches.
+   * - W4
+     - The start-up bench passed a latch.
+     - serious
+     - The figure comes from the measurement package, which needs the error within 10 mV over the last 10% of the run and the operating point within 60 mV of VDD/2, and gives the slowest bulk's settling too.
+     - tests/test_settle.py and tests/test_cli.py (a latch that passed through the band, a waveform that never settles, a latched operating point); rows startup and startup_bulk.
+     - The old fs latch read as unmet. out settles in 128 ms at worst; the slowest bulk takes 327 ms at ss_cold_r_low_c_high (pending).
+   * - W5
+     - The Q-drift figure dropped the top of the range.
+     - serious
+     - Q interpolated at exactly 0.8 and 1.6 kHz; a sweep with no setting beyond an end or fewer than five inside fails.
+     - tests/test_settle.py and tests/test_cli.py; row q_drift.
+     - 3.9% over eleven settings from 790 to 1764 Hz.
+   * - W6
+     - The range of retuning held at tt only.
+     - serious
+     - R_S1 at 10 MOhm and a wider TA reference for pin headroom; the range is stated per corner.
+     - ``make tuning-corners``.
+     - 781 to 1779 Hz at ss_cold, 995 to 1577 Hz at ff_hot (schematic). 0.8 kHz cannot be reached at ff_hot, where f_core lies above it.
+   * - W7
+     - Documented block figures came from benches that were not in the project.
+     - serious
+     - The block benches are make targets.
+     - ``make ddta-blocks`` at tt (schematic).
+     - TA g within +0.2 / -8.6% over +-150 mV (the old "5%" did not hold), output resistance 617 MOhm (g Ro 114), x1 follower THD 0.029% at 100 mV, offset sigma 8.5 mV (DDA) and 12.9 mV (TA) over 30 seeds.
+   * - W8
+     - The offset at the 0.8 kHz setting rested on 30 samples.
+     - minor
+     - 200 samples with the 95% upper bound on sigma.
+     - ``make offset-low``.
+     - 57.9 mV at 3 sigma, 63.1 mV with the bound, against 60 mV: listed in signoff/pending. With f_core at 785 Hz, 1 + A1 is near 1 there.
+   * - W9
+     - Follower margins were thin before extraction.
+     - minor
+     - Cc 0.3 pF with a 1.6 MOhm nulling resistor.
+     - Rows pm, pm_schematic and follower_pm; ``make crossings``.
+     - 60.3 deg on the schematic, 63.4 deg extracted, 59.1 deg at the worst crossing (schematic).

@@ -17,25 +17,32 @@ H(s) = s C1 g2 / (s^2 C1 C2 + s C1 g2 (1 + A2) + g1 g2 (1 + A1)), with A1 = gS1 
 
 ## Results
 
-The whole filter is on transistors as a schematic with junction areas and estimated wire loads; no block is drawn yet. Every figure below comes from `signoff run signoff/genshade.toml` on 2026-12-24 (configuration genshade, kind models), and the corner column names where the worst value was found. Rows that are not met stand in signoff/pending with their reason.
+The filter runs on transistors with the drawn and extracted DDTA in all four positions. Every figure below comes from `signoff run signoff/genshade.toml` and `signoff run signoff/ddta.toml` on 2026-12-24, and says where its worst value was found. pm_schematic judges the schematic with the extraction's wire loads as estimates; every other filter row is on the extracted ddta. Rows that are not met stand in signoff/pending with their reason.
 
-| row | limit | figure | corner |
+| row | limit | figure (extracted unless said) | worst at |
 |---|---|---|---|
-| centre frequency, typical (fc_tt) | 950 to 1050 Hz | 1011 Hz | tt |
-| centre frequency, every corner (fc) | 800 to 1200 Hz | 744 Hz, not met (799 Hz at ss_cold, 1147 Hz at ff_hot) | ss_cold, low R, high C |
-| Q drift, 0.8 to 1.6 kHz (q_drift) | at most 10% | 0.45% | tt |
-| tuning range (tuning_low, tuning_high) | 0.8 and 1.6 kHz reached | 787 Hz to 1741 Hz | tt |
-| input-referred noise, 100 Hz to 10 kHz (noise) | at most 300 uVrms | 208 uVrms | tt |
-| THD at 50 mV peak (thd) | at most 2% (1% stretch) | 1.12% | ff_hot |
-| follower phase margin (pm, pm_schematic) | at least 50 deg | 54.5 deg | tt, x3 |
-| output offset, 3 sigma (offset) | within 60 mV | 30.8 mV | tt, 30 samples |
-| supply power (power) | at most 4 uW | 2.12 uW | tt |
-| band-pass function, typical (function_tt) | at least 24 dB | 26.1 dB | tt |
-| band-pass function, every corner (function) | at least 20 dB | 19.5 dB, not met (21.3 dB at ss_cold) | ss_cold, low R, high C |
-| start-up to 10 mV (startup) | at most 300 ms | 225 ms (171 ms at ss_cold with low R and high C, 5.3 ms at ss_cold) | tt |
-| model against transistors (model_fc) | within 5% | no model yet | |
+| fc_tt | 950 to 1050 Hz | 973.6 Hz | tt |
+| fc | 800 to 1200 Hz | 802.3 to 1198.9 Hz (849 at ss_cold, 1121 at ff_hot) | the passive crossings |
+| q_drift | at most 10% | 3.9% (790 to 1764 Hz) | tt |
+| noise | at most 300 uVrms | 209 uVrms | tt |
+| thd | at most 2% (1% stretch) | 0.33% | tt |
+| pm | at least 50 deg | 63.4 deg | ff_hot_r_high_c_low, x3 |
+| pm_schematic | at least 50 deg | 60.3 deg | ff_hot_r_high_c_low, x3 |
+| offset | within 60 mV, 3 sigma | 37.3 mV (30 samples) | tt |
+| power | at most 4 uW | 2.09 uW | tt |
+| function_tt, function | 24 dB, 20 dB | 25.2 dB, 21.4 dB | tt, ss_cold_r_low_c_high |
+| startup | at most 300 ms | 128 ms | ss_cold_r_low_c_high |
+| model_fc | within 5% | no model yet | |
+| follower_pm (ddta) | at least 50 deg | 64.9 / 69.0 / 65.3 deg | tt / ss_cold / ff_hot |
+| DRC, LVS (ddta) | zero errors, match | clean in Magic and KLayout, 125 devices matched | |
 
-The project adds three rows of its own. fc_passive_crossings holds the centre to 800 to 1200 Hz with the resistors and capacitors at opposite corners (744 and 1240 Hz, not met). v1_offset holds the DC level of the C1 node to 50 mV at 3 sigma (103 mV, not met). thd_v1_shifted repeats the THD run with the input's DC level moved 50 mV either way, which moves v1 the other way (2.00% at ss_cold with low R and high C, not met).
+The project adds rows of its own. fc_passive_crossings holds the centre at the passive crossings (met, as under fc), fc_skew and function_skew hold it at fs_room and sf_hot_low_supply (929 and 1022 Hz, at least 24.9 dB), and thd_v1_shifted repeats THD with v1 moved 50 mV either way (0.70% worst). bulk_error (at most 10 mV) is under 4 mV at every corner but sf_hot_low_supply, where it is 47 mV, and follower_gain (at least 0.97) reaches 0.941 there and 0.95 at the fast and skewed corners: both are not met. startup_bulk holds the slowest DDA bulk to 300 ms and reads 327 ms at ss_cold_r_low_c_high (not met). v1_offset holds the C1 node to 50 mV at 3 sigma and reads 92 mV (not met).
+
+The centre is met at the passive crossings by 0.3% at the low end and 0.1% at the top. The capacitors alone take a ratio of 1.27 of the 1.5 that the row allows, the resistors and TA3 move sqrt(1 + A1) by another 10% between the two crossings, and the core TA's g moves 5% from ss_cold to ff_hot (`make fc-factors`), so there is almost nothing left.
+
+![drawn ddta](doc/ddta_layout.png)
+
+The drawn DDTA is 294 by 152 um (44 542 um2), with 2879 fF of extracted wiring and well capacitance. The bulk-driven pair is placed ABBA, each unit in its own n-well tied to bp or bm, and the four 1 pF input MIMs sit in the order bp, bm, bm, bp. The DDA load is a common-centroid row between dummies. In the TA, the input devices and the vcm-side degeneration are split in halves around the ta_in-side degeneration, so all four share one centroid, and the nfet and pfet mirror units are common-centroid with a dummy at each end. Each pseudo-resistor device and its gate-shift replica sit in their own wells on their own terminals.
 
 ## Set-up
 
@@ -43,46 +50,43 @@ Two commands do everything on a fresh machine with the tools below on PATH:
 
 ```
 make typical    # the filter at the typical corner: fc, tone, thd, noise and power, with their figures
-make test       # the extractor tests, then signoff run on every configuration in signoff/
+make test       # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages (numpy, pytest) and checks the tools first, then calls `make test`.
+`.ci/run` installs the Python packages (numpy, pytest) and checks the tools first, then calls `make test`. The whole run takes about 15 minutes on 8 cores.
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command. signoff judges every row of the specification over the corners and mismatch, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+The project needs ngspice 45, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command. signoff judges every row of the specification over the corners and mismatch, and DRC, LVS and extraction of the drawn DDTA, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make layout` draws the DDTA from layout/ddta.tcl into build/layout/.
 
 ## Design
 
-The nominal setting puts the centre at 1 kHz with Q = 2. The figures below were read at tt from the tuning bench (which measures f_core and Q_core with both control currents off, and A1 and A2 as va1/vo and va2/vo) and from the kit's device values.
+The nominal setting puts the centre at 974 Hz with Q = 2.0 (extracted, tt). The figures below come from the tuning bench at tt on the extracted ddta and from `make fc-factors`.
 
 | quantity | value |
 |---|---|
-| f_core, Q_core (control currents off) | 716 Hz, 2.08 |
+| f_core, Q_core (control currents off) | 785 Hz, 2.16 |
 | C1, C2 | 16.2 pF, 81 pF (9 and 45 units of 1.8 pF, so C2/C1 = 5 exactly) |
-| g1, g2 (core TAs at 4.4 nA each) | about 0.17 uS |
-| R_S1, R_S2 | 4 MOhm, 2 MOhm (res_xhigh_po) |
-| resistor in series with C1 | 0.9 MOhm (R C1 = 15 us) |
-| A1, A2 at 1 kHz | 0.95, 0.45 |
-| ictl_f, ictl_q at 1 kHz (27 C, PTAT) | 6.6 nA, 6.2 nA |
-| ictl_f, ictl_q at 0.8 and 1.6 kHz | 1.6 and 2.1 nA, 36 and 20 nA |
+| g1, g2 (core TAs, 4.8 nA each) | 185 nS |
+| R_S1, R_S2 | 10 MOhm, 5 MOhm (res_xhigh_po) |
+| resistor in series with C1 | 1.63 MOhm (R C1 = 26 us) |
+| A1 at the nominal setting | 0.51 (fc-factors, schematic) |
+| ictl_f, ictl_q at the nominal setting (27 C, PTAT) | 1.23 nA, 2.0 nA |
+| ictl_f, ictl_q at 0.8 kHz and at 1.6 kHz | 0.09 and 0.49 nA, and 9.0 and 6.5 nA |
 
-The Q-hold law is 1 + A2 = (Q_core / Q) sqrt(1 + A1), with 1 + A1 = (f / f_core)^2. We keep the loop delay out of it with a resistor in series with C1. The loop x3, R_S1, x1, TA1, x2, TA2 holds about 15 us of delay, which would lift Q with the centre, and R C1 gives the same amount of phase lead. Both scale with w0, so the law holds over the whole range.
+The Q-hold law is 1 + A2 = (Q_core / Q) sqrt(1 + A1), with 1 + A1 = (f / f_core)^2. The loop x3, R_S1, x1, TA1, x2, TA2 holds delay that would lift Q with the centre, and the resistor in series with C1 gives the same amount of phase lead. Both scale with w0, so the law holds over the whole range.
 
-Current at tt, from the design values (the power bench measures 3.53 uA in all):
+The range of retuning depends on the corner (`make tuning-corners`): 781 to 1779 Hz at ss_cold, and 995 to 1577 Hz at ff_hot, where f_core lies above 0.8 kHz and TA3 runs out of g before 1.6 kHz. At ss, 0 C, 0.57 V a control pin sits 108 mV above vss at 20 nA and 89 mV at 30 nA.
 
-| block | current |
-|---|---|
-| x1, x2, x4 DDA (15 nA reference, 135 nA tail, 345 nA class A) | 0.50 uA each |
-| x3 DDA (three times the others' bias, for its 2 pF load and its noise) | 1.49 uA |
-| TA1, TA2 (core, 4.4 nA reference) | 76 nA each |
-| TA3, TA4 (shadow, at the nominal control currents) | about 110 nA each |
-| bias (ibias 100 nA and its 20 nA copy) | 0.12 uA |
-| vcm divider | 0.15 uA |
+Each core TA's current is the small remainder of a 49 nA sink shared with a shunt pfet whose well sits a PTAT voltage below vdd, which cancels the temperature drift of the bulk-driven pair's g per unit of current. The core g then moves -3.7 / +1.0% over the corners. Every copy of ibias that sets a g is a self-cascode unit at its diode's drain voltage.
+
+Each pseudo-resistor takes its gate from a copy of its own source side shifted by a replica diode at about 0.2 pA, so its resistance stays at tens of GOhm over the corners. The DDA pair's gates sit on a lift node that raises the sources where the nfets are fast, which keeps the pair out of triode at fs. The class-A device and the DDA load share one length, so their ratio holds across skew.
+
+Mismatch moves the centre too (`make mismatch-fc`, 30 samples at tt): fc 981 Hz mean with 49 Hz sigma (859 to 1073 Hz), Q 2.02 with 0.09 sigma. The core TA's current is the difference of two larger currents, so its mirror mismatch counts about ten times.
 
 ### Devices
 
 The specification names pfet_01v8 for the bulk-driven devices. We use pfet_01v8_lvt, the low-threshold flavour of the same 1.8 V pMOS, each in its own n-well. With its gate at vss and source and bulk at 0.3 V, a pfet_01v8 of W/L = 10 carries 19 fA at tt, 0.6 fA at ss_cold and 1.2 pA at ff_hot, where the lvt device carries 42 nA, 1.1 nA and 0.86 uA (`make input-device`). A bulk-driven pair on the standard device would need its wells forward-biased by the whole of VDD/2.
 
-Every MOS has its junction areas, matched devices are repeated instances of one unit, and the wire-load estimates sit in one group at the end of each netlist. The pseudo-resistors reach 100 GOhm and more, so the benches set ngspice's gmin to 1 fS (benches/fixture.spice); its default of 1 pS across every junction loads the bulks and moved the offset, v1 and start-up figures. res_xhigh_po has no temperature coefficient and no body noise in ngspice, so the noise bench adds each poly resistor's 4kT/R itself through a noiseless controlled source, and the missing coefficient (about -2.5e-3 per K on R_S1 and R_S2) is left out of the corner figures, as noted in doc/design_review.rst.
+Every MOS has its junction areas, and matched devices are repeated instances of one unit. The ddta's schematic (cells/ddta.spice) holds no ideal element, because LVS reads it; its wire and well loads, taken from the extraction, sit in cells/ddta_wire_loads.spice, which `make schematic` puts into the schematic copies. Each floating n-well's junction to the substrate is a ps2nw diode in genshade_core with the drawn well's area, carrying the junction current only (sim/well_diode.spice sets its capacitance multipliers to zero, because the extraction already holds the wells' capacitance). The pseudo-resistors reach tens of GOhm, so the benches set ngspice's gmin to 1 fS (benches/fixture.spice). res_xhigh_po has no temperature coefficient and no body noise in ngspice, so the noise bench adds each poly resistor's 4kT/R itself through a noiseless controlled source, and the missing coefficient (about -2.5e-3 per K on R_S1 and R_S2) is left out of the corner figures, as noted in doc/design_review.rst.
 
 ### Runs outside CI
 
@@ -90,10 +94,15 @@ Every MOS has its junction areas, matched devices are repeated instances of one 
 |---|---|
 | `make input-device` | pfet_01v8 against pfet_01v8_lvt at tt, ss_cold and ff_hot |
 | `make bulk-op` | source-to-bulk voltage of every input device and each bulk's DC error, at the corners and the hot crossings |
-| `make offset-low` | the offset bench at the 0.8 kHz setting, 30 samples |
-| `make crossings` | fc, pm and the bulk operating point at the crossings of the specification's ranges |
+| `make crossings` | fc, pm, tone and the bulk operating point at the crossings of the specification's ranges |
+| `make fc-factors` | g1, g2, ib_ta1, A1, the follower gains and the unit capacitance at the five corners, with fc from the formula beside the bench's |
+| `make tuning-corners` | the tuning bench at ss_cold and ff_hot, and the control pins' voltage at ss, 0 C, 0.57 V |
+| `make ddta-blocks` | the ddta's block benches: TA g over +-150 mV and its output resistance, the x1 follower's THD at 100 mV, the DDA's and TA's offset sigma over 30 seeds, TA g against its bias |
+| `make offset-low` | the offset bench at the 0.8 kHz setting, 200 samples, with the 95% upper bound on sigma |
+| `make mismatch-fc` | fc and Q over the 30 fixed seeds at tt |
+| `make doc/ddta_layout.png` | the picture of the drawn DDTA |
 
-They use `sim/run.sh`, which puts the kit's model header for any corner in front of a bench deck and runs ngspice once, because sign-off only runs the corners of its configuration.
+They use `sim/run.sh`, which puts the kit's model header for any corner in front of a bench deck and runs ngspice once on the schematic copies, or `signoff sim`, because sign-off only runs the corners of its configuration.
 
 ### Benches
 
@@ -102,13 +111,15 @@ Each bench is a plain ngspice deck in benches/ that feeds the IP from {vdd}, dri
 | bench | what it does | figures |
 |---|---|---|
 | fc | AC at the nominal setting | fc_hz, q |
-| tuning | measures f_core and Q_core, then sets eight control pairs along the Q-hold law from 780 Hz to 1.7 kHz, each trimmed until va1/vo and va2/vo give the law's A1 and A2 | fc_min_hz, fc_max_hz, q_drift_pct |
+| tuning | measures f_core and Q_core, then sets eleven control pairs along the Q-hold law from 780 Hz (or just above f_core) to 1.7 kHz, each trimmed until va1/vo and va2/vo give the law's A1 and A2; Q is interpolated at exactly 0.8 and 1.6 kHz | fc_min_hz, fc_max_hz, q_drift_pct |
 | noise | .noise with each poly resistor's thermal noise added, over the centre gain | vn_in_uv and each block's share |
 | thd | finds the centre at its own corner, then a 50 mV peak tone there | thd_pct |
 | tone | 20 mV each at 100 Hz, 1 kHz and 10 kHz | rejection_db |
 | pm, pm_schematic | opens each follower between w_k and fb_k with a voltage and a current injection | pm1_deg to pm4_deg, ugf and loop gain at 10 kHz, pm_min_deg |
 | offset | DC with mismatch, 30 fixed seeds at tt | vos_mv, v1_mv |
 | power | idle transient, every current from vdd | p_uw |
-| startup | 10 us supply ramp from zero, 600 ms | settle_ms |
+| startup | 10 us supply ramp from zero, 600 ms; out and each DDA bulk must end within 10 mV of their operating point over the last 10% of the run, and out's operating point within 60 mV of VDD/2 | settle_ms, bulk_settle_ms |
+| bulk | DC error of each DDA bulk against the mean of its inputs, and each follower's error at 100 Hz and 1 kHz over its largest input, with the input's DC level at and 50 mV off mid-rail | error_mv, gain_min |
+| follower (ddta configuration) | the extracted DDTA alone as a follower with x3's load and well junctions, opened by a double injection | pm_deg |
 
 pm_schematic simulates build/schematic/ddta_schematic.spice, a copy of the ddta schematic under another name that `make schematic` writes, so it keeps judging the schematic once the ddta has a layout. The noise, offset and tuning benches instantiate genshade_core with each w_k tied to its fb_k in the deck, which is the same circuit as genshade. They do so because sign-off rewrites a probe two levels down (xdut.xcore.va1) into the flattened name of an extracted cell, so their probes and noise sources must sit one level down.
