@@ -86,6 +86,7 @@ bulk-op: schematic
 OFFSET_LOW_AT := --at ictl_f_nom=$(ICTL_F_800) --at ictl_q_nom=$(ICTL_Q_800)
 offset-low: schematic
 	@# a missed row makes signoff sim exit 1; the spread below still fails on any sample without its figure
+	rm -rf build/review/offset_low
 	-$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 200 $(OFFSET_LOW_AT) --out build/review/offset_low
 	@for figure in vos_mv v1_mv; do \
 	  $(PYTHON) -m meas spread --figure $$figure build/review/offset_low/spec/offset/tt_*sample_*/run.log || exit 1; \
@@ -93,6 +94,7 @@ offset-low: schematic
 
 # Centre and Q over the 30 fixed seeds of the mismatch rows, at tt
 mismatch-fc: schematic
+	rm -rf build/review/mismatch_fc
 	-$(SIGNOFF) sim $(CONFIG) fc --corner tt --samples 30 --out build/review/mismatch_fc
 	@for figure in fc_hz q; do \
 	  $(PYTHON) -m meas spread --figure $$figure build/review/mismatch_fc/spec/fc/tt_sample_*/post.log || exit 1; \

@@ -24,7 +24,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - x3 runs at three times the others' bias. The mirror loads are sized for low gm against the pair.
      - The noise bench (row noise), which prints each block's integrated share beside the total.
-     - 208 uVrms at tt (row 300). Shares: x3 139, x1 124, x2 78, x4 48, vcm divider 11, R_S1 11, R_S2 5, the C1 series resistor on C1 3 uVrms. The x3 share is still above the plan's target of 0.6 uV/sqrt(Hz).
+     - 208 uVrms at tt (row 300). Shares: x3 139, x1 124, x2 78, x4 48, vcm divider 11, R_S1 11, R_S2 5, the C1 series resistor 3 uVrms. The x3 share is still above the plan's target of 0.6 uV/sqrt(Hz).
    * - 3
      - Loop delays lower 1/Q by w0 times the delay, so Q rises with the centre.
      - serious

@@ -57,7 +57,7 @@ After the fs fix, x3 fell to 50.4 deg at ss, 0 C, 0.57 V with resistors and capa
 
 Loop delay after the follower changes
 -------------------------------------
-With the new DDA and the 10 MOhm R_S1, the Q along the tuning law rose from 2.08 at 0.8 kHz to 2.17 at 1.6 kHz (4.4%). the C1 series resistor on C1 went from 1.37 to 1.63 MOhm (26 us of lead), and the drift fell to 0.14%.
+With the new DDA and the 10 MOhm R_S1, the Q along the tuning law rose from 2.08 at 0.8 kHz to 2.17 at 1.6 kHz (4.4%). The series resistor on C1 went from 1.37 to 1.63 MOhm (26 us of lead), and the drift fell to 0.14%.
 
 The centre balance after the follower fix
 -----------------------------------------
