@@ -1,4 +1,9 @@
-"""Reader for ngspice raw files, binary and ASCII."""
+"""Reader for ngspice raw files, binary and ASCII.
+
+We keep our own reader because spicelib's RawRead (1.6.4, tried on tests/test_raw.py's cases) read a
+two-plot binary file whose first plot was cut 5 bytes short without an error, returning a value of
+about 4e180 taken from the next plot's header.
+"""
 
 from dataclasses import dataclass, field
 from pathlib import Path
