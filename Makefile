@@ -143,3 +143,25 @@ ddta-blocks: schematic
 
 clean:
 	rm -rf build
+
+# datasheet curves
+DATASHEET_RUNS := build/datasheet
+DATASHEET_FC_CORNERS := tt ss_cold ff_hot ss_cold_r_low_c_high ff_hot_r_high_c_low fs_room sf_hot_low_supply
+DATASHEET_TUNING_CORNERS := tt ss_cold ff_hot
+
+.PHONY: datasheet-runs datasheet-curves
+
+# A missed row makes signoff sim exit 1, and the tuning sweep at ff_hot cannot span 0.8 kHz, so
+# the exit status is ignored here; each run must still leave its raw file, which curves.py reads.
+datasheet-runs: schematic layout
+	@for run in $(foreach corner,$(DATASHEET_FC_CORNERS),fc:$(corner)) noise:tt \
+	    $(foreach corner,$(DATASHEET_TUNING_CORNERS),tuning:$(corner)); do \
+	  bench=$${run%%:*}; corner=$${run#*:}; out=$(DATASHEET_RUNS)/$$bench/$$corner; \
+	  echo "== $$bench at $$corner"; rm -rf $$out; mkdir -p $$out; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --out $$out > $$out.log 2>&1; \
+	  grep -E '^[a-z_]+ [a-z_0-9]+:' $$out.log || true; \
+	  test -s $$out/spec/$$bench/$$corner/$$bench.raw || { echo "no $$bench.raw from $$bench at $$corner, see $$out.log"; exit 1; }; \
+	done
+
+datasheet-curves:
+	$(PYTHON) doc/curves.py --runs $(DATASHEET_RUNS) --out doc

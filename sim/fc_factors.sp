@@ -42,8 +42,10 @@ let vds_ta1_mv = v(ta1_r)*1e3
 let v_ibias_mv = v(ibias)*1e3
 let v_ictl_f_mv = v(ictl_f)*1e3
 let v_ictl_q_mv = v(ictl_q)*1e3
+let v_vcm_mv = v(vcm)*1e3
+let v_out_mv = v(out)*1e3
 let shunt_well_mv = (v(vdd) - v(xbias_r.vshunt))*1e3
-print shunt_well_mv ib_ta1_na ib_ta2_na vds_ta1_mv v_ibias_mv v_ictl_f_mv v_ictl_q_mv
+print shunt_well_mv ib_ta1_na ib_ta2_na vds_ta1_mv v_ibias_mv v_ictl_f_mv v_ictl_q_mv v_vcm_mv v_out_mv
 
 * shadow gains at 100 Hz, as the tuning bench reads them
 ac lin 1 100 100
