@@ -101,16 +101,26 @@ def ac_response(runs, corner):
 
 
 _PRINTED = re.compile(r"^(ictl_f_na|ictl_q_na|a1)_(\d+)\s*=\s*([-+0-9.eE]+)\s*$")
+_CORE = re.compile(r"^(f_core|f_low|f_high)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 
 def tuning_log(text, where):
-    """Control currents and A1 of each setting, from the lines that benches/tuning.sp prints."""
-    found = {}
+    """f_core, Q_core, and the control currents and A1 of each setting, as benches/tuning.sp prints them."""
+    found, core = {}, {}
     for line in text.splitlines():
         match = _PRINTED.match(line.strip())
         if match:
             name, setting, value = match.groups()
             found.setdefault(int(setting), {})[name] = float(value)
+        match = _CORE.match(line.strip())
+        if match:
+            core[match.group(1)] = float(match.group(2))
+    missing = [name for name in ("f_core", "f_low", "f_high") if name not in core]
+    if missing:
+        raise CurveError(f"{where}: no {', '.join(missing)} for the core alone")
+    if not 0 < core["f_low"] < core["f_core"] < core["f_high"]:
+        raise CurveError(f"{where}: the core's band edges {core['f_low']:g} and {core['f_high']:g} Hz do not bracket {core['f_core']:g} Hz")
+    core = dict(f_core=core["f_core"], q_core=core["f_core"] / (core["f_high"] - core["f_low"]))
     settings = []
     for setting in TUNING_SETTINGS:
         values = found.get(setting, {})
@@ -120,7 +130,7 @@ def tuning_log(text, where):
         if not all(math.isfinite(value) for value in values.values()):
             raise CurveError(f"{where}: setting {setting} Hz has a value that is not finite")
         settings.append(dict(setting=setting, **values))
-    return settings
+    return core, settings
 
 
 def tuning_sweep(runs, corner):
@@ -129,7 +139,7 @@ def tuning_sweep(runs, corner):
     log = folder / "run.log"
     if not log.is_file():
         raise CurveError(f"no run.log in {folder}")
-    settings = tuning_log(log.read_text(errors="replace"), log)
+    core, settings = tuning_log(log.read_text(errors="replace"), log)
     try:
         sweeps = find_plots(plots, "ac")
     except RawError as error:
@@ -142,7 +152,7 @@ def tuning_sweep(runs, corner):
         except (RawError, MeasureError) as error:
             raise CurveError(f"{path}, setting {setting['setting']} Hz: {error}") from None
         setting.update(fc_hz=result.fc_hz, q=result.q)
-    return dict(settings=settings, date=run_date(path), netlist=netlist_of(folder))
+    return dict(settings=settings, date=run_date(path), netlist=netlist_of(folder), **core)
 
 
 def _integrated(plot, name):
@@ -350,7 +360,7 @@ def print_tables(runs):
     print("== control law: setting, centre (Hz), Q, ictl_f and ictl_q at 27 C (nA), A1")
     for corner in TUNING_CORNERS:
         run = tuning_sweep(runs, corner)
-        print(f"-- tuning at {corner} ({run['netlist']}, {run['date']})")
+        print(f"-- tuning at {corner} ({run['netlist']}, {run['date']}): f_core {run['f_core']:.1f} Hz, Q_core {run['q_core']:.3f}")
         for setting in run["settings"]:
             print(f"{setting['setting']:5d} {setting['fc_hz']:8.1f} {setting['q']:6.3f} "
                   f"{setting['ictl_f_na']:7.3f} {setting['ictl_q_na']:7.3f} {setting['a1']:6.3f}")

@@ -64,8 +64,8 @@ def test_ac_response_without_date(tmp_path):
 
 # tuning sweep
 
-def tuning_log(skip=None):
-    lines = []
+def tuning_log(skip=None, core=True):
+    lines = ["f_core              =  7.800000e+02 with=  1.0e+00", "f_low = 6.0e+02", "f_high = 9.9e+02"] if core else []
     for index, setting in enumerate(curves.TUNING_SETTINGS):
         if setting == skip:
             continue
@@ -76,7 +76,10 @@ def tuning_log(skip=None):
 def test_tuning_sweep_known_settings(tmp_path):
     centres = [760.0 + 100 * index for index in range(len(curves.TUNING_SETTINGS))]
     run_folder(tmp_path, "tuning", "tt", dated([ac_plot(fc, 2.0) for fc in centres]), tuning_log())
-    settings = curves.tuning_sweep(tmp_path, "tt")["settings"]
+    run = curves.tuning_sweep(tmp_path, "tt")
+    assert run["f_core"] == pytest.approx(780.0)
+    assert run["q_core"] == pytest.approx(2.0)
+    settings = run["settings"]
     assert [setting["setting"] for setting in settings] == curves.TUNING_SETTINGS
     assert [setting["fc_hz"] for setting in settings] == pytest.approx(centres, rel=5e-3)
     assert settings[3]["ictl_f_na"] == pytest.approx(1.5)
@@ -88,6 +91,13 @@ def test_tuning_sweep_missing_setting_in_log(tmp_path):
     centres = [760.0 + 100 * index for index in range(len(curves.TUNING_SETTINGS))]
     run_folder(tmp_path, "tuning", "tt", dated([ac_plot(fc, 2.0) for fc in centres]), tuning_log(skip=1600))
     with pytest.raises(curves.CurveError, match="setting 1600 Hz"):
+        curves.tuning_sweep(tmp_path, "tt")
+
+
+def test_tuning_sweep_without_core(tmp_path):
+    centres = [760.0 + 100 * index for index in range(len(curves.TUNING_SETTINGS))]
+    run_folder(tmp_path, "tuning", "tt", dated([ac_plot(fc, 2.0) for fc in centres]), tuning_log(core=False))
+    with pytest.raises(curves.CurveError, match="no f_core"):
         curves.tuning_sweep(tmp_path, "tt")
 
 

@@ -1,0 +1,406 @@
+genshade datasheet
+==================
+
+genshade is a second-order band-pass filter for the SKY130 analog front end of a biopotential
+sensing chip, running from a 0.6 V supply. It is centred at 1 kHz with a Q of 2, and the SoC can
+retune the centre from 0.8 to 1.6 kHz with two control currents while Q stays put. It is meant for
+the team that integrates the front end: the SoC supplies the bias and control currents as PTAT
+sinks, drives the input at mid-rail and reads the output at mid-rail.
+
+The filter is a voltage-mode shadow filter after the shadow filter of "0.5 V Multiple-Input
+Multiple-Output Differential Difference Transconductance Amplifier and Its Applications to Shadow
+Filter and Oscillator" (Khateb et al., IEEE Access, 2023, section II.B). Two DDTA integrators form
+a biquad whose transconductances never move. Two more DDTAs sit in the feedback paths as shadow
+gain stages, each a follower with a transconductor (TA) driving a res_xhigh_po resistor. The centre
+stage (x3, control current ictl_f) scales the loop gain of the integrators and so moves the centre.
+The Q stage (x4, ictl_q) scales the damping term to hold Q. Every DDTA has a bulk-driven
+differential-difference input stage on pfet_01v8_lvt devices, whose bulks take their signals
+through MIM capacitor dividers, a Miller-compensated class-A second stage and a bulk-driven TA with
+triode source degeneration.
+
+Block diagram
+-------------
+
+::
+
+                vcm   va1                             v1     in    va2
+                 |     |                               |      |     |
+             +---+-----+---+                      +----+------+-----+----+
+             |   x1 ddta   |   TA1, g1            |        x2 ddta       |   TA2, g2
+             | follower w1 |-------------> v1     | follower w2          |-------------> vo
+             +-------------+               |      +----------------------+               |
+                                   R_lead 1.63 MOhm                                  C2 81 pF
+                                           |                                             |
+                                      C1 16.2 pF                                        vss
+                                           |
+                                          vss
+
+             +-------------+
+      vo --->|   x3 ddta   |----+---------------------------------------------------> out
+             | follower w3 |    |     R_S1 10 MOhm
+             +-------------+    +-------/\/\/-------+-------> va1 = (1 + A1) vo
+                TA3, I = ictl_f  ------------------>+
+             +-------------+
+      vo --->|   x4 ddta   |----+     R_S2 5 MOhm
+             | follower w4 |    +-------/\/\/-------+-------> va2 = (1 + A2) vo
+             +-------------+                        |
+                TA4, I = ictl_q  ------------------>+
+
+      ibias ---> bias: DDA currents of x1 to x4, TA1 and TA2 currents
+      vdd ---> vcm divider, 4 x 1 MOhm with 10.8 pF ---> vcm (pin, and the reference of every TA)
+
+x1 follows 2 vcm - va1 and x2 follows v1 + in - va2. Each TA turns its follower's output less vcm
+into a current. With A1 = gS1 R_S1 and A2 = gS2 R_S2, where gS1 and gS2 are the TA3 and TA4
+transconductances that the control currents set, the response from in to out is
+
+.. math::
+
+   H(s) = \frac{s C_1 g_2}{s^2 C_1 C_2 + s C_1 g_2 (1 + A_2) + g_1 g_2 (1 + A_1)}
+
+so that the centre moves as sqrt(1 + A1) and Q as sqrt(1 + A1) / (1 + A2). The gain at the
+centre is 1 / (1 + A2), about -2.2 dB at the nominal setting. Both shadow gains are 1 + A, never
+1 - A, so no setting of the control currents can make the filter unstable. With both control
+currents at zero the filter falls back to its core, 785 Hz with Q = 2.16 at tt.
+
+Pins
+----
+
+Levels are from ``make fc-factors`` on 2026-12-24, an operating point of the filter at the nominal
+setting on the schematic copies with the extraction's wire loads as estimates. The SoC sinks every
+bias and control current from its pin, so the current flows from vdd through the IP and is counted
+in the supply power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 40 38
+
+   * - pin
+     - direction
+     - function
+     - level at tt / ss_cold / ff_hot
+   * - in
+     - input
+     - Band-pass input. It drives one 1 pF input capacitor of x2 and its small n-well. The
+       testbenches drive it from 10 kOhm at VDD/2.
+     - DC at VDD/2 (300 / 285 / 315 mV), set by the driving stage, for which vcm is provided
+   * - out
+     - output
+     - Filter output, x3's follower. Rated for 2 pF of load.
+     - 300.0 / 285.0 / 312.4 mV without mismatch; offset 37.3 mV at 3 sigma (see below)
+   * - vcm
+     - output
+     - VDD/2 reference for the driving stage. 1 MOhm source resistance with 10.8 pF, so it must
+       not be loaded with DC current.
+     - 300.0 / 285.0 / 315.3 mV
+   * - ibias
+     - bias
+     - Bias current, sunk by the SoC: 100 nA at 27 C, proportional to absolute temperature.
+     - 270 / 104 / 466 mV
+   * - ictl_f
+     - bias
+     - Centre control current, sunk by the SoC, PTAT. Sets gS1 and so A1.
+     - 396 / 222 / 593 mV at 1.23 nA (nominal setting)
+   * - ictl_q
+     - bias
+     - Q control current, sunk by the SoC, PTAT. Sets gS2 and so A2.
+     - 376 / 204 / 576 mV at 2.0 nA (nominal setting)
+   * - vdd
+     - supply
+     - 0.6 V supply.
+     - 0.57 to 0.63 V
+   * - vss
+     - supply
+     - Ground, also the substrate of the MIM capacitors and n-well junctions.
+     - 0 V
+
+The control pins sit lowest at high current and low temperature. At ss, 0 C, 0.57 V with both
+control currents at 20 nA they sit 108 mV above vss, and at 30 nA 89 mV (``make tuning-corners``,
+schematic copies). Each current sink of the SoC must keep its current down to about 80 mV. The
+testbenches model each sink as a PTAT current that gives out below about 50 mV.
+
+Currents are quoted by their value at 27 C throughout this document. At 0 C a PTAT pin carries
+0.91 times that value and at 70 C 1.14 times.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - condition
+     - range
+     - note
+   * - supply vdd
+     - 0.57 to 0.63 V
+     - 0.60 V typical
+   * - temperature
+     - 0 to 70 C
+     -
+   * - ibias
+     - 100 nA at 27 C, PTAT
+     -
+   * - ictl_f, ictl_q
+     - 0 to about 11 nA and 7.5 nA at 27 C
+     - see the control law below
+   * - input DC level
+     - VDD/2
+     - from vcm or an equal reference
+   * - input signal
+     - up to 50 mV peak at the centre
+     - the THD row's amplitude
+   * - source resistance at in
+     - 10 kOhm
+     - as in the testbenches
+   * - load at out
+     - 2 pF
+     - as in the testbenches
+
+The corners of sign-off are tt (0.60 V, 27 C), ss_cold (ss, 0.57 V, 0 C, resistors and capacitors
+high), ff_hot (ff, 0.63 V, 70 C, resistors and capacitors low), the passive crossings
+ss_cold_r_low_c_high and ff_hot_r_high_c_low, and the skewed corners fs_room (fs, 0.60 V, 27 C)
+and sf_hot_low_supply (sf, 0.57 V, 70 C).
+
+Signed-off figures
+------------------
+
+Every figure below comes from the sign-off run of the genshade and ddta configurations on
+2026-12-24 (``signoff run``), with the drawn DDTA extracted in all four positions unless the source
+says otherwise. The worst value over the corners of the row is given with the corner where it was
+found. Rows that are not met are listed under open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 12 28
+
+   * - row
+     - limit
+     - figure
+     - source
+     - where (run of 2026-12-24)
+   * - centre at tt (fc_tt)
+     - 950 to 1050 Hz
+     - 973.6 Hz
+     - extracted
+     - genshade, tt
+   * - centre at every corner (fc)
+     - 800 to 1200 Hz
+     - 802.3 to 1198.9 Hz
+     - extracted
+     - genshade, ss_cold_r_low_c_high and ff_hot_r_high_c_low (849 Hz at ss_cold, 1121 Hz at ff_hot)
+   * - Q drift, 0.8 to 1.6 kHz (q_drift)
+     - at most 10%
+     - 3.9% (790 to 1764 Hz)
+     - extracted
+     - genshade, tt
+   * - noise, 100 Hz to 10 kHz, over the centre gain
+     - at most 300 uVrms
+     - 209 uVrms
+     - extracted
+     - genshade, tt
+   * - THD, 50 mV peak at the centre
+     - at most 2% (1% stretch)
+     - 0.33%
+     - extracted
+     - genshade, worst at tt
+   * - follower phase margin (pm)
+     - at least 50 deg
+     - 63.4 deg
+     - extracted
+     - genshade, ff_hot_r_high_c_low, x3
+   * - follower phase margin (pm_schematic)
+     - at least 50 deg
+     - 60.3 deg
+     - schematic
+     - genshade, ff_hot_r_high_c_low, x3
+   * - output offset, 3 sigma
+     - within 60 mV
+     - 37.3 mV (30 samples)
+     - extracted
+     - genshade, tt
+   * - supply power
+     - at most 4 uW
+     - 2.09 uW
+     - extracted
+     - genshade, tt
+   * - band-pass function (function_tt, function)
+     - 24 dB at tt, 20 dB
+     - 25.2 dB, 21.4 dB
+     - extracted
+     - genshade, tt and ss_cold_r_low_c_high
+   * - start-up of out
+     - at most 300 ms
+     - 128 ms
+     - extracted
+     - genshade, ss_cold_r_low_c_high
+   * - model against transistors, centre (model_fc)
+     - within 5%
+     - to be filled from the model bench's run
+     - model
+     -
+   * - DDTA follower phase margin (follower_pm)
+     - at least 50 deg
+     - 64.9 / 69.0 / 65.3 deg
+     - extracted
+     - ddta, tt / ss_cold / ff_hot
+   * - DRC and LVS of the DDTA
+     - zero errors, match
+     - clean in Magic and KLayout, 125 devices matched
+     - layout
+     - ddta
+
+Rows of the project's own add to these. The centre at the skewed corners is 1022 Hz at fs_room and
+929 Hz at sf_hot_low_supply, with at least 24.9 dB of band-pass function there. THD with v1 moved
+50 mV either way stays at 0.70% or less.
+
+Typical curves
+--------------
+
+Each curve is drawn by ``make datasheet-curves`` from the transistor runs of ``make
+datasheet-runs``, which runs each bench with ``signoff sim`` on the genshade configuration, one
+corner at a time, with the drawn DDTA extracted. The figures here come from those runs on
+2026-12-24, and every picture names its bench, corners and date. The centres of these runs agree
+with the sign-off run to the last digit given above.
+
+.. figure:: curve_ac.png
+
+   Response from the source to out at the nominal setting at the seven corners (bench fc).
+
+The centre spreads from 802 Hz (ss_cold_r_low_c_high) to 1199 Hz (ff_hot_r_high_c_low), and Q
+from 1.93 to 2.10. The peak gain is -1.6 to -2.8 dB.
+
+.. figure:: curve_tuning.png
+
+   Q (left) and both control currents (right) against the centre along the Q-hold law at tt,
+   ss_cold and ff_hot (bench tuning). The shaded band is 0.8 to 1.6 kHz.
+
+.. figure:: curve_noise.png
+
+   Output noise density at out at tt and the nominal setting (bench noise), as ngspice's .noise
+   gives it, and the same density divided by the gain at the centre.
+
+The solid curve is the output noise at out in uV/sqrt(Hz), referred to nothing else. The noise row
+integrates it from 100 Hz to 10 kHz and divides the result by the gain at the centre (0.777, from
+the same run), which refers it to the input at the centre frequency only; the dashed curve shows
+the density scaled the same way. Away from the centre the real input-referred density is higher,
+because the gain falls faster than the noise. Over the band the output noise is 163 uVrms, or
+209 uVrms over the centre gain. x1 and x3 give about 133 uVrms each of that figure, x2 75 and x4
+49, and the poly resistors 22 uVrms together. res_xhigh_po makes no body noise in ngspice, so the
+bench adds each poly resistor's 4kT/R itself.
+
+THD against input amplitude comes from the real-number model, and is drawn from its record once the
+model bench has written it. It is not drawn yet. On transistors THD at 50 mV peak is at most 0.33%
+over every corner (sign-off run).
+
+.. figure:: ddta_layout.png
+
+   The drawn DDTA, 294 by 152 um.
+
+Control law
+-----------
+
+The centre is set by 1 + A1 = (f / f_core)^2, and Q is held by 1 + A2 = (Q_core / Q) sqrt(1 + A1).
+A1 and A2 grow almost in proportion to the control currents, because TA3 and TA4 run in weak
+inversion. The tuning bench finds f_core and Q_core with both currents off, then trims each pair of
+currents until the measured A1 and A2 follow the law for Q = 2, and measures the centre and Q that
+result. The table gives the currents at 27 C from the tuning runs of ``make datasheet-runs`` on
+2026-12-24 (extracted DDTA).
+
+CONTROL_LAW_TABLE
+
+RANGE_TEXT
+
+Area and power
+--------------
+
+The supply power is 2.09 uW at tt (sign-off run, power bench), 3.5 uA from 0.6 V, which includes
+the bias and control currents that the SoC sinks from the pins.
+
+Only the DDTA is drawn, so the area of the whole IP is an estimate. We took each part's footprint
+from the drawn DDTA or from the generator cells of the kit, and allowed for wiring as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - part
+     - basis of the estimate
+     - area (um2)
+   * - four DDTAs
+     - drawn, 294 by 152 um each
+     - 178 200
+   * - C1 and C2, 54 MIM units
+     - the generator's 30 by 30 um unit is 31.9 by 30.4 um, placed at 2 um spacing as in the DDTA
+     - 59 200
+   * - R_S1, R_S2 and the C1 series resistor
+     - 2254 um of res_xhigh_po_0p35 in segments of about 100 um on the 2 um pitch of the DDTA's
+       resistor, with 5.7 um of end per segment
+     - 4 800
+   * - bias
+     - 16 850 um2 of gate area; the generator's footprint of devices of L = 4 to 16 in the drawn DDTA
+       is 1.2 to 1.4 times their gate area, and we doubled that for wells, taps and wiring
+     - 47 000
+   * - vcm
+     - six MIM units and 544 um of res_xhigh_po_0p35, as above
+     - 7 800
+   * - total
+     -
+     - about 297 000
+
+The blocks come to about 0.30 mm2. With 15% more for the wiring between them and the MIM array's
+own routing, we expect about 0.34 mm2. The drawn DDTA shows how much the estimate can miss by: its
+devices cover 30% of its outline, the rest being wells of separate nets and two routing channels.
+
+Devices
+-------
+
+The specification names pfet_01v8 for the bulk-driven devices. We use pfet_01v8_lvt, the
+low-threshold flavour of the same 1.8 V pMOS, each in its own n-well. With its gate at vss and
+source and bulk at 0.3 V, a pfet_01v8 of W/L = 10 carries 19 fA at tt, 0.6 fA at ss_cold and 1.2 pA
+at ff_hot, where the lvt device carries 42 nA, 1.1 nA and 0.86 uA (``make input-device``). A
+bulk-driven pair on the standard device would need its wells forward-biased by the whole of VDD/2,
+and at 70 C that junction's conductance would swamp the input capacitors.
+
+The capacitors are cap_mim_m3_1 and the resistors res_xhigh_po_0p35. ngspice drops the resistors'
+temperature coefficient (about -2.5e-3 per K), so no corner figure above includes it. By hand, the
+real A1 is about 11% lower at 70 C than simulated, which lowers the centre by about 2.7%, and about
+7% higher at 0 C, which raises it by about 1.6%.
+
+Open items
+----------
+
+These rows and parts are not met or not built yet. Each stays listed until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - item
+     - state
+   * - DC level of the C1 node (v1_offset)
+     - 92 mV at 3 sigma at tt against 50 mV. v1 takes the offsets of x2, TA2, x4 and TA4 that the
+       loop does not force onto out. Halving them needs about four times the area of the DDA pair,
+       its load and the TA's input and mirror devices. THD with v1 moved 50 mV either way is met.
+   * - bulk DC error (bulk_error)
+     - 47 mV at sf_hot_low_supply against 10 mV, and under 4 mV at every other corner. At 70 C and
+       0.57 V with slow pMOS the pair's source junctions carry more current than the
+       pseudo-resistors, so every bulk sits high.
+   * - follower gain (follower_gain)
+     - 0.941 at sf_hot_low_supply against 0.97, for the same reason, and 0.948 to 0.969 at fs_room,
+       ff_hot and tt, where the slower extracted follower adds phase lag at 1 kHz.
+   * - start-up of the bulks (startup_bulk)
+     - 327 ms at ss_cold_r_low_c_high against 300 ms. The bulks are set by pseudo-resistors of
+       tens of GOhm. out itself settles in 128 ms there.
+   * - model against transistors (model_fc)
+     - The real-number model, its bench and the fault that the model must see are not finished.
+       The THD curve waits for the same bench.
+   * - offset at the 0.8 kHz setting
+     - 57.9 mV at 3 sigma over 200 samples, 63.1 mV with the 95% upper bound on sigma, against
+       60 mV (``make offset-low``). At 0.8 kHz 1 + A1 is close to 1 and divides none of the offset
+       away.
+   * - crossings
+     - On the schematic copies the centre reaches 1206 Hz at ff, 70 C, 0.63 V with resistors high
+       and capacitors low (``make crossings``); the extracted filter gives 1198.9 Hz there.
+   * - tuning range at ff_hot
+     - f_core lies above 0.8 kHz at ff_hot, so the bottom of the range cannot be reached there, and
+       the top ends short of 1.6 kHz. The cause of the short top is not analysed yet.

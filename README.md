@@ -36,6 +36,8 @@ The filter runs on transistors with the drawn and extracted DDTA in all four pos
 | follower_pm (ddta) | at least 50 deg | 64.9 / 69.0 / 65.3 deg | tt / ss_cold / ff_hot |
 | DRC, LVS (ddta) | zero errors, match | clean in Magic and KLayout, 125 devices matched | |
 
+[The datasheet](doc/datasheet.rst) gives the pins, operating conditions, these figures with their runs, typical curves and the control law.
+
 The project adds rows of its own. fc_passive_crossings holds the centre at the passive crossings (met, as under fc), fc_skew and function_skew hold it at fs_room and sf_hot_low_supply (1022 and 929 Hz, at least 24.9 dB), and thd_v1_shifted repeats THD with v1 moved 50 mV either way (0.70% worst). bulk_error (at most 10 mV) is under 4 mV at every corner but sf_hot_low_supply, where it is 47 mV, and follower_gain (at least 0.97) reaches 0.941 there and 0.95 at the fast and skewed corners: both are not met. startup_bulk holds the slowest DDA bulk to 300 ms and reads 327 ms at ss_cold_r_low_c_high (not met). v1_offset holds the C1 node to 50 mV at 3 sigma and reads 92 mV (not met).
 
 The centre is met at the passive crossings by 0.3% at the low end and 0.1% at the top. The capacitors alone take a ratio of 1.27 of the 1.5 that the row allows, the resistors and TA3 move sqrt(1 + A1) by another 10% between the two crossings, and the core TA's g moves 5% from ss_cold to ff_hot (`make fc-factors`), so there is almost nothing left.
@@ -56,6 +58,8 @@ make test       # the measurement tests, then signoff run on every configuration
 `.ci/run` installs the Python packages (numpy, pytest) and checks the tools first, then calls `make test`. The whole run takes about 15 minutes on 8 cores.
 
 The project needs ngspice 45, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command. signoff judges every row of the specification over the corners and mismatch, and DRC, LVS and extraction of the drawn DDTA, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make layout` draws the DDTA from layout/ddta.tcl into build/layout/.
+
+The datasheet's curves are redrawn by `make datasheet-runs` (the fc, noise and tuning benches through `signoff sim`, about 15 minutes) and then `make datasheet-curves`, which needs matplotlib for Python 3 as well. CI runs neither.
 
 ## Design
 
