@@ -292,21 +292,22 @@ def draw_tuning(runs, out):
     for corner, run in data.items():
         fc = [setting["fc_hz"] for setting in run["settings"]]
         line = left.plot(fc, [setting["q"] for setting in run["settings"]], "o-", markersize=3, label=corner)[0]
-        right.semilogy(fc, [setting["ictl_f_na"] for setting in run["settings"]], "o-", markersize=3,
-                       color=line.get_color(), label=f"ictl_f, {corner}")
-        right.semilogy(fc, [setting["ictl_q_na"] for setting in run["settings"]], "s--", markersize=3,
-                       color=line.get_color(), label=f"ictl_q, {corner}")
+        right.plot(fc, [setting["ictl_f_na"] for setting in run["settings"]], "o-", markersize=3,
+                   color=line.get_color(), label=f"ictl_f, {corner}")
+        right.plot(fc, [setting["ictl_q_na"] for setting in run["settings"]], "s--", markersize=3,
+                   color=line.get_color(), label=f"ictl_q, {corner}")
     for axes in (left, right):
         axes.axvspan(800, 1600, color="0.92", zorder=0)
         axes.set_xlabel("centre (Hz)")
         axes.grid(True, which="both", alpha=0.3)
-    left.set_ylim(1.6, 2.4)
+    left.set_ylim(1.8, 2.4)
+    right.set_ylim(bottom=0)
     left.set_ylabel("Q")
     left.set_title("Q along the Q-hold law")
     left.legend(fontsize=8)
     right.set_ylabel("control current at 27 C (nA)")
     right.set_title("control law")
-    right.legend(fontsize=7, ncol=2)
+    right.legend(fontsize=8)
     caption = describe("tuning", TUNING_CORNERS, [run["date"] for run in data.values()], [run["netlist"] for run in data.values()])
     _finish(pyplot, figure, caption, Path(out) / "curve_tuning.png")
 

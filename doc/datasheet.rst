@@ -85,7 +85,7 @@ in the supply power.
      - DC at VDD/2 (300 / 285 / 315 mV), set by the driving stage, for which vcm is provided
    * - out
      - output
-     - Filter output, x3's follower. Rated for 2 pF of load.
+     - Filter output, x3's follower. The testbenches load it with 2 pF.
      - 300.0 / 285.0 / 312.4 mV without mismatch; offset 37.3 mV at 3 sigma (see below)
    * - vcm
      - output
@@ -110,13 +110,14 @@ in the supply power.
      - 0.57 to 0.63 V
    * - vss
      - supply
-     - Ground, also the substrate of the MIM capacitors and n-well junctions.
+     - Ground. C1, C2 and the vcm decoupling return to it.
      - 0 V
 
 The control pins sit lowest at high current and low temperature. At ss, 0 C, 0.57 V with both
 control currents at 20 nA they sit 108 mV above vss, and at 30 nA 89 mV (``make tuning-corners``,
-schematic copies). Each current sink of the SoC must keep its current down to about 80 mV. The
-testbenches model each sink as a PTAT current that gives out below about 50 mV.
+schematic copies), while the top of the sweep at ss_cold takes 17.5 nA of ictl_f. Each current
+sink of the SoC must therefore hold its current with 100 mV across it. The testbenches model each
+sink as a PTAT current that falls by 1% at 92 mV and gives out below about 50 mV.
 
 Currents are quoted by their value at 27 C throughout this document. At 0 C a PTAT pin carries
 0.91 times that value and at 70 C 1.14 times.
@@ -141,7 +142,7 @@ Operating conditions
      - 100 nA at 27 C, PTAT
      -
    * - ictl_f, ictl_q
-     - 0 to about 11 nA and 7.5 nA at 27 C
+     - 0 to 17.5 nA and 0 to 9.1 nA, values at 27 C
      - see the control law below
    * - input DC level
      - VDD/2
@@ -285,7 +286,7 @@ the same run), which refers it to the input at the centre frequency only; the da
 the density scaled the same way. Away from the centre the real input-referred density is higher,
 because the gain falls faster than the noise. Over the band the output noise is 163 uVrms, or
 209 uVrms over the centre gain. x1 and x3 give about 133 uVrms each of that figure, x2 75 and x4
-49, and the poly resistors 22 uVrms together. res_xhigh_po makes no body noise in ngspice, so the
+49, and the poly resistors 23 uVrms together. res_xhigh_po makes no body noise in ngspice, so the
 bench adds each poly resistor's 4kT/R itself.
 
 THD against input amplitude comes from the real-number model, and is drawn from its record once the
@@ -306,9 +307,70 @@ currents until the measured A1 and A2 follow the law for Q = 2, and measures the
 result. The table gives the currents at 27 C from the tuning runs of ``make datasheet-runs`` on
 2026-12-24 (extracted DDTA).
 
-CONTROL_LAW_TABLE
++---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| setting | tt                       | ss_cold                  | ff_hot                   |
+|         +--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| (Hz)    | centre | ictl_f | ictl_q | centre | ictl_f | ictl_q | centre | ictl_f | ictl_q |
+|         | (Hz)   | (nA)   | (nA)   | (Hz)   | (nA)   | (nA)   | (Hz)   | (nA)   | (nA)   |
++=========+========+========+========+========+========+========+========+========+========+
+| 780     | 790    | 0.05   | 0.44   | 781    | 0.69   | 0.97   | 995    | 0.00   | 0.56   |
++---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| 800     | 799    | 0.09   | 0.48   | 801    | 0.85   | 1.12   | 995    | 0.00   | 0.56   |
++---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| 900     | 907    | 0.75   | 1.17   | 905    | 1.74   | 1.87   | 995    | 0.00   | 0.56   |
++---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| 1000    | 1011   | 1.53   | 1.88   | 1010   | 2.80   | 2.66   | 995    | 0.00   | 0.57   |
++---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| 1100    | 1116   | 2.45   | 2.61   | 1116   | 4.03   | 3.48   | 1018   | 0.23   | 1.37   |
++---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| 1200    | 1221   | 3.49   | 3.37   | 1223   | 5.47   | 4.33   | 1100   | 1.03   | 2.12   |
++---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| 1300    | 1328   | 4.66   | 4.14   | 1331   | 7.15   | 5.21   | 1194   | 1.88   | 2.84   |
++---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| 1400    | 1435   | 5.96   | 4.92   | 1441   | 9.10   | 6.12   | 1289   | 2.75   | 3.56   |
++---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| 1500    | 1544   | 7.42   | 5.73   | 1552   | 11.39  | 7.07   | 1385   | 3.69   | 4.29   |
++---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| 1600    | 1653   | 9.02   | 6.54   | 1665   | 14.14  | 8.04   | 1481   | 4.71   | 5.03   |
++---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
+| 1700    | 1764   | 10.78  | 7.37   | 1779   | 17.52  | 9.06   | 1577   | 5.81   | 5.77   |
++---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
 
-RANGE_TEXT
+The setting is the centre that the bench's law aims at. Where a setting lies below 1.01 f_core
+the bench aims at 1.01 f_core instead, so the lowest rows at tt and ff_hot repeat a centre. The
+table is printed by ``python3 doc/curves.py --tables`` from the same runs. Along the law the
+centres land from 0.3% below to 4.6% above their settings at tt and ss_cold, and Q stays between 2.05 and 2.18 at tt and between 2.10
+and 2.13 at ss_cold (the Q drift row reads 3.9% at tt over 0.8 to 1.6 kHz).
+
+The range reached at each corner is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 42
+
+   * - corner
+     - f_core, Q_core (both currents off)
+     - centres reached
+     - limit
+   * - tt
+     - 785 Hz, 2.16
+     - 790 to 1764 Hz
+     - both ends of the sweep
+   * - ss_cold
+     - 676 Hz, 2.11
+     - 781 to 1779 Hz
+     - both ends of the sweep; 1.6 kHz takes 14.1 nA of ictl_f
+   * - ff_hot
+     - 989 Hz, 2.32
+     - 995 to 1577 Hz
+     - the bottom is set by the IP, the top by the sweep
+
+At ff_hot the centre cannot be brought below about 995 Hz. With ictl_f trimmed down to 4 fA, A1
+still reads 0.217 there, so TA3 keeps some transconductance with no control current. Where that
+current comes from has not been traced yet. The bench takes the centre with both currents off as
+the core with A1 = 0, so at ff_hot its law asks for too little A1 at each setting, and its last
+setting ends at 1577 Hz with only 5.8 nA of ictl_f, against the 17.5 nA that ss_cold reaches. A
+sweep to higher currents at ff_hot has not been run, so the top of the range there is not known.
 
 Area and power
 --------------
