@@ -7,7 +7,7 @@ retune the centre from 0.8 to 1.6 kHz with two control currents while Q stays pu
 the team that integrates the front end: the SoC supplies the bias and control currents as PTAT
 sinks, drives the input at mid-rail and reads the output at mid-rail.
 
-The filter is a voltage-mode shadow filter after the shadow filter of "0.5 V Multiple-Input
+The filter is a voltage-mode shadow filter, after the one in "0.5 V Multiple-Input
 Multiple-Output Differential Difference Transconductance Amplifier and Its Applications to Shadow
 Filter and Oscillator" (Khateb et al., IEEE Access, 2023, section II.B). Two DDTA integrators form
 a biquad whose transconductances never move. Two more DDTAs sit in the feedback paths as shadow
@@ -66,7 +66,8 @@ Pins
 ----
 
 Levels are from ``make fc-factors`` on 2026-12-24, an operating point of the filter at the nominal
-setting on the schematic copies with the extraction's wire loads as estimates. The SoC sinks every
+setting on the schematic copies with the extraction's wire loads as estimates. Pin levels were not
+run at the skewed corners. The SoC sinks every
 bias and control current from its pin, so the current flows from vdd through the IP and is counted
 in the supply power.
 
@@ -115,8 +116,9 @@ in the supply power.
 
 The control pins sit lowest at high current and low temperature. At ss, 0 C, 0.57 V with both
 control currents at 20 nA they sit 108 mV above vss, and at 30 nA 89 mV (``make tuning-corners``,
-schematic copies), while the top of the sweep at ss_cold takes 17.5 nA of ictl_f. Each current
-sink of the SoC must therefore hold its current with 100 mV across it. The testbenches model each
+schematic copies), while the top of the sweep at ss_cold takes 17.5 nA of ictl_f, and ibias sits
+at 104 mV at ss_cold. Each current sink of the SoC must therefore hold its current with 100 mV
+across it. The testbenches model each
 sink as a PTAT current that falls by 1% at 92 mV and gives out below about 50 mV.
 
 Currents are quoted by their value at 27 C throughout this document. At 0 C a PTAT pin carries
@@ -250,7 +252,7 @@ found. Rows that are not met are listed under open items.
      - layout
      - ddta
 
-Rows of the project's own add to these. The centre at the skewed corners is 1022 Hz at fs_room and
+The project holds a few rows of its own besides these. The centre at the skewed corners is 1022 Hz at fs_room and
 929 Hz at sf_hot_low_supply, with at least 24.9 dB of band-pass function there. THD with v1 moved
 50 mV either way stays at 0.70% or less.
 
@@ -280,10 +282,11 @@ from 1.93 to 2.10. The peak gain is -1.6 to -2.8 dB.
    Output noise density at out at tt and the nominal setting (bench noise), as ngspice's .noise
    gives it, and the same density divided by the gain at the centre.
 
-The solid curve is the output noise at out in uV/sqrt(Hz), referred to nothing else. The noise row
-integrates it from 100 Hz to 10 kHz and divides the result by the gain at the centre (0.777, from
-the same run), which refers it to the input at the centre frequency only; the dashed curve shows
-the density scaled the same way. Away from the centre the real input-referred density is higher,
+The solid curve is the noise density at out, which is output noise and is not referred to the
+input. The noise row integrates it from 100 Hz to 10 kHz and divides the result by the gain at the
+centre (0.777, from the same run), which refers it to the input at the centre frequency only. The
+dashed curve is the density divided by that same gain, so its integral over the band is the row's
+figure. Away from the centre the real input-referred density is higher,
 because the gain falls faster than the noise. Over the band the output noise is 163 uVrms, or
 209 uVrms over the centre gain. x1 and x3 give about 133 uVrms each of that figure, x2 75 and x4
 49, and the poly resistors 23 uVrms together. res_xhigh_po makes no body noise in ngspice, so the
@@ -339,8 +342,9 @@ result. The table gives the currents at 27 C from the tuning runs of ``make data
 The setting is the centre that the bench's law aims at. Where a setting lies below 1.01 f_core
 the bench aims at 1.01 f_core instead, so the lowest rows at tt and ff_hot repeat a centre. The
 table is printed by ``python3 doc/curves.py --tables`` from the same runs. Along the law the
-centres land from 0.3% below to 4.6% above their settings at tt and ss_cold, and Q stays between 2.05 and 2.18 at tt and between 2.10
-and 2.13 at ss_cold (the Q drift row reads 3.9% at tt over 0.8 to 1.6 kHz).
+centres land from 0.3% below to 4.6% above their settings at tt and ss_cold. Q stays between 2.05
+and 2.18 at tt and between 2.10 and 2.13 at ss_cold, and the Q drift row reads 3.9% at tt over 0.8
+to 1.6 kHz.
 
 The range reached at each corner is:
 
@@ -359,7 +363,7 @@ The range reached at each corner is:
    * - ss_cold
      - 676 Hz, 2.11
      - 781 to 1779 Hz
-     - both ends of the sweep; 1.6 kHz takes 14.1 nA of ictl_f
+     - both ends of the sweep, where 1.6 kHz takes 14.1 nA of ictl_f
    * - ff_hot
      - 989 Hz, 2.32
      - 995 to 1577 Hz
@@ -399,8 +403,8 @@ from the drawn DDTA or from the generator cells of the kit, and allowed for wiri
        resistor, with 5.7 um of end per segment
      - 4 800
    * - bias
-     - 16 850 um2 of gate area; the generator's footprint of devices of L = 4 to 16 in the drawn DDTA
-       is 1.2 to 1.4 times their gate area, and we doubled that for wells, taps and wiring
+     - 16 850 um2 of gate area, times 1.4 for the generator's footprint (1.2 to 1.4 times the gate
+       area for the larger devices of the drawn DDTA), times 2 for wells, taps and wiring
      - 47 000
    * - vcm
      - six MIM units and 544 um of res_xhigh_po_0p35, as above
@@ -410,8 +414,9 @@ from the drawn DDTA or from the generator cells of the kit, and allowed for wiri
      - about 297 000
 
 The blocks come to about 0.30 mm2. With 15% more for the wiring between them and the MIM array's
-own routing, we expect about 0.34 mm2. The drawn DDTA shows how much the estimate can miss by: its
-devices cover 30% of its outline, the rest being wells of separate nets and two routing channels.
+own routing, we expect about 0.34 mm2. The bias line is the least certain. In the drawn DDTA the
+devices cover only 30% of the outline, and the rest goes to the wells of separate nets and two
+routing channels, so a drawn bias block can come out larger than the factor of two allows.
 
 Devices
 -------
@@ -462,7 +467,10 @@ These rows and parts are not met or not built yet. Each stays listed until it is
        away.
    * - crossings
      - On the schematic copies the centre reaches 1206 Hz at ff, 70 C, 0.63 V with resistors high
-       and capacitors low (``make crossings``); the extracted filter gives 1198.9 Hz there.
+       and capacitors low (``make crossings``). The extracted filter, which the rows judge, gives
+       1198.9 Hz there.
    * - tuning range at ff_hot
-     - f_core lies above 0.8 kHz at ff_hot, so the bottom of the range cannot be reached there, and
-       the top ends short of 1.6 kHz. The cause of the short top is not analysed yet.
+     - The centre cannot be brought below about 995 Hz at ff_hot, because A1 stays at 0.217 with no
+       control current, and the cause is not traced yet. The tuning bench counts that A1 as part of
+       the core, so its sweep ends at 1577 Hz there with 5.8 nA of ictl_f. The top of the range at
+       ff_hot is not known (see the control law).
