@@ -370,8 +370,11 @@ The range reached at each corner is:
      - the bottom is set by the IP, the top by the sweep
 
 At ff_hot the centre cannot be brought below about 995 Hz. With ictl_f trimmed down to 4 fA, A1
-still reads 0.217 there, so TA3 keeps some transconductance with no control current. Where that
-current comes from has not been traced yet. The bench takes the centre with both currents off as
+still reads 0.217 there, so TA3 keeps some transconductance with no control current. A one-off
+operating-point probe on the schematic copies at ff_hot (not kept as a target) put both control
+pins within 0.04 mV of vdd at 1 fA, with A1 at 0.22 and A2 at 0.11, where tt gives -0.002 and
+-0.003. The shadow TAs' lvt bias devices are then off and still conduct, so we take the floor to be
+their leakage at ff and 70 C. The bench takes the centre with both currents off as
 the core with A1 = 0, so at ff_hot its law asks for too little A1 at each setting, and its last
 setting ends at 1577 Hz with only 5.8 nA of ictl_f, against the 17.5 nA that ss_cold reaches. A
 sweep to higher currents at ff_hot has not been run, so the top of the range there is not known.
@@ -471,6 +474,6 @@ These rows and parts are not met or not built yet. Each stays listed until it is
        1198.9 Hz there.
    * - tuning range at ff_hot
      - The centre cannot be brought below about 995 Hz at ff_hot, because A1 stays at 0.217 with no
-       control current, and the cause is not traced yet. The tuning bench counts that A1 as part of
+       control current, which we take to be leakage of the shadow TAs' bias devices. The tuning bench counts that A1 as part of
        the core, so its sweep ends at 1577 Hz there with 5.8 nA of ictl_f. The top of the range at
        ff_hot is not known (see the control law).
