@@ -35,7 +35,7 @@ write noise.raw v(out)
 * a points-per-summary value makes ngspice list every device's integrated noise
 noise v(out) vsig dec 50 100 10k 1
 setplot noise1
-write noise.raw onoise_spectrum inoise_spectrum
+write noise.raw onoise_spectrum
 setplot noise2
 write noise.raw
 .endc

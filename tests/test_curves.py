@@ -114,7 +114,7 @@ def noise_raw(density, total, gain):
     spectrum = np.full(len(freq), density)
     return dated([
         ("t", "AC Analysis", {"frequency": np.array([400.0, 1000.0, 2500.0]), "v(out)": np.array([0.3, gain, 0.3]) + 0j}),
-        ("t", "Noise Spectral Density Curves", {"frequency": freq, "onoise_spectrum": spectrum, "inoise_spectrum": spectrum}),
+        ("t", "Noise Spectral Density Curves", {"frequency": freq, "onoise_spectrum": spectrum}),
         ("t", "Integrated Noise", {"v(onoise_total)": np.array([total]), "v(inoise_total)": np.array([total])}),
     ])
 

@@ -59,7 +59,7 @@ make test       # the measurement tests, then signoff run on every configuration
 
 The project needs ngspice 45, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command. signoff judges every row of the specification over the corners and mismatch, and DRC, LVS and extraction of the drawn DDTA, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make layout` draws the DDTA from layout/ddta.tcl into build/layout/.
 
-The datasheet's curves are redrawn by `make datasheet-runs` (the fc, noise and tuning benches through `signoff sim`, about 15 minutes) and then `make datasheet-curves`, which needs matplotlib for Python 3 as well. CI runs neither.
+The datasheet's curves are redrawn by `make datasheet-runs` (the fc, noise and tuning benches through `signoff sim`, about 10 minutes) and then `make datasheet-curves`, which needs matplotlib for Python 3 as well. CI runs neither.
 
 ## Design
 
