@@ -22,9 +22,6 @@ FC_CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_r_low_c_high", "ff_hot_r_high_
 TUNING_CORNERS = ["tt", "ss_cold", "ff_hot"]
 THD_RECORD = ROOT / "doc" / "records" / "model_thd.txt"
 
-# the settings of benches/tuning.sp, in the order it writes them
-TUNING_SETTINGS = [780, 800, 900, 1000, 1100, 1200, 1300, 1400, 1500, 1600, 1700]
-
 # the noise row's band
 NOISE_BAND = (100.0, 10e3)
 
@@ -81,7 +78,8 @@ def netlist_of(folder):
 
 def describe(bench, corners, dates, netlists):
     netlist = ", ".join(sorted(set(netlists)))
-    date = " to ".join(sorted(set(dates))[:: max(1, len(set(dates)) - 1)])
+    days = sorted(set(dates))
+    date = days[0] if len(days) == 1 else f"{days[0]} to {days[-1]}"
     return f"{CONFIGURATION}, bench {bench}, {netlist}, {', '.join(corners)}; run {date}"
 
 
@@ -121,9 +119,10 @@ def tuning_log(text, where):
     if not 0 < core["f_low"] < core["f_core"] < core["f_high"]:
         raise CurveError(f"{where}: the core's band edges {core['f_low']:g} and {core['f_high']:g} Hz do not bracket {core['f_core']:g} Hz")
     core = dict(f_core=core["f_core"], q_core=core["f_core"] / (core["f_high"] - core["f_low"]))
+    if not found:
+        raise CurveError(f"{where}: no settings printed")
     settings = []
-    for setting in TUNING_SETTINGS:
-        values = found.get(setting, {})
+    for setting, values in found.items():
         missing = [name for name in ("ictl_f_na", "ictl_q_na", "a1") if name not in values]
         if missing:
             raise CurveError(f"{where}: setting {setting} Hz has no {', '.join(missing)}")

@@ -64,23 +64,26 @@ def test_ac_response_without_date(tmp_path):
 
 # tuning sweep
 
-def tuning_log(skip=None, core=True):
+SETTINGS = [780, 800, 900, 1000, 1100, 1200, 1300, 1400, 1500, 1600, 1700]
+
+
+def tuning_log(skip=None, core=True, drop=None):
     lines = ["f_core              =  7.800000e+02 with=  1.0e+00", "f_low = 6.0e+02", "f_high = 9.9e+02"] if core else []
-    for index, setting in enumerate(curves.TUNING_SETTINGS):
+    for index, setting in enumerate(SETTINGS):
         if setting == skip:
             continue
         lines += [f"ictl_f_na_{setting} = {0.5 * index:.6e}", f"ictl_q_na_{setting} = {1.0 + index:.6e}", f"a1_{setting} = {0.1 * index:.6e}"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(line for line in lines if line.split()[0] != drop) + "\n"
 
 
 def test_tuning_sweep_known_settings(tmp_path):
-    centres = [760.0 + 100 * index for index in range(len(curves.TUNING_SETTINGS))]
+    centres = [760.0 + 100 * index for index in range(len(SETTINGS))]
     run_folder(tmp_path, "tuning", "tt", dated([ac_plot(fc, 2.0) for fc in centres]), tuning_log())
     run = curves.tuning_sweep(tmp_path, "tt")
     assert run["f_core"] == pytest.approx(780.0)
     assert run["q_core"] == pytest.approx(2.0)
     settings = run["settings"]
-    assert [setting["setting"] for setting in settings] == curves.TUNING_SETTINGS
+    assert [setting["setting"] for setting in settings] == SETTINGS
     assert [setting["fc_hz"] for setting in settings] == pytest.approx(centres, rel=5e-3)
     assert settings[3]["ictl_f_na"] == pytest.approx(1.5)
     assert settings[3]["ictl_q_na"] == pytest.approx(4.0)
@@ -88,14 +91,21 @@ def test_tuning_sweep_known_settings(tmp_path):
 
 
 def test_tuning_sweep_missing_setting_in_log(tmp_path):
-    centres = [760.0 + 100 * index for index in range(len(curves.TUNING_SETTINGS))]
+    centres = [760.0 + 100 * index for index in range(len(SETTINGS))]
     run_folder(tmp_path, "tuning", "tt", dated([ac_plot(fc, 2.0) for fc in centres]), tuning_log(skip=1600))
-    with pytest.raises(curves.CurveError, match="setting 1600 Hz"):
+    with pytest.raises(curves.CurveError, match="11 AC sweeps for 10 settings"):
+        curves.tuning_sweep(tmp_path, "tt")
+
+
+def test_tuning_sweep_missing_value_in_log(tmp_path):
+    centres = [760.0 + 100 * index for index in range(len(SETTINGS))]
+    run_folder(tmp_path, "tuning", "tt", dated([ac_plot(fc, 2.0) for fc in centres]), tuning_log(drop="a1_1600"))
+    with pytest.raises(curves.CurveError, match="setting 1600 Hz has no a1"):
         curves.tuning_sweep(tmp_path, "tt")
 
 
 def test_tuning_sweep_without_core(tmp_path):
-    centres = [760.0 + 100 * index for index in range(len(curves.TUNING_SETTINGS))]
+    centres = [760.0 + 100 * index for index in range(len(SETTINGS))]
     run_folder(tmp_path, "tuning", "tt", dated([ac_plot(fc, 2.0) for fc in centres]), tuning_log(core=False))
     with pytest.raises(curves.CurveError, match="no f_core"):
         curves.tuning_sweep(tmp_path, "tt")
