@@ -2,10 +2,11 @@ genshade datasheet
 ==================
 
 genshade is a second-order band-pass filter for the SKY130 analog front end of a biopotential
-sensing chip, running from a 0.6 V supply. It is centred at 1 kHz with a Q of 2, and the SoC can
-retune the centre from 0.8 to 1.6 kHz with two control currents while Q stays put. It is meant for
-the team that integrates the front end: the SoC supplies the bias and control currents as PTAT
-sinks, drives the input at mid-rail and reads the output at mid-rail.
+sensing chip, running from a 0.6 V supply. It is centred at 1 kHz with a Q of 2. At typical
+conditions the SoC can retune the centre from 0.8 to 1.6 kHz with two control currents while Q
+moves by less than 4%, and the range at the other corners is given with the control law. It is
+meant for the team that integrates the front end. The SoC supplies the bias and control currents
+as PTAT sinks, drives the input at mid-rail and reads the output at mid-rail.
 
 The filter is a voltage-mode shadow filter, after the one in "0.5 V Multiple-Input
 Multiple-Output Differential Difference Transconductance Amplifier and Its Applications to Shadow
