@@ -1,0 +1,325 @@
+"""Builds and runs the real-number model of the biquad in Icarus or Verilator."""
+
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from meas.centre import centre as measure_centre
+from meas.errors import MeasureError
+from meas.spectrum import thd as measure_thd
+
+SOURCES = Path(__file__).resolve().parent
+BENCHES = ("genshade_check", "genshade_ac", "genshade_thd")
+SIMULATORS = ("icarus", "verilator")
+
+# step and DFT spacing of the testbenches (model/sine.svh)
+STEP = 100e-9
+DECIMATION = 8
+
+TIMEOUT_S = 1800
+
+NAMES = ["c1", "c2", "c_v1", "c_vo", "c_va1", "c_va2", "r_lead", "r_s1", "r_s2", "ta3_ictl", "ta4_ictl"]
+for _k in range(1, 5):
+    NAMES += [f"ta{_k}_g"] + [f"ta{_k}_a{n}" for n in range(2, 8)] + [f"ta{_k}_umax", f"ta{_k}_ro"]
+    NAMES += [f"dda{_k}_div", f"dda{_k}_gain", f"dda{_k}_pole"]
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+# Coarse sweep: tones on a 100 Hz grid from 200 Hz to 6 kHz, driven together, so one run of
+# 18 ms finds any centre from 300 Hz to 3 kHz to within a grid step.
+COARSE_BASE = 100.0
+COARSE_TONES = [200, 300, 400, 500, 600, 700, 800, 1000, 1200, 1400, 1700, 2000, 2400, 2900, 3500, 4200, 5000, 6000]
+COARSE_SETTLE = 8e-3
+
+# Fine sweep: tones spaced fc / (FINE_POINTS_PER_Q Q) or closer, out to where the response is
+# well below half power, settled for FINE_SETTLE envelope time constants (2Q / w0)
+FINE_SPACING = 1 / 12
+FINE_POINTS_PER_Q = 6
+FINE_SETTLE = 8
+SMALL_AMPLITUDE = 0.5e-3
+
+
+class ModelError(RuntimeError):
+    """The model could not be built or run, or its output is unusable."""
+
+
+def read_params(path):
+    """The parameter file as a dict, checked as the model checks it."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read parameter file {path}: {error.strerror}") from None
+
+    values, lines = {}, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise ModelError(f"{path} line {number}: expected a name and a value, found {len(words)} words")
+        name, value = words
+        if name not in NAMES:
+            raise ModelError(f"{path} line {number}: unknown parameter {name}")
+        if name in values:
+            raise ModelError(f"{path} line {number}: {name} given again (first on line {lines[name]})")
+        if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
+            raise ModelError(f"{path} line {number}: value of {name} is not a number: {value}")
+        values[name] = float(value)
+        lines[name] = number
+
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise ModelError(f"{path}: parameter {missing[0]} is missing" + (f" (and {len(missing) - 1} more)" if len(missing) > 1 else ""))
+    return values
+
+
+def _tool(name):
+    found = shutil.which(name)
+    if found is None:
+        raise ModelError(f"{name} is not on PATH")
+    return found
+
+
+def _check_sim(sim):
+    if sim not in SIMULATORS:
+        raise ModelError(f"unknown simulator {sim!r}, expected one of {', '.join(SIMULATORS)}")
+
+
+def _run(command, what, cwd=None):
+    try:
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise ModelError(f"{what}: {command[0]} not found") from None
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{what}: no result after {TIMEOUT_S} s") from None
+    log = result.stdout + result.stderr
+    fatal = re.search(r"^.*(FATAL|%Fatal|%Error|ERROR:).*$", log, re.MULTILINE)
+    if result.returncode != 0 or fatal:
+        reason = fatal.group(0).strip() if fatal else "\n".join(log.strip().splitlines()[-5:])
+        raise ModelError(f"{what} failed (exit {result.returncode}): {reason}")
+    return result.stdout
+
+
+def build(sim, build_dir):
+    """Compiles the three testbenches with the model into build_dir."""
+    _check_sim(sim)
+    build_dir = Path(build_dir)
+    build_dir.mkdir(parents=True, exist_ok=True)
+    model = SOURCES / "genshade.sv"
+    for bench in BENCHES:
+        source = SOURCES / f"{bench}.sv"
+        if sim == "icarus":
+            command = [_tool("iverilog"), "-g2012", "-Wall", "-I", str(SOURCES), "-s", bench,
+                       "-o", str(build_dir / f"{bench}.vvp"), str(source), str(model)]
+        else:
+            command = [_tool("verilator"), "--binary", "--timing", "-j", "2", "-I" + str(SOURCES),
+                       "--top-module", bench, "-Mdir", str(build_dir / bench), "-o", bench,
+                       str(source), str(model)]
+        _run(command, f"{sim} build of {bench}")
+        if not _executable(sim, build_dir, bench).exists():
+            raise ModelError(f"{sim} build of {bench} wrote no executable")
+
+
+def _executable(sim, build_dir, bench):
+    build_dir = Path(build_dir)
+    return build_dir / f"{bench}.vvp" if sim == "icarus" else build_dir / bench / bench
+
+
+def _simulate(sim, build_dir, bench, params, plusargs):
+    _check_sim(sim)
+    read_params(params)
+    executable = _executable(sim, build_dir, bench)
+    if not executable.exists():
+        raise ModelError(f"{executable} is missing: build the model for {sim} first")
+    arguments = [f"+params={Path(params).resolve()}"] + [f"+{name}={value}" for name, value in plusargs.items()]
+    command = [_tool("vvp"), "-n", str(executable)] if sim == "icarus" else [str(executable)]
+    return _run(command + arguments, f"{bench} in {sim} on {params}")
+
+
+def _controls(ictl_f, ictl_q):
+    plusargs = {}
+    for name, value in (("ictl_f", ictl_f), ("ictl_q", ictl_q)):
+        if value is not None:
+            if not (math.isfinite(value) and value >= 0):
+                raise ModelError(f"{name} must be a current of at least zero, not {value}")
+            plusargs[name] = f"{value:.12e}"
+    return plusargs
+
+
+def _table(path, columns, what):
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{what}: cannot read {path}: {error}") from None
+    if rows.shape[0] == 0 or rows.shape[1] != columns:
+        raise ModelError(f"{what}: {path} holds {rows.shape[0]} rows of {rows.shape[1]} columns, expected {columns} columns")
+    if not np.all(np.isfinite(rows)):
+        raise ModelError(f"{what}: {path} holds NaN or inf")
+    return rows
+
+
+def _workdir(workdir):
+    if workdir is None:
+        return tempfile.TemporaryDirectory(prefix="genshade_model_")
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    return _Kept(workdir)
+
+
+class _Kept:
+    def __init__(self, path):
+        self.path = str(path)
+
+    def __enter__(self):
+        return self.path
+
+    def __exit__(self, *exception):
+        return False
+
+
+def ac(sim, build_dir, params, freqs, ictl_f=None, ictl_q=None, workdir=None, base=None, settle=None,
+       amplitude=None):
+    """vout / vin of the model at each frequency, as (freqs, complex h).
+
+    Without base each frequency is driven alone after the settle; with base they are driven
+    together and each must be a whole multiple of base.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or len(freqs) == 0 or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise ModelError("frequencies must be a non-empty list of positive numbers")
+    plusargs = _controls(ictl_f, ictl_q)
+    for name, value in (("base", base), ("settle", settle), ("amplitude", amplitude)):
+        if value is not None:
+            plusargs[name] = f"{value:.12e}"
+
+    with _workdir(workdir) as folder:
+        freqs_path = Path(folder) / "freqs.txt"
+        out_path = Path(folder) / "ac.txt"
+        freqs_path.write_text("".join(f"{f:.9e}\n" for f in freqs))
+        out_path.unlink(missing_ok=True)
+        plusargs.update(freqs=freqs_path, out=out_path)
+        _simulate(sim, build_dir, "genshade_ac", params, plusargs)
+        rows = _table(out_path, 3, "genshade_ac")
+
+    if len(rows) != len(freqs) or not np.allclose(rows[:, 0], freqs, rtol=1e-6, atol=0):
+        raise ModelError(f"genshade_ac answered {len(rows)} frequencies for {len(freqs)} asked")
+    return freqs, rows[:, 1] + 1j * rows[:, 2]
+
+
+def _grid_base(spacing):
+    # a base whose period is a whole number of DFT points, so the window holds whole periods
+    points = max(1, round(1 / (spacing * STEP * DECIMATION)))
+    return 1 / (points * STEP * DECIMATION)
+
+
+def centre(sim, build_dir, params, ictl_f=None, ictl_q=None, workdir=None):
+    """Centre frequency, Q and peak gain of the model, from a coarse sweep and a fine one."""
+    freqs, h = ac(sim, build_dir, params, COARSE_TONES, ictl_f, ictl_q, workdir, base=COARSE_BASE,
+                  settle=COARSE_SETTLE, amplitude=SMALL_AMPLITUDE)
+    peak = int(np.argmax(np.abs(h)))
+    if peak == 0 or peak == len(freqs) - 1:
+        raise ModelError(f"the coarse sweep peaks at {freqs[peak]:g} Hz, at its end: no centre from 300 Hz to 3 kHz")
+    try:
+        coarse = measure_centre(freqs, h)
+        fc, q = coarse.fc_hz, coarse.q
+    except MeasureError:
+        fc, q = freqs[peak], 2.0
+
+    for attempt in range(2):
+        q = min(max(q, 0.5), 20.0)
+        base = _grid_base(fc * min(FINE_SPACING, 1 / (FINE_POINTS_PER_Q * q)))
+        low, high = fc / (1 + 1.0 / q), fc * (1 + 1.0 / q)
+        tones = np.arange(max(1, math.floor(low / base)), math.ceil(high / base) + 1) * base
+        settle = FINE_SETTLE * q / (math.pi * fc)
+        freqs, h = ac(sim, build_dir, params, tones, ictl_f, ictl_q, workdir, base=base, settle=settle,
+                      amplitude=SMALL_AMPLITUDE)
+        try:
+            return measure_centre(freqs, h)
+        except MeasureError as error:
+            # once more around the fine sweep's own peak, wider
+            if attempt == 1:
+                raise ModelError(f"no centre in the fine sweep from {tones[0]:.4g} to {tones[-1]:.4g} Hz: {error}") from None
+            fc, q = freqs[int(np.argmax(np.abs(h)))], q / 2
+
+
+def thd(sim, build_dir, params, freq, amplitude, ictl_f=None, ictl_q=None, workdir=None):
+    """THD in percent of vout for a sine of the given peak amplitude at freq."""
+    if not (math.isfinite(freq) and freq > 0 and math.isfinite(amplitude) and amplitude > 0):
+        raise ModelError(f"tone of {amplitude} V at {freq} Hz: both must be positive")
+    plusargs = _controls(ictl_f, ictl_q)
+    with _workdir(workdir) as folder:
+        out_path = Path(folder) / "thd.txt"
+        out_path.unlink(missing_ok=True)
+        plusargs.update(freq=f"{freq:.12e}", amplitude=f"{amplitude:.12e}", out=out_path)
+        _simulate(sim, build_dir, "genshade_thd", params, plusargs)
+        rows = _table(out_path, 2, "genshade_thd")
+    if rows[-1, 0] - rows[0, 0] < 9.5 / freq:
+        raise ModelError(f"genshade_thd wrote {rows[-1, 0] - rows[0, 0]:.3g} s, less than 10 periods of {freq:g} Hz")
+    try:
+        return measure_thd(rows[:, 0], rows[:, 1], freq)
+    except MeasureError as error:
+        raise ModelError(f"THD of genshade_thd's record: {error}") from None
+
+
+def check(sim, build_dir, params):
+    """Runs the self-check on a parameter file and returns its printout; raises on a failed point."""
+    output = _simulate(sim, build_dir, "genshade_check", params, {})
+    if "genshade_check: PASS" not in output:
+        raise ModelError(f"genshade_check in {sim} on {params} did not pass:\n{output}")
+    return output
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.run", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    def add(name, params=True, controls=False):
+        command = commands.add_parser(name)
+        command.add_argument("--sim", required=True, choices=SIMULATORS)
+        command.add_argument("--build", required=True, type=Path)
+        if params:
+            command.add_argument("--params", required=True, type=Path)
+        if controls:
+            command.add_argument("--ictl-f", type=float)
+            command.add_argument("--ictl-q", type=float)
+            command.add_argument("--workdir", type=Path)
+        return command
+
+    add("build", params=False)
+    add("check")
+    add("centre", controls=True)
+    thd_command = add("thd", controls=True)
+    thd_command.add_argument("--freq", required=True, type=float)
+    thd_command.add_argument("--amplitude", required=True, type=float)
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "build":
+            build(arguments.sim, arguments.build)
+        elif arguments.command == "check":
+            print(check(arguments.sim, arguments.build, arguments.params), end="")
+        elif arguments.command == "centre":
+            result = centre(arguments.sim, arguments.build, arguments.params, arguments.ictl_f, arguments.ictl_q,
+                            arguments.workdir)
+            print(f"fc_hz = {result.fc_hz:.6g}")
+            print(f"q = {result.q:.6g}")
+            print(f"peak_db = {20 * math.log10(result.peak_gain):.6g}")
+        else:
+            value = thd(arguments.sim, arguments.build, arguments.params, arguments.freq, arguments.amplitude,
+                        arguments.ictl_f, arguments.ictl_q, arguments.workdir)
+            print(f"thd_pct = {value:.6g}")
+    except ModelError as error:
+        print(f"model.run: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
