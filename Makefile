@@ -8,7 +8,7 @@ TYPICAL_BENCHES := fc tone thd noise power
 ICTL_F_800 := 0.093n
 ICTL_Q_800 := 0.485n
 
-.PHONY: all schematic layout typical test pytest signoff input-device bulk-op offset-low mismatch-fc crossings fc-factors tuning-corners ddta-blocks clean
+.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors tuning-corners ddta-blocks clean
 
 all: schematic layout
 
@@ -49,8 +49,8 @@ doc/ddta_layout.png: build/layout/ddta.gds layout/plot.py
 typical: schematic
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt
 
-# Extractor tests, then the whole sign-off; only SIGNOFF PASS is signed off, OPEN lists what is pending
-test: pytest signoff
+# Extractor tests, the model's self-check, then the whole sign-off; only SIGNOFF PASS is signed off, OPEN lists what is pending
+test: pytest model-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -58,7 +58,7 @@ pytest:
 # every configuration in signoff/ (the locked limits files are included by them, not run alone)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: schematic layout
+signoff: schematic layout model
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -143,3 +143,22 @@ ddta-blocks: schematic
 
 clean:
 	rm -rf build
+
+# real-number model
+MODEL_SOURCES := $(wildcard model/*.sv model/*.svh) model/run.py
+MODEL_CHECK_PARAMS := tests/cases/model_ideal.params tests/cases/model_lead.params tests/cases/model_design.params
+
+model: build/model/icarus/built build/model/verilator/built
+
+build/model/%/built: $(MODEL_SOURCES)
+	rm -rf $(@D)
+	$(PYTHON) -m model.run build --sim $* --build $(@D)
+	touch $@
+
+model-check: model
+	@for sim in icarus verilator; do \
+	  for params in $(MODEL_CHECK_PARAMS); do \
+	    echo "== genshade_check in $$sim on $$params"; \
+	    $(PYTHON) -m model.run check --sim $$sim --build build/model/$$sim --params $$params || exit 1; \
+	  done; \
+	done

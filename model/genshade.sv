@@ -253,7 +253,7 @@ module genshade_model #(
       split(line, count, name, text);
       if (count == 0) continue;
       if (count != 2)
-        $fatal(1, "genshade_model: %s line %0d: expected a name and a value, found %0d words", path, number, count);
+        $fatal(1, "genshade_model: %s line %0d: %s should be followed by one value, found %0d", path, number, name, count - 1);
       index = index_of(name);
       if (index < 0) $fatal(1, "genshade_model: %s line %0d: unknown parameter %s", path, number, name);
       if (lines[index] != 0)

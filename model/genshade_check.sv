@@ -6,8 +6,8 @@ module genshade_check;
 
   `include "sine.svh"
 
-  localparam real GAIN_TOLERANCE = 0.005;
-  localparam real PHASE_TOLERANCE_DEG = 0.5;
+  localparam real GAIN_TOLERANCE = 0.0025;
+  localparam real PHASE_TOLERANCE_DEG = 0.25;
   localparam real AMPLITUDE = 10e-3;
   localparam real SETTLE = 10e-3;
   localparam real WINDOW = 2e-3;

@@ -64,7 +64,7 @@ def read_params(path):
         if not words:
             continue
         if len(words) != 2:
-            raise ModelError(f"{path} line {number}: expected a name and a value, found {len(words)} words")
+            raise ModelError(f"{path} line {number}: {words[0]} should be followed by one value, found {len(words) - 1}")
         name, value = words
         if name not in NAMES:
             raise ModelError(f"{path} line {number}: unknown parameter {name}")
@@ -270,7 +270,9 @@ def thd(sim, build_dir, params, freq, amplitude, ictl_f=None, ictl_q=None, workd
 
 def check(sim, build_dir, params):
     """Runs the self-check on a parameter file and returns its printout; raises on a failed point."""
-    output = _simulate(sim, build_dir, "genshade_check", params, {})
+    # Verilator's own report lines start with "- "
+    output = "".join(line for line in _simulate(sim, build_dir, "genshade_check", params, {}).splitlines(True)
+                     if not line.startswith("- "))
     if "genshade_check: PASS" not in output:
         raise ModelError(f"genshade_check in {sim} on {params} did not pass:\n{output}")
     return output

@@ -35,6 +35,7 @@ task tone_response(input int count, input real base, input real amplitude, input
   longint settle_steps, window_steps, n;
   real here, ahead, turned, size;
   int position, k;
+  bit turned_last;
 
   if (count < 1 || count > MAX_TONES) $fatal(1, "%0d tones asked for, 1 to %0d are possible", count, MAX_TONES);
   for (k = 0; k < count; k++) begin
@@ -55,11 +56,12 @@ task tone_response(input int count, input real base, input real amplitude, input
   ahead = 0;
   for (k = 0; k < count; k++) ahead += amplitude * phasor_im[k];
   position = 0;
+  turned_last = 0;
   for (n = 0; n <= settle_steps + window_steps; n++) begin
     @(negedge clk);
 
     // vout answers the turning point set one step ago
-    if (position == 1 && n > settle_steps + 1)
+    if (turned_last && n > settle_steps)
       for (k = 0; k < count; k++) begin
         in_re[k] += here * phasor_re[k];
         in_im[k] -= here * phasor_im[k];
@@ -78,6 +80,7 @@ task tone_response(input int count, input real base, input real amplitude, input
       end
     end
     vin = here + (ahead - here) * position / DECIMATION;
+    turned_last = position == 0;
     position = position == DECIMATION - 1 ? 0 : position + 1;
   end
 

@@ -1,0 +1,169 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from model import run
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+IDEAL = CASES / "model_ideal.params"
+
+
+@pytest.fixture(scope="session")
+def icarus(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("icarus")
+    run.build("icarus", folder)
+    return folder
+
+
+def edited(tmp_path, replace=None, drop=None, append=""):
+    lines = []
+    for line in IDEAL.read_text().splitlines():
+        words = line.split()
+        if words and words[0] == drop:
+            continue
+        if words and replace and words[0] in replace:
+            line = f"{words[0]} {replace[words[0]]}"
+        lines.append(line)
+    path = tmp_path / "edited.params"
+    path.write_text("\n".join(lines) + "\n" + append)
+    return path
+
+
+def analytic_centre_hz(p):
+    # ideal followers and no node capacitance: w0^2 = g1 g2 (1 + A1) / (C1 C2)
+    a1 = p["ta3_g"] * p["r_s1"]
+    return math.sqrt(p["ta1_g"] * p["ta2_g"] * (1 + a1) / (p["c1"] * p["c2"])) / (2 * math.pi)
+
+
+# parameter files
+
+@pytest.mark.parametrize("name", ["model_ideal", "model_lead", "model_design"])
+def test_known_sets_read(name):
+    values = run.read_params(CASES / f"{name}.params")
+    assert sorted(values) == sorted(run.NAMES)
+    assert len(run.NAMES) == 59
+
+
+def test_values_and_comments(tmp_path):
+    values = run.read_params(edited(tmp_path, replace={"c2": "81e-12   # C2", "r_s1": "1.0E+7"}))
+    assert values["c2"] == 81e-12
+    assert values["r_s1"] == 1e7
+    assert values["ta3_g"] == 50e-9
+
+
+def test_missing_parameter_raises(tmp_path):
+    with pytest.raises(run.ModelError, match="ta3_g is missing"):
+        run.read_params(edited(tmp_path, drop="ta3_g"))
+
+
+def test_unknown_parameter_raises(tmp_path):
+    with pytest.raises(run.ModelError, match="unknown parameter ta5_g"):
+        run.read_params(edited(tmp_path, append="ta5_g 1e-9\n"))
+
+
+def test_repeated_parameter_raises(tmp_path):
+    with pytest.raises(run.ModelError, match="c1 given again"):
+        run.read_params(edited(tmp_path, append="c1 16e-12\n"))
+
+
+@pytest.mark.parametrize("value", ["16.2p", "abc", "nan", "inf", "1.5.2", "1e", ""])
+def test_garbled_value_raises(tmp_path, value):
+    with pytest.raises(run.ModelError, match="c1"):
+        run.read_params(edited(tmp_path, replace={"c1": value}))
+
+
+def test_extra_word_raises(tmp_path):
+    with pytest.raises(run.ModelError, match="c1 should be followed by one value, found 2"):
+        run.read_params(edited(tmp_path, replace={"c1": "16.2e-12 F"}))
+
+
+def test_unreadable_file_raises(tmp_path):
+    with pytest.raises(run.ModelError, match="cannot read parameter file"):
+        run.read_params(tmp_path / "none.params")
+
+
+# tools and runs
+
+def test_missing_compiler_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(run.ModelError, match="iverilog is not on PATH"):
+        run.build("icarus", tmp_path / "build")
+
+
+def test_missing_build_raises(tmp_path):
+    with pytest.raises(run.ModelError, match="build the model"):
+        run.ac("icarus", tmp_path, IDEAL, [1000.0])
+
+
+def test_unknown_simulator_raises(tmp_path):
+    with pytest.raises(run.ModelError, match="unknown simulator"):
+        run.build("xcelium", tmp_path)
+
+
+@pytest.mark.parametrize("name, fault, message", [
+    ("missing", {"drop": "dda4_pole"}, "parameter dda4_pole is missing"),
+    ("unknown", {"append": "c3 1e-12\n"}, "unknown parameter c3"),
+    ("garbled", {"replace": {"r_lead": "1x"}}, "value of r_lead is not a number"),
+])
+def test_model_reader_fatal(icarus, tmp_path, name, fault, message):
+    # the model reads the file on its own and must stop on the same faults as the runner
+    params = edited(tmp_path, **fault)
+    result = subprocess.run(["vvp", "-n", str(icarus / "genshade_thd.vvp"), f"+params={params}",
+                             "+freq=1000", "+amplitude=0.01", f"+out={tmp_path / 'out.txt'}"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+
+
+def test_model_reader_unreadable(icarus, tmp_path):
+    result = subprocess.run(["vvp", "-n", str(icarus / "genshade_thd.vvp"), f"+params={tmp_path / 'none'}",
+                             "+freq=1000", "+amplitude=0.01", f"+out={tmp_path / 'out.txt'}"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "cannot read parameter file" in result.stdout + result.stderr
+
+
+def test_centre_of_ideal_set(icarus, tmp_path):
+    expected = analytic_centre_hz(run.read_params(IDEAL))
+    result = run.centre("icarus", icarus, IDEAL, workdir=tmp_path)
+    assert result.fc_hz == pytest.approx(expected, rel=5e-3)
+    assert result.q == pytest.approx(1.956, rel=2e-2)
+    # |H(j w0)| = 1 / (1 + A2)
+    assert result.peak_gain == pytest.approx(1 / 1.4, rel=5e-3)
+
+
+def test_centre_moves_with_control_current(icarus, tmp_path):
+    # ictl_f at zero drops A1 to zero: the centre falls by sqrt(1.5)
+    params = run.read_params(IDEAL)
+    result = run.centre("icarus", icarus, IDEAL, ictl_f=0.0, workdir=tmp_path)
+    expected = math.sqrt(params["ta1_g"] * params["ta2_g"] / (params["c1"] * params["c2"])) / (2 * math.pi)
+    assert result.fc_hz == pytest.approx(expected, rel=5e-3)
+
+
+def test_thd_of_linear_set(icarus, tmp_path):
+    assert run.thd("icarus", icarus, IDEAL, 1000.0, 50e-3, workdir=tmp_path) < 1e-3
+
+
+def test_bad_control_current_raises(icarus):
+    with pytest.raises(run.ModelError, match="ictl_f"):
+        run.centre("icarus", icarus, IDEAL, ictl_f=-1e-9)
+
+
+def test_cli_fails_on_bad_file(icarus, tmp_path):
+    params = edited(tmp_path, drop="c1")
+    result = subprocess.run([sys.executable, "-m", "model.run", "centre", "--sim", "icarus", "--build", str(icarus),
+                             "--params", str(params)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "c1 is missing" in result.stderr
+
+
+def test_tools_are_present():
+    # a missing simulator fails here rather than being skipped
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
