@@ -185,7 +185,7 @@ run (model_tt unless named)                        Icarus      Verilator
 centre()                                           13.4 s      0.6 s
 centre() on model_ideal scaled to 300 Hz           20.7 s      0.6 s
 thd(1 kHz, 50 mV), 0.155%                          9.6 s       0.6 s
-build of the three testbenches                     2 s         35 s
+build of the three testbenches                     0.4 s       35 s
 genshade_check on one file                         20 s        0.5 s
 =================================================  ==========  ==========
 

@@ -305,8 +305,6 @@ module genshade_model #(
   endfunction
 
   // set-up at time zero
-  bit ready = 0;
-
   initial begin
     read_parameters();
     set_steps();
@@ -320,7 +318,6 @@ module genshade_model #(
     w3 = 0;
     w4 = 0;
     vout = 0;
-    ready = 1;
   end
 
 endmodule

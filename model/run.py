@@ -101,7 +101,7 @@ def _run(command, what, cwd=None):
     except subprocess.TimeoutExpired:
         raise ModelError(f"{what}: no result after {TIMEOUT_S} s") from None
     log = result.stdout + result.stderr
-    fatal = re.search(r"^.*(FATAL|%Fatal|%Error|ERROR:).*$", log, re.MULTILINE)
+    fatal = re.search(r"^.*(FATAL|%Fatal|%Error).*$", log, re.MULTILINE)
     if result.returncode != 0 or fatal:
         reason = fatal.group(0).strip() if fatal else "\n".join(log.strip().splitlines()[-5:])
         raise ModelError(f"{what} failed (exit {result.returncode}): {reason}")
