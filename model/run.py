@@ -1,6 +1,7 @@
 """Builds and runs the real-number model of the biquad in Icarus or Verilator."""
 
 import argparse
+import io
 import math
 import re
 import shutil
@@ -156,11 +157,17 @@ def _controls(ictl_f, ictl_q):
 
 def _table(path, columns, what):
     try:
-        rows = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"{what}: cannot read {path}: {error.strerror}") from None
+    if not text.strip():
+        raise ModelError(f"{what}: {path} holds 0 rows")
+    try:
+        rows = np.loadtxt(io.StringIO(text), ndmin=2)
+    except ValueError as error:
         raise ModelError(f"{what}: cannot read {path}: {error}") from None
-    if rows.shape[0] == 0 or rows.shape[1] != columns:
-        raise ModelError(f"{what}: {path} holds {rows.shape[0]} rows of {rows.shape[1]} columns, expected {columns} columns")
+    if rows.shape[1] != columns:
+        raise ModelError(f"{what}: {path} holds rows of {rows.shape[1]} columns, expected {columns} columns")
     if not np.all(np.isfinite(rows)):
         raise ModelError(f"{what}: {path} holds NaN or inf")
     return rows

@@ -167,3 +167,36 @@ def test_tools_are_present():
     # a missing simulator fails here rather than being skipped
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
+
+
+def test_testbench_fatal_raises(icarus):
+    # 1050 Hz is no whole multiple of a 100 Hz base: genshade_ac ends in $fatal
+    with pytest.raises(run.ModelError, match="not a whole multiple"):
+        run.ac("icarus", icarus, IDEAL, [1000.0, 1050.0], base=100.0)
+
+
+def test_ac_matches_closed_form(icarus):
+    # ideal set: H = s C1 g2 / (s^2 C1 C2 + s C1 g2 (1 + A2) + g1 g2 (1 + A1)), with half a step of delay
+    freqs, h = run.ac("icarus", icarus, IDEAL, [500.0, 2000.0], base=500.0, settle=8e-3)
+    s = 2j * math.pi * freqs
+    c1, c2, g = 16.2e-12, 81e-12, 185e-9
+    expected = s * c1 * g / (s**2 * c1 * c2 + s * c1 * g * 1.4 + g * g * 1.5)
+    assert abs(h / expected - 1) == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1 2 3\n1 nan 3\n", "NaN"),
+    ("1 2\n", "expected 3 columns"),
+    ("", "0 rows"),
+    ("1 2 x\n", "cannot read"),
+])
+def test_bad_output_file_raises(tmp_path, text, message):
+    path = tmp_path / "out.txt"
+    path.write_text(text)
+    with pytest.raises(run.ModelError, match=message):
+        run._table(path, 3, "genshade_ac")
+
+
+def test_missing_output_file_raises(tmp_path):
+    with pytest.raises(run.ModelError, match="cannot read"):
+        run._table(tmp_path / "none.txt", 3, "genshade_ac")
