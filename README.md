@@ -52,12 +52,12 @@ Two commands do everything on a fresh machine with the tools below on PATH:
 
 ```
 make typical    # the filter at the typical corner: fc, tone, thd, noise and power, with their figures
-make test       # the measurement tests, then signoff run on every configuration in signoff/
+make test       # the measurement tests, the model's self-check, then signoff run on every configuration in signoff/
 ```
 
 `.ci/run` installs the Python packages (numpy, pytest) and checks the tools first, then calls `make test`. The whole run takes about 15 minutes on 8 cores.
 
-The project needs ngspice 45, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command. signoff judges every row of the specification over the corners and mismatch, and DRC, LVS and extraction of the drawn DDTA, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make layout` draws the DDTA from layout/ddta.tcl into build/layout/.
+The project needs ngspice 45, Magic, netgen, KLayout, Icarus Verilog 13 and Verilator 5 (for the real-number model), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command. signoff judges every row of the specification over the corners and mismatch, and DRC, LVS and extraction of the drawn DDTA, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make layout` draws the DDTA from layout/ddta.tcl into build/layout/.
 
 The datasheet's curves are redrawn by `make datasheet-runs` (the fc, noise and tuning benches through `signoff sim`, about 10 minutes) and then `make datasheet-curves`, which needs matplotlib for Python 3 as well. CI runs neither.
 
