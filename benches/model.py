@@ -1,0 +1,305 @@
+"""Model bench: block simulations at the corner, the real-number model on their figures, and the transistor filter's centre."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path[0] = str(ROOT)  # the script folder holds model.py, which would hide the model package
+
+import numpy as np  # noqa: E402
+
+from meas import blocks  # noqa: E402
+from meas.centre import centre  # noqa: E402
+from meas.errors import MeasureError  # noqa: E402
+from meas.raw import RawError, find_plot, read_raw, vector  # noqa: E402
+
+CELLS = ROOT / "cells" / "genshade.spice"
+BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
+FC_DECK = ROOT / "benches" / "fc.sp"
+SIMULATORS = {"icarus": "build/model/icarus", "verilator": "build/model/verilator"}
+SIMULATOR_AGREEMENT = 1e-3
+NGSPICE_MINUTES = 10
+CURVE_STEP = 5e-3
+
+# wells of one ddta in genshade_core, by the port that each sits on
+WELLS = ("bp", "bm", "yp1", "yp2", "ym1", "ym2", "ta_in", "vcm")
+WIRES = ("v1", "vo", "va1", "va2", "fb1", "fb2", "fb3", "fb4")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("HEADER", "NETLIST", "DIR", "CORNER")
+    values = {}
+    for name in names:
+        value = os.environ.get(f"SIGNOFF_{name}")
+        if not value:
+            raise BenchError(f"SIGNOFF_{name} is not set; the bench runs under signoff")
+        values[name.lower()] = value
+    for name in ("header", "netlist"):
+        if not Path(values[name]).is_file():
+            raise BenchError(f"SIGNOFF_{name.upper()} names no file: {values[name]}")
+    return values
+
+
+# Passives, wells and wire loads of the filter, from its device lines
+
+def filter_values(path=CELLS):
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+
+    values = {}
+    units = {"c1": [], "c2": []}
+    for line in lines:
+        fields = line.split(";")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        name = fields[0].lower()
+        keys = dict(field.split("=", 1) for field in fields if "=" in field)
+        resistor = {"xr_lead": "l_lead", "xr_s1": "l_rs1", "xr_s2": "l_rs2"}.get(name)
+        if resistor:
+            if "sky130_fd_pr__res_xhigh_po_0p35" not in fields:
+                raise BenchError(f"{name} in {path} is not a res_xhigh_po_0p35")
+            values[resistor] = blocks.spice_number(keys["l"])
+        elif re.fullmatch(r"xc[12]_\d+", name):
+            if "sky130_fd_pr__cap_mim_m3_1" not in fields:
+                raise BenchError(f"{name} in {path} is not a cap_mim_m3_1")
+            units[name[1:3]].append((blocks.spice_number(keys["w"]), blocks.spice_number(keys["l"])))
+        elif re.fullmatch(r"cw_\w+", name) and name[3:] in WIRES:
+            values[name] = blocks.spice_number(fields[3])
+        elif re.fullmatch(r"dwell_\w+_1", name) and name[6:-2] in WELLS:
+            values[f"well_{name[6:-2]}_area"] = blocks.spice_number(keys["area"])
+            values[f"well_{name[6:-2]}_pj"] = blocks.spice_number(keys["pj"])
+
+    sizes = set(units["c1"] + units["c2"])
+    if not units["c1"] or not units["c2"] or len(sizes) != 1:
+        raise BenchError(f"C1 and C2 in {path} must be units of one size, found {sorted(sizes)}")
+    values["mim_w"], values["mim_l"] = sizes.pop()
+    values["c1_units"] = len(units["c1"])
+    values["c2_units"] = len(units["c2"])
+
+    wanted = ["l_lead", "l_rs1", "l_rs2"] + [f"cw_{wire}" for wire in WIRES]
+    wanted += [f"well_{well}_{size}" for well in WELLS for size in ("area", "pj")]
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise BenchError(f"no device line in {path} for {', '.join(missing)}")
+    return values
+
+
+# Decks and ngspice
+
+def write_deck(source, target, header, netlist, params=None):
+    lines = source.read_text().splitlines()
+    here = source.parent
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and not match.group(1).startswith("/"):
+            line = f".include {(here / match.group(1).strip(chr(34))).resolve()}"
+        body.append(line)
+    deck = [lines[0], f".include {header}", f".include {netlist}"]
+    deck += [f".param {name}={value:.10g}" for name, value in (params or {}).items()]
+    target.write_text("\n".join(deck + body) + "\n")
+
+
+def ngspice(deck, raws):
+    folder = deck.parent
+    shutil.copy(ROOT / "sim" / "spiceinit", folder / ".spiceinit")
+    for raw in raws:
+        (folder / raw).unlink(missing_ok=True)
+    log = deck.with_suffix(".log")
+    try:
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                  timeout=60 * NGSPICE_MINUTES)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck.name} ran over {NGSPICE_MINUTES} minutes") from None
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(errors[:3])}; see {log}")
+    return [read_raw(folder / raw) for raw in raws]
+
+
+# Block figures
+
+def at(plot, name, freq):
+    scale = vector(plot, plot.scale).real
+    index = np.nonzero(np.isclose(scale, freq, rtol=1e-6))[0]
+    if len(index) != 1:
+        raise BenchError(f"no point at {freq:g} Hz in plot '{plot.name}'")
+    return complex(vector(plot, name)[index[0]])
+
+
+def current(plot, source, freq):
+    return at(plot, f"i({source})", freq)
+
+
+def block_parameters(folder, filter_):
+    op, inputs, outputs, curves = (
+        find_plot(plots, kind)
+        for plots, kind in zip(
+            ngspice(folder / "model_blocks.sp",
+                    ["model_op.raw", "model_inputs.raw", "model_outputs.raw", "model_curves.raw"]),
+            ("op", "ac", "ac", "tran"))
+    )
+    low, centre_hz = 100.0, 1e3
+    omega = 2 * math.pi * centre_hz
+    params = {}
+    figures = {}
+
+    # passives
+    unit = blocks.capacitance(-current(inputs, "vcap", centre_hz), centre_hz)
+    params["c1"] = filter_["c1_units"] * unit
+    params["c2"] = filter_["c2_units"] * unit
+    for name, source in (("r_lead", "vlead_end"), ("r_s1", "vrs1_end"), ("r_s2", "vrs2_end")):
+        params[name] = blocks.resistance(current(inputs, source, low))
+
+    # TA curves, g at the operating point, output admittance
+    u = (vector(curves, "v(ta_in)") - vector(curves, "v(hold_ta)")).real
+    for k in range(1, 5):
+        slope = current(inputs, f"vout{k}", centre_hz).real
+        grid, output = blocks.ramp_average(u, vector(curves, f"i(vout{k})").real, CURVE_STEP)
+        curve = blocks.fit_curve(grid, output, slope=slope)
+        params[f"ta{k}_g"] = curve.g
+        for n, term in enumerate(curve.terms, start=2):
+            params[f"ta{k}_a{n}"] = term
+        params[f"ta{k}_umax"] = curve.umax
+        admittance = -current(outputs, f"vout{k}", centre_hz)
+        params[f"ta{k}_ro"] = blocks.resistance(admittance)
+        figures[f"ta{k}_cout"] = blocks.capacitance(admittance, centre_hz)
+    params["ta3_ictl"] = float(vector(op, "i(vsense_f)")[0].real)
+    params["ta4_ictl"] = float(vector(op, "i(vsense_q)")[0].real)
+    for name in ("ta3_ictl", "ta4_ictl"):
+        if not params[name] > 0:
+            raise BenchError(f"{name} is {params[name]:g} A")
+
+    # followers: each gain against its ideal output, and the bulk of the side it drives
+    def signal(plot, node, freq):
+        return at(plot, f"v({node})", freq) - at(plot, "v(hold_f)", freq)
+
+    positions = {
+        1: (lambda f: -signal(inputs, "x1_ym1", f),
+            lambda f: 2 * signal(inputs, "x1_bm", f) / (signal(inputs, "x1_ym1", f) + signal(inputs, "x1_w", f)), 1),
+        2: (lambda f: signal(inputs, "x2_yp1", f), lambda f: 2 * signal(inputs, "x2_bp", f) / signal(inputs, "x2_yp1", f), 1),
+        3: (lambda f: signal(inputs, "x3_yp", f), lambda f: signal(inputs, "x3_bp", f) / signal(inputs, "x3_yp", f), 2),
+        4: (lambda f: signal(inputs, "x4_yp", f), lambda f: signal(inputs, "x4_bp", f) / signal(inputs, "x4_yp", f), 2),
+    }
+    for k, (ideal, divider, feedback_inputs) in positions.items():
+        gain = abs(signal(inputs, f"x{k}_w", low) / ideal(low))
+        pole = blocks.closed_loop_pole(centre_hz, signal(inputs, f"x{k}_w", centre_hz) / ideal(centre_hz))
+        d = abs(divider(centre_hz))
+        dda = blocks.follower(gain, pole, d, feedback_inputs)
+        params[f"dda{k}_div"] = d
+        params[f"dda{k}_gain"] = dda.gain
+        params[f"dda{k}_pole"] = dda.pole_hz
+        figures[f"x{k}_gain"] = gain
+        figures[f"x{k}_pole_hz"] = pole
+
+    # node capacitances: TA output, the DDA inputs on the node, and the node's wire load
+    def input_capacitance(plot, source):
+        return blocks.capacitance(-current(plot, source, centre_hz), centre_hz)
+
+    params["c_v1"] = figures["ta1_cout"] + input_capacitance(inputs, "vx2_yp1") + filter_["cw_v1"]
+    params["c_vo"] = (figures["ta2_cout"] + input_capacitance(inputs, "vx3_yp") + input_capacitance(inputs, "vx4_yp")
+                      + filter_["cw_vo"])
+    params["c_va1"] = figures["ta3_cout"] + input_capacitance(inputs, "vx1_ym1") + filter_["cw_va1"]
+    params["c_va2"] = figures["ta4_cout"] + input_capacitance(outputs, "vx2_ym1") + filter_["cw_va2"]
+    return params, figures
+
+
+PARAMETER_ORDER = (
+    ["c1", "c2", "c_v1", "c_vo", "c_va1", "c_va2", "r_lead", "r_s1", "r_s2"]
+    + [f"ta{k}_{name}" for k in range(1, 5) for name in ["g", "a2", "a3", "a4", "a5", "a6", "a7", "umax", "ro"]]
+    + ["ta3_ictl", "ta4_ictl"]
+    + [f"dda{k}_{name}" for k in range(1, 5) for name in ("div", "gain", "pole")]
+)
+
+
+def write_parameters(path, params, corner):
+    if sorted(params) != sorted(PARAMETER_ORDER):
+        raise BenchError(f"parameter set differs from the file format: {sorted(set(params) ^ set(PARAMETER_ORDER))}")
+    lines = [f"# genshade model parameters from the block benches at {corner}; written by benches/model.py"]
+    for name in PARAMETER_ORDER:
+        if not math.isfinite(params[name]):
+            raise BenchError(f"{name} is {params[name]}")
+        lines.append(f"{name} {params[name]:.9g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# The transistor filter and the model
+
+def transistor_centre(folder):
+    (plots,) = ngspice(folder / "model_fc.sp", ["fc.raw"])
+    plot = find_plot(plots, "ac")
+    return centre(vector(plot, plot.scale), vector(plot, "v(out)"))
+
+
+def model_centres(params_path):
+    try:
+        from model import run
+    except ImportError as error:
+        raise BenchError(f"the real-number model is not importable: {error}") from None
+    results = {}
+    for sim, build in SIMULATORS.items():
+        results[sim] = run.centre(sim, build, params_path, workdir=params_path.parent / f"model_{sim}")
+    return results
+
+
+def main():
+    env = environment()
+    folder = Path(env["dir"])
+    filter_ = filter_values()
+    deck_params = {name: value for name, value in filter_.items() if not name.startswith("c1_") and not name.startswith("c2_")}
+    write_deck(BLOCKS_DECK, folder / "model_blocks.sp", env["header"], env["netlist"], deck_params)
+    write_deck(FC_DECK, folder / "model_fc.sp", env["header"], env["netlist"])
+
+    params, figures = block_parameters(folder, filter_)
+    params_path = folder / "model.params"
+    write_parameters(params_path, params, env["corner"])
+    transistors = transistor_centre(folder)
+
+    print("model bench: figures from the real-number model (Icarus and Verilator) against the extracted ddta")
+    print(f"g1_ns = {params['ta1_g'] * 1e9:.4g}")
+    print(f"g2_ns = {params['ta2_g'] * 1e9:.4g}")
+    a1 = params["ta3_g"] / (1 / params["r_s1"] + 1 / params["ta3_ro"])
+    a2 = params["ta4_g"] / (1 / params["r_s2"] + 1 / params["ta4_ro"])
+    print(f"a1 = {a1:.4g}")
+    print(f"a2 = {a2:.4g}")
+    for k in range(1, 5):
+        print(f"x{k}_gain = {figures[f'x{k}_gain']:.5g}")
+    print(f"c1_pf = {params['c1'] * 1e12:.4g}")
+    print(f"c2_pf = {params['c2'] * 1e12:.4g}")
+    print(f"transistors_fc_hz = {transistors.fc_hz:.5g}")
+    print(f"transistors_q = {transistors.q:.4g}")
+    sys.stdout.flush()
+
+    results = model_centres(params_path)
+    for sim, result in results.items():
+        print(f"model_{sim}_fc_hz = {result.fc_hz:.5g}")
+    spread = abs(results["icarus"].fc_hz - results["verilator"].fc_hz) / results["icarus"].fc_hz
+    if spread > SIMULATOR_AGREEMENT:
+        raise BenchError(f"Icarus and Verilator differ by {spread * 100:.3g}% on the centre")
+    model = results["icarus"]
+    print(f"model_fc_hz = {model.fc_hz:.5g}")
+    print(f"model_q = {model.q:.4g}")
+    print(f"fc_error_pct = {100 * abs(model.fc_hz - transistors.fc_hz) / transistors.fc_hz:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, RawError, KeyError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
