@@ -17,6 +17,7 @@ from meas import blocks  # noqa: E402
 from meas.centre import centre  # noqa: E402
 from meas.errors import MeasureError  # noqa: E402
 from meas.raw import RawError, find_plot, read_raw, vector  # noqa: E402
+from model.run import ModelError  # noqa: E402
 
 CELLS = ROOT / "cells" / "genshade.spice"
 BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
@@ -247,10 +248,8 @@ def transistor_centre(folder):
 
 
 def model_centres(params_path):
-    try:
-        from model import run
-    except ImportError as error:
-        raise BenchError(f"the real-number model is not importable: {error}") from None
+    from model import run
+
     results = {}
     for sim, build in SIMULATORS.items():
         results[sim] = run.centre(sim, build, params_path, workdir=params_path.parent / f"model_{sim}")
@@ -300,6 +299,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError, RawError, KeyError, ValueError) as error:
+    except (BenchError, MeasureError, ModelError, RawError, KeyError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

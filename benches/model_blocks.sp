@@ -91,8 +91,8 @@ vrs2_end rs2_b hold_f dc 0
 
 .control
 save i(vsense_f) i(vsense_q) i(vout1) i(vout2) i(vout3) i(vout4) v(ta_in) v(hold_ta)
-save v(x1_ym1) v(x1_w) v(x1_bm) v(x2_yp1) v(x2_ym1) v(x2_w) v(x2_bp) v(x3_yp) v(x3_w) v(x3_bp)
-save v(x4_yp) v(x4_w) v(x4_bp) v(hold_f) i(vx1_ym1) i(vx2_yp1) i(vx2_ym1) i(vx3_yp) i(vx4_yp)
+save v(x1_ym1) v(x1_w) v(x1_bp) v(x1_bm) v(x2_yp1) v(x2_ym1) v(x2_w) v(x2_bp) v(x2_bm) v(x3_yp) v(x3_w) v(x3_bp) v(x3_bm)
+save v(x4_yp) v(x4_w) v(x4_bp) v(x4_bm) v(hold_f) i(vx1_ym1) i(vx2_yp1) i(vx2_ym1) i(vx3_yp) i(vx4_yp)
 save i(vcap) i(vlead_end) i(vrs1_end) i(vrs2_end)
 
 op
