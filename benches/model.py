@@ -17,6 +17,7 @@ from meas import blocks  # noqa: E402
 from meas.centre import centre  # noqa: E402
 from meas.errors import MeasureError  # noqa: E402
 from meas.raw import RawError, find_plot, read_raw, vector  # noqa: E402
+from model import run as model_run  # noqa: E402
 from model.run import ModelError  # noqa: E402
 
 CELLS = ROOT / "cells" / "genshade.spice"
@@ -147,18 +148,16 @@ def current(plot, source, freq):
     return at(plot, f"i({source})", freq)
 
 
-def block_parameters(folder, filter_):
-    op, inputs, outputs, curves = (
-        find_plot(plots, kind)
-        for plots, kind in zip(
-            ngspice(folder / "model_blocks.sp",
-                    ["model_op.raw", "model_inputs.raw", "model_outputs.raw", "model_curves.raw"]),
-            ("op", "ac", "ac", "tran"))
-    )
+def block_simulation(folder):
+    raws = ngspice(folder / "model_blocks.sp",
+                   ["model_op.raw", "model_inputs.raw", "model_outputs.raw", "model_curves.raw"])
+    return [find_plot(plots, kind) for plots, kind in zip(raws, ("op", "ac", "ac", "tran"))]
+
+
+def block_parameters(plots, filter_, figures):
+    op, inputs, outputs, curves = plots
     low, centre_hz = 100.0, 1e3
-    omega = 2 * math.pi * centre_hz
     params = {}
-    figures = {}
 
     # passives
     unit = blocks.capacitance(-current(inputs, "vcap", centre_hz), centre_hz)
@@ -186,7 +185,9 @@ def block_parameters(folder, filter_):
         if not params[name] > 0:
             raise BenchError(f"{name} is {params[name]:g} A")
 
-    # followers: each gain against its ideal output, and the bulk of the side it drives
+    # Followers: each gain against its ideal output, and the bulk of the side it drives. x1's plus
+    # inputs carry no signal, so its divider is read from bm against the mean of ym1 and w. A gain
+    # of 1 or more stops the bench, since the model's follower gain L / (1 + L) stays below 1.
     def signal(plot, node, freq):
         return at(plot, f"v({node})", freq) - at(plot, "v(hold_f)", freq)
 
@@ -197,16 +198,18 @@ def block_parameters(folder, filter_):
         3: (lambda f: signal(inputs, "x3_yp", f), lambda f: signal(inputs, "x3_bp", f) / signal(inputs, "x3_yp", f), 2),
         4: (lambda f: signal(inputs, "x4_yp", f), lambda f: signal(inputs, "x4_bp", f) / signal(inputs, "x4_yp", f), 2),
     }
+    for k in positions:
+        figures[f"x{k}_gain"] = abs(signal(inputs, f"x{k}_w", low) / positions[k][0](low))
     for k, (ideal, divider, feedback_inputs) in positions.items():
-        gain = abs(signal(inputs, f"x{k}_w", low) / ideal(low))
         pole = blocks.closed_loop_pole(centre_hz, signal(inputs, f"x{k}_w", centre_hz) / ideal(centre_hz))
         d = abs(divider(centre_hz))
-        dda = blocks.follower(gain, pole, d, feedback_inputs)
+        try:
+            dda = blocks.follower(figures[f"x{k}_gain"], pole, d, feedback_inputs)
+        except MeasureError as error:
+            raise BenchError(f"x{k}: {error}") from None
         params[f"dda{k}_div"] = d
         params[f"dda{k}_gain"] = dda.gain
         params[f"dda{k}_pole"] = dda.pole_hz
-        figures[f"x{k}_gain"] = gain
-        figures[f"x{k}_pole_hz"] = pole
 
     # node capacitances: TA output, the DDA inputs on the node, and the node's wire load
     def input_capacitance(plot, source):
@@ -217,7 +220,7 @@ def block_parameters(folder, filter_):
                       + filter_["cw_vo"])
     params["c_va1"] = figures["ta3_cout"] + input_capacitance(inputs, "vx1_ym1") + filter_["cw_va1"]
     params["c_va2"] = figures["ta4_cout"] + input_capacitance(outputs, "vx2_ym1") + filter_["cw_va2"]
-    return params, figures
+    return params
 
 
 PARAMETER_ORDER = (
@@ -248,52 +251,66 @@ def transistor_centre(folder):
 
 
 def model_centres(params_path):
-    from model import run
-
     results = {}
     for sim, build in SIMULATORS.items():
-        results[sim] = run.centre(sim, build, params_path, workdir=params_path.parent / f"model_{sim}")
+        results[sim] = model_run.centre(sim, build, params_path, workdir=params_path.parent / f"model_{sim}")
     return results
+
+
+def print_figures(figures):
+    for name in FIGURES:
+        if name in figures:
+            print(f"{name} = {figures[name]:.5g}")
+    sys.stdout.flush()
+
+
+FIGURES = (
+    ["g1_ns", "g2_ns", "a1", "a2", "x1_gain", "x2_gain", "x3_gain", "x4_gain", "c1_pf", "c2_pf"]
+    + ["transistors_fc_hz", "transistors_q", "model_icarus_fc_hz", "model_verilator_fc_hz"]
+    + ["model_fc_hz", "model_q", "fc_error_pct"]
+)
 
 
 def main():
     env = environment()
     folder = Path(env["dir"])
     filter_ = filter_values()
-    deck_params = {name: value for name, value in filter_.items() if not name.startswith("c1_") and not name.startswith("c2_")}
+    deck_params = {name: value for name, value in filter_.items() if not name.endswith("_units")}
     write_deck(BLOCKS_DECK, folder / "model_blocks.sp", env["header"], env["netlist"], deck_params)
     write_deck(FC_DECK, folder / "model_fc.sp", env["header"], env["netlist"])
-
-    params, figures = block_parameters(folder, filter_)
-    params_path = folder / "model.params"
-    write_parameters(params_path, params, env["corner"])
+    plots = block_simulation(folder)
     transistors = transistor_centre(folder)
 
     print("model bench: figures from the real-number model (Icarus and Verilator) against the extracted ddta")
-    print(f"g1_ns = {params['ta1_g'] * 1e9:.4g}")
-    print(f"g2_ns = {params['ta2_g'] * 1e9:.4g}")
-    a1 = params["ta3_g"] / (1 / params["r_s1"] + 1 / params["ta3_ro"])
-    a2 = params["ta4_g"] / (1 / params["r_s2"] + 1 / params["ta4_ro"])
-    print(f"a1 = {a1:.4g}")
-    print(f"a2 = {a2:.4g}")
-    for k in range(1, 5):
-        print(f"x{k}_gain = {figures[f'x{k}_gain']:.5g}")
-    print(f"c1_pf = {params['c1'] * 1e12:.4g}")
-    print(f"c2_pf = {params['c2'] * 1e12:.4g}")
-    print(f"transistors_fc_hz = {transistors.fc_hz:.5g}")
-    print(f"transistors_q = {transistors.q:.4g}")
-    sys.stdout.flush()
+    figures = {"transistors_fc_hz": transistors.fc_hz, "transistors_q": transistors.q}
+    try:
+        params = block_parameters(plots, filter_, figures)
+    finally:
+        print_figures(figures)
+    figures = {
+        "g1_ns": params["ta1_g"] * 1e9,
+        "g2_ns": params["ta2_g"] * 1e9,
+        "a1": params["ta3_g"] / (1 / params["r_s1"] + 1 / params["ta3_ro"]),
+        "a2": params["ta4_g"] / (1 / params["r_s2"] + 1 / params["ta4_ro"]),
+        "c1_pf": params["c1"] * 1e12,
+        "c2_pf": params["c2"] * 1e12,
+    }
+    print_figures(figures)
+    params_path = folder / "model.params"
+    write_parameters(params_path, params, env["corner"])
 
     results = model_centres(params_path)
-    for sim, result in results.items():
-        print(f"model_{sim}_fc_hz = {result.fc_hz:.5g}")
+    figures = {f"model_{sim}_fc_hz": result.fc_hz for sim, result in results.items()}
+    print_figures(figures)
     spread = abs(results["icarus"].fc_hz - results["verilator"].fc_hz) / results["icarus"].fc_hz
     if spread > SIMULATOR_AGREEMENT:
         raise BenchError(f"Icarus and Verilator differ by {spread * 100:.3g}% on the centre")
     model = results["icarus"]
-    print(f"model_fc_hz = {model.fc_hz:.5g}")
-    print(f"model_q = {model.q:.4g}")
-    print(f"fc_error_pct = {100 * abs(model.fc_hz - transistors.fc_hz) / transistors.fc_hz:.4g}")
+    print_figures({
+        "model_fc_hz": model.fc_hz,
+        "model_q": model.q,
+        "fc_error_pct": 100 * abs(model.fc_hz - transistors.fc_hz) / transistors.fc_hz,
+    })
 
 
 if __name__ == "__main__":
