@@ -66,3 +66,23 @@ Once the followers held their gain at ff_hot, the centre there rose by about 5%,
 Layout
 ------
 The first LVS found xsource_a's gate and well floating, because via boxes centred off the grid were rounded to 0.255 um and lost their cut. Every via pad is now centred on the grid. The first DRC run found vdd wells 0.67 um apart (wells of one net now overlap), top-plate via3 1.0 um from a MIM bottom plate (moved to 2.0 um), and stubs of one net too close (bridged). A first layout fault, the pair's wells merged by closing their gap, moved the placement so that two stubs collided and the build stopped before LVS; it was replaced by the well-tap slip. The TA mirror's 8 um devices were first drawn as two 4 um fingers, which falls in another model bin and moved the extracted filter's centre by 2.5%; they are now single 8 um fingers.
+
+The model's first integration rule
+----------------------------------
+Holding every state at its value from the start of the step put a whole step of delay on each node without capacitance, about six steps around the loop, which by estimate lifts Q by 0.75% at 1 kHz. The states are now stepped in signal-flow order, each from the newest values of the others, and v1 and the C1 node are stepped together exactly, because two separate steps charge C1 at the lead resistor's rate when that resistor is small. Coarser steps were tried in Verilator against the self-check's 0.25%: 200 ns gave 0.36%, 500 ns 0.83% and 1 us 1.41%, so the step stays at 100 ns.
+
+The model was slow in Icarus
+----------------------------
+An AC testbench that called $sin on every step for 18 tones took about 466 us a step (87 s for the coarse sweep). The tones are now phasor recurrences, and the drive and the DFT are taken every 8th step with vin interpolated between, about 25 us a step. A DFT window one sample short read 0.06% off the peak until it was fixed. Icarus read "\r" in a string literal as a plain r, which turned r_lead into _lead, so whitespace is now tested by character code.
+
+The model bench's TA sweep
+--------------------------
+A DC sweep of the TA input fell back to gmin stepping at every point and took 9.5 minutes at tt. It is now a slow ramp up and back down, averaged, about 10 s, because a one-way ramp read 53 pA off the DC curve from charging about 0.5 pF on the input side. x1's divider gain read at 100 Hz came out as 1.33, because x1's plus inputs carry no signal and ym1 + w is nearly zero, so it is read at 1 kHz (0.886, against 0.884 to 0.888 for x2 to x4).
+
+x3's follower gain above 1 at ss_cold
+-------------------------------------
+At ss_cold and ss_cold_r_low_c_high x3 follows vo with a gain of 1.0069 at 100 Hz in its filter connection (1.0089 at 1 kHz in the filter), though its loop gain of about 340 alone would give 0.9971. The model's first DDA, one gain on the difference of two equal dividers, can only give L / (1 + L), so the model bench derived no x3 there and model_fc was not measured at those two corners. Removing R_S1 from x3's output, an ideal vcm and x3 driven alone all read 1.0066, so the cause lies inside the DDA.
+
+The model's Q was 12% low
+-------------------------
+The first model gave Q 1.74 against 1.99 on transistors at tt, with the centre 0.85% low. Each TA's transconductance has an imaginary part of about -3.5 nA per volt at 1 kHz (0.56 pF, independent of bias), a lag of 1.1 degrees for TA1 and TA2 and 3.8 degrees for TA3, which the static curve left out. A linear solve with it gave 974.0 Hz and Q 1.94 at tt.
