@@ -78,7 +78,7 @@ The nominal setting puts the centre at 974 Hz with Q = 2.0 (extracted, tt). The 
 
 The Q-hold law is 1 + A2 = (Q_core / Q) sqrt(1 + A1), with 1 + A1 = (f / f_core)^2. The loop x3, R_S1, x1, TA1, x2, TA2 holds delay that would lift Q with the centre, and the resistor in series with C1 gives the same amount of phase lead. Both scale with w0, so the law holds over the whole range.
 
-The range of retuning depends on the corner (`make tuning-corners`): 781 to 1779 Hz at ss_cold, and 995 to 1577 Hz at ff_hot, where f_core lies above 0.8 kHz and the sweep ends short of 1.6 kHz (not yet analysed). At ss, 0 C, 0.57 V a control pin sits 108 mV above vss at 20 nA and 89 mV at 30 nA.
+The range of retuning depends on the corner (`make tuning-corners`): 781 to 1779 Hz at ss_cold, and 995 to 1577 Hz at ff_hot, where f_core lies above 0.8 kHz. At ff_hot the shadow TAs keep a g with their control currents near zero: an operating point with both pins sinking 1 fA read A1 = 0.22 and A2 = 0.11 there, with both pins within 0.04 mV of vdd, so the lvt bias devices of TA3 and TA4 leak (which device has not been traced). The tuning bench takes the centre with both currents off as f_core and asks for A1 on top of it, so its top setting at ff_hot stops at 1577 Hz with 5.8 nA of ictl_f, where ss_cold uses 17.5 nA. The short top is therefore a limit of the sweep at that corner, and a sweep to higher currents at ff_hot has not been run. At ss, 0 C, 0.57 V a control pin sits 108 mV above vss at 20 nA and 89 mV at 30 nA.
 
 Each core TA's current is the small remainder of a 49 nA sink shared with a shunt pfet whose well sits a PTAT voltage below vdd, which cancels the temperature drift of the bulk-driven pair's g per unit of current. The core g then moves -3.7 / +1.0% over the corners. Every copy of ibias that sets a g is a self-cascode unit at its diode's drain voltage.
 
