@@ -169,7 +169,8 @@ def block_parameters(plots, filter_, figures):
     # TA curves, g at the operating point, output admittance
     u = (vector(curves, "v(ta_in)") - vector(curves, "v(hold_ta)")).real
     for k in range(1, 5):
-        slope = current(inputs, f"vout{k}", centre_hz).real
+        transconductance = current(inputs, f"vout{k}", centre_hz)
+        slope, slope_imag = transconductance.real, transconductance.imag
         grid, output = blocks.ramp_average(u, vector(curves, f"i(vout{k})").real, CURVE_STEP)
         curve = blocks.fit_curve(grid, output, slope=slope)
         params[f"ta{k}_g"] = curve.g
@@ -178,6 +179,8 @@ def block_parameters(plots, filter_, figures):
         params[f"ta{k}_umax"] = curve.umax
         admittance = -current(outputs, f"vout{k}", centre_hz)
         params[f"ta{k}_ro"] = blocks.resistance(admittance)
+        params[f"ta{k}_cx"] = -slope_imag / (2 * math.pi * centre_hz)
+        figures[f"ta{k}_cx_pf"] = params[f"ta{k}_cx"] * 1e12
         figures[f"ta{k}_cout"] = blocks.capacitance(admittance, centre_hz)
     params["ta3_ictl"] = float(vector(op, "i(vsense_f)")[0].real)
     params["ta4_ictl"] = float(vector(op, "i(vsense_q)")[0].real)
@@ -185,31 +188,43 @@ def block_parameters(plots, filter_, figures):
         if not params[name] > 0:
             raise BenchError(f"{name} is {params[name]:g} A")
 
-    # Followers: each gain against its ideal output, and the bulk of the side it drives. x1's plus
-    # inputs carry no signal, so its divider is read from bm against the mean of ym1 and w. A gain
-    # of 1 or more stops the bench, since the model's follower gain L / (1 + L) stays below 1.
-    def signal(plot, node, freq):
-        return at(plot, f"v({node})", freq) - at(plot, "v(hold_f)", freq)
+    # DDAs from their split copies at the centre, and the divider from the bulk that each drives
+    # in its filter connection. x1's plus inputs carry no signal, so its divider is read from bm
+    # against the mean of ym1 and w.
+    def signal(plot, node, freq, hold="hold_f"):
+        return at(plot, f"v({node})", freq) - at(plot, f"v({hold})", freq)
 
-    positions = {
-        1: (lambda f: -signal(inputs, "x1_ym1", f),
-            lambda f: 2 * signal(inputs, "x1_bm", f) / (signal(inputs, "x1_ym1", f) + signal(inputs, "x1_w", f)), 1),
-        2: (lambda f: signal(inputs, "x2_yp1", f), lambda f: 2 * signal(inputs, "x2_bp", f) / signal(inputs, "x2_yp1", f), 1),
-        3: (lambda f: signal(inputs, "x3_yp", f), lambda f: signal(inputs, "x3_bp", f) / signal(inputs, "x3_yp", f), 2),
-        4: (lambda f: signal(inputs, "x4_yp", f), lambda f: signal(inputs, "x4_bp", f) / signal(inputs, "x4_yp", f), 2),
+    def split(plot, k, node):
+        return signal(plot, f"s{k}_w", centre_hz, "hold_s") / signal(plot, f"s{k}_{node}", centre_hz, "hold_s")
+
+    dividers = {
+        1: 2 * signal(inputs, "x1_bm", centre_hz) / (signal(inputs, "x1_ym1", centre_hz) + signal(inputs, "x1_w", centre_hz)),
+        2: 2 * signal(inputs, "x2_bp", centre_hz) / signal(inputs, "x2_yp1", centre_hz),
+        3: signal(inputs, "x3_bp", centre_hz) / signal(inputs, "x3_yp", centre_hz),
+        4: signal(inputs, "x4_bp", centre_hz) / signal(inputs, "x4_yp", centre_hz),
     }
-    for k in positions:
-        figures[f"x{k}_gain"] = abs(signal(inputs, f"x{k}_w", low) / positions[k][0](low))
-    for k, (ideal, divider, feedback_inputs) in positions.items():
-        pole = blocks.closed_loop_pole(centre_hz, signal(inputs, f"x{k}_w", centre_hz) / ideal(centre_hz))
-        d = abs(divider(centre_hz))
+    for k in range(1, 5):
+        d = abs(dividers[k])
         try:
-            dda = blocks.follower(figures[f"x{k}_gain"], pole, d, feedback_inputs)
+            dda = blocks.split_follower(split(outputs, k, "ym1"), split(inputs, k, "yp1"), centre_hz, d)
         except MeasureError as error:
             raise BenchError(f"x{k}: {error}") from None
         params[f"dda{k}_div"] = d
         params[f"dda{k}_gain"] = dda.gain
         params[f"dda{k}_pole"] = dda.pole_hz
+        params[f"dda{k}_balance"] = dda.balance
+
+        # each follower in its filter connection against the gain these figures predict
+        if k == 1:
+            measured = -signal(inputs, "x1_w", centre_hz) / signal(inputs, "x1_ym1", centre_hz)
+            predicted = -dda.follower(d, 1, centre_hz, plus=False)
+        else:
+            node = "x2_yp1" if k == 2 else f"x{k}_yp"
+            measured = signal(inputs, f"x{k}_w", centre_hz) / signal(inputs, node, centre_hz)
+            predicted = dda.follower(d, 1 if k == 2 else 2, centre_hz)
+        figures[f"x{k}_gain"] = abs(measured)
+        figures[f"x{k}_model_gain"] = abs(predicted)
+        figures[f"dda{k}_balance"] = dda.balance
 
     # node capacitances: TA output, the DDA inputs on the node, and the node's wire load
     def input_capacitance(plot, source):
@@ -225,9 +240,9 @@ def block_parameters(plots, filter_, figures):
 
 PARAMETER_ORDER = (
     ["c1", "c2", "c_v1", "c_vo", "c_va1", "c_va2", "r_lead", "r_s1", "r_s2"]
-    + [f"ta{k}_{name}" for k in range(1, 5) for name in ["g", "a2", "a3", "a4", "a5", "a6", "a7", "umax", "ro"]]
+    + [f"ta{k}_{name}" for k in range(1, 5) for name in ["g", "a2", "a3", "a4", "a5", "a6", "a7", "umax", "ro", "cx"]]
     + ["ta3_ictl", "ta4_ictl"]
-    + [f"dda{k}_{name}" for k in range(1, 5) for name in ("div", "gain", "pole")]
+    + [f"dda{k}_{name}" for k in range(1, 5) for name in ("div", "gain", "pole", "balance")]
 )
 
 
@@ -265,7 +280,9 @@ def print_figures(figures):
 
 
 FIGURES = (
-    ["g1_ns", "g2_ns", "a1", "a2", "x1_gain", "x2_gain", "x3_gain", "x4_gain", "c1_pf", "c2_pf"]
+    ["g1_ns", "g2_ns", "a1", "a2", "c1_pf", "c2_pf"]
+    + [f"ta{k}_cx_pf" for k in range(1, 5)]
+    + [f"{name}{k}_{figure}" for k in range(1, 5) for name, figure in (("dda", "balance"), ("x", "gain"), ("x", "model_gain"))]
     + ["transistors_fc_hz", "transistors_q", "model_icarus_fc_hz", "model_verilator_fc_hz"]
     + ["model_fc_hz", "model_q", "fc_error_pct"]
 )

@@ -1,4 +1,4 @@
-genshade model blocks: TA curves and output admittance, DDA followers in their filter positions, C1, C2 and the resistors
+genshade model blocks: TA curves and output admittance, DDA followers in their filter positions and split, C1, C2 and the resistors
 .include fixture.spice
 
 * The model bench puts .param lines for the passives, the wells and the wire loads in front of this
@@ -75,6 +75,45 @@ xf4 x4_yp x4_yp x4_w x4_w x4_w x4_w x4_ota ib_dda4_f ictl_q_f vcm_f vdd 0 x4_bp 
 xx4_rs x4_ota x4_w 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2}
 cx4_w x4_w 0 {cw_fb4}
 
+* Split followers: a second copy of each DDA, fed back through ym2 alone, with yp1, yp2 and ym1
+* each on its own source at its filter DC level and the filter's loads on w. The gains from ym1
+* and yp1 give each DDA's loop gain, pole and side balance without opening a loop.
+bibias_s ibias_s 0 i=ibias_nom*(temper+273.15)/300.15*(1-exp(-max(v(ibias_s),0)/20m))
+bictl_f_s ictl_f_s 0 i=ictl_f_nom*(temper+273.15)/300.15*(1-exp(-max(v(ictl_f_s),0)/20m))
+bictl_q_s ictl_q_s 0 i=ictl_q_nom*(temper+273.15)/300.15*(1-exp(-max(v(ictl_q_s),0)/20m))
+xbias_s ibias_s ib_dda1_s ib_dda2_s ib_dda3_s ib_dda4_s ib_ta1_s ib_ta2_s vdd 0 bias
+xvcm_s vcm_s vdd 0 vcm
+ehold_s hold_s 0 vcm_s 0 1
+
+vs1_yp1 s1_yp1 hold_s dc 0 ac 1
+vs1_yp2 s1_yp2 hold_s dc 0 ac 0
+vs1_ym1 s1_ym1 hold_s dc 0 ac 0
+xs1 s1_yp1 s1_yp2 s1_ym1 s1_w s1_w s1_w s1_ota ib_dda1_s ib_ta1_s vcm_s vdd 0 s1_bp s1_bm ddta_site
+vs1_ota s1_ota hold_s dc 0
+cs1_w s1_w 0 {cw_fb1}
+
+vs2_yp1 s2_yp1 hold_s dc 0 ac 1
+vs2_yp2 s2_yp2 hold_s dc 0 ac 0
+vs2_ym1 s2_ym1 hold_s dc 0 ac 0
+xs2 s2_yp1 s2_yp2 s2_ym1 s2_w s2_w s2_w s2_ota ib_dda2_s ib_ta2_s vcm_s vdd 0 s2_bp s2_bm ddta_site
+vs2_ota s2_ota hold_s dc 0
+cs2_w s2_w 0 {cw_fb2}
+
+vs3_yp1 s3_yp1 hold_s dc 0 ac 1
+vs3_yp2 s3_yp2 hold_s dc 0 ac 0
+vs3_ym1 s3_ym1 hold_s dc 0 ac 0
+xs3 s3_yp1 s3_yp2 s3_ym1 s3_w s3_w s3_w s3_ota ib_dda3_s ictl_f_s vcm_s vdd 0 s3_bp s3_bm ddta_site
+xs3_rs s3_ota s3_w 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs1}
+cs3_out s3_w 0 2p
+cs3_w s3_w 0 {cw_fb3}
+
+vs4_yp1 s4_yp1 hold_s dc 0 ac 1
+vs4_yp2 s4_yp2 hold_s dc 0 ac 0
+vs4_ym1 s4_ym1 hold_s dc 0 ac 0
+xs4 s4_yp1 s4_yp2 s4_ym1 s4_w s4_w s4_w s4_ota ib_dda4_s ictl_q_s vcm_s vdd 0 s4_bp s4_bm ddta_site
+xs4_rs s4_ota s4_w 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2}
+cs4_w s4_w 0 {cw_fb4}
+
 * One MIM unit of C1 and C2, and each resistor, at vcm. The kit's res_xhigh_po has no
 * temperature coefficient in ngspice, so the resistors read the same at every temperature.
 vcap cap_top hold_f dc 0 ac 1
@@ -94,15 +133,17 @@ save i(vsense_f) i(vsense_q) i(vout1) i(vout2) i(vout3) i(vout4) v(ta_in) v(hold
 save v(x1_ym1) v(x1_w) v(x1_bp) v(x1_bm) v(x2_yp1) v(x2_ym1) v(x2_w) v(x2_bp) v(x2_bm) v(x3_yp) v(x3_w) v(x3_bp) v(x3_bm)
 save v(x4_yp) v(x4_w) v(x4_bp) v(x4_bm) v(hold_f) i(vx1_ym1) i(vx2_yp1) i(vx2_ym1) i(vx3_yp) i(vx4_yp)
 save i(vcap) i(vlead_end) i(vrs1_end) i(vrs2_end)
+save v(hold_s) v(s1_yp1) v(s1_ym1) v(s1_w) v(s2_yp1) v(s2_ym1) v(s2_w) v(s3_yp1) v(s3_ym1) v(s3_w)
+save v(s4_yp1) v(s4_ym1) v(s4_w)
 
 op
 write model_op.raw
 
-* inputs: TA inputs, follower drives, passives
+* inputs: TA inputs, follower drives, split followers' yp1, passives
 ac lin 10 100 1k
 write model_inputs.raw
 
-* outputs: TA outputs and x2's minus input
+* outputs: TA outputs, x2's minus input, split followers' ym1
 alter vdrive acmag=0
 alter vx1_ym1 acmag=0
 alter vx2_yp1 acmag=0
@@ -112,6 +153,14 @@ alter vcap acmag=0
 alter vlead acmag=0
 alter vrs1 acmag=0
 alter vrs2 acmag=0
+alter vs1_yp1 acmag=0
+alter vs2_yp1 acmag=0
+alter vs3_yp1 acmag=0
+alter vs4_yp1 acmag=0
+alter vs1_ym1 acmag=1
+alter vs2_ym1 acmag=1
+alter vs3_ym1 acmag=1
+alter vs4_ym1 acmag=1
 alter vout1 acmag=1
 alter vout2 acmag=1
 alter vout3 acmag=1

@@ -26,10 +26,17 @@ class Curve:
 
 
 @dataclass(frozen=True)
-class Follower:
+class Dda:
     loop_gain: float
     gain: float
     pole_hz: float
+    balance: float
+
+    def follower(self, divider, feedback_inputs, freq, plus=True):
+        """Follower gain at freq with the output on 1 or 2 minus inputs, from the plus side or from ym1."""
+        loop = self.gain * divider * feedback_inputs / 2
+        gain = loop / (1 + loop + 1j * freq / self.pole_hz)
+        return self.balance * gain if plus else -gain
 
 
 def fit_curve(u, current, slope=None):
@@ -113,36 +120,30 @@ def _longest_run(mask):
     return best
 
 
-def follower(gain, pole_hz, divider, feedback_inputs):
-    """DDA gain and open-loop pole from a follower's closed-loop gain and pole.
+def split_follower(minus, plus, freq, divider):
+    """DDA gain, open-loop pole and side balance from a follower fed back through ym2 alone.
 
-    The loop gain is L = A d / 2 when the output returns to one minus input (x1, x2) and
-    L = A d when it returns to both (x3, x4); then L = T / (1 - T) and f_a = f_c / (1 + L).
+    minus and plus are w / ym1 and w / yp1 at freq. A one-pole DDA gives
+    minus = -L / (1 + L + j f / f_a) with L = A d / 2, so -1 / minus = 1 + 1 / L + j f / (f_a L),
+    and plus = -balance minus.
     """
-    for name, value in (("follower gain", gain), ("closed-loop pole", pole_hz), ("divider gain", divider)):
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is {value}")
-    if not 0 < gain < 1:
-        raise MeasureError(f"follower gain {gain:g} must lie between 0 and 1")
-    if pole_hz <= 0:
-        raise MeasureError(f"closed-loop pole {pole_hz:g} Hz must be positive")
-    if not 0 < divider <= 1:
-        raise MeasureError(f"divider gain {divider:g} must lie in (0, 1]")
-    if feedback_inputs not in (1, 2):
-        raise MeasureError(f"the output returns to 1 or 2 minus inputs, not {feedback_inputs}")
-    loop = gain / (1 - gain)
-    return Follower(loop_gain=loop, gain=loop * 2 / (divider * feedback_inputs), pole_hz=pole_hz / (1 + loop))
-
-
-def closed_loop_pole(freq, ratio):
-    """Pole of a one-pole follower from the phase of its gain at one frequency: f_c = f / tan(-phase)."""
     if not (math.isfinite(freq) and freq > 0):
         raise MeasureError(f"frequency {freq} must be positive")
-    ratio = complex(samples(np.asarray([ratio]), "follower gain")[0])
-    lag = -math.atan2(ratio.imag, ratio.real)
-    if not 0 < lag < math.pi / 2:
-        raise MeasureError(f"follower phase {-math.degrees(lag):.4g} deg is not a lag of a single pole")
-    return freq / math.tan(lag)
+    if not (math.isfinite(divider) and 0 < divider <= 1):
+        raise MeasureError(f"divider gain {divider:g} must lie in (0, 1]")
+    minus, plus = (complex(value) for value in samples(np.asarray([minus, plus]), "split follower gains"))
+    if minus == 0:
+        raise MeasureError("the gain from ym1 is zero")
+    inverse = -1 / minus
+    if not inverse.real > 1:
+        raise MeasureError(f"the gain from ym1 is {minus:.5g}, which is not a follower's negative gain below 1")
+    loop = 1 / (inverse.real - 1)
+    if not inverse.imag > 0:
+        raise MeasureError(f"the gain from ym1 is {minus:.5g}, which is not the lag of a single pole")
+    balance = (-plus / minus).real
+    if not balance > 0:
+        raise MeasureError(f"plus and minus sides have opposite signs ({plus:.5g} against {minus:.5g})")
+    return Dda(loop_gain=loop, gain=2 * loop / divider, pole_hz=freq / (loop * inverse.imag), balance=balance)
 
 
 def capacitance(admittance, freq):

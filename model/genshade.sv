@@ -20,13 +20,14 @@ module genshade_model #(
   // parameters, named as in the file
   real c1, c2, c_v1, c_vo, c_va1, c_va2;
   real r_lead, r_s1, r_s2;
-  real ta_g [1:4], ta_a [1:4][2:7], ta_umax [1:4], ta_ro [1:4];
+  real ta_g [1:4], ta_a [1:4][2:7], ta_umax [1:4], ta_ro [1:4], ta_cx [1:4];
   real ta3_ictl, ta4_ictl;
-  real dda_div [1:4], dda_gain [1:4], dda_pole [1:4];
+  real dda_div [1:4], dda_gain [1:4], dda_pole [1:4], dda_balance [1:4];
 
   // states
   real v1, vc1, vo, va1, va2;
   real w1, w2, w3, w4;
+  real w_last [1:4];
   real bp1, bm1, bp2, bm2, bp3, bm3, bp4, bm4;
 
   // step factors
@@ -42,31 +43,41 @@ module genshade_model #(
                                   + x * (ta_a[k][6] + x * ta_a[k][7]))))));
   endfunction
 
+  // TA output current less the charge its input-to-output capacitance takes, with du/dt from the
+  // follower's own change over its last step
+  function real ta_current(input int k, input real scale, input real u, input real change);
+    return scale * curve(k, u) - ta_cx[k] * change / STEP;
+  endfunction
+
   // one step
   always @(posedge clk) begin
-    // integrator 2
-    vo += step_vo * (curve(2, w2) - vo / ta_ro[2]);
+    // integrator 2, from x2's output and change in the step before
+    vo += step_vo * (ta_current(2, 1.0, w2, w2 - w_last[2]) - vo / ta_ro[2]);
 
     // centre stage, x3 drives out
-    bp3 = dda_div[3] * (vo + vo) / 2;
+    w_last[3] = w3;
+    bp3 = dda_balance[3] * dda_div[3] * (vo + vo) / 2;
     bm3 = dda_div[3] * (w3 + w3) / 2;
     w3 += step_w[3] * omega[3] * (dda_gain[3] * (bp3 - bm3) - w3);
-    va1 += step_va1 * (ictl_f / ta3_ictl * curve(3, w3) - va1 / ta_ro[3] - (va1 - w3) / r_s1);
+    va1 += step_va1 * (ta_current(3, ictl_f / ta3_ictl, w3, w3 - w_last[3]) - va1 / ta_ro[3] - (va1 - w3) / r_s1);
 
     // Q stage
-    bp4 = dda_div[4] * (vo + vo) / 2;
+    w_last[4] = w4;
+    bp4 = dda_balance[4] * dda_div[4] * (vo + vo) / 2;
     bm4 = dda_div[4] * (w4 + w4) / 2;
     w4 += step_w[4] * omega[4] * (dda_gain[4] * (bp4 - bm4) - w4);
-    va2 += step_va2 * (ictl_q / ta4_ictl * curve(4, w4) - va2 / ta_ro[4] - (va2 - w4) / r_s2);
+    va2 += step_va2 * (ta_current(4, ictl_q / ta4_ictl, w4, w4 - w_last[4]) - va2 / ta_ro[4] - (va2 - w4) / r_s2);
 
     // integrator 1
-    bp1 = dda_div[1] * (0.0 + 0.0) / 2;
+    w_last[1] = w1;
+    bp1 = dda_balance[1] * dda_div[1] * (0.0 + 0.0) / 2;
     bm1 = dda_div[1] * (va1 + w1) / 2;
     w1 += step_w[1] * omega[1] * (dda_gain[1] * (bp1 - bm1) - w1);
-    step_lead(curve(1, w1));
+    step_lead(ta_current(1, 1.0, w1, w1 - w_last[1]));
 
     // x2 adds the input
-    bp2 = dda_div[2] * (v1 + vin) / 2;
+    w_last[2] = w2;
+    bp2 = dda_balance[2] * dda_div[2] * (v1 + vin) / 2;
     bm2 = dda_div[2] * (va2 + w2) / 2;
     w2 += step_w[2] * omega[2] * (dda_gain[2] * (bp2 - bm2) - w2);
 
@@ -108,7 +119,8 @@ module genshade_model #(
     real loop_gain, ga, gl, share, m [0:1][0:1], half, root, fast, slow, e_fast, e_slow;
     real i_fast, i_slow;
 
-    // followers: x1 and x2 feed back through one of two minus inputs, x3 and x4 through both
+    // followers: x1 and x2 feed back through one of two minus inputs, x3 and x4 through both, and
+    // the loop sees the minus side's gain alone
     for (int k = 1; k <= 4; k++) begin
       loop_gain = dda_gain[k] * dda_div[k] * (k <= 2 ? 0.5 : 1.0);
       omega[k] = 2 * PI * dda_pole[k];
@@ -156,7 +168,7 @@ module genshade_model #(
   endtask
 
   // parameter file
-  localparam int COUNT = 59;
+  localparam int COUNT = 67;
   string names [COUNT];
   real values [COUNT];
   int lines [COUNT];
@@ -173,9 +185,11 @@ module genshade_model #(
       for (int p = 2; p <= 7; p++) names[n++] = $sformatf("ta%0d_a%0d", k, p);
       names[n++] = $sformatf("ta%0d_umax", k);
       names[n++] = $sformatf("ta%0d_ro", k);
+      names[n++] = $sformatf("ta%0d_cx", k);
       names[n++] = $sformatf("dda%0d_div", k);
       names[n++] = $sformatf("dda%0d_gain", k);
       names[n++] = $sformatf("dda%0d_pole", k);
+      names[n++] = $sformatf("dda%0d_balance", k);
     end
     if (n != COUNT) $fatal(1, "genshade_model: %0d parameter names listed, %0d expected", n, COUNT);
   endtask
@@ -284,9 +298,11 @@ module genshade_model #(
       for (int p = 2; p <= 7; p++) ta_a[k][p] = values[index_of($sformatf("ta%0d_a%0d", k, p))];
       ta_umax[k] = positive($sformatf("ta%0d_umax", k));
       ta_ro[k] = positive($sformatf("ta%0d_ro", k));
+      ta_cx[k] = values[index_of($sformatf("ta%0d_cx", k))];
       dda_div[k] = positive($sformatf("dda%0d_div", k));
       dda_gain[k] = positive($sformatf("dda%0d_gain", k));
       dda_pole[k] = positive($sformatf("dda%0d_pole", k));
+      dda_balance[k] = positive($sformatf("dda%0d_balance", k));
     end
   endtask
 
@@ -317,6 +333,7 @@ module genshade_model #(
     w2 = 0;
     w3 = 0;
     w4 = 0;
+    w_last = '{0, 0, 0, 0};
     vout = 0;
   end
 

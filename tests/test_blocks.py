@@ -5,12 +5,11 @@ import pytest
 
 from meas.blocks import (
     capacitance,
-    closed_loop_pole,
     fit_curve,
-    follower,
     ramp_average,
     resistance,
     spice_number,
+    split_follower,
 )
 from meas.errors import MeasureError
 
@@ -86,53 +85,52 @@ def test_ramp_average_needs_both_ramps():
         ramp_average(np.concatenate((ramp, ramp[::-1])) + 0.3, known_curve(np.concatenate((ramp, ramp[::-1]))), 5e-3)
 
 
-def test_follower_with_one_feedback_input():
-    # x1 and x2: L = A d / 2
-    gain, divider, dda_gain, dda_pole = 0.99, 0.88, 500.0, 200.0
+def split_gains(dda_gain, divider, pole, balance, freq=1e3):
     loop = dda_gain * divider / 2
-    result = follower(loop / (1 + loop), dda_pole * (1 + loop), divider, 1)
-    assert result.loop_gain == pytest.approx(loop)
-    assert result.gain == pytest.approx(dda_gain)
-    assert result.pole_hz == pytest.approx(dda_pole)
-    assert gain != result.gain
+    minus = -loop / (1 + loop + 1j * freq / pole)
+    return minus, -balance * minus
 
 
-def test_follower_with_two_feedback_inputs():
-    # x3 and x4: L = A d, so the same T and d give half the DDA gain of the one-input connection
-    divider, dda_gain, dda_pole = 0.88, 250.0, 1200.0
-    loop = dda_gain * divider
-    result = follower(loop / (1 + loop), dda_pole * (1 + loop), divider, 2)
-    assert result.gain == pytest.approx(dda_gain)
-    assert result.pole_hz == pytest.approx(dda_pole)
-    single = follower(loop / (1 + loop), dda_pole * (1 + loop), divider, 1)
-    assert single.gain == pytest.approx(2 * dda_gain)
+def test_split_follower_recovers_a_known_dda():
+    minus, plus = split_gains(400.0, 0.82, 900.0, 1.012)
+    dda = split_follower(minus, plus, 1e3, 0.82)
+    assert dda.loop_gain == pytest.approx(164.0, rel=1e-9)
+    assert dda.gain == pytest.approx(400.0, rel=1e-9)
+    assert dda.pole_hz == pytest.approx(900.0, rel=1e-9)
+    assert dda.balance == pytest.approx(1.012, rel=1e-12)
+
+
+def test_split_follower_predicts_both_connections():
+    # x1 and x2 feed back through ym2 alone (L = A d / 2), x3 and x4 through both minus inputs (L = A d)
+    minus, plus = split_gains(300.0, 0.8, 1500.0, 1.01)
+    dda = split_follower(minus, plus, 1e3, 0.8)
+    assert dda.follower(0.8, 1, 1e3, plus=False) == pytest.approx(minus, rel=1e-9)
+    assert dda.follower(0.8, 1, 1e3) == pytest.approx(plus, rel=1e-9)
+    loop = 240.0
+    assert dda.follower(0.8, 2, 1e3) == pytest.approx(1.01 * loop / (1 + loop + 1j * 1e3 / 1500.0), rel=1e-9)
+    # a plus side 1% strong lifts a follower through both minus inputs above 1
+    assert abs(dda.follower(0.8, 2, 1e3)) > 1
 
 
 @pytest.mark.parametrize(
-    "gain, pole, divider, inputs, message",
+    "minus, plus, divider, message",
     [
-        (1.0, 3e5, 0.9, 1, "between 0 and 1"),
-        (1.02, 3e5, 0.9, 2, "between 0 and 1"),
-        (-0.5, 3e5, 0.9, 1, "between 0 and 1"),
-        (math.nan, 3e5, 0.9, 1, "nan"),
-        (0.99, -3e5, 0.9, 1, "positive"),
-        (0.99, 3e5, 1.2, 1, "divider"),
-        (0.99, 3e5, 0.9, 3, "minus inputs"),
+        (-0.5 + 0.01j, 0.5, 0.9, None),
+        (0.99 - 0.01j, 0.99, 0.9, "negative gain below 1"),
+        (-1.01 - 0.001j, 1.01, 0.9, "negative gain below 1"),
+        (-0.99 - 0.01j, 0.99, 0.9, "lag"),
+        (-0.99 + 0.01j, -0.99, 0.9, "opposite signs"),
+        (complex(math.nan, 0), 0.99, 0.9, "NaN"),
+        (-0.99 + 0.01j, 0.99, 1.2, "divider"),
+        (0, 0.99, 0.9, "zero"),
     ],
 )
-def test_follower_refuses_bad_figures(gain, pole, divider, inputs, message):
+def test_split_follower_refuses_bad_figures(minus, plus, divider, message):
+    if message is None:
+        assert split_follower(minus, plus, 1e3, divider).loop_gain == pytest.approx(1.0, rel=1e-3)
+        return
     with pytest.raises(MeasureError, match=message):
-        follower(gain, pole, divider, inputs)
-
-
-def test_closed_loop_pole_from_phase():
-    pole = 4.4e4
-    ratio = 0.995 / (1 + 1j * 1e3 / pole)
-    assert closed_loop_pole(1e3, ratio) == pytest.approx(pole, rel=1e-9)
-    with pytest.raises(MeasureError, match="lag"):
-        closed_loop_pole(1e3, ratio.conjugate())
-    with pytest.raises(MeasureError, match="NaN"):
-        closed_loop_pole(1e3, complex(math.nan, 0))
+        split_follower(minus, plus, 1e3, divider)
 
 
 def test_admittance_figures():
