@@ -46,7 +46,7 @@ def analytic_centre_hz(p):
 def test_known_sets_read(name):
     values = run.read_params(CASES / f"{name}.params")
     assert sorted(values) == sorted(run.NAMES)
-    assert len(run.NAMES) == 59
+    assert len(run.NAMES) == 67
 
 
 def test_values_and_comments(tmp_path):
@@ -182,6 +182,28 @@ def test_ac_matches_closed_form(icarus):
     c1, c2, g = 16.2e-12, 81e-12, 185e-9
     expected = s * c1 * g / (s**2 * c1 * c2 + s * c1 * g * 1.4 + g * g * 1.5)
     assert abs(h / expected - 1) == pytest.approx(0, abs=1e-3)
+
+
+def test_ac_with_capacitance_and_balance(icarus, tmp_path):
+    # ideal followers: each TA's g becomes g - s cx, x2's and x3's balances scale the paths through
+    # their plus inputs, and x4's scales A2's term
+    cx, b2, b3, b4 = 0.56e-12, 1.01, 1.02, 0.99
+    replace = {f"ta{k}_cx": cx for k in range(1, 5)}
+    replace.update(dda2_balance=b2, dda3_balance=b3, dda4_balance=b4)
+    params = edited(tmp_path, replace=replace)
+    freqs, h = run.ac("icarus", icarus, params, [500.0, 1000.0, 2000.0], base=500.0, settle=8e-3)
+    s = 2j * math.pi * freqs
+    c1, c2 = 16.2e-12, 81e-12
+    y = 185e-9 - s * cx
+    a1, a2 = 10e6 * (50e-9 - s * cx), 5e6 * (80e-9 - s * cx)
+    expected = b2 * b3 * s * c1 * y / (s**2 * c1 * c2 + s * c1 * y * b4 * (1 + a2) + b2 * b3 * y * y * (1 + a1))
+    assert abs(h / expected - 1) == pytest.approx(0, abs=1e-3)
+
+
+def test_negative_balance_raises(icarus, tmp_path):
+    params = edited(tmp_path, replace={"dda3_balance": "-1"})
+    with pytest.raises(run.ModelError, match="dda3_balance must be above zero"):
+        run.ac("icarus", icarus, params, [1000.0])
 
 
 @pytest.mark.parametrize("text, message", [
