@@ -111,9 +111,9 @@ Parameter file
 Plain text, one ``name value`` pair a line in SI units, ``#`` to the end of a line is a comment. Every
 name below must appear exactly once, and any other name is an error. A value is a plain decimal
 number with an optional exponent (``16.2e-12``, never ``16.2p``). Capacitances at the nodes may be
-zero, taK_cx may have either sign, and every other value except the curve terms must be above zero. The model and the runner
-both stop on a missing, unknown or repeated name and on a value that does not read as a number,
-and name the line.
+zero, taK_cx may have either sign, and every other value except the curve terms must be above
+zero. The model and the runner both stop on a missing, unknown or repeated name and on a value that
+does not read as a number, and name the line.
 
 ==========================  ======  ========================================================
 name                        unit    meaning
@@ -150,7 +150,7 @@ so at 1 kHz the real part of -1 / T_m is 1 + 1 / L', its imaginary part is f / (
 connection (b_p over y_p, and for x1 b_m over the mean of ym1 and w), and A = 2 L' / d. No loop is
 opened, so a follower gain above 1 is measured like any other. The bench prints each follower's
 gain at 1 kHz in its filter connection (x1_gain to x4_gain) beside the gain that these parameters
-predict there (x1_model_gain to x4_model_gain). The two agree within 2e-4 at every corner.
+predict there (x1_model_gain to x4_model_gain). The two agree to 0.02% at every corner.
 
 Agreement with the transistors
 ------------------------------
@@ -173,9 +173,11 @@ sf_hot_low_supply      929.4 Hz, Q 1.968    929.7 Hz, Q 1.917    0.04%
 =====================  ===================  ===================  ========
 
 The model's Q is still 2.4 to 3.6% below the transistors' at every corner, and its centre sits up
-to 0.9% high at the hot corners. Neither has been traced further. Without c_x and beta the same
-bench gave Q 1.74 at tt (12% low), and it could not derive x3 at ss_cold and ss_cold_r_low_c_high,
-where a follower gain above 1 left the one-sided DDA without a loop gain.
+to 0.9% high at the hot corners. Neither has been traced. The DDA inputs also draw a conductance
+at 1 kHz (0.08 to 0.3 nS a pin at sf_hot_low_supply) that the model leaves out, but in the closed
+form it moves Q by only 0.4% there, and in the wrong direction. Without c_x and beta the same bench
+gave Q 1.74 at tt (12% low), and it could not derive x3 at ss_cold and ss_cold_r_low_c_high, where a
+follower gain above 1 left a DDA with one gain for both sides without a loop gain.
 
 Testbenches and runner
 ----------------------

@@ -43,8 +43,8 @@ module genshade_model #(
                                   + x * (ta_a[k][6] + x * ta_a[k][7]))))));
   endfunction
 
-  // TA output current less the charge its input-to-output capacitance takes, with du/dt from the
-  // follower's own change over its last step
+  // TA output: its curve less c_x du/dt, with du/dt from the follower's change over its own latest
+  // step
   function real ta_current(input int k, input real scale, input real u, input real change);
     return scale * curve(k, u) - ta_cx[k] * change / STEP;
   endfunction
