@@ -81,8 +81,8 @@ A DC sweep of the TA input fell back to gmin stepping at every point and took 9.
 
 x3's follower gain above 1 at ss_cold
 -------------------------------------
-At ss_cold and ss_cold_r_low_c_high x3 follows vo with a gain of 1.0069 at 100 Hz in its filter connection (1.0089 at 1 kHz in the filter), though its loop gain of about 340 alone would give 0.9971. The model's first DDA, one gain on the difference of two equal dividers, can only give L / (1 + L), so the model bench derived no x3 there and model_fc was not measured at those two corners. Removing R_S1 from x3's output, an ideal vcm and x3 driven alone all read 1.0066, so the cause lies inside the DDA.
+At ss_cold and ss_cold_r_low_c_high x3 follows vo with a gain of 1.0069 at 100 Hz in its filter connection (1.0089 at 1 kHz in the filter), though its loop gain of about 340 alone would give 0.9971. The model's first DDA, one gain on the difference of two equal dividers, can only give L / (1 + L), so the model bench derived no x3 there and model_fc was not measured at those two corners. Removing R_S1 from x3's output, an ideal vcm and x3 driven alone all read 1.0066, so the cause lies inside the DDA. A split copy of each DDA (ym2 on w, the other three inputs driven apart) shows x3's plus side 0.8% stronger than its minus side there. The model now carries each DDA's side balance, and model_fc reads 0.09% and 0.05% at the two corners.
 
 The model's Q was 12% low
 -------------------------
-The first model gave Q 1.74 against 1.99 on transistors at tt, with the centre 0.85% low. Each TA's transconductance has an imaginary part of about -3.5 nA per volt at 1 kHz (0.56 pF, independent of bias), a lag of 1.1 degrees for TA1 and TA2 and 3.8 degrees for TA3, which the static curve left out. A linear solve with it gave 974.0 Hz and Q 1.94 at tt.
+The first model gave Q 1.74 against 1.99 on transistors at tt, with the centre 0.85% low. Each TA's transconductance has an imaginary part of about -3.5 nA per volt at 1 kHz (0.56 pF, independent of bias), a lag of 1.1 degrees for TA1 and TA2 and 3.8 degrees for TA3, which the static curve left out. The model now subtracts that capacitance times the rate of the TA's input, and reads 974.5 Hz and Q 1.93 at tt. Q stays 2.4 to 3.6% under the transistors' at every corner, and the cause has not been traced. The DDA inputs' conductance (0.08 to 0.3 nS at 1 kHz), which the model leaves out, moves Q by -0.4% in a linear solve, the wrong way.

@@ -32,7 +32,7 @@ The filter runs on transistors with the drawn and extracted DDTA in all four pos
 | power | at most 4 uW | 2.09 uW | tt |
 | function_tt, function | 24 dB, 20 dB | 25.2 dB, 21.4 dB | tt, ss_cold_r_low_c_high |
 | startup | at most 300 ms | 128 ms | ss_cold_r_low_c_high |
-| model_fc | within 5% | no model yet | |
+| model_fc | within 5% | 0.86% (model 1209.2 Hz against 1198.9 Hz; 0.09% at tt) | ff_hot_r_high_c_low |
 | follower_pm (ddta) | at least 50 deg | 64.9 / 69.0 / 65.3 deg | tt / ss_cold / ff_hot |
 | DRC, LVS (ddta) | zero errors, match | clean in Magic and KLayout, 125 devices matched | |
 
