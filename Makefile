@@ -184,3 +184,29 @@ datasheet-runs: schematic layout
 
 datasheet-curves:
 	$(PYTHON) doc/curves.py --runs $(DATASHEET_RUNS) --out doc
+
+# model records
+MODEL_RECORDS := build/records/model
+MODEL_CORNERS := tt ss_cold ff_hot ss_cold_r_low_c_high ff_hot_r_high_c_low fs_room sf_hot_low_supply
+
+.PHONY: model-params model-tuning model-thd model-speed
+
+# A missed model_fc row makes signoff sim exit 1 with its parameters written, so the parameter file
+# decides. Every corner is run before a missing file fails the target.
+model-params: schematic layout model
+	@missing=; for corner in $(MODEL_CORNERS); do \
+	  out=$(MODEL_RECORDS)/$$corner; echo "== model bench at $$corner"; rm -rf $$out; mkdir -p $$out; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out $$out > $$out.log 2>&1; \
+	  grep -E '^model [a-z_]+:' $$out.log || true; \
+	  test -s $$out/spec/model/$$corner/model.params || { echo "no model.params at $$corner, see $$out.log"; missing="$$missing $$corner"; }; \
+	done; \
+	test -z "$$missing" || { echo "model-params: no parameter file at$$missing"; exit 1; }
+
+model-tuning: model
+	$(PYTHON) sim/model_records.py tuning --params $(MODEL_RECORDS) --out doc
+
+model-thd: model schematic layout
+	$(PYTHON) sim/model_records.py thd --params $(MODEL_RECORDS) --runs build/records/thd --out doc
+
+model-speed: model schematic layout
+	$(PYTHON) sim/model_records.py speed --params $(MODEL_RECORDS) --runs build/records/speed --out doc

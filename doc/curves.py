@@ -381,7 +381,19 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "doc"))
     parser.add_argument("--thd-record", default=str(THD_RECORD))
     parser.add_argument("--tables", action="store_true", help="print the control-law and centre tables, draw nothing")
+    parser.add_argument("--thd-only", action="store_true", help="draw the THD curve alone, from its record")
     args = parser.parse_args(argv)
+
+    if args.thd_only:
+        try:
+            record = read_thd_record(args.thd_record)
+            if record is None:
+                raise CurveError(f"no THD record {args.thd_record}")
+        except CurveError as error:
+            print(f"curves: {error}", file=sys.stderr)
+            return 1
+        draw_thd(record, args.out)
+        return 0
 
     if args.tables:
         try:

@@ -194,3 +194,16 @@ def test_thd_record_garbled(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(curves.CurveError, match=message):
         curves.read_thd_record(path)
+
+
+def test_thd_only_draws_the_curve_alone(tmp_path):
+    pytest.importorskip("matplotlib")
+    record = tmp_path / "model_thd.txt"
+    record.write_text(RECORD.replace("corner amplitude_mv thd_pct\n", ""))
+    assert curves.main(["--thd-only", "--thd-record", str(record), "--out", str(tmp_path), "--runs", str(tmp_path / "none")]) == 0
+    assert sorted(path.name for path in tmp_path.glob("*.png")) == ["curve_thd.png"]
+
+
+def test_thd_only_without_record_fails(tmp_path):
+    assert curves.main(["--thd-only", "--thd-record", str(tmp_path / "model_thd.txt"), "--out", str(tmp_path)]) == 1
+    assert not list(tmp_path.glob("*.png"))
