@@ -112,6 +112,24 @@ def agree(a, b, floor=0.0):
 
 # transistor THD bench
 
+def read_figure(values, row, where):
+    """One row's figure at one place from the values.csv of signoff sim."""
+    try:
+        with open(values, newline="") as table:
+            rows = [line for line in csv.DictReader(table) if line.get("row") == row and line.get("where") == where]
+    except OSError as error:
+        raise RecordError(f"cannot read {values}: {error.strerror}") from None
+    if len(rows) != 1:
+        raise RecordError(f"{values} holds {len(rows)} {row} rows at {where}, expected one")
+    try:
+        value = float(rows[0]["value"])
+    except (TypeError, ValueError):
+        raise RecordError(f"{values}: {row} at {where} is '{rows[0].get('value')}', not a number") from None
+    if not (math.isfinite(value) and value >= 0):
+        raise RecordError(f"{values}: {row} at {where} is {value}")
+    return value
+
+
 def thd_bench(corner, out):
     """The thd bench at one corner without the v1 shifts, as (thd_pct, run date, seconds)."""
     out = Path(out)
@@ -133,16 +151,7 @@ def thd_bench(corner, out):
     if not values.is_file():
         raise RecordError(f"the thd bench at {corner} wrote no {values}; see {log}")
     where = f"{corner} v1_shift=0.0"
-    with open(values, newline="") as table:
-        rows = [row for row in csv.DictReader(table) if row.get("row") == "thd" and row.get("where") == where]
-    if len(rows) != 1:
-        raise RecordError(f"{values} holds {len(rows)} thd rows at {where}, expected one; see {log}")
-    try:
-        value = float(rows[0]["value"])
-    except (TypeError, ValueError):
-        raise RecordError(f"{values}: thd at {where} is '{rows[0].get('value')}', not a number; see {log}") from None
-    if not (math.isfinite(value) and value >= 0):
-        raise RecordError(f"{values}: thd at {where} is {value}")
+    value = read_figure(values, "thd", where)
     cells = out / "spec" / "thd" / where.replace(" ", "_").replace("=", "_") / "cells.spice"
     if not cells.is_file():
         raise RecordError(f"no {cells}, so the netlist of the thd run is unknown")

@@ -105,6 +105,10 @@ Every MOS has its junction areas, and matched devices are repeated instances of 
 | `make offset-low` | the offset bench at the 0.8 kHz setting, 200 samples, with the 95% upper bound on sigma |
 | `make mismatch-fc` | fc and Q over the 30 fixed seeds at tt |
 | `make doc/ddta_layout.png` | the picture of the drawn DDTA |
+| `make model-params` | the model bench at the seven corners, one at a time, leaving each model.params in build/records/model (needs `make schematic layout model`) |
+| `make model-tuning` | on the parameters of `make model-params`, the model's centre and Q along the Q-hold law from 0.5 to 2 kHz at tt, ss_cold and ff_hot, into doc/records/model_tuning.txt and doc/model_tuning.png |
+| `make model-thd` | THD against input amplitude on the model at its centre at the seven corners, beside the thd bench's 50 mV figure, into doc/records/model_thd.txt and doc/curve_thd.png |
+| `make model-speed` | one THD point at tt timed on the model in Icarus and Verilator and on transistors, into doc/records/model_speed.txt |
 
 They use `sim/run.sh`, which puts the kit's model header for any corner in front of a bench deck and runs ngspice once on the schematic copies, or `signoff sim`, because sign-off only runs the corners of its configuration.
 
