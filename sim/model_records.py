@@ -34,15 +34,15 @@ TUNING_RANGE = (800.0, 1600.0)
 # the tuning bench's nominal setting, the law's 1 kHz point, whose Q is the drift's reference
 TUNING_NOMINAL = 1000.0
 Q_TARGET = 2.0
-# Icarus repeats: (corner, index into TUNING_POINTS)
-TUNING_REPEATS = [("tt", 0), ("ss_cold", 8), ("ff_hot", 15)]
+# Icarus repeats, taken in turn from the corners that ran
+TUNING_REPEATS = [0, 8, 15]
 AGREEMENT = 1e-3
 
 # transistor tuning bench at each corner, from the datasheet's control law section
 DATASHEET_TUNING = {
-    "tt": dict(f_core=785.0, q_core=2.16, low=790.0, high=1764.0, drift="3.9%"),
-    "ss_cold": dict(f_core=676.0, q_core=2.11, low=781.0, high=1779.0, drift="-"),
-    "ff_hot": dict(f_core=989.0, q_core=2.32, low=995.0, high=1577.0, drift="-"),
+    "tt": dict(f_core=785.0, q_core=2.16, low=790.0, high=1764.0, drift="3.9%", q_span="2.05 to 2.18"),
+    "ss_cold": dict(f_core=676.0, q_core=2.11, low=781.0, high=1779.0, drift="-", q_span="2.10 to 2.13"),
+    "ff_hot": dict(f_core=989.0, q_core=2.32, low=995.0, high=1577.0, drift="-", q_span=None),
 }
 
 THD_AMPLITUDES_MV = [10, 20, 50, 100, 150, 200]
@@ -71,6 +71,11 @@ def params_of(folder, corner):
     run = Path(folder) / corner / "spec" / "model" / corner
     path = run / "model.params"
     if not path.is_file():
+        log = Path(folder) / f"{corner}.log"
+        reason = [line for line in (log.read_text(errors="replace").splitlines() if log.is_file() else [])
+                  if line.startswith(f"model {corner}: ")]
+        if reason:
+            raise RecordError(f"the model bench wrote no parameters at {corner}: {reason[0].split(': ', 1)[1]}")
         raise RecordError(f"no {path}: run make model-params first")
     model.read_params(path)
     date = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc).date().isoformat()
@@ -156,7 +161,9 @@ def thd_bench(corner, out):
     if not cells.is_file():
         raise RecordError(f"no {cells}, so the netlist of the thd run is unknown")
     netlist = "extracted ddta" if "* ddta, extracted by Magic" in cells.read_text(errors="replace") else "schematic ddta"
-    return dict(thd_pct=value, seconds=seconds, netlist=netlist, log=log)
+    # ngspice starts once its command line is written and ends with its log
+    ngspice = (cells.parent / "run.log").stat().st_mtime - (cells.parent / "run.log.cmd").stat().st_mtime
+    return dict(thd_pct=value, seconds=seconds, ngspice_seconds=ngspice, netlist=netlist, log=log)
 
 
 # tuning
@@ -207,9 +214,8 @@ def tuning(args):
             print(f"model_records: tuning at {corner}: {error}", file=sys.stderr)
 
     repeats = []
-    for corner, index in TUNING_REPEATS:
-        if corner not in results:
-            continue
+    for number, index in enumerate(TUNING_REPEATS if results else []):
+        corner = list(results)[number % len(results)]
         point = results[corner]["points"][index]
         start = time.monotonic()
         try:
@@ -266,6 +272,11 @@ def tuning(args):
         if result["drift"] is not None:
             lines.append(f"# {corner}: model Q {result['q_low']:.3f} at 0.8 kHz and {result['q_high']:.3f} at 1.6 kHz, "
                          f"against {result['nominal']['q']:.3f} at the law's 1 kHz setting")
+        inside = [point["q"] for point in result["points"] if TUNING_RANGE[0] <= point["fc"] <= TUNING_RANGE[1]]
+        if sheet["q_span"] and inside:
+            lines.append(f"# {corner}: model Q from {min(inside):.3f} to {max(inside):.3f} within 0.8 to 1.6 kHz, "
+                         f"{'falling' if result['points'][-1]['q'] < result['nominal']['q'] else 'rising'} with the "
+                         f"centre; transistors {sheet['q_span']} along their sweep")
         else:
             lines.append(f"# {corner}: model q_drift not measured, {result['drift_note']}")
         lines.append(f"# {corner}: at the model bench's own currents (ictl_f {1e9 * result['ictl'][0]:.3f} nA, "
@@ -356,13 +367,26 @@ def finish(pyplot, figure, caption, path):
 
 # THD against amplitude
 
+def ta2_limit(values, centre):
+    """Input amplitude at which TA2's input reaches the edge of its fitted curve, to first order.
+
+    At the centre TA2 charges C2 with vo, so its input swings vo w0 C2 / g2 with
+    w0 C2 / g2 = sqrt((1 + A1) g1 C2 / (g2 C1)), the largest of the four TA inputs.
+    """
+    a1 = values["ta3_g"] * values["r_s1"] * values["ta3_ro"] / (values["r_s1"] + values["ta3_ro"])
+    swing = math.sqrt((1 + a1) * values["ta1_g"] * values["c2"] / (values["ta2_g"] * values["c1"]))
+    return values["ta2_umax"] / (swing * centre.peak_gain), swing
+
+
 def thd_model(params):
     centre = model.centre("verilator", BUILDS["verilator"], params)
     points = [(amplitude, model.thd("verilator", BUILDS["verilator"], params, centre.fc_hz, amplitude / 1e3))
               for amplitude in THD_AMPLITUDES_MV]
     start = time.monotonic()
     repeat = model.thd("icarus", BUILDS["icarus"], params, centre.fc_hz, THD_REPEAT_MV / 1e3)
-    return dict(centre=centre, points=points, repeat=repeat, repeat_seconds=time.monotonic() - start)
+    limit, swing = ta2_limit(model.read_params(params), centre)
+    return dict(centre=centre, points=points, repeat=repeat, repeat_seconds=time.monotonic() - start,
+                limit=limit, swing=swing)
 
 
 def thd(args):
@@ -400,21 +424,30 @@ def thd(args):
     dates = sorted({datetime.fromtimestamp(run["log"].stat().st_mtime, timezone.utc).date().isoformat()
                     for run in transistors.values() if isinstance(run, dict)})
     netlists = sorted({run["netlist"] for run in transistors.values() if isinstance(run, dict)})
-    transistor_run = (f"{CONFIGURATION}, bench thd at v1_shift=0 ({', '.join(netlists)}, run {', '.join(dates)})"
+    transistor_run = (f"{CONFIGURATION}, bench thd at v1_shift=0 at "
+                      f"{', '.join(corner for corner in CORNERS if isinstance(transistors.get(corner), dict))} "
+                      f"({', '.join(netlists)}, run {', '.join(dates)})"
                       if dates else "no thd bench run")
-    lines = [f"# run: model on {describe_params(runs) if runs else 'no model bench run'}, in Verilator, "
-             f"one point a corner repeated in Icarus, {today()}; transistors from {transistor_run}"]
+    ran = [corner for corner in CORNERS if isinstance(models[corner], dict)]
+    measured = [corner for corner in CORNERS if isinstance(transistors.get(corner), dict)]
+    lines = [f"# run: genshade.toml, bench model at {len(ran)} of 7 corners, bench thd at {len(measured)} of 7 "
+             f"({', '.join(netlists) or 'no netlist'}), {', '.join(sorted(set(dates) | {today()}))}; model in Verilator"]
     lines += [
-        "# THD of out at the model's own centre at the nominal setting (model.run.centre, then model.run.thd",
-        "# at that frequency), and the transistor thd bench's figure at 50 mV (its own centre) beside it.",
-        "# The thd bench ran without the v1 shifts of the thd_v1_shifted row.",
+        f"# Model: {describe_params(runs) if runs else 'no model bench run'}; model.run.centre, then model.run.thd",
+        f"# at that centre, in Verilator on {today()}, with one point a corner repeated in Icarus. Transistors:",
+        f"# {transistor_run}, at its own centre.",
+        "# Both are at the nominal setting. The thd bench ran without the v1 shifts of the thd_v1_shifted row,",
+        "# and only at 50 mV. Every fitted TA curve ends at its umax, beyond which the model holds the",
+        "# current flat, so above the amplitude listed under limit_mv (TA2's input at umax, to first order)",
+        "# the model's THD rests on that clamp rather than on a fitted curve.",
         "",
         "# corner amplitude_mv thd_pct [transistors]",
     ]
     for corner in CORNERS:
         result = models[corner]
         if isinstance(result, dict):
-            lines.append(f"# {corner}: model centre {result['centre'].fc_hz:.1f} Hz, Q {result['centre'].q:.3f}")
+            lines.append(f"# {corner}: model centre {result['centre'].fc_hz:.1f} Hz, Q {result['centre'].q:.3f}, "
+                         f"TA2 input {result['swing']:.2f} times out, limit_mv {1e3 * result['limit']:.0f}")
             lines += [f"{corner} {amplitude} {value:.4f}" for amplitude, value in result["points"]]
         else:
             lines.append(f"# {corner}: model not run: {result}")
@@ -482,23 +515,24 @@ def speed(args):
     lines = [
         f"# run: {CONFIGURATION} at tt on {today()}: model on the parameters of {describe_params({'tt': run})}, "
         f"in {tool_version(['iverilog', '-V']).split('(')[0].strip()} and {tool_version(['verilator', '--version'])}; "
-        f"transistors by signoff sim, bench thd at v1_shift=0 ({transistors['netlist']})",
+        f"transistors by signoff sim, bench thd at v1_shift=0 ({transistors['netlist']}); nothing else was run",
         "# One THD point, 50 mV peak at the filter's own centre, each side finding that centre first.",
-        "# model: model.run.centre (coarse and fine multi-tone sweeps), then model.run.thd, on prebuilt",
-        "# binaries of make model, so no build is timed. transistors: the whole signoff sim command, which",
-        "# prepares the netlist, runs ngspice on the thd bench (an AC sweep for the centre, then a 12 ms",
-        "# transient) and its post script. Runs were one after another, with a 1-minute load average of",
-        f"# {load:.1f} on the machine's {os.cpu_count()} cores when the record started.",
+        "# model: model.run.centre (a coarse and a fine multi-tone sweep), then model.run.thd, on the",
+        "# prebuilt binaries of make model, so no build is timed. transistors: the whole signoff sim command,",
+        "# which prepares the netlist, runs ngspice on the thd bench (an AC sweep for the centre, then a 12 ms",
+        "# transient) and its post script; ngspice_s is ngspice's share, from its run folder's file times",
+        "# (1 s resolution). The three ran one after another while other work shared the machine, with a",
+        f"# 1-minute load average of {load:.1f} on {os.cpu_count()} cores when the record started.",
         "",
-        f"# {'side':12s} {'centre_s':>8s} {'thd_s':>7s} {'total_s':>8s} {'ratio':>6s} {'centre_hz':>9s} {'thd_pct':>8s}",
+        f"# {'side':12s} {'centre_s':>8s} {'thd_s':>7s} {'total_s':>8s} {'ngspice_s':>9s} {'centre_hz':>9s} {'thd_pct':>8s}",
     ]
     for sim, entry in times.items():
         lines.append(f"{'model_' + sim:14s} {entry['centre_seconds']:8.1f} {entry['thd_seconds']:7.1f} "
-                     f"{total[sim]:8.1f} {transistors['seconds'] / total[sim]:6.1f} {entry['centre'].fc_hz:9.1f} "
-                     f"{entry['thd']:8.4f}")
-    lines.append(f"{'transistors':14s} {'-':>8s} {'-':>7s} {transistors['seconds']:8.1f} {1:6.1f} {'-':>9s} "
-                 f"{transistors['thd_pct']:8.4f}")
-    lines += ["", "# ratio is the transistors' total over the row's total; the thd bench prints no centre"]
+                     f"{total[sim]:8.1f} {'-':>9s} {entry['centre'].fc_hz:9.1f} {entry['thd']:8.4f}")
+    lines.append(f"{'transistors':14s} {'-':>8s} {'-':>7s} {transistors['seconds']:8.1f} "
+                 f"{transistors['ngspice_seconds']:9.0f} {'-':>9s} {transistors['thd_pct']:8.4f}")
+    lines += ["", "# transistors' total over the model's total"]
+    lines += [f"ratio_{sim} {transistors['seconds'] / total[sim]:.1f}" for sim in model.SIMULATORS]
     lines.append("")
 
     record = Path(args.out) / "records" / "model_speed.txt"
