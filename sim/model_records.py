@@ -66,6 +66,20 @@ def today():
     return datetime.now(timezone.utc).date().isoformat()
 
 
+def commit():
+    """The project's commit, marked where files differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              timeout=60).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, timeout=60).stdout.strip()
+    except (FileNotFoundError, subprocess.TimeoutExpired):
+        raise RecordError("cannot run git to name the commit") from None
+    if not head:
+        raise RecordError("git names no commit")
+    return f"commit {head}" + (" with local changes" if dirty else "")
+
+
 def params_of(folder, corner):
     """The model bench's parameter file at a corner, with the date and netlist of its run."""
     run = Path(folder) / corner / "spec" / "model" / corner
@@ -233,13 +247,14 @@ def tuning(args):
     icarus = tool_version(["iverilog", "-V"])
     lines = [f"# run: {describe_params(runs) if runs else 'no model bench run'}; "
              f"model centre along the Q-hold law by sim/model_records.py tuning on {today()}, "
-             f"{verilator}, three points repeated in {icarus.split('(')[0].strip()}"]
+             f"{verilator}, three points repeated in {icarus.split('(')[0].strip()}, {commit()}"]
     lines += [
         "# Centre and Q of the model (model.run.centre) at the control currents of the Q-hold law for Q = 2,",
         "# 16 settings from 0.5 to 2 kHz. f_core and Q_core are the model's own with both currents at zero.",
         "# A1 and A2 are the law's, and each current is A / (g (r_s || r_o)) times the current at which",
         "# the TA curve was taken. clipped names the stage (f, q) whose law asks for a negative A, whose",
-        "# current is then zero.",
+        "# current is then zero. The transistor tuning bench was not run for this record: its figures are",
+        "# the datasheet's, from the tuning runs of 2026-12-24 on the extracted ddta.",
         "",
         f"# {'corner':8s} {'setting_hz':>10s} {'a1':>7s} {'a2':>7s} {'ictl_f_na':>9s} {'ictl_q_na':>9s} "
         f"{'clipped':>7s} {'centre_hz':>9s} {'q':>6s}",
@@ -435,7 +450,7 @@ def thd(args):
     lines += [
         f"# Model: {describe_params(runs) if runs else 'no model bench run'}; model.run.centre, then model.run.thd",
         f"# at that centre, in Verilator on {today()}, with one point a corner repeated in Icarus. Transistors:",
-        f"# {transistor_run}, at its own centre.",
+        f"# {transistor_run}, at its own centre. Records written at {commit()}.",
         "# Both are at the nominal setting. The thd bench ran without the v1 shifts of the thd_v1_shifted row,",
         "# and only at 50 mV. Every fitted TA curve ends at its umax, beyond which the model holds the",
         "# current flat, so above the amplitude listed under limit_mv (TA2's input at umax, to first order)",
@@ -515,7 +530,7 @@ def speed(args):
     lines = [
         f"# run: {CONFIGURATION} at tt on {today()}: model on the parameters of {describe_params({'tt': run})}, "
         f"in {tool_version(['iverilog', '-V']).split('(')[0].strip()} and {tool_version(['verilator', '--version'])}; "
-        f"transistors by signoff sim, bench thd at v1_shift=0 ({transistors['netlist']}); nothing else was run",
+        f"transistors by signoff sim, bench thd at v1_shift=0 ({transistors['netlist']}); {commit()}; nothing else was run",
         "# One THD point, 50 mV peak at the filter's own centre, each side finding that centre first.",
         "# model: model.run.centre (a coarse and a fine multi-tone sweep), then model.run.thd, on the",
         "# prebuilt binaries of make model, so no build is timed. transistors: the whole signoff sim command,",
