@@ -539,12 +539,12 @@ def speed(args):
         "# (1 s resolution). The three ran one after another while other work shared the machine, with a",
         f"# 1-minute load average of {load:.1f} on {os.cpu_count()} cores when the record started.",
         "",
-        f"# {'side':12s} {'centre_s':>8s} {'thd_s':>7s} {'total_s':>8s} {'ngspice_s':>9s} {'centre_hz':>9s} {'thd_pct':>8s}",
+        f"# {'side':14s} {'centre_s':>8s} {'thd_s':>7s} {'total_s':>8s} {'ngspice_s':>9s} {'centre_hz':>9s} {'thd_pct':>8s}",
     ]
     for sim, entry in times.items():
-        lines.append(f"{'model_' + sim:14s} {entry['centre_seconds']:8.1f} {entry['thd_seconds']:7.1f} "
+        lines.append(f"{'model_' + sim:16s} {entry['centre_seconds']:8.1f} {entry['thd_seconds']:7.1f} "
                      f"{total[sim]:8.1f} {'-':>9s} {entry['centre'].fc_hz:9.1f} {entry['thd']:8.4f}")
-    lines.append(f"{'transistors':14s} {'-':>8s} {'-':>7s} {transistors['seconds']:8.1f} "
+    lines.append(f"{'transistors':16s} {'-':>8s} {'-':>7s} {transistors['seconds']:8.1f} "
                  f"{transistors['ngspice_seconds']:9.0f} {'-':>9s} {transistors['thd_pct']:8.4f}")
     lines += ["", "# transistors' total over the model's total"]
     lines += [f"ratio_{sim} {transistors['seconds'] / total[sim]:.1f}" for sim in model.SIMULATORS]
