@@ -71,7 +71,9 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                               timeout=60).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+        # the records and pictures that these commands write do not count as changes
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                ":!doc/records", ":!doc/*.png"], cwd=ROOT,
                                capture_output=True, text=True, timeout=60).stdout.strip()
     except (FileNotFoundError, subprocess.TimeoutExpired):
         raise RecordError("cannot run git to name the commit") from None
