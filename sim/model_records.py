@@ -193,7 +193,7 @@ def law_point(params, values, core, setting):
                 clipped=("f" if clipped_f else "") + ("q" if clipped_q else ""), fc=result.fc_hz, q=result.q)
 
 
-def tuning_corner(corner, params):
+def tuning_corner(params):
     values = model.read_params(params)
     core = model.centre("verilator", BUILDS["verilator"], params, ictl_f=0.0, ictl_q=0.0)
     bench = model.centre("verilator", BUILDS["verilator"], params)
@@ -213,8 +213,8 @@ def tuning_corner(corner, params):
     except MeasureError as error:
         drift = q_low = q_high = None
         drift_note = str(error)
-    return dict(core=core, bench=bench, ictl=(values["ta3_ictl"], values["ta4_ictl"]), nominal=nominal, points=points, drift=drift, q_low=q_low, q_high=q_high,
-                drift_note=drift_note)
+    return dict(core=core, bench=bench, ictl=(values["ta3_ictl"], values["ta4_ictl"]), nominal=nominal,
+                points=points, drift=drift, q_low=q_low, q_high=q_high, drift_note=drift_note)
 
 
 def tuning(args):
@@ -224,7 +224,7 @@ def tuning(args):
         try:
             runs[corner] = params_of(args.params, corner)
             print(f"== tuning at {corner}", flush=True)
-            results[corner] = tuning_corner(corner, runs[corner]["path"])
+            results[corner] = tuning_corner(runs[corner]["path"])
         except (RecordError, ModelError, MeasureError) as error:
             failures.append(f"{corner}: {error}")
             print(f"model_records: tuning at {corner}: {error}", file=sys.stderr)
@@ -289,13 +289,13 @@ def tuning(args):
         if result["drift"] is not None:
             lines.append(f"# {corner}: model Q {result['q_low']:.3f} at 0.8 kHz and {result['q_high']:.3f} at 1.6 kHz, "
                          f"against {result['nominal']['q']:.3f} at the law's 1 kHz setting")
+        else:
+            lines.append(f"# {corner}: model q_drift not measured, {result['drift_note']}")
         inside = [point["q"] for point in result["points"] if TUNING_RANGE[0] <= point["fc"] <= TUNING_RANGE[1]]
         if sheet["q_span"] and inside:
             lines.append(f"# {corner}: model Q from {min(inside):.3f} to {max(inside):.3f} within 0.8 to 1.6 kHz, "
                          f"{'falling' if result['points'][-1]['q'] < result['nominal']['q'] else 'rising'} with the "
                          f"centre; transistors {sheet['q_span']} along their sweep")
-        else:
-            lines.append(f"# {corner}: model q_drift not measured, {result['drift_note']}")
         lines.append(f"# {corner}: at the model bench's own currents (ictl_f {1e9 * result['ictl'][0]:.3f} nA, "
                      f"ictl_q {1e9 * result['ictl'][1]:.3f} nA) the model gives {result['bench'].fc_hz:.1f} Hz, "
                      f"Q {result['bench'].q:.3f}")
