@@ -239,9 +239,9 @@ found. Rows that are not met are listed under open items.
      - genshade, ss_cold_r_low_c_high
    * - model against transistors, centre (model_fc)
      - within 5%
-     - to be filled from the model bench's run
-     - model
-     -
+     - 0.86% (model 1209.2 Hz, transistors 1198.9 Hz)
+     - model against extracted
+     - genshade, ff_hot_r_high_c_low (0.09% at tt, at most 0.53% elsewhere)
    * - DDTA follower phase margin (follower_pm)
      - at least 50 deg
      - 64.9 / 69.0 / 65.3 deg
@@ -462,9 +462,6 @@ These rows and parts are not met or not built yet. Each stays listed until it is
    * - start-up of the bulks (startup_bulk)
      - 327 ms at ss_cold_r_low_c_high against 300 ms. The bulks are set by pseudo-resistors of
        tens of GOhm. out itself settles in 128 ms there.
-   * - model against transistors (model_fc)
-     - The real-number model, its bench and the fault that the model must see are not finished.
-       The THD curve waits for the same bench.
    * - offset at the 0.8 kHz setting
      - 57.9 mV at 3 sigma over 200 samples, 63.1 mV with the 95% upper bound on sigma, against
        60 mV (``make offset-low``). At 0.8 kHz 1 + A1 is close to 1 and divides none of the offset
