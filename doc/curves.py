@@ -350,12 +350,14 @@ def draw_thd(record, out):
     for corner in sorted(set(record["transistors"]) - set(record["model"])):
         axes.plot(*record["transistors"][corner], "o", label=f"{corner}, transistors")
     axes.axhline(2, color="0.5", linewidth=0.8, linestyle=":", label="THD row, 2%")
-    axes.set_ylim(bottom=0)
+    # THD spans three decades over the sweep
+    axes.set_xscale("log")
+    axes.set_yscale("log")
     axes.set_xlabel("input amplitude (mV peak)")
     axes.set_ylabel("THD (%)")
     axes.set_title("THD at the centre against input amplitude")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
     _finish(pyplot, figure, f"{record['run']}", Path(out) / "curve_thd.png")
 
 

@@ -293,9 +293,30 @@ because the gain falls faster than the noise. Over the band the output noise is 
 49, and the poly resistors 23 uVrms together. res_xhigh_po makes no body noise in ngspice, so the
 bench adds each poly resistor's 4kT/R itself.
 
-THD against input amplitude comes from the real-number model, and is drawn from its record once the
-model bench has written it. It is not drawn yet. On transistors THD at 50 mV peak is at most 0.33%
-over every corner (sign-off run).
+.. figure:: curve_thd.png
+
+   THD at the centre against input amplitude at the seven corners, on the real-number model with
+   the transistor thd bench at 50 mV beside it (``make model-thd``, 2026-12-24).
+
+THD against amplitude comes from the real-number model (``make model-thd``), at the model's own
+centre at the nominal setting. At 50 mV the model gives 0.06 to 0.25% and the transistors 0.14 to
+0.33%, so the model reads low, by a factor of 3.2 at sf_hot_low_supply at worst. It carries the
+large-signal curves of the four TAs but takes the followers as linear (doc/model.rst describes the
+model). THD stays under 2% to about
+100 mV at tt, ss_cold and fs_room, and to about 80 mV at ff_hot. Above about 120 mV TA2's input
+leaves the range over which its curve was fitted, where the model holds TA2's current flat, so the
+figures at 150 and 200 mV rest on that clamp.
+
+.. figure:: model_tuning.png
+
+   Centre and Q along the Q-hold law from 0.5 to 2 kHz at tt, ss_cold and ff_hot, on the
+   real-number model (``make model-tuning``, 2026-12-24).
+
+On the model the Q-hold law holds Q within 0.4% from 0.8 to 1.6 kHz at tt, where the transistor
+tuning bench gives 3.9%. Below f_core the law asks for negative gains, so both currents are zero
+there and the centre stays at f_core. At ff_hot the model's f_core is 895 Hz, 9.5% under the
+transistors' 989 Hz, because the model takes the shadow TAs' g in proportion to their control
+currents and knows nothing of their leakage at that corner (see the open items).
 
 .. figure:: ddta_layout.png
 
