@@ -92,6 +92,14 @@ The specification names pfet_01v8 for the bulk-driven devices. We use pfet_01v8_
 
 Every MOS has its junction areas, and matched devices are repeated instances of one unit. The ddta's schematic (cells/ddta.spice) holds no ideal element, because LVS reads it; its wire and well loads, taken from the extraction, sit in cells/ddta_wire_loads.spice, which `make schematic` puts into the schematic copies. Each floating n-well's junction to the substrate is a ps2nw diode in genshade_core with the drawn well's area, carrying the junction current only (sim/well_diode.spice sets its capacitance multipliers to zero, because the extraction already holds the wells' capacitance). The pseudo-resistors reach tens of GOhm, so the benches set ngspice's gmin to 1 fS (benches/fixture.spice). res_xhigh_po has no temperature coefficient and no body noise in ngspice, so the noise bench adds each poly resistor's 4kT/R itself through a noiseless controlled source, and the missing coefficient (about -2.5e-3 per K on R_S1 and R_S2) is left out of the corner figures, as noted in doc/design_review.rst.
 
+### Real-number model
+
+model/genshade.sv is the biquad as node equations on real variables, stepped by exponential Euler on a 100 ns sample clock (doc/model.rst). Each DDA is a one-pole amplifier on its two divided bulk signals, with its own plus-side balance, and each TA is its DC curve as an odd and even polynomial to order 7, less its input-to-output capacitance times the rate of its input. The model bench measures every parameter on the blocks at the corner, never through the filter's netlist, so a wiring slip in cells/genshade.spice moves the transistors but not the model, which the fault rs1_to_vcm_model shows (72.9% on model_fc at tt). `make model-check` compares the model with the closed-form response in both simulators to 0.25% and 0.25 degree.
+
+On the model bench's runs of 2026-12-24 the model's centre lies within 0.09% of the transistors' at tt and 0.86% at worst (ff_hot_r_high_c_low), and its Q is 2.4 to 3.6% under theirs at every corner (1.928 against 1.992 at tt), which has not been traced. The records in doc/records come from it: along the Q-hold law Q drifts 0.4% from 0.8 to 1.6 kHz at tt, THD at 50 mV reads 0.06 to 0.25% against 0.14 to 0.33% on transistors, and one THD point takes 0.4 s in Verilator and 20 s in Icarus against 91 s on transistors.
+
+ngspice's raw files are read by meas/raw.py rather than spicelib's RawRead, because RawRead 1.6.4 read a two-plot file whose first plot was cut short without an error.
+
 ### Runs outside CI
 
 | target | what it runs |
@@ -129,5 +137,6 @@ Each bench is a plain ngspice deck in benches/ that feeds the IP from {vdd}, dri
 | startup | 10 us supply ramp from zero, 600 ms; out and each DDA bulk must end within 10 mV of their operating point over the last 10% of the run, and out's operating point within 60 mV of VDD/2 | settle_ms, bulk_settle_ms |
 | bulk | DC error of each DDA bulk against the mean of its inputs, and each follower's error at 100 Hz and 1 kHz over its largest input, with the input's DC level at and 50 mV off mid-rail | error_mv, gain_min |
 | follower (ddta configuration) | the extracted DDTA alone as a follower with x3's load and well junctions, opened by a double injection | pm_deg |
+| model | a command (benches/model.py): block benches at the corner write the real-number model's parameters, the model finds its centre in Icarus and in Verilator (which must agree to 0.1%), and the transistor filter's AC gives its own | fc_error_pct, model_fc_hz, transistors_fc_hz, model_q |
 
 pm_schematic simulates build/schematic/ddta_schematic.spice, a copy of the ddta schematic under another name that `make schematic` writes, so it keeps judging the schematic once the ddta has a layout. The noise, offset and tuning benches instantiate genshade_core with each w_k tied to its fb_k in the deck, which is the same circuit as genshade. They do so because sign-off rewrites a probe two levels down (xdut.xcore.va1) into the flattened name of an extracted cell, so their probes and noise sources must sit one level down.
