@@ -94,7 +94,7 @@ Every MOS has its junction areas, and matched devices are repeated instances of 
 
 ### Real-number model
 
-model/genshade.sv is the biquad as node equations on real variables, stepped by exponential Euler on a 100 ns sample clock (doc/model.rst). Each DDA is a one-pole amplifier on its two divided bulk signals, with its own plus-side balance, and each TA is its DC curve as an odd and even polynomial to order 7, less its input-to-output capacitance times the rate of its input. The model bench measures every parameter on the blocks at the corner, never through the filter's netlist, so a wiring slip in cells/genshade.spice moves the transistors but not the model, which the fault rs1_to_vcm_model shows (72.9% on model_fc at tt). `make model-check` compares the model with the closed-form response in both simulators to 0.25% and 0.25 degree.
+model/genshade.sv is the biquad as node equations on real variables, stepped by exponential Euler on a 100 ns sample clock (doc/model.rst). Each DDA is a one-pole amplifier on its two divided bulk signals, with its own plus-side balance, and each TA is its DC curve as an odd and even polynomial to order 7, less its input-to-output capacitance times the rate of its input. The model bench measures every parameter on the blocks at the corner, never through the filter's netlist, so a wiring slip in cells/genshade.spice moves the transistors but not the model, which the fault rs1_to_vcm_model shows (74.5% on model_fc at tt). `make model-check` compares the model with the closed-form response in both simulators to 0.25% and 0.25 degree.
 
 On the model bench's runs of 2026-12-24 the model's centre lies within 0.09% of the transistors' at tt and 0.86% at worst (ff_hot_r_high_c_low), and its Q is 2.4 to 3.6% under theirs at every corner (1.928 against 1.992 at tt), which has not been traced. The records in doc/records come from it: along the Q-hold law Q drifts 0.4% from 0.8 to 1.6 kHz at tt, THD at 50 mV reads 0.06 to 0.25% against 0.14 to 0.33% on transistors, and one THD point takes 0.4 s in Verilator and 20 s in Icarus against 91 s on transistors.
 
