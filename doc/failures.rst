@@ -69,7 +69,7 @@ The first LVS found xsource_a's gate and well floating, because via boxes centre
 
 The model's first integration rule
 ----------------------------------
-Holding every state at its value from the start of the step put a whole step of delay on each node without capacitance, about six steps around the loop, which by estimate lifts Q by 0.75% at 1 kHz. The states are now stepped in signal-flow order, each from the newest values of the others, and v1 and the C1 node are stepped together exactly, because two separate steps charge C1 at the lead resistor's rate when that resistor is small. Coarser steps were tried in Verilator against the self-check's 0.25%: 200 ns gave 0.36%, 500 ns 0.83% and 1 us 1.41%, so the step stays at 100 ns.
+Holding every state at its value from the start of the step put a whole step of delay on each node without capacitance, about six steps around the loop, which by estimate lifts Q by 0.75% at 1 kHz. The states are now stepped in signal-flow order, each from the newest values of the others, and v1 and the C1 node are stepped together exactly, because two separate steps charge C1 at the series resistor's rate when that resistor is small. Coarser steps were tried in Verilator against the self-check's 0.25%: 200 ns gave 0.36%, 500 ns 0.83% and 1 us 1.41%, so the step stays at 100 ns.
 
 The model was slow in Icarus
 ----------------------------

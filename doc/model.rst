@@ -99,7 +99,7 @@ The c_x term takes du/dt as the follower output's change over its own latest ste
 step, and holds it over the node's step like the other terms. TA2 therefore reads x2's change in the
 step before, because x2 is stepped last.
 
-v1 and vc1 are stepped together, exactly, for TA1's current held over the step. The lead resistor
+v1 and vc1 are stepped together, exactly, for TA1's current held over the step. The C1 series resistor
 couples them with r_lead C1 = 26 us at the design, and with far less in the ideal check, where two
 separate steps would charge C1 at the resistor's rate instead of TA1's. Even at 26 us, separate
 steps would misplace C1 by about 1.5 h / (r_lead C1), or 0.6%. Where c_v1 is zero, v1 follows vc1
@@ -200,7 +200,7 @@ genshade_thd          a sine of ``+amplitude`` at ``+freq``, then time and vout 
 
 The control currents default to ta3_ictl and ta4_ictl, the setting at which the curves were taken.
 The closed form in genshade_check takes every linear term of the equations (follower gains, poles
-and balance, TA capacitance, node capacitances, output resistances and the lead resistor), with
+and balance, TA capacitance, node capacitances, output resistances and the C1 series resistor), with
 g - j omega c_x for each TA, so it needs straight TA curves and refuses any other file. It has been
 seen to fail on copies of the model with TA4's sign swapped (133% off at 1 kHz on
 model_ideal.params), with C2 doubled (55% off), with the sign of c_x swapped (17% off at 1 kHz on

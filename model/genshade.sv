@@ -84,7 +84,7 @@ module genshade_model #(
     vout = w3;
   end
 
-  // The lead resistor ties v1 to C1 with a time constant that can be far below one step (the
+  // The C1 series resistor ties v1 to C1 with a time constant that can be far below one step (the
   // check sets it to nearly zero), where two separate steps would leave C1 charging at the
   // resistor's rate instead of TA1's. v1 and vc1 are therefore stepped together, exactly, for
   // TA1's current held over the step.
@@ -102,7 +102,7 @@ module genshade_model #(
     return x < 1e-4 ? x * (1 - x / 2 * (1 - x / 3)) : 1 - $exp(-x);
   endfunction
 
-  // (exp(z) - 1) / z, for the lead pair's input
+  // (exp(z) - 1) / z, for the input of the v1 and C1 pair
   function automatic real exp_ratio(input real z);
     return z > -1e-4 ? 1 + z / 2 * (1 + z / 3) : -one_minus_exp(-z) / z;
   endfunction

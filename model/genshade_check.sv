@@ -57,7 +57,7 @@ module genshade_check;
     divide(g3 + 1 / dut.r_s1, -w * dut.ta_cx[3], 1 / dut.ta_ro[3] + 1 / dut.r_s1, w * dut.c_va1, k1r, k1i);
     divide(g4 + 1 / dut.r_s2, -w * dut.ta_cx[4], 1 / dut.ta_ro[4] + 1 / dut.r_s2, w * dut.c_va2, k2r, k2i);
 
-    // v1 = Z1 i1, with C1 behind the lead resistor
+    // v1 = Z1 i1, with C1 behind its series resistor
     divide(0, w * dut.c1, 1, w * dut.r_lead * dut.c1, yr, yi);
     divide(1, 0, yr + 1 / dut.ta_ro[1], yi + w * dut.c_v1, z1r, z1i);
     multiply(z1r, z1i, dut.ta_g[1], -w * dut.ta_cx[1], z1r, z1i);
