@@ -1,0 +1,307 @@
+"""Trim bench: ictl_f and ictl_q set by the Q-hold law for 1 kHz and Q = 2, then ictl_f corrected once from the centre."""
+
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path[0] = str(ROOT)
+
+import numpy as np  # noqa: E402
+
+from meas.centre import centre  # noqa: E402
+from meas.errors import MeasureError  # noqa: E402
+from meas.law import correct_centre, q_hold, scale_current, stage_gain  # noqa: E402
+from meas.raw import RawError, find_plot, read_raw, vector  # noqa: E402
+
+DECK = ROOT / "benches" / "trim.sp"
+
+F_TARGET = 1000.0
+Q_TARGET = 2.0
+TRIM_TEMP = 27.0
+TRIM_VDD = 0.60
+
+# the fixture's nominal currents are the first guess; "off" is 1 fA, as in the tuning bench
+NOMINAL = (1.227e-9, 2.0e-9)
+OFF = 1e-15
+LAW_READS = 6
+LAW_TOLERANCE = 1e-3
+GAIN_HZ = 100.0
+SWEEP = "ac dec 100 100 10k"
+# the fixture's sink gives out below about 50 mV
+SINK_HEADROOM = 0.05
+
+# res_xhigh_po body coefficients about 25 C, which ngspice drops
+TC1 = -2.47e-3
+TC2 = 2.7e-6
+TC_NOMINAL = 25.0
+
+PROMPT = re.compile(r"^(ngspice \d+ -> )+")
+ERROR = re.compile(r"\s*(error|fatal)", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def resistor_factor(temp):
+    delta = temp - TC_NOMINAL
+    return 1 + TC1 * delta + TC2 * delta**2
+
+
+def environment():
+    values = {}
+    for name in ("HEADER", "NETLIST", "DIR", "CORNER", "TEMP", "VDD"):
+        value = os.environ.get(f"SIGNOFF_{name}")
+        if not value:
+            raise BenchError(f"SIGNOFF_{name} is not set; the bench runs under signoff")
+        values[name.lower()] = value
+    for name in ("header", "netlist"):
+        if not Path(values[name]).is_file():
+            raise BenchError(f"SIGNOFF_{name.upper()} names no file: {values[name]}")
+    for name in ("temp", "vdd"):
+        try:
+            values[name] = float(values[name])
+        except ValueError:
+            raise BenchError(f"SIGNOFF_{name.upper()} is not a number: {values[name]}") from None
+    return values
+
+
+# Decks
+
+def header_at(source, target, temp, vdd):
+    """A copy of the corner's header at another temperature and supply, same process, passives and seed."""
+    text = Path(source).read_text()
+    patterns = {
+        "temperature": (r"^\.temp\s+\S+\s*$", f".temp {temp:g}"),
+        "supply": (r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}"),
+    }
+    for name, (pattern, line) in patterns.items():
+        text, count = re.subn(pattern, line, text, flags=re.MULTILINE | re.IGNORECASE)
+        if count != 1:
+            raise BenchError(f"{source} sets the {name} on {count} lines, one was expected")
+    Path(target).write_text(text)
+
+
+def write_deck(target, header, netlist, rtc):
+    lines = DECK.read_text().splitlines()
+    if lines[-1].strip().lower() != ".end":
+        raise BenchError(f"{DECK} does not end in .end")
+    body = []
+    for line in lines[1:-1]:
+        match = re.match(r"\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and not match.group(1).startswith("/"):
+            line = f".include {(DECK.parent / match.group(1)).resolve()}"
+        body.append(line)
+    deck = [lines[0], f".include {header}", f".include {netlist}"] + body
+    deck += ["", "* resistor temperature factor of this run", f".param rtc={rtc:.6f}", ".end"]
+    target.write_text("\n".join(deck) + "\n")
+
+
+# ngspice in pipe mode, one process for every analysis of a trim
+
+@dataclass
+class Step:
+    i_f: float
+    i_q: float
+    freq: np.ndarray
+    out: np.ndarray
+    a1: float
+    a2: float
+
+    def centre(self):
+        return centre(self.freq, self.out)
+
+
+class Spice:
+    def __init__(self, deck):
+        self.folder = deck.parent
+        shutil.copy(ROOT / "sim" / "spiceinit", self.folder / ".spiceinit")
+        self.log = open(deck.with_suffix(".log"), "w")
+        self.marks = 0
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except FileNotFoundError:
+            raise BenchError("ngspice is not on PATH") from None
+        self.command("save v(out) v(xdut.va1) v(xdut.va2) v(xdut.vo) v(ictl_f) v(ictl_q)")
+
+    def command(self, *lines):
+        self.marks += 1
+        mark = f"trim-mark-{self.marks}"
+        try:
+            self.process.stdin.write("\n".join(lines + (f"echo {mark}",)) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"ngspice ended early; see {self.log.name}") from None
+        errors = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.flush()
+                raise BenchError(f"ngspice ended before '{lines[-1]}' was done; see {self.log.name}")
+            self.log.write(line)
+            text = PROMPT.sub("", line.rstrip())
+            if text == mark:
+                break
+            if ERROR.match(text):
+                errors.append(text.strip())
+        if errors:
+            self.log.flush()
+            raise BenchError(f"ngspice failed on '{lines[-1]}': {'; '.join(errors[:3])}; see {self.log.name}")
+
+    def read(self, name, kind):
+        return find_plot(read_raw(self.folder / name), kind)
+
+    def step(self, i_f, i_q, name):
+        (self.folder / f"{name}.raw").unlink(missing_ok=True)
+        self.command(f"alter vset_f dc = {i_f * 1e9:.9g}", f"alter vset_q dc = {i_q * 1e9:.9g}", SWEEP,
+                     f"write {name}.raw v(out) v(xdut.va1) v(xdut.va2) v(xdut.vo)")
+        plot = self.read(f"{name}.raw", "ac")
+        freq = vector(plot, plot.scale).real
+        if not np.isclose(freq[0], GAIN_HZ, rtol=1e-9):
+            raise BenchError(f"{name}.raw starts at {freq[0]:g} Hz, not {GAIN_HZ:g} Hz")
+        vo = vector(plot, "v(xdut.vo)")[0]
+        return Step(i_f, i_q, freq, vector(plot, "v(out)"),
+                    stage_gain(vector(plot, "v(xdut.va1)")[0], vo), stage_gain(vector(plot, "v(xdut.va2)")[0], vo))
+
+    def pins(self, name):
+        (self.folder / f"{name}.raw").unlink(missing_ok=True)
+        self.command("op", f"write {name}.raw v(ictl_f) v(ictl_q)")
+        plot = self.read(f"{name}.raw", "op")
+        return {pin: float(vector(plot, f"v({pin})")[0].real) for pin in ("ictl_f", "ictl_q")}
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.log.write(self.process.stdout.read())
+        code = self.process.wait()
+        self.log.close()
+        if code != 0:
+            raise BenchError(f"ngspice exited with {code}; see {self.log.name}")
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
+
+
+# The trim
+
+def trim(spice, figures):
+    core = spice.step(OFF, OFF, "core")
+    core_centre = core.centre()
+    figures.update(f_core_hz=core_centre.fc_hz, q_core=core_centre.q, a1_core=core.a1, a2_core=core.a2)
+    a1_target, a2_target = q_hold(F_TARGET, core_centre.fc_hz, core_centre.q, Q_TARGET, core.a1, core.a2)
+    if not a1_target > core.a1:
+        raise BenchError(f"f_core is {core_centre.fc_hz:.5g} Hz with both currents off, so no setting reaches {F_TARGET:g} Hz")
+
+    # Q out of reach leaves ictl_q off, and the trim_q row judges the Q that results
+    q_held = a2_target > core.a2
+    i_f, i_q = NOMINAL[0], NOMINAL[1] if q_held else OFF
+    for read in range(1, LAW_READS + 1):
+        step = spice.step(i_f, i_q, f"law_{read}")
+        f_done = abs((1 + step.a1) / (1 + a1_target) - 1) < LAW_TOLERANCE
+        q_done = not q_held or abs((1 + step.a2) / (1 + a2_target) - 1) < LAW_TOLERANCE
+        if (f_done and q_done) or read == LAW_READS:
+            break
+        i_f = scale_current(i_f, a1_target, step.a1, core.a1)[0]
+        if q_held:
+            i_q = scale_current(i_q, a2_target, step.a2, core.a2)[0]
+    law = step.centre()
+    figures.update(law_reads=read, law_a1=step.a1, law_a2=step.a2, law_fc_hz=law.fc_hz, law_q=law.q,
+                   q_held=int(q_held))
+
+    i_f = correct_centre(i_f, F_TARGET, law.fc_hz, core_centre.fc_hz)
+    final = spice.step(i_f, i_q, "trimmed")
+    result = final.centre()
+    pins = spice.pins("trimmed_pins")
+    figures.update(fc_hz=result.fc_hz, fc_error_pct=100 * (result.fc_hz - F_TARGET) / F_TARGET, q=result.q,
+                   a1=final.a1, a2=final.a2, ictl_f_na=i_f * 1e9, ictl_q_na=i_q * 1e9,
+                   v_ictl_f_mv=pins["ictl_f"] * 1e3, v_ictl_q_mv=pins["ictl_q"] * 1e3)
+    low = min(pins, key=pins.get)
+    if pins[low] < SINK_HEADROOM:
+        raise BenchError(f"{low} sits at {pins[low] * 1e3:.3g} mV at the trimmed setting, where its sink gives out "
+                         f"(below {SINK_HEADROOM * 1e3:g} mV)")
+    return i_f, i_q
+
+
+def drift(spice, i_f, i_q, figures):
+    step = spice.step(i_f, i_q, "drift")
+    result = step.centre()
+    pins = spice.pins("drift_pins")
+    figures.update(drift_fc_hz=result.fc_hz, drift_error_pct=100 * (result.fc_hz - F_TARGET) / F_TARGET,
+                   drift_q=result.q, drift_a1=step.a1, drift_a2=step.a2,
+                   drift_v_ictl_f_mv=pins["ictl_f"] * 1e3, drift_v_ictl_q_mv=pins["ictl_q"] * 1e3)
+
+
+def simulate(deck, work, *args):
+    spice = Spice(deck)
+    try:
+        result = work(spice, *args)
+        spice.close()
+    except BaseException:
+        spice.kill()
+        raise
+    return result
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise BenchError(f"{name} came out as {value}")
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--drift", action="store_true",
+                        help="trim at 27 C and 0.60 V, then run at the corner's temperature and supply")
+    args = parser.parse_args()
+    env = environment()
+    folder = Path(env["dir"])
+
+    # SIGNOFF_RESISTOR_TC=0 (signoff sim --at resistor_tc=0) leaves the coefficient out, for the record
+    coefficient = os.environ.get("SIGNOFF_RESISTOR_TC", "1").strip() not in ("0", "0.0")
+
+    def rtc(temp):
+        return resistor_factor(temp) if coefficient else 1.0
+
+    figures = {}
+    try:
+        if not args.drift:
+            figures["rtc"] = rtc(env["temp"])
+            write_deck(folder / "trim.sp", env["header"], env["netlist"], figures["rtc"])
+            simulate(folder / "trim.sp", trim, figures)
+        else:
+            header = folder / "header_trim.spice"
+            header_at(env["header"], header, TRIM_TEMP, TRIM_VDD)
+            figures["rtc_trim"] = rtc(TRIM_TEMP)
+            figures["rtc"] = rtc(env["temp"])
+            write_deck(folder / "trim.sp", header, env["netlist"], figures["rtc_trim"])
+            write_deck(folder / "drift.sp", env["header"], env["netlist"], figures["rtc"])
+            i_f, i_q = simulate(folder / "trim.sp", trim, figures)
+            simulate(folder / "drift.sp", drift, i_f, i_q, figures)
+    finally:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures["ngspice_cpu_s"] = usage.ru_utime + usage.ru_stime
+        print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, RawError, OSError) as error:
+        print(f"trim bench: {error}", file=sys.stderr)
+        sys.exit(1)
