@@ -7,7 +7,6 @@ import resource
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path.cwd()
@@ -17,8 +16,9 @@ import numpy as np  # noqa: E402
 
 from meas.centre import centre  # noqa: E402
 from meas.errors import MeasureError  # noqa: E402
-from meas.law import correct_centre, q_hold, scale_current, stage_gain  # noqa: E402
+from meas.law import stage_gain  # noqa: E402
 from meas.raw import RawError, find_plot, read_raw, vector  # noqa: E402
+from meas.trim import Reading, error_pct, headroom, resistor_factor, trim  # noqa: E402
 
 DECK = ROOT / "benches" / "trim.sp"
 
@@ -27,11 +27,6 @@ Q_TARGET = 2.0
 TRIM_TEMP = 27.0
 TRIM_VDD = 0.60
 
-# the fixture's nominal currents are the first guess; "off" is 1 fA, as in the tuning bench
-NOMINAL = (1.227e-9, 2.0e-9)
-OFF = 1e-15
-LAW_READS = 6
-LAW_TOLERANCE = 1e-3
 GAIN_HZ = 100.0
 SWEEP = "ac dec 100 100 10k"
 # the fixture's sink gives out below about 50 mV
@@ -43,16 +38,14 @@ TC2 = 2.7e-6
 TC_NOMINAL = 25.0
 
 PROMPT = re.compile(r"^(ngspice \d+ -> )+")
-ERROR = re.compile(r"\s*(error|fatal)", re.IGNORECASE)
+# lines that void a run, as signoff reads a deck's log
+ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                   r"no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|"
+                   r"^too (few|many) parameters for subcircuit", re.IGNORECASE)
 
 
 class BenchError(Exception):
     pass
-
-
-def resistor_factor(temp):
-    delta = temp - TC_NOMINAL
-    return 1 + TC1 * delta + TC2 * delta**2
 
 
 def environment():
@@ -106,19 +99,6 @@ def write_deck(target, header, netlist, rtc):
 
 # ngspice in pipe mode, one process for every analysis of a trim
 
-@dataclass
-class Step:
-    i_f: float
-    i_q: float
-    freq: np.ndarray
-    out: np.ndarray
-    a1: float
-    a2: float
-
-    def centre(self):
-        return centre(self.freq, self.out)
-
-
 class Spice:
     def __init__(self, deck):
         self.folder = deck.parent
@@ -150,7 +130,7 @@ class Spice:
             text = PROMPT.sub("", line.rstrip())
             if text == mark:
                 break
-            if ERROR.match(text):
+            if ERROR.search(text):
                 errors.append(text.strip())
         if errors:
             self.log.flush()
@@ -159,7 +139,7 @@ class Spice:
     def read(self, name, kind):
         return find_plot(read_raw(self.folder / name), kind)
 
-    def step(self, i_f, i_q, name):
+    def reading(self, i_f, i_q, name):
         (self.folder / f"{name}.raw").unlink(missing_ok=True)
         self.command(f"alter vset_f dc = {i_f * 1e9:.9g}", f"alter vset_q dc = {i_q * 1e9:.9g}", SWEEP,
                      f"write {name}.raw v(out) v(xdut.va1) v(xdut.va2) v(xdut.vo)")
@@ -168,8 +148,9 @@ class Spice:
         if not np.isclose(freq[0], GAIN_HZ, rtol=1e-9):
             raise BenchError(f"{name}.raw starts at {freq[0]:g} Hz, not {GAIN_HZ:g} Hz")
         vo = vector(plot, "v(xdut.vo)")[0]
-        return Step(i_f, i_q, freq, vector(plot, "v(out)"),
-                    stage_gain(vector(plot, "v(xdut.va1)")[0], vo), stage_gain(vector(plot, "v(xdut.va2)")[0], vo))
+        result = centre(freq, vector(plot, "v(out)"))
+        return Reading(a1=stage_gain(vector(plot, "v(xdut.va1)")[0], vo), a2=stage_gain(vector(plot, "v(xdut.va2)")[0], vo),
+                       fc_hz=result.fc_hz, q=result.q)
 
     def pins(self, name):
         (self.folder / f"{name}.raw").unlink(missing_ok=True)
@@ -196,52 +177,30 @@ class Spice:
         self.log.close()
 
 
-# The trim
+# The trim and the drift
 
-def trim(spice, figures):
-    core = spice.step(OFF, OFF, "core")
-    core_centre = core.centre()
-    figures.update(f_core_hz=core_centre.fc_hz, q_core=core_centre.q, a1_core=core.a1, a2_core=core.a2)
-    a1_target, a2_target = q_hold(F_TARGET, core_centre.fc_hz, core_centre.q, Q_TARGET, core.a1, core.a2)
-    if not a1_target > core.a1:
-        raise BenchError(f"f_core is {core_centre.fc_hz:.5g} Hz with both currents off, so no setting reaches {F_TARGET:g} Hz")
-
-    # Q out of reach leaves ictl_q off, and the trim_q row judges the Q that results
-    q_held = a2_target > core.a2
-    i_f, i_q = NOMINAL[0], NOMINAL[1] if q_held else OFF
-    for read in range(1, LAW_READS + 1):
-        step = spice.step(i_f, i_q, f"law_{read}")
-        f_done = abs((1 + step.a1) / (1 + a1_target) - 1) < LAW_TOLERANCE
-        q_done = not q_held or abs((1 + step.a2) / (1 + a2_target) - 1) < LAW_TOLERANCE
-        if (f_done and q_done) or read == LAW_READS:
-            break
-        i_f = scale_current(i_f, a1_target, step.a1, core.a1)[0]
-        if q_held:
-            i_q = scale_current(i_q, a2_target, step.a2, core.a2)[0]
-    law = step.centre()
-    figures.update(law_reads=read, law_a1=step.a1, law_a2=step.a2, law_fc_hz=law.fc_hz, law_q=law.q,
-                   q_held=int(q_held))
-
-    i_f = correct_centre(i_f, F_TARGET, law.fc_hz, core_centre.fc_hz)
-    final = spice.step(i_f, i_q, "trimmed")
-    result = final.centre()
+def trimmed(spice, figures):
+    result = trim(spice.reading, F_TARGET, Q_TARGET)
     pins = spice.pins("trimmed_pins")
-    figures.update(fc_hz=result.fc_hz, fc_error_pct=100 * (result.fc_hz - F_TARGET) / F_TARGET, q=result.q,
-                   a1=final.a1, a2=final.a2, ictl_f_na=i_f * 1e9, ictl_q_na=i_q * 1e9,
-                   v_ictl_f_mv=pins["ictl_f"] * 1e3, v_ictl_q_mv=pins["ictl_q"] * 1e3)
-    low = min(pins, key=pins.get)
-    if pins[low] < SINK_HEADROOM:
-        raise BenchError(f"{low} sits at {pins[low] * 1e3:.3g} mV at the trimmed setting, where its sink gives out "
-                         f"(below {SINK_HEADROOM * 1e3:g} mV)")
-    return i_f, i_q
+    figures.update(
+        f_core_hz=result.core.fc_hz, q_core=result.core.q, a1_core=result.core.a1, a2_core=result.core.a2,
+        law_reads=result.reads, law_a1=result.law.a1, law_a2=result.law.a2, law_fc_hz=result.law.fc_hz,
+        law_q=result.law.q, q_held=int(result.q_held),
+        fc_hz=result.final.fc_hz, fc_error_pct=error_pct(result.final.fc_hz, F_TARGET), q=result.final.q,
+        a1=result.final.a1, a2=result.final.a2, ictl_f_na=result.ictl_f * 1e9, ictl_q_na=result.ictl_q * 1e9,
+        v_ictl_f_mv=pins["ictl_f"] * 1e3, v_ictl_q_mv=pins["ictl_q"] * 1e3)
+
+    # A dead ictl_f pin means 1 kHz is out of reach, so the run fails. A dead ictl_q pin is
+    # left to the Q rows, because the fixture's sink gives out as a real one would.
+    headroom("ictl_f", pins["ictl_f"], SINK_HEADROOM)
+    return result.ictl_f, result.ictl_q
 
 
 def drift(spice, i_f, i_q, figures):
-    step = spice.step(i_f, i_q, "drift")
-    result = step.centre()
+    result = spice.reading(i_f, i_q, "drift")
     pins = spice.pins("drift_pins")
-    figures.update(drift_fc_hz=result.fc_hz, drift_error_pct=100 * (result.fc_hz - F_TARGET) / F_TARGET,
-                   drift_q=result.q, drift_a1=step.a1, drift_a2=step.a2,
+    figures.update(drift_fc_hz=result.fc_hz, drift_error_pct=error_pct(result.fc_hz, F_TARGET), drift_q=result.q,
+                   drift_a1=result.a1, drift_a2=result.a2,
                    drift_v_ictl_f_mv=pins["ictl_f"] * 1e3, drift_v_ictl_q_mv=pins["ictl_q"] * 1e3)
 
 
@@ -276,14 +235,14 @@ def main():
     coefficient = os.environ.get("SIGNOFF_RESISTOR_TC", "1").strip() not in ("0", "0.0")
 
     def rtc(temp):
-        return resistor_factor(temp) if coefficient else 1.0
+        return resistor_factor(temp, TC1, TC2, TC_NOMINAL) if coefficient else 1.0
 
     figures = {}
     try:
         if not args.drift:
             figures["rtc"] = rtc(env["temp"])
             write_deck(folder / "trim.sp", env["header"], env["netlist"], figures["rtc"])
-            simulate(folder / "trim.sp", trim, figures)
+            simulate(folder / "trim.sp", trimmed, figures)
         else:
             header = folder / "header_trim.spice"
             header_at(env["header"], header, TRIM_TEMP, TRIM_VDD)
@@ -291,7 +250,7 @@ def main():
             figures["rtc"] = rtc(env["temp"])
             write_deck(folder / "trim.sp", header, env["netlist"], figures["rtc_trim"])
             write_deck(folder / "drift.sp", env["header"], env["netlist"], figures["rtc"])
-            i_f, i_q = simulate(folder / "trim.sp", trim, figures)
+            i_f, i_q = simulate(folder / "trim.sp", trimmed, figures)
             simulate(folder / "drift.sp", drift, i_f, i_q, figures)
     finally:
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)

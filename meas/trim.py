@@ -1,0 +1,95 @@
+"""The trim at test: control currents from the Q-hold law, then one correction of ictl_f from the centre."""
+
+import math
+from dataclasses import dataclass
+
+from .errors import MeasureError
+from .law import correct_centre, q_hold, scale_current
+
+
+class OutOfReach(MeasureError):
+    """No setting of the control currents reaches the centre."""
+
+
+@dataclass(frozen=True)
+class Reading:
+    """One setting as simulated: stage gains at 100 Hz, centre and Q."""
+
+    a1: float
+    a2: float
+    fc_hz: float
+    q: float
+
+
+@dataclass(frozen=True)
+class Trim:
+    core: Reading
+    law: Reading
+    final: Reading
+    reads: int
+    ictl_f: float
+    ictl_q: float
+    q_held: bool
+
+
+def trim(measure, f=1000.0, q=2.0, start=(1.227e-9, 2.0e-9), off=1e-15, reads=6, tolerance=1e-3):
+    """Trim through measure(ictl_f, ictl_q, label), which returns a Reading of that setting.
+
+    The core is read with both currents at off. The law's A1 and A2 are then approached from
+    start by scaling each current about the core's gain, for at most reads settings, until
+    both 1 + A lie within tolerance. The centre of that setting corrects ictl_f once. Where
+    the law asks A2 for less than the core gives, ictl_q stays off and Q is left as it comes.
+    """
+    if not (isinstance(reads, int) and reads >= 1):
+        raise MeasureError(f"reads must be a count of at least 1, not {reads!r}")
+    for name, value in (("off", off), ("tolerance", tolerance), ("start ictl_f", start[0]), ("start ictl_q", start[1])):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} must be positive, not {value:g}")
+
+    core = measure(off, off, "core")
+    a1_target, a2_target = q_hold(f, core.fc_hz, core.q, q, core.a1, core.a2)
+    if not a1_target > core.a1:
+        raise OutOfReach(f"f_core is {core.fc_hz:.5g} Hz with both currents off, so no setting reaches {f:g} Hz")
+
+    q_held = a2_target > core.a2
+    i_f, i_q = start[0], start[1] if q_held else off
+    for read in range(1, reads + 1):
+        law = measure(i_f, i_q, f"law_{read}")
+        f_done = abs((1 + law.a1) / (1 + a1_target) - 1) < tolerance
+        q_done = not q_held or abs((1 + law.a2) / (1 + a2_target) - 1) < tolerance
+        if (f_done and q_done) or read == reads:
+            break
+        i_f = scale_current(i_f, a1_target, law.a1, core.a1)[0]
+        if q_held:
+            i_q = scale_current(i_q, a2_target, law.a2, core.a2)[0]
+
+    i_f = correct_centre(i_f, f, law.fc_hz, core.fc_hz)
+    final = measure(i_f, i_q, "trimmed")
+    return Trim(core=core, law=law, final=final, reads=read, ictl_f=i_f, ictl_q=i_q, q_held=q_held)
+
+
+def error_pct(f_measured, f):
+    if not (math.isfinite(f_measured) and f_measured > 0 and math.isfinite(f) and f > 0):
+        raise MeasureError(f"centres must be positive, not {f_measured:g} and {f:g}")
+    return 100 * (f_measured - f) / f
+
+
+def headroom(name, voltage, floor):
+    """A control pin must stay at floor or above, where the SoC's sink still delivers its current."""
+    if not math.isfinite(voltage):
+        raise MeasureError(f"{name} reads {voltage} V")
+    if voltage < floor:
+        raise OutOfReach(f"{name} sits at {voltage * 1e3:.3g} mV, below the {floor * 1e3:g} mV that its sink needs")
+    return voltage
+
+
+def resistor_factor(temp, tc1, tc2, tnom=25.0):
+    """Resistance at temp over resistance at tnom, 1 + tc1 (T - tnom) + tc2 (T - tnom)^2."""
+    for name, value in (("temperature", temp), ("tc1", tc1), ("tc2", tc2), ("tnom", tnom)):
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} must be a number, not {value}")
+    delta = temp - tnom
+    factor = 1 + tc1 * delta + tc2 * delta**2
+    if not factor > 0:
+        raise MeasureError(f"the resistor factor at {temp:g} C comes out as {factor:g}")
+    return factor

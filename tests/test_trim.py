@@ -1,0 +1,141 @@
+import math
+
+import pytest
+
+from meas.errors import MeasureError
+from meas.trim import OutOfReach, Reading, error_pct, headroom, resistor_factor, trim
+
+
+class Filter:
+    """Shadow stages linear in their currents, with the gains that leak at zero current.
+
+    fc = f0 sqrt(1 + A1) and Q = q0 sqrt(1 + A1) / (1 + A2), each times a factor that stands
+    for what the law leaves out (loop delay).
+    """
+
+    def __init__(self, f0=785.0, q0=2.16, leak=(0.0, 0.0), per_amp=(3.5e8, 1.75e8), fc_factor=1.0, q_factor=1.0):
+        self.f0, self.q0, self.leak, self.per_amp = f0, q0, leak, per_amp
+        self.fc_factor, self.q_factor = fc_factor, q_factor
+        self.labels = []
+
+    def __call__(self, i_f, i_q, label):
+        self.labels.append(label)
+        a1 = self.leak[0] + self.per_amp[0] * i_f
+        a2 = self.leak[1] + self.per_amp[1] * i_q
+        core = label == "core"
+        fc = self.f0 * math.sqrt(1 + a1) * (1 if core else self.fc_factor)
+        q = self.q0 * math.sqrt(1 + a1) / (1 + a2) * (1 if core else self.q_factor)
+        return Reading(a1=a1, a2=a2, fc_hz=fc, q=q)
+
+
+def test_trim_known_answer():
+    result = trim(Filter())
+    # 1 + A1 = (1000 / 785)^2 and 1 + A2 = 1.08 (1000 / 785)
+    assert result.ictl_f == pytest.approx(((1000 / 785) ** 2 - 1) / 3.5e8, rel=1e-4)
+    assert result.ictl_q == pytest.approx((1.08 * 1000 / 785 - 1) / 1.75e8, rel=1e-3)
+    assert result.final.fc_hz == pytest.approx(1000.0, rel=1e-4)
+    assert result.final.q == pytest.approx(2.0, rel=1e-3)
+    assert result.q_held
+
+
+def test_trim_about_the_leaking_core():
+    # ff_hot: the stages give 0.22 and 0.11 with their currents off, and the core sits at 995 Hz
+    plant = Filter(f0=995.0 / math.sqrt(1.22), q0=2.33 * 1.11 / math.sqrt(1.22), leak=(0.22, 0.11))
+    result = trim(plant)
+    assert result.core.fc_hz == pytest.approx(995.0, rel=1e-6)
+    assert result.final.fc_hz == pytest.approx(1000.0, rel=1e-4)
+    assert result.final.q == pytest.approx(2.0, rel=1e-3)
+    assert result.ictl_f == pytest.approx(1.22 * ((1000 / 995) ** 2 - 1) / 3.5e8, rel=1e-3)
+
+
+def test_trim_correction_removes_a_centre_error():
+    # the law lands 1.5% high, and the one correction brings the centre to 1 kHz
+    plant = Filter(fc_factor=1.015)
+    result = trim(plant)
+    assert result.law.fc_hz == pytest.approx(1015.0, rel=1e-3)
+    assert result.final.fc_hz == pytest.approx(1000.0, rel=2e-3)
+    low = trim(Filter(fc_factor=0.985))
+    assert low.ictl_f > result.ictl_f
+
+
+def test_trim_keeps_the_q_that_the_law_leaves():
+    # the correction is on ictl_f alone, so a Q error of the law stays in the result
+    result = trim(Filter(q_factor=1.05))
+    assert result.final.q == pytest.approx(2.1, rel=2e-3)
+
+
+def test_trim_reads_at_most_the_count():
+    # a stage at a quarter of the gain the law expects per amp still converges, within the count
+    plant = Filter(per_amp=(3.5e8 / 4, 1.75e8 * 3))
+    result = trim(plant, reads=6)
+    assert result.reads <= 6
+    assert result.final.fc_hz == pytest.approx(1000.0, rel=1e-3)
+    plant = Filter()
+    result = trim(plant, reads=1)
+    assert result.reads == 1
+    assert plant.labels == ["core", "law_1", "trimmed"]
+
+
+def test_trim_out_of_reach():
+    with pytest.raises(OutOfReach, match="1005"):
+        trim(Filter(f0=1005.0))
+
+
+def test_trim_q_out_of_reach_leaves_ictl_q_off():
+    result = trim(Filter(q0=1.5), off=1e-15)
+    assert not result.q_held
+    assert result.ictl_q == 1e-15
+    assert result.final.q == pytest.approx(1.5 * 1000 / 785, rel=1e-3)
+
+
+@pytest.mark.parametrize("reading", [
+    Reading(a1=0.0, a2=0.0, fc_hz=math.nan, q=2.1),
+    Reading(a1=0.0, a2=0.0, fc_hz=785.0, q=-2.1),
+    Reading(a1=math.nan, a2=0.0, fc_hz=785.0, q=2.1),
+])
+def test_trim_garbled_core_fails(reading):
+    with pytest.raises(MeasureError):
+        trim(lambda i_f, i_q, label: reading)
+
+
+def test_trim_dead_stage_fails():
+    # a stage whose gain never moves with its current
+    plant = Filter(per_amp=(0.0, 1.75e8))
+    with pytest.raises(MeasureError, match="does not rise"):
+        trim(plant)
+
+
+@pytest.mark.parametrize("arguments", [dict(reads=0), dict(reads=2.5), dict(off=0.0), dict(tolerance=math.nan)])
+def test_trim_bad_settings(arguments):
+    with pytest.raises(MeasureError):
+        trim(Filter(), **arguments)
+
+
+def test_error_pct_sign():
+    assert error_pct(1010.0, 1000.0) == pytest.approx(1.0)
+    assert error_pct(990.0, 1000.0) == pytest.approx(-1.0)
+    with pytest.raises(MeasureError):
+        error_pct(math.nan, 1000.0)
+    with pytest.raises(MeasureError):
+        error_pct(1000.0, 0.0)
+
+
+def test_headroom():
+    assert headroom("ictl_f", 0.388, 0.05) == 0.388
+    with pytest.raises(OutOfReach, match="ictl_f sits at 30 mV"):
+        headroom("ictl_f", 0.03, 0.05)
+    with pytest.raises(MeasureError, match="nan"):
+        headroom("ictl_f", math.nan, 0.05)
+
+
+def test_resistor_factor_known():
+    # res_xhigh_po's body: -2.47e-3 and 2.7e-6 about 25 C
+    assert resistor_factor(70.0, -2.47e-3, 2.7e-6) == pytest.approx(1 - 0.11115 + 0.0054675)
+    assert resistor_factor(0.0, -2.47e-3, 2.7e-6) == pytest.approx(1 + 0.06175 + 0.0016875)
+    assert resistor_factor(25.0, -2.47e-3, 2.7e-6) == 1.0
+
+
+@pytest.mark.parametrize("arguments", [(math.nan, -2.47e-3, 2.7e-6), (70.0, math.inf, 0.0), (600.0, -2.47e-3, 0.0)])
+def test_resistor_factor_bad_input(arguments):
+    with pytest.raises(MeasureError):
+        resistor_factor(*arguments)
