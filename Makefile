@@ -46,7 +46,7 @@ doc/ddta_layout.png: build/layout/ddta.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 # The filter at typical, with its figures
-typical: schematic
+typical: schematic layout
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt
 
 # Extractor tests, the model's self-check, then the whole sign-off; only SIGNOFF PASS is signed off, OPEN lists what is pending
