@@ -197,7 +197,6 @@ def test_thd_record_garbled(tmp_path, text, message):
 
 
 def test_thd_only_draws_the_curve_alone(tmp_path):
-    pytest.importorskip("matplotlib")
     record = tmp_path / "model_thd.txt"
     record.write_text(RECORD.replace("corner amplitude_mv thd_pct\n", ""))
     assert curves.main(["--thd-only", "--thd-record", str(record), "--out", str(tmp_path), "--runs", str(tmp_path / "none")]) == 0
