@@ -8,7 +8,7 @@ TYPICAL_BENCHES := fc tone thd noise power
 ICTL_F_800 := 0.093n
 ICTL_Q_800 := 0.485n
 
-.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors tuning-corners ddta-blocks clean
+.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors tuning-corners ddta-blocks resistor-tc thd-v1-offset clean
 
 all: schematic layout
 
@@ -140,6 +140,23 @@ ddta-blocks: schematic
 	  set -- $$corner; echo "== TA g against its bias at $$*"; \
 	  sim/run.sh build/review/ta_gm/$$1 sim/ta_gm.sp $$@ | paste -d' ' - - - - - - - - || exit 1; \
 	done
+
+# The filter's poly resistors at 0, 27 and 70 C with the temperature coefficient that every bench
+# puts back, into doc/records/resistor_tc.txt
+RESISTOR_TC_RECORD := doc/records/resistor_tc.txt
+resistor-tc: schematic
+	@mkdir -p build/review/resistor_tc
+	@{ echo "# run: make resistor-tc, sim/resistor_tc.sp at tt with the coefficient of benches/resistor_tc.spice, commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"; \
+	  echo "# temp_c r_s1_mohm r_s2_mohm r_lead_mohm r_null_mohm r_vcm_unit_mohm"; \
+	  for temp in 0 27 70; do \
+	    sim/run.sh build/review/resistor_tc/$$temp sim/resistor_tc.sp tt $$temp 0.60 > build/review/resistor_tc/$$temp.txt || exit 1; \
+	    awk -v temp=$$temp '{ value[$$1] = $$3 } END { if (length(value) != 5) exit 1; \
+	        printf "%d %.3f %.3f %.3f %.3f %.3f\n", temp, value["r_s1_mohm"], value["r_s2_mohm"], value["r_lead_mohm"], \
+	        value["r_null_mohm"], value["r_vcm_unit_mohm"] }' build/review/resistor_tc/$$temp.txt || exit 1; \
+	  done; } > $(RESISTOR_TC_RECORD).new
+	@test $$(grep -vc '^#' $(RESISTOR_TC_RECORD).new) -eq 3 || { echo "resistor-tc: a temperature gave no figures"; exit 1; }
+	@mv $(RESISTOR_TC_RECORD).new $(RESISTOR_TC_RECORD)
+	@cat $(RESISTOR_TC_RECORD)
 
 clean:
 	rm -rf build

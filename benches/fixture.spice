@@ -1,4 +1,5 @@
-* testbench fixture: supply, PTAT pin currents, output load
+* testbench fixture: supply, PTAT pin currents, output load, resistor temperature coefficient
+.include resistor_tc.spice
 .param ibias_nom=100n ictl_f_nom=1.227n ictl_q_nom=2.0n
 
 * the startup bench rewrites the PWL into a ramp; elsewhere it is flat

@@ -1,5 +1,6 @@
 genshade follower: the drawn ddta as x3's follower with its centre-stage load, loop opened between w and fb by a double injection
 .include ../cells/vcm.spice
+.include resistor_tc.spice
 
 vsupply vdd 0 dc {vdd}
 
@@ -16,7 +17,7 @@ rsource src vo 10k
 
 * x3 as in genshade_core, with w brought out
 xdut vo vo fb fb w fb va1 ib_dda ib_ta vcm vdd 0 bp bm ddta
-xr_s1 va1 fb 0 sky130_fd_pr__res_xhigh_po_0p35 l=1355  ; R_S1, 10 MOhm
+xr_s1 va1 fb 0 sky130_fd_pr__res_xhigh_po_0p35 l={1355*rtc}  ; R_S1 of cells/genshade.spice, 10 MOhm
 cload fb 0 2p                                          ; out pin
 cw_fb fb 0 40f                                         ; wire estimate of the level above
 cw_va1 va1 0 20f                                       ; wire estimate of the level above

@@ -60,6 +60,7 @@ def filter_values(path=CELLS):
         raise BenchError(f"cannot read {path}: {error.strerror}") from None
 
     values = {}
+    parameters = {}
     units = {"c1": [], "c2": []}
     for line in lines:
         fields = line.split(";")[0].split()
@@ -67,11 +68,19 @@ def filter_values(path=CELLS):
             continue
         name = fields[0].lower()
         keys = dict(field.split("=", 1) for field in fields if "=" in field)
+        if name == ".param":
+            parameters.update((key.lower(), value) for key, value in keys.items())
+            continue
         resistor = {"xr_lead": "l_lead", "xr_s1": "l_rs1", "xr_s2": "l_rs2"}.get(name)
         if resistor:
             if "sky130_fd_pr__res_xhigh_po_0p35" not in fields:
                 raise BenchError(f"{name} in {path} is not a res_xhigh_po_0p35")
-            values[resistor] = blocks.spice_number(keys["l"])
+            # the length is its parameter scaled by rtc, which model_blocks.sp applies itself
+            if keys.get("l", "").lower() != f"{{{resistor}*rtc}}":
+                raise BenchError(f"{name} in {path} must have l={{{resistor}*rtc}}, found l={keys.get('l')}")
+            if resistor not in parameters:
+                raise BenchError(f"no .param {resistor} in {path}")
+            values[resistor] = blocks.spice_number(parameters[resistor])
         elif re.fullmatch(r"xc[12]_\d+", name):
             if "sky130_fd_pr__cap_mim_m3_1" not in fields:
                 raise BenchError(f"{name} in {path} is not a cap_mim_m3_1")

@@ -65,14 +65,14 @@ cx2_w x2_w 0 {cw_fb2}
 * x3: both plus inputs driven, both minus inputs and ta_in on w; TA3 into R_S1 back to w, out pin load
 vx3_yp x3_yp hold_f dc 0 ac 1
 xf3 x3_yp x3_yp x3_w x3_w x3_w x3_w x3_ota ib_dda3_f ictl_f_f vcm_f vdd 0 x3_bp x3_bm ddta_site
-xx3_rs x3_ota x3_w 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs1}
+xx3_rs x3_ota x3_w 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs1*rtc}
 cx3_out x3_w 0 2p
 cx3_w x3_w 0 {cw_fb3}
 
 * x4: as x3, with R_S2 and no pin
 vx4_yp x4_yp hold_f dc 0 ac 1
 xf4 x4_yp x4_yp x4_w x4_w x4_w x4_w x4_ota ib_dda4_f ictl_q_f vcm_f vdd 0 x4_bp x4_bm ddta_site
-xx4_rs x4_ota x4_w 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2}
+xx4_rs x4_ota x4_w 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2*rtc}
 cx4_w x4_w 0 {cw_fb4}
 
 * Split followers: a second copy of each DDA, fed back through ym2 alone, with yp1, yp2 and ym1
@@ -103,7 +103,7 @@ vs3_yp1 s3_yp1 hold_s dc 0 ac 1
 vs3_yp2 s3_yp2 hold_s dc 0 ac 0
 vs3_ym1 s3_ym1 hold_s dc 0 ac 0
 xs3 s3_yp1 s3_yp2 s3_ym1 s3_w s3_w s3_w s3_ota ib_dda3_s ictl_f_s vcm_s vdd 0 s3_bp s3_bm ddta_site
-xs3_rs s3_ota s3_w 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs1}
+xs3_rs s3_ota s3_w 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs1*rtc}
 cs3_out s3_w 0 2p
 cs3_w s3_w 0 {cw_fb3}
 
@@ -111,21 +111,21 @@ vs4_yp1 s4_yp1 hold_s dc 0 ac 1
 vs4_yp2 s4_yp2 hold_s dc 0 ac 0
 vs4_ym1 s4_ym1 hold_s dc 0 ac 0
 xs4 s4_yp1 s4_yp2 s4_ym1 s4_w s4_w s4_w s4_ota ib_dda4_s ictl_q_s vcm_s vdd 0 s4_bp s4_bm ddta_site
-xs4_rs s4_ota s4_w 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2}
+xs4_rs s4_ota s4_w 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2*rtc}
 cs4_w s4_w 0 {cw_fb4}
 
-* One MIM unit of C1 and C2, and each resistor, at vcm. The kit's res_xhigh_po has no
-* temperature coefficient in ngspice, so the resistors read the same at every temperature.
+* One MIM unit of C1 and C2, and each resistor, at vcm. The resistors' lengths are scaled by rtc,
+* which the fixture sets from the temperature, as in the filter.
 vcap cap_top hold_f dc 0 ac 1
 xcap_unit cap_top 0 sky130_fd_pr__cap_mim_m3_1 w={mim_w} l={mim_l}
 vlead lead_a hold_f dc 0 ac 1
-xr_lead lead_a lead_b 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_lead}
+xr_lead lead_a lead_b 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_lead*rtc}
 vlead_end lead_b hold_f dc 0
 vrs1 rs1_a hold_f dc 0 ac 1
-xr_s1 rs1_a rs1_b 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs1}
+xr_s1 rs1_a rs1_b 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs1*rtc}
 vrs1_end rs1_b hold_f dc 0
 vrs2 rs2_a hold_f dc 0 ac 1
-xr_s2 rs2_a rs2_b 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2}
+xr_s2 rs2_a rs2_b 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2*rtc}
 vrs2_end rs2_b hold_f dc 0
 
 .control

@@ -1,4 +1,9 @@
 * genshade: shadow band-pass filter, core with follower loops brought out, and the IP
+
+* Lengths of the filter's own poly resistors. ngspice drops res_xhigh_po's temperature coefficient,
+* so each length is scaled by rtc, which the benches set from their temperature (benches/resistor_tc.spice).
+.param l_rs1=1355 l_rs2=678 l_lead=221 rtc=1
+
 .subckt genshade_core in vcm ibias ictl_f ictl_q vdd vss w1 fb1 w2 fb2 w3 fb3 w4 fb4
 
 * x1: integrator 1, w1 = 2 vcm - va1, TA1 into C1
@@ -9,17 +14,17 @@ x2 v1 in va2 fb2 w2 fb2 vo ib_dda2 ib_ta2 vcm vdd vss bp2 bm2 ddta
 
 * x3: centre stage and output follower, va1 = (1 + A1) vo
 x3 vo vo fb3 fb3 w3 fb3 va1 ib_dda3 ictl_f vcm vdd vss bp3 bm3 ddta
-xr_s1 va1 fb3 vss sky130_fd_pr__res_xhigh_po_0p35 l=1355   ; R_S1, 10 MOhm, so that 1.6 kHz at ss_cold needs about 0.5 uS from TA3, 0.1 V above its pin's sink
+xr_s1 va1 fb3 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rs1*rtc}   ; R_S1, 10 MOhm, so that 1.6 kHz at ss_cold needs about 0.5 uS from TA3, 0.1 V above its pin's sink
 
 * x4: Q stage, va2 = (1 + A2) vo
 x4 vo vo fb4 fb4 w4 fb4 va2 ib_dda4 ictl_q vcm vdd vss bp4 bm4 ddta
-xr_s2 va2 fb4 vss sky130_fd_pr__res_xhigh_po_0p35 l=678   ; R_S2, 5 MOhm, half of R_S1 as before
+xr_s2 va2 fb4 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2*rtc}   ; R_S2, 5 MOhm, half of R_S1 as before
 
 xbias ibias ib_dda1 ib_dda2 ib_dda3 ib_dda4 ib_ta1 ib_ta2 vdd vss bias
 xvcm vcm vdd vss vcm
 
 * C1, 9 units of 1.8 pF, and C2, 45 units, so C2/C1 = 5 sets Q_core with matched TAs
-xr_lead v1 c1_top vss sky130_fd_pr__res_xhigh_po_0p35 l=221   ; 1.63 MOhm; R C1 = 26 us of phase lead cancels the loop delay that lifts Q with the centre
+xr_lead v1 c1_top vss sky130_fd_pr__res_xhigh_po_0p35 l={l_lead*rtc}   ; 1.63 MOhm; R C1 = 26 us of phase lead cancels the loop delay that lifts Q with the centre
 xc1_1 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_2 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_3 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

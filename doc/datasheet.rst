@@ -454,9 +454,9 @@ bulk-driven pair on the standard device would need its wells forward-biased by t
 and at 70 C that junction's conductance would swamp the input capacitors.
 
 The capacitors are cap_mim_m3_1 and the resistors res_xhigh_po_0p35. ngspice drops the resistors'
-temperature coefficient (about -2.5e-3 per K), so no corner figure above includes it. By hand, the
-real A1 is about 11% lower at 70 C than simulated, which lowers the centre by about 2.7%, and about
-7% higher at 0 C, which raises it by about 1.6%.
+temperature coefficient (about -2.5e-3 per K), so the benches put it back for R_S1, R_S2 and the C1
+series resistor (10.6% low at 70 C and 6.3% high at 0 C, ``make resistor-tc``). Each figure here
+names the run that made it, and runs dated before the coefficient was put back leave it out.
 
 Open items
 ----------

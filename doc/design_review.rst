@@ -82,7 +82,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 
 The crossings were run once outside CI with ``make crossings`` (fc, pm and the bulk operating point at nine points). Besides the cases above, the fs corner at 27 C gives no band-pass at all: the filter latches with vo near vdd, because x1's class-A device needs 27 mV more gate drive there than its mirror load gives, so x1 cannot pull its output below vcm. This is listed as pending and is not mended yet.
 
-res_xhigh_po loses its temperature coefficient in ngspice (about -2.5e-3 per K on the body). R_S1 and R_S2 set A1 and A2, so at 70 C the real A1 is about 11% lower than simulated and the centre about 2.7% lower, and at 0 C A1 is about 7% higher and the centre about 1.6% higher. Q moves by a similar share through R_S2. The corner figures above do not include this.
+res_xhigh_po loses its temperature coefficient in ngspice (about -2.5e-3 per K on the body). The figures in the table above were taken without it. Since the second stage every bench puts it back (S3 below).
 
 Review of the first whole circuit
 ---------------------------------
@@ -153,3 +153,32 @@ The first whole filter on transistors was reviewed by reading its netlists, benc
      - Cc 0.3 pF with a 1.6 MOhm nulling resistor.
      - Rows pm, pm_schematic and follower_pm; ``make crossings``.
      - 60.3 deg on the schematic, 63.4 deg extracted, 59.1 deg at the worst crossing (schematic).
+
+Review of the second stage
+--------------------------
+
+The plan's second stage (trim and oscillator mode) was reviewed by hand analysis and a small linear model, and the review of the last landings added two findings measured on the project's own decks. The findings that concern the oscillator mode (S1, S2, S4, S5) belong to that mode and are not built yet. The last column gives what each test or run gave on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - what it gave
+   * - S3
+     - ngspice drops res_xhigh_po's temperature coefficient, so a drift figure after trim would leave out about -2% of fc and +3% of Q at 70 C.
+     - serious
+     - The filter's resistor lengths are parameters scaled by rtc, and every bench sets rtc from its own temperature with the kit's tc1 = -2.47e-3 and tc2 = 2.7e-6 per K around 25 C (benches/resistor_tc.spice, through the fixture). The netlist that LVS reads is untouched. The ddta's nulling resistor and the vcm divider keep their 25 C value. The divider's four equal units hold their ratio. Scaling the nulling resistor to its 70 C value moved x3's margin from 60.4 to 61.3 deg at ff_hot_r_high_c_low (pm_schematic, one run on a scratch copy of the schematic), so leaving it out errs on the safe side there.
+     - ``make resistor-tc`` (doc/records/resistor_tc.txt), and every row, which is now judged with the coefficient.
+     - R_S1 10.63, 9.94 and 8.94 MOhm at 0, 27 and 70 C, R_S2 5.32, 4.98 and 4.47 MOhm, the C1 series resistor 1.73, 1.62 and 1.46 MOhm. At ff_hot the centre moved from 1120.8 to 1097.4 Hz and Q from 2.100 to 2.140 (fc bench, extracted ddta), and model_fc from 0.53% to 0.42%.
+   * - S7
+     - ``make typical`` failed in a fresh clone, because it did not build the drawn ddta, and CI skipped the curve script's test, because it did not install matplotlib.
+     - serious
+     - The typical target builds the layout, and .ci/run installs matplotlib.
+     - ``make typical`` in a fresh clone, and CI's pytest line.
+     - See the README's set-up section for the run.
+

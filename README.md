@@ -90,7 +90,7 @@ Mismatch moves the centre too (`make mismatch-fc`, 30 samples at tt): fc 981 Hz 
 
 The specification names pfet_01v8 for the bulk-driven devices. We use pfet_01v8_lvt, the low-threshold flavour of the same 1.8 V pMOS, each in its own n-well. With its gate at vss and source and bulk at 0.3 V, a pfet_01v8 of W/L = 10 carries 19 fA at tt, 0.6 fA at ss_cold and 1.2 pA at ff_hot, where the lvt device carries 42 nA, 1.1 nA and 0.86 uA (`make input-device`). A bulk-driven pair on the standard device would need its wells forward-biased by the whole of VDD/2.
 
-Every MOS has its junction areas, and matched devices are repeated instances of one unit. The ddta's schematic (cells/ddta.spice) holds no ideal element, because LVS reads it; its wire and well loads, taken from the extraction, sit in cells/ddta_wire_loads.spice, which `make schematic` puts into the schematic copies. Each floating n-well's junction to the substrate is a ps2nw diode in genshade_core with the drawn well's area, carrying the junction current only (sim/well_diode.spice sets its capacitance multipliers to zero, because the extraction already holds the wells' capacitance). The pseudo-resistors reach tens of GOhm, so the benches set ngspice's gmin to 1 fS (benches/fixture.spice). res_xhigh_po has no temperature coefficient and no body noise in ngspice, so the noise bench adds each poly resistor's 4kT/R itself through a noiseless controlled source, and the missing coefficient (about -2.5e-3 per K on R_S1 and R_S2) is left out of the corner figures, as noted in doc/design_review.rst.
+Every MOS has its junction areas, and matched devices are repeated instances of one unit. The ddta's schematic (cells/ddta.spice) holds no ideal element, because LVS reads it; its wire and well loads, taken from the extraction, sit in cells/ddta_wire_loads.spice, which `make schematic` puts into the schematic copies. Each floating n-well's junction to the substrate is a ps2nw diode in genshade_core with the drawn well's area, carrying the junction current only (sim/well_diode.spice sets its capacitance multipliers to zero, because the extraction already holds the wells' capacitance). The pseudo-resistors reach tens of GOhm, so the benches set ngspice's gmin to 1 fS (benches/fixture.spice). res_xhigh_po has no body noise in ngspice, so the noise bench adds each poly resistor's 4kT/R itself through a noiseless controlled source. ngspice also drops its temperature coefficient, so R_S1, R_S2 and the C1 series resistor take their lengths from parameters in cells/genshade.spice scaled by rtc, which every bench sets from its temperature with the kit's coefficient (benches/resistor_tc.spice, included by the fixture), so every row is judged with it. The ddta's nulling resistor and the vcm divider keep their 25 C value, because the ddta's netlist is the one LVS reads and the divider's ratio does not move. `make resistor-tc` prints each value at 0, 27 and 70 C (doc/records/resistor_tc.txt): R_S1 is 10.63, 9.94 and 8.94 MOhm.
 
 ### Real-number model
 
@@ -110,6 +110,7 @@ ngspice's raw files are read by meas/raw.py rather than spicelib's RawRead, beca
 | `make fc-factors` | g1, g2, ib_ta1, A1, the follower gains and the unit capacitance at the five corners, with fc from the formula beside the bench's |
 | `make tuning-corners` | the tuning bench at ss_cold and ff_hot, and the control pins' voltage at ss, 0 C, 0.57 V |
 | `make ddta-blocks` | the ddta's block benches: TA g over +-150 mV and its output resistance, the x1 follower's THD at 100 mV, the DDA's and TA's offset sigma over 30 seeds, TA g against its bias |
+| `make resistor-tc` | R_S1, R_S2, the C1 series resistor, the ddta's nulling resistor and a vcm divider unit at 0, 27 and 70 C with the coefficient the benches put back, into doc/records/resistor_tc.txt |
 | `make offset-low` | the offset bench at the 0.8 kHz setting, 200 samples, with the 95% upper bound on sigma |
 | `make mismatch-fc` | fc and Q over the 30 fixed seeds at tt |
 | `make doc/ddta_layout.png` | the picture of the drawn DDTA |
