@@ -2,10 +2,10 @@
 .subckt ddta yp1 yp2 ym1 ym2 w ta_in ota ib_dda ib_ta vcm vdd vss bp bm
 
 * DDA bias reference
-xbias_diode ib_dda ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit at ib_dda (15 nA), L=4 for mirror accuracy
+xbias_diode ib_dda ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit at ib_dda, 15 nA in x1, x2 and x4 and 45 nA in x3; L=4 for mirror accuracy
 
 * DDA tail, 9 units
-xtail_1 src ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 9 x ib_dda = 135 nA, sets the pair gm for the x1 crossover
+xtail_1 src ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 9 x ib_dda, 135 nA (405 nA in x3), sets the pair gm for the x1 crossover
 xtail_2 src ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tail unit, same as xbias_diode
 xtail_3 src ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tail unit, same as xbias_diode
 xtail_4 src ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tail unit, same as xbias_diode
@@ -29,8 +29,8 @@ xcap_ym2 bm ym2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, matches xcap_yp
 * and R is about UT / (2 I), some tens of GOhm, where the gate at VGS = 0 spread R over
 * four decades of corners. Where the pfets are fast and hot, the replica runs out of VSG and R
 * falls to its VGS = 0 value (0.5 GOhm at ff_hot).
-xps_source ps_ref ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; ib_dda / 100 (about 150 pA) for the replica sinks
-xps_diode ps_ref ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=84 l=5 ad=24.36 as=24.36 pd=168.58 ps=168.58 ; W/L 800 times a sink, so each sink carries about 0.2 pA
+xps_source ps_ref ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; ib_dda / 100 for the replica sinks, 150 pA in x1, x2 and x4 and 450 pA in x3
+xps_diode ps_ref ps_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=84 l=5 ad=24.36 as=24.36 pd=168.58 ps=168.58 ; W/L 800 times a sink, so each sink carries about 0.2 pA (0.6 pA in x3)
 xshift_bp g_bp g_bp bp bp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of a pseudo device, own well on bp
 xshift_bm g_bm g_bm bm bm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of a pseudo device, own well on bm
 xshift_yp1 g_yp1 g_yp1 yp1 yp1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica of a pseudo device, own well on yp1
@@ -73,7 +73,7 @@ xload_p o1 dm vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd
 
 * DDA class-A stage
 xgain w o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 ad=174 as=174 pd=1201 ps=1201 ; 345 nA; W/L five times xload_m at the same L, for its 5.1 times the current
-xsource_1 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 23 x ib_dda = 345 nA, gm for the x3 load
+xsource_1 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 23 x ib_dda, 345 nA (1.04 uA in x3), gm for the x3 load
 xsource_2 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
 xsource_3 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
 xsource_4 w ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; class-A unit, same as xbias_diode
