@@ -158,6 +158,12 @@ resistor-tc: schematic
 	@mv $(RESISTOR_TC_RECORD).new $(RESISTOR_TC_RECORD)
 	@cat $(RESISTOR_TC_RECORD)
 
+# Until v1_offset is met: THD with v1 moved by its measured 3-sigma offset both ways at every corner,
+# into doc/records/thd_v1_offset.txt
+THD_V1_CORNERS := tt ss_cold ff_hot ss_cold_r_low_c_high ff_hot_r_high_c_low fs_room sf_hot_low_supply
+thd-v1-offset: schematic layout
+	sim/thd_v1_offset.sh build/review/thd_v1_offset doc/records/thd_v1_offset.txt $(THD_V1_CORNERS)
+
 clean:
 	rm -rf build
 
