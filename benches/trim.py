@@ -18,7 +18,7 @@ from meas.centre import centre  # noqa: E402
 from meas.errors import MeasureError  # noqa: E402
 from meas.law import stage_gain  # noqa: E402
 from meas.raw import RawError, find_plot, read_raw, vector  # noqa: E402
-from meas.trim import Reading, error_pct, headroom, resistor_factor, trim  # noqa: E402
+from meas.trim import Reading, error_pct, headroom, trim  # noqa: E402
 
 DECK = ROOT / "benches" / "trim.sp"
 
@@ -31,11 +31,6 @@ GAIN_HZ = 100.0
 SWEEP = "ac dec 100 100 10k"
 # the fixture's sink gives out below about 50 mV
 SINK_HEADROOM = 0.05
-
-# res_xhigh_po body coefficients about 25 C, which ngspice drops
-TC1 = -2.47e-3
-TC2 = 2.7e-6
-TC_NOMINAL = 25.0
 
 PROMPT = re.compile(r"^(ngspice \d+ -> )+")
 # lines that void a run, as signoff reads a deck's log
@@ -82,7 +77,7 @@ def header_at(source, target, temp, vdd):
     Path(target).write_text(text)
 
 
-def write_deck(target, header, netlist, rtc):
+def write_deck(target, header, netlist):
     lines = DECK.read_text().splitlines()
     if lines[-1].strip().lower() != ".end":
         raise BenchError(f"{DECK} does not end in .end")
@@ -92,15 +87,14 @@ def write_deck(target, header, netlist, rtc):
         if match and not match.group(1).startswith("/"):
             line = f".include {(DECK.parent / match.group(1)).resolve()}"
         body.append(line)
-    deck = [lines[0], f".include {header}", f".include {netlist}"] + body
-    deck += ["", "* resistor temperature factor of this run", f".param rtc={rtc:.6f}", ".end"]
+    deck = [lines[0], f".include {header}", f".include {netlist}"] + body + [".end"]
     target.write_text("\n".join(deck) + "\n")
 
 
 # ngspice in pipe mode, one process for every analysis of a trim
 
 class Spice:
-    def __init__(self, deck):
+    def __init__(self, deck, coefficient=True):
         self.folder = deck.parent
         shutil.copy(ROOT / "sim" / "spiceinit", self.folder / ".spiceinit")
         self.log = open(deck.with_suffix(".log"), "w")
@@ -110,6 +104,15 @@ class Spice:
                                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         except FileNotFoundError:
             raise BenchError("ngspice is not on PATH") from None
+
+        # the fixture has set rtc for the deck's temperature while loading it
+        if not coefficient:
+            self.command("alterparam rtc = 1", "reset", "let rtc = 1")
+        values = [re.fullmatch(r"rtc\s*=\s*(\S+)", line.strip()) for line in self.command("print rtc")]
+        values = [match for match in values if match]
+        if len(values) != 1:
+            raise BenchError(f"ngspice gave no rtc, so the resistors' temperature coefficient is not in place; see {self.log.name}")
+        self.rtc = float(values[0].group(1))
         self.command("save v(out) v(xdut.va1) v(xdut.va2) v(xdut.vo) v(ictl_f) v(ictl_q)")
 
     def command(self, *lines):
@@ -120,7 +123,7 @@ class Spice:
             self.process.stdin.flush()
         except BrokenPipeError:
             raise BenchError(f"ngspice ended early; see {self.log.name}") from None
-        errors = []
+        errors, output = [], []
         while True:
             line = self.process.stdout.readline()
             if not line:
@@ -130,11 +133,13 @@ class Spice:
             text = PROMPT.sub("", line.rstrip())
             if text == mark:
                 break
+            output.append(text)
             if ERROR.search(text):
                 errors.append(text.strip())
         if errors:
             self.log.flush()
             raise BenchError(f"ngspice failed on '{lines[-1]}': {'; '.join(errors[:3])}; see {self.log.name}")
+        return output
 
     def read(self, name, kind):
         return find_plot(read_raw(self.folder / name), kind)
@@ -180,6 +185,7 @@ class Spice:
 # The trim and the drift
 
 def trimmed(spice, figures):
+    figures["rtc"] = spice.rtc
     result = trim(spice.reading, F_TARGET, Q_TARGET)
     pins = spice.pins("trimmed_pins")
     figures.update(
@@ -197,6 +203,7 @@ def trimmed(spice, figures):
 
 
 def drift(spice, i_f, i_q, figures):
+    figures["drift_rtc"] = spice.rtc
     result = spice.reading(i_f, i_q, "drift")
     pins = spice.pins("drift_pins")
     figures.update(drift_fc_hz=result.fc_hz, drift_error_pct=error_pct(result.fc_hz, F_TARGET), drift_q=result.q,
@@ -204,8 +211,8 @@ def drift(spice, i_f, i_q, figures):
                    drift_v_ictl_f_mv=pins["ictl_f"] * 1e3, drift_v_ictl_q_mv=pins["ictl_q"] * 1e3)
 
 
-def simulate(deck, work, *args):
-    spice = Spice(deck)
+def simulate(deck, coefficient, work, *args):
+    spice = Spice(deck, coefficient)
     try:
         result = work(spice, *args)
         spice.close()
@@ -234,24 +241,18 @@ def main():
     # SIGNOFF_RESISTOR_TC=0 (signoff sim --at resistor_tc=0) leaves the coefficient out, for the record
     coefficient = os.environ.get("SIGNOFF_RESISTOR_TC", "1").strip() not in ("0", "0.0")
 
-    def rtc(temp):
-        return resistor_factor(temp, TC1, TC2, TC_NOMINAL) if coefficient else 1.0
-
     figures = {}
     try:
         if not args.drift:
-            figures["rtc"] = rtc(env["temp"])
-            write_deck(folder / "trim.sp", env["header"], env["netlist"], figures["rtc"])
-            simulate(folder / "trim.sp", trimmed, figures)
+            write_deck(folder / "trim.sp", env["header"], env["netlist"])
+            simulate(folder / "trim.sp", coefficient, trimmed, figures)
         else:
             header = folder / "header_trim.spice"
             header_at(env["header"], header, TRIM_TEMP, TRIM_VDD)
-            figures["rtc_trim"] = rtc(TRIM_TEMP)
-            figures["rtc"] = rtc(env["temp"])
-            write_deck(folder / "trim.sp", header, env["netlist"], figures["rtc_trim"])
-            write_deck(folder / "drift.sp", env["header"], env["netlist"], figures["rtc"])
-            i_f, i_q = simulate(folder / "trim.sp", trimmed, figures)
-            simulate(folder / "drift.sp", drift, i_f, i_q, figures)
+            write_deck(folder / "trim.sp", header, env["netlist"])
+            write_deck(folder / "drift.sp", env["header"], env["netlist"])
+            i_f, i_q = simulate(folder / "trim.sp", coefficient, trimmed, figures)
+            simulate(folder / "drift.sp", coefficient, drift, i_f, i_q, figures)
     finally:
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         figures["ngspice_cpu_s"] = usage.ru_utime + usage.ru_stime

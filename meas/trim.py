@@ -81,15 +81,3 @@ def headroom(name, voltage, floor):
     if voltage < floor:
         raise OutOfReach(f"{name} sits at {voltage * 1e3:.3g} mV, below the {floor * 1e3:g} mV that its sink needs")
     return voltage
-
-
-def resistor_factor(temp, tc1, tc2, tnom=25.0):
-    """Resistance at temp over resistance at tnom, 1 + tc1 (T - tnom) + tc2 (T - tnom)^2."""
-    for name, value in (("temperature", temp), ("tc1", tc1), ("tc2", tc2), ("tnom", tnom)):
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} must be a number, not {value}")
-    delta = temp - tnom
-    factor = 1 + tc1 * delta + tc2 * delta**2
-    if not factor > 0:
-        raise MeasureError(f"the resistor factor at {temp:g} C comes out as {factor:g}")
-    return factor

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from meas.errors import MeasureError
-from meas.trim import OutOfReach, Reading, error_pct, headroom, resistor_factor, trim
+from meas.trim import OutOfReach, Reading, error_pct, headroom, trim
 
 
 class Filter:
@@ -126,16 +126,3 @@ def test_headroom():
         headroom("ictl_f", 0.03, 0.05)
     with pytest.raises(MeasureError, match="nan"):
         headroom("ictl_f", math.nan, 0.05)
-
-
-def test_resistor_factor_known():
-    # res_xhigh_po's body: -2.47e-3 and 2.7e-6 about 25 C
-    assert resistor_factor(70.0, -2.47e-3, 2.7e-6) == pytest.approx(1 - 0.11115 + 0.0054675)
-    assert resistor_factor(0.0, -2.47e-3, 2.7e-6) == pytest.approx(1 + 0.06175 + 0.0016875)
-    assert resistor_factor(25.0, -2.47e-3, 2.7e-6) == 1.0
-
-
-@pytest.mark.parametrize("arguments", [(math.nan, -2.47e-3, 2.7e-6), (70.0, math.inf, 0.0), (600.0, -2.47e-3, 0.0)])
-def test_resistor_factor_bad_input(arguments):
-    with pytest.raises(MeasureError):
-        resistor_factor(*arguments)
