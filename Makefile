@@ -8,7 +8,7 @@ TYPICAL_BENCHES := fc tone thd noise power
 ICTL_F_800 := 0.093n
 ICTL_Q_800 := 0.485n
 
-.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors tuning-corners ddta-blocks resistor-tc thd-v1-offset clean
+.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors tuning-corners ddta-blocks resistor-tc thd-v1-offset trim-drift trim-mismatch clean
 
 all: schematic layout
 
@@ -163,6 +163,27 @@ resistor-tc: schematic
 THD_V1_CORNERS := tt ss_cold ff_hot ss_cold_r_low_c_high ff_hot_r_high_c_low fs_room sf_hot_low_supply
 thd-v1-offset: schematic layout
 	sim/thd_v1_offset.sh build/review/thd_v1_offset doc/records/thd_v1_offset.txt $(THD_V1_CORNERS)
+
+# Trim records. The drift after the trim at 27 C and 0.60 V, run at 0 and 70 C on tt with the
+# resistors' coefficient and without it, and the trim on the 30 fixed seeds at the passive
+# crossings, sample by sample (rows trim_fc_mismatch and trim_q_mismatch judge the same runs in
+# CI). A missed row makes signoff sim exit 1, so the record script decides, and it fails on any
+# run without its figures.
+TRIM_RECORDS := build/records/trim
+TRIM_DRIFT_ARGS := $(CONFIG) trim_drift --corner tt --samples 0 --at temp=0,70 --at resistor_tc=1,0
+TRIM_MISMATCH_ARGS := $(CONFIG) trim --corner ss_cold_r_low_c_high,ff_hot_r_high_c_low --samples 30
+
+trim-drift: schematic layout
+	rm -rf $(TRIM_RECORDS)/drift
+	-$(SIGNOFF) sim $(TRIM_DRIFT_ARGS) -j 2 --out $(TRIM_RECORDS)/drift
+	$(PYTHON) benches/trim_records.py drift --command "signoff sim $(TRIM_DRIFT_ARGS)" $(TRIM_RECORDS)/drift/spec/trim_drift doc/records/trim_drift.txt
+	@cat doc/records/trim_drift.txt
+
+trim-mismatch: schematic layout
+	rm -rf $(TRIM_RECORDS)/mismatch
+	-$(SIGNOFF) sim $(TRIM_MISMATCH_ARGS) -j 2 --out $(TRIM_RECORDS)/mismatch
+	$(PYTHON) benches/trim_records.py mismatch --command "signoff sim $(TRIM_MISMATCH_ARGS)" $(TRIM_RECORDS)/mismatch/spec/trim doc/records/trim_mismatch.txt
+	@grep '^#  *[a-z_]*:' doc/records/trim_mismatch.txt
 
 clean:
 	rm -rf build
