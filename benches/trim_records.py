@@ -55,7 +55,8 @@ def header(command, notes):
 
 
 def row(cells, widths):
-    return " ".join(f"{cell:>{width}}" for cell, width in zip(cells, widths)).rstrip()
+    first = f"{cells[0]:<{widths[0]}}"
+    return " ".join([first] + [f"{cell:>{width}}" for cell, width in zip(cells[1:], widths[1:])]).rstrip()
 
 
 def drift(args):
@@ -65,9 +66,9 @@ def drift(args):
     lines = header(args.command, [
         "Trimmed at 27 C and 0.60 V on tt, then run at each temperature on the same PTAT pin currents.",
         "rtc scales R_S1, R_S2 and the C1 series resistor at the trim and at the run; 1 leaves the",
-        "coefficient out. Errors are against 1 kHz.",
-        ""])
-    widths = [24] + [16] * len(DRIFT_COLUMNS)
+        "coefficient out. Errors are against 1 kHz."])
+    lines.append("")
+    widths = [30] + [15] * len(DRIFT_COLUMNS)
     lines.append(row(["# run"] + DRIFT_COLUMNS, widths))
     missing = []
     for run in runs:
@@ -82,13 +83,14 @@ def drift(args):
 
 
 def mismatch(args):
-    runs = sorted(path for path in Path(args.runs).iterdir() if path.is_dir() and "_sample_" in path.name)
+    runs = [path for path in Path(args.runs).iterdir() if path.is_dir() and "_sample_" in path.name]
+    runs.sort(key=lambda path: (path.name.split("_sample_")[0], int(path.name.split("_sample_")[1])))
     if not runs:
         raise RecordError(f"no sample runs in {args.runs}")
     lines = header(args.command, [
         "The trim at the corner on every fixed-seed mismatch sample. A sample that cannot be trimmed",
-        "gives its reason in place of figures.",
-        ""])
+        "gives its reason in place of figures."])
+    lines.append("")
     widths = [34] + [13] * len(MISMATCH_COLUMNS)
     lines.append(row(["# sample"] + MISMATCH_COLUMNS, widths))
     corners = {}
@@ -98,7 +100,7 @@ def mismatch(args):
         group = corners.setdefault(corner, {"values": [], "failed": [], "outside": 0})
         if failure or any(name not in values for name in MISMATCH_COLUMNS):
             group["failed"].append(run.name)
-            lines.append(f"{run.name:>34} {failure or 'figures missing'}")
+            lines.append(f"{run.name:<34} {failure or 'figures missing'}")
             continue
         group["values"].append(values)
         if abs(values["fc_error_pct"]) > args.fc_limit or not args.q_low <= values["q"] <= args.q_high:

@@ -49,7 +49,7 @@ def trim(measure, f=1000.0, q=2.0, start=(1.227e-9, 2.0e-9), off=1e-15, reads=6,
     core = measure(off, off, "core")
     a1_target, a2_target = q_hold(f, core.fc_hz, core.q, q, core.a1, core.a2)
     if not a1_target > core.a1:
-        raise OutOfReach(f"f_core is {core.fc_hz:.5g} Hz with both currents off, so no setting reaches {f:g} Hz")
+        raise OutOfReach(f"f_core is {core.fc_hz:.6g} Hz with both currents off, so no setting reaches {f:g} Hz")
 
     q_held = a2_target > core.a2
     i_f, i_q = start[0], start[1] if q_held else off

@@ -40,6 +40,8 @@ The filter runs on transistors with the drawn and extracted DDTA in all four pos
 
 The project adds rows of its own. fc_passive_crossings holds the centre at the passive crossings (met, as under fc), fc_skew and function_skew hold it at fs_room and sf_hot_low_supply (1022 and 929 Hz, at least 24.9 dB), and thd_v1_shifted repeats THD with v1 moved 50 mV either way (0.70% worst). bulk_error (at most 10 mV) is under 4 mV at every corner but sf_hot_low_supply, where it is 47 mV, and follower_gain (at least 0.97) reaches 0.941 there and 0.95 at the fast and skewed corners: both are not met. startup_bulk holds the slowest DDA bulk to 300 ms and reads 327 ms at ss_cold_r_low_c_high (not met). v1_offset holds the C1 node to 50 mV at 3 sigma and reads 92 mV (not met).
 
+The trim rows hold the part after its trim at test (see Trim below). trim_fc (within 1% of 1 kHz) and trim_q (1.9 to 2.1) judge the trim at the corner itself, drift_fc (within 3%) and drift_q judge a trim at 27 C and 0.60 V run at the corner's temperature and supply, and trim_fc_mismatch and trim_q_mismatch repeat the trim on the 30 fixed seeds at both passive crossings. None is met yet. On the trim and trim_drift runs of 2026-12-24 (signoff sim, extracted ddta) the trimmed centre lies within 0.19% of 1 kHz at six corners, but at ff_hot_r_high_c_low the centre with both currents off is already 1014.7 Hz, and 20 of the 30 samples there cannot be trimmed either (`make trim-mismatch`). The law leaves Q at 2.106 at tt and sf_hot_low_supply and at 2.087 to 2.121 on the cold crossing's samples, just over the row. After a trim at 27 C the centre moves by +4.5% at ff_hot and +7.1% at ff_hot_r_high_c_low, because the shadow TAs' leakage grows with temperature there, and by -2.4% and -2.6% at the cold corners.
+
 The centre is met at the passive crossings by 0.3% at the low end and 0.1% at the top. The capacitors alone take a ratio of 1.27 of the 1.5 that the row allows, the resistors and TA3 move sqrt(1 + A1) by another 10% between the two crossings, and the core TA's g moves 5% from ss_cold to ff_hot (`make fc-factors`), so there is almost nothing left.
 
 ![drawn ddta](doc/ddta_layout.png)
@@ -86,6 +88,19 @@ Each pseudo-resistor takes its gate from a copy of its own source side shifted b
 
 Mismatch moves the centre too (`make mismatch-fc`, 30 samples at tt): fc 981 Hz mean with 49 Hz sigma (859 to 1073 Hz), Q 2.02 with 0.09 sigma. The core TA's current is the difference of two larger currents, so its mirror mismatch counts about ten times.
 
+### Trim
+
+Every die is trimmed once at test, at 27 C and 0.60 V, and the SoC then holds both control currents as PTAT sinks. The trim bench (benches/trim.py) does what the test program does:
+
+1. With both control currents at 1 fA, the centre and Q give f_core and Q_core, and va1/vo and va2/vo at 100 Hz give the stages' own gains A1_core and A2_core, which are not zero at ff_hot.
+2. The Q-hold law gives the A1 and A2 for 1 kHz and Q = 2. Where the stages leak, the law scales their own gains, 1 + A1 = (1 + A1_core)(f / f_core)^2 and 1 + A2 = (1 + A2_core)(Q_core / Q) sqrt((1 + A1) / (1 + A1_core)), which is the plain law when both are zero.
+3. Starting from the fixture's nominal currents, each current is scaled on a straight line through the stage's gain at zero current until both gains lie within 0.1% of the law's, for at most six settings.
+4. ictl_f is corrected once from the centre of that setting, with f^2 - f_core^2 taken as proportional to it. ictl_q keeps the law's value.
+
+A run fails when f_core already lies above 1 kHz, or when the ictl_f pin ends below the 50 mV at which its sink gives out. A dead ictl_q pin is left to the Q rows, because the fixture's sink gives out there as a real one would. The search is in meas/trim.py and the law in meas/law.py.
+
+The bench keeps one ngspice process in pipe mode for a whole trim and sets the currents with alter on two sources that scale the fixture's sink law, because alterparam would need a reset, which parses the models again, for every setting. The drift bench (trim_drift, the same script with --drift) trims on a copy of the corner's header set to 27 C and 0.60 V, then starts a second process at the corner itself with the same two currents. Both processes draw the same mismatch from the run's seed, and each takes rtc for its own temperature from the fixture.
+
 ### Devices
 
 The specification names pfet_01v8 for the bulk-driven devices. We use pfet_01v8_lvt, the low-threshold flavour of the same 1.8 V pMOS, each in its own n-well. With its gate at vss and source and bulk at 0.3 V, a pfet_01v8 of W/L = 10 carries 19 fA at tt, 0.6 fA at ss_cold and 1.2 pA at ff_hot, where the lvt device carries 42 nA, 1.1 nA and 0.86 uA (`make input-device`). A bulk-driven pair on the standard device would need its wells forward-biased by the whole of VDD/2.
@@ -111,6 +126,8 @@ ngspice's raw files are read by meas/raw.py rather than spicelib's RawRead, beca
 | `make tuning-corners` | the tuning bench at ss_cold and ff_hot, and the control pins' voltage at ss, 0 C, 0.57 V |
 | `make ddta-blocks` | the ddta's block benches: TA g over +-150 mV and its output resistance, the x1 follower's THD at 100 mV, the DDA's and TA's offset sigma over 30 seeds, TA g against its bias |
 | `make resistor-tc` | R_S1, R_S2, the C1 series resistor, the ddta's nulling resistor and a vcm divider unit at 0, 27 and 70 C with the coefficient the benches put back, into doc/records/resistor_tc.txt |
+| `make trim-drift` | the drift bench at tt, trimmed at 27 C and run at 0 and 70 C, with the resistors' temperature coefficient and without it, into doc/records/trim_drift.txt |
+| `make trim-mismatch` | the trim bench on the 30 fixed seeds at both passive crossings, sample by sample with the CPU time of each, into doc/records/trim_mismatch.txt |
 | `make offset-low` | the offset bench at the 0.8 kHz setting, 200 samples, with the 95% upper bound on sigma |
 | `make mismatch-fc` | fc and Q over the 30 fixed seeds at tt |
 | `make doc/ddta_layout.png` | the picture of the drawn DDTA |
@@ -139,5 +156,7 @@ Each bench is a plain ngspice deck in benches/ that feeds the IP from {vdd}, dri
 | bulk | DC error of each DDA bulk against the mean of its inputs, and each follower's error at 100 Hz and 1 kHz over its largest input, with the input's DC level at and 50 mV off mid-rail | error_mv, gain_min |
 | follower (ddta configuration) | the extracted DDTA alone as a follower with x3's load and well junctions, opened by a double injection | pm_deg |
 | model | a command (benches/model.py): block benches at the corner write the real-number model's parameters, the model finds its centre in Icarus and in Verilator (which must agree to 0.1%), and the transistor filter's AC gives its own | fc_error_pct, model_fc_hz, transistors_fc_hz, model_q |
+| trim | a command (benches/trim.py): f_core and Q_core with both control currents off, the Q-hold law for 1 kHz and Q = 2, then ictl_f corrected once from the centre | fc_error_pct, fc_hz, q, ictl_f_na, ictl_q_na, and each pin's voltage |
+| trim_drift | the same command with --drift: the trim at 27 C and 0.60 V on the corner's process and passives, then the corner's own temperature and supply on the same pin currents | drift_error_pct, drift_q, and the trim's own figures |
 
 pm_schematic simulates build/schematic/ddta_schematic.spice, a copy of the ddta schematic under another name that `make schematic` writes, so it keeps judging the schematic once the ddta has a layout. The noise, offset and tuning benches instantiate genshade_core with each w_k tied to its fb_k in the deck, which is the same circuit as genshade. They do so because sign-off rewrites a probe two levels down (xdut.xcore.va1) into the flattened name of an extracted cell, so their probes and noise sources must sit one level down.
