@@ -45,7 +45,7 @@ class BenchError(Exception):
 
 def environment():
     values = {}
-    for name in ("HEADER", "NETLIST", "DIR", "CORNER", "TEMP", "VDD"):
+    for name in ("HEADER", "NETLIST", "DIR"):
         value = os.environ.get(f"SIGNOFF_{name}")
         if not value:
             raise BenchError(f"SIGNOFF_{name} is not set; the bench runs under signoff")
@@ -53,11 +53,6 @@ def environment():
     for name in ("header", "netlist"):
         if not Path(values[name]).is_file():
             raise BenchError(f"SIGNOFF_{name.upper()} names no file: {values[name]}")
-    for name in ("temp", "vdd"):
-        try:
-            values[name] = float(values[name])
-        except ValueError:
-            raise BenchError(f"SIGNOFF_{name.upper()} is not a number: {values[name]}") from None
     return values
 
 
@@ -105,6 +100,14 @@ class Spice:
         except FileNotFoundError:
             raise BenchError("ngspice is not on PATH") from None
 
+        try:
+            self.rtc = self.resistor_factor(coefficient)
+            self.command("save v(out) v(xdut.va1) v(xdut.va2) v(xdut.vo) v(ictl_f) v(ictl_q)")
+        except BaseException:
+            self.kill()
+            raise
+
+    def resistor_factor(self, coefficient):
         # the fixture has set rtc for the deck's temperature while loading it
         if not coefficient:
             self.command("alterparam rtc = 1", "reset", "let rtc = 1")
@@ -112,8 +115,7 @@ class Spice:
         values = [match for match in values if match]
         if len(values) != 1:
             raise BenchError(f"ngspice gave no rtc, so the resistors' temperature coefficient is not in place; see {self.log.name}")
-        self.rtc = float(values[0].group(1))
-        self.command("save v(out) v(xdut.va1) v(xdut.va2) v(xdut.vo) v(ictl_f) v(ictl_q)")
+        return float(values[0].group(1))
 
     def command(self, *lines):
         self.marks += 1
