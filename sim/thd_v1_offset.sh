@@ -23,6 +23,7 @@ status=0
 for corner in "$@"; do
   for shift in "$low" "$high"; do
     run="$out/thd/$corner/$shift"
+    mkdir -p "$out/thd/$corner"
     signoff sim "$config" thd --corner "$corner" --at "v1_shift=$shift" --out "$run" > "$run.log" 2>&1 || true
     figure=$(grep -ho '^thd_pct = [-0-9.e+]*' "$run"/spec/thd/*/post.log 2>/dev/null | awk '{ print $3 }')
     if [ -z "$figure" ]; then
