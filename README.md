@@ -38,7 +38,7 @@ The filter runs on transistors with the drawn and extracted DDTA in all four pos
 
 [The datasheet](doc/datasheet.rst) gives the pins, operating conditions, these figures with their runs, typical curves and the control law.
 
-The project adds rows of its own. fc_passive_crossings holds the centre at the passive crossings (met, as under fc), fc_skew and function_skew hold it at fs_room and sf_hot_low_supply (1022 and 929 Hz, at least 24.9 dB), and thd_v1_shifted repeats THD with v1 moved 50 mV either way (0.70% worst). bulk_error (at most 10 mV) is under 4 mV at every corner but sf_hot_low_supply, where it is 47 mV, and follower_gain (at least 0.97) reaches 0.941 there and 0.95 at the fast and skewed corners: both are not met. startup_bulk holds the slowest DDA bulk to 300 ms and reads 327 ms at ss_cold_r_low_c_high (not met). v1_offset holds the C1 node to 50 mV at 3 sigma and reads 92 mV (not met).
+The project adds rows of its own. fc_passive_crossings holds the centre at the passive crossings (met, as under fc), fc_skew and function_skew hold it at fs_room and sf_hot_low_supply (1022 and 929 Hz, at least 24.9 dB), and thd_v1_shifted repeats THD with v1 moved 50 mV either way (0.70% worst). Until v1_offset is met, `make thd-v1-offset` moves v1 by its measured 3-sigma limits instead (-92 and +85 mV, 30 seeds at tt) at every corner: THD is 1.55% at worst (ff_hot, v1 low), under the 2% row but not the 1% stretch (doc/records/thd_v1_offset.txt, commit 67f165d). bulk_error (at most 10 mV) is under 4 mV at every corner but sf_hot_low_supply, where it is 47 mV, and follower_gain (at least 0.97) reaches 0.941 there and 0.95 at the fast and skewed corners: both are not met. startup_bulk holds the slowest DDA bulk to 300 ms and reads 327 ms at ss_cold_r_low_c_high (not met). v1_offset holds the C1 node to 50 mV at 3 sigma and reads 92 mV (not met).
 
 The centre is met at the passive crossings by 0.3% at the low end and 0.1% at the top. The capacitors alone take a ratio of 1.27 of the 1.5 that the row allows, the resistors and TA3 move sqrt(1 + A1) by another 10% between the two crossings, and the core TA's g moves 5% from ss_cold to ff_hot (`make fc-factors`), so there is almost nothing left.
 
@@ -111,6 +111,7 @@ ngspice's raw files are read by meas/raw.py rather than spicelib's RawRead, beca
 | `make tuning-corners` | the tuning bench at ss_cold and ff_hot, and the control pins' voltage at ss, 0 C, 0.57 V |
 | `make ddta-blocks` | the ddta's block benches: TA g over +-150 mV and its output resistance, the x1 follower's THD at 100 mV, the DDA's and TA's offset sigma over 30 seeds, TA g against its bias |
 | `make resistor-tc` | R_S1, R_S2, the C1 series resistor, the ddta's nulling resistor and a vcm divider unit at 0, 27 and 70 C with the coefficient the benches put back, into doc/records/resistor_tc.txt |
+| `make thd-v1-offset` | THD at every corner with v1 moved by its 3-sigma limits from the offset bench's 30 seeds, into doc/records/thd_v1_offset.txt |
 | `make offset-low` | the offset bench at the 0.8 kHz setting, 200 samples, with the 95% upper bound on sigma |
 | `make mismatch-fc` | fc and Q over the 30 fixed seeds at tt |
 | `make doc/ddta_layout.png` | the picture of the drawn DDTA |
