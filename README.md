@@ -38,7 +38,7 @@ The filter runs on transistors with the drawn and extracted DDTA in all four pos
 
 [The datasheet](doc/datasheet.rst) gives the pins, operating conditions, these figures with their runs, typical curves and the control law.
 
-The project adds rows of its own. fc_passive_crossings holds the centre at the passive crossings (met, as under fc), fc_skew and function_skew hold it at fs_room and sf_hot_low_supply (1022 and 929 Hz, at least 24.9 dB), and thd_v1_shifted repeats THD with v1 moved 50 mV either way (0.70% worst). bulk_error (at most 10 mV) is under 4 mV at every corner but sf_hot_low_supply, where it is 47 mV, and follower_gain (at least 0.97) reaches 0.941 there and 0.95 at the fast and skewed corners: both are not met. startup_bulk holds the slowest DDA bulk to 300 ms and reads 327 ms at ss_cold_r_low_c_high (not met). v1_offset holds the C1 node to 50 mV at 3 sigma and reads 92 mV (not met).
+The project adds rows of its own. fc_passive_crossings holds the centre at the passive crossings (met, as under fc), fc_skew and function_skew hold it at fs_room and sf_hot_low_supply (1022 and 929 Hz, at least 24.9 dB), and thd_v1_shifted repeats THD with v1 moved 50 mV either way (0.70% worst). Until v1_offset is met, `make thd-v1-offset` moves v1 by its measured 3-sigma limits instead (-92 and +85 mV, 30 seeds at tt) at every corner: THD is 1.55% at worst (ff_hot, v1 low), under the 2% row but not the 1% stretch (doc/records/thd_v1_offset.txt, commit 67f165d). bulk_error (at most 10 mV) is under 4 mV at every corner but sf_hot_low_supply, where it is 47 mV, and follower_gain (at least 0.97) reaches 0.941 there and 0.95 at the fast and skewed corners: both are not met. startup_bulk holds the slowest DDA bulk to 300 ms and reads 327 ms at ss_cold_r_low_c_high (not met). v1_offset holds the C1 node to 50 mV at 3 sigma and reads 92 mV (not met).
 
 The trim rows hold the part after its trim at test (see Trim below). trim_fc (within 1% of 1 kHz) and trim_q (1.9 to 2.1) judge the trim at the corner itself, drift_fc (within 3%) and drift_q judge a trim at 27 C and 0.60 V run at the corner's temperature and supply, and trim_fc_mismatch and trim_q_mismatch repeat the trim on the 30 fixed seeds at both passive crossings. None is met yet. On the trim and trim_drift runs of 2026-12-24 (signoff sim, extracted ddta) the trimmed centre lies within 0.19% of 1 kHz at six corners, but at ff_hot_r_high_c_low the centre with both currents off is already 1014.7 Hz, and 20 of the 30 samples there cannot be trimmed either (`make trim-mismatch`). The law leaves Q at 2.106 at tt and sf_hot_low_supply and at 2.087 to 2.121 on the cold crossing's samples, just over the row. After a trim at 27 C the centre moves by +4.5% at ff_hot and +7.1% at ff_hot_r_high_c_low, because the shadow TAs' leakage grows with temperature there, and by -2.4% and -2.6% at the cold corners.
 
@@ -126,6 +126,7 @@ ngspice's raw files are read by meas/raw.py rather than spicelib's RawRead, beca
 | `make tuning-corners` | the tuning bench at ss_cold and ff_hot, and the control pins' voltage at ss, 0 C, 0.57 V |
 | `make ddta-blocks` | the ddta's block benches: TA g over +-150 mV and its output resistance, the x1 follower's THD at 100 mV, the DDA's and TA's offset sigma over 30 seeds, TA g against its bias |
 | `make resistor-tc` | R_S1, R_S2, the C1 series resistor, the ddta's nulling resistor and a vcm divider unit at 0, 27 and 70 C with the coefficient the benches put back, into doc/records/resistor_tc.txt |
+| `make thd-v1-offset` | THD at every corner with v1 moved by its 3-sigma limits from the offset bench's 30 seeds, into doc/records/thd_v1_offset.txt |
 | `make trim-drift` | the drift bench at tt, trimmed at 27 C and run at 0 and 70 C, with the resistors' temperature coefficient and without it, into doc/records/trim_drift.txt |
 | `make trim-mismatch` | the trim bench on the 30 fixed seeds at both passive crossings, sample by sample with the CPU time of each, into doc/records/trim_mismatch.txt |
 | `make offset-low` | the offset bench at the 0.8 kHz setting, 200 samples, with the 95% upper bound on sigma |
