@@ -101,6 +101,8 @@ A run fails when f_core already lies above 1 kHz, or when the ictl_f pin ends be
 
 The bench keeps one ngspice process in pipe mode for a whole trim and sets the currents with alter on two sources that scale the fixture's sink law, because alterparam would need a reset, which parses the models again, for every setting. The drift bench (trim_drift, the same script with --drift) trims on a copy of the corner's header set to 27 C and 0.60 V, then starts a second process at the corner itself with the same two currents. Both processes draw the same mismatch from the run's seed, and each takes rtc for its own temperature from the fixture.
 
+The coefficient matters to the drift. Trimmed at 27 C on tt, the centre reads +1.04% at 0 C and +0.20% at 70 C with it, and -0.41% and +2.53% without it, and Q reads 2.099 and 2.133 with it against 2.124 and 2.096 without (`make trim-drift`, doc/records/trim_drift.txt). At 70 C the coefficient takes 2.3% off the centre and adds 1.8% to Q.
+
 ### Devices
 
 The specification names pfet_01v8 for the bulk-driven devices. We use pfet_01v8_lvt, the low-threshold flavour of the same 1.8 V pMOS, each in its own n-well. With its gate at vss and source and bulk at 0.3 V, a pfet_01v8 of W/L = 10 carries 19 fA at tt, 0.6 fA at ss_cold and 1.2 pA at ff_hot, where the lvt device carries 42 nA, 1.1 nA and 0.86 uA (`make input-device`). A bulk-driven pair on the standard device would need its wells forward-biased by the whole of VDD/2.
