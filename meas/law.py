@@ -82,6 +82,21 @@ def correct_centre(current, f, f_measured, f_core):
     return current * (f**2 - f_core**2) / (f_measured**2 - f_core**2)
 
 
+def correct_q(current, q, q_measured, a2, a2_core=0.0):
+    """ictl_q corrected once from the Q it gave, so that Q moves to q.
+
+    Q goes as 1 / (1 + A2) at a fixed centre, so the damping stage is asked for
+    1 + A2 = (1 + a2) q_measured / q, with A2 in proportion to the current on top of a2_core,
+    the stage's gain with its current off. A Q that needs less damping than the core gives is
+    out of reach, and the current returned is zero with the flag set.
+    """
+    for name, value in (("current", current), ("Q", q), ("measured Q", q_measured)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} must be positive, not {value:g}")
+    target = (1 + a2) * q_measured / q - 1
+    return scale_current(current, target, a2, a2_core)
+
+
 def control_current(a, g, r_s, r_o, ictl_ref):
     """Control current that gives the stage gain a, and whether it was held at zero.
 

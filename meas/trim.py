@@ -1,10 +1,10 @@
-"""The trim at test: control currents from the Q-hold law, then one correction of ictl_f from the centre."""
+"""The trim at test: control currents from the Q-hold law, then one correction of each from the centre and Q."""
 
 import math
 from dataclasses import dataclass
 
 from .errors import MeasureError
-from .law import correct_centre, q_hold, scale_current
+from .law import correct_centre, correct_q, q_hold, scale_current
 
 
 class OutOfReach(MeasureError):
@@ -37,8 +37,9 @@ def trim(measure, f=1000.0, q=2.0, start=(1.227e-9, 2.0e-9), off=1e-15, reads=6,
 
     The core is read with both currents at off. The law's A1 and A2 are then approached from
     start by scaling each current about the core's gain, for at most reads settings, until
-    both 1 + A lie within tolerance. The centre of that setting corrects ictl_f once. Where
-    the law asks A2 for less than the core gives, ictl_q stays off and Q is left as it comes.
+    both 1 + A lie within tolerance. The centre and Q of that setting correct ictl_f and ictl_q
+    once. Where the law, or the correction, asks A2 for less than the core gives, ictl_q stays
+    off and Q is left as it comes.
     """
     if not (isinstance(reads, int) and reads >= 1):
         raise MeasureError(f"reads must be a count of at least 1, not {reads!r}")
@@ -64,6 +65,11 @@ def trim(measure, f=1000.0, q=2.0, start=(1.227e-9, 2.0e-9), off=1e-15, reads=6,
             i_q = scale_current(i_q, a2_target, law.a2, core.a2)[0]
 
     i_f = correct_centre(i_f, f, law.fc_hz, core.fc_hz)
+    if q_held:
+        # the centre's correction moves Q with sqrt(1 + A1), that is with the centre itself
+        i_q, below = correct_q(i_q, q, law.q * f / law.fc_hz, law.a2, core.a2)
+        q_held = not below
+        i_q = i_q if q_held else off
     final = measure(i_f, i_q, "trimmed")
     return Trim(core=core, law=law, final=final, reads=read, ictl_f=i_f, ictl_q=i_q, q_held=q_held)
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from meas.errors import MeasureError
-from meas.law import control_current, correct_centre, q_hold, scale_current, stage_gain
+from meas.law import control_current, correct_centre, correct_q, q_hold, scale_current, stage_gain
 
 
 def test_q_hold_at_twice_f_core():
@@ -149,3 +149,24 @@ def test_correct_centre_moves_the_right_way():
 def test_correct_centre_bad_input(arguments, message):
     with pytest.raises(MeasureError, match=message):
         correct_centre(*arguments)
+
+
+def test_correct_q_known_answer():
+    # Q read 2.1 at 1 + A2 = 1.4 asks for 1 + A2 = 1.47, so the current grows by 0.47 / 0.4
+    current, below = correct_q(2e-9, 2.0, 2.1, 0.4)
+    assert not below
+    assert current == pytest.approx(2e-9 * 0.47 / 0.4, rel=1e-9)
+    # a low Q asks for less current, and the core's own gain is taken off first
+    assert correct_q(2e-9, 2.0, 1.9, 0.4)[0] < 2e-9
+    assert correct_q(2e-9, 2.0, 2.1, 0.4, a2_core=0.1)[0] == pytest.approx(2e-9 * (1.47 - 1.1) / 0.3, rel=1e-9)
+
+
+def test_correct_q_below_the_core_is_out_of_reach():
+    assert correct_q(2e-9, 2.0, 1.0, 0.4, a2_core=0.1) == (0.0, True)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 2.0, 2.1, 0.4), (2e-9, 2.0, math.nan, 0.4), (2e-9, -2.0, 2.1, 0.4), (2e-9, 2.0, 2.1, math.inf)])
+def test_correct_q_bad_inputs(arguments):
+    with pytest.raises(MeasureError):
+        correct_q(*arguments)
+

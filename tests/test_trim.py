@@ -58,10 +58,26 @@ def test_trim_correction_removes_a_centre_error():
     assert low.ictl_f > result.ictl_f
 
 
-def test_trim_keeps_the_q_that_the_law_leaves():
-    # the correction is on ictl_f alone, so a Q error of the law stays in the result
-    result = trim(Filter(q_factor=1.05))
-    assert result.final.q == pytest.approx(2.1, rel=2e-3)
+def test_trim_correction_removes_a_q_error():
+    # the law lands Q 5% high or low, and the one correction of ictl_q brings it to 2
+    high = trim(Filter(q_factor=1.05))
+    assert high.law.q == pytest.approx(2.1, rel=2e-3)
+    assert high.final.q == pytest.approx(2.0, rel=1e-3)
+    low = trim(Filter(q_factor=0.95))
+    assert low.final.q == pytest.approx(2.0, rel=1e-3)
+    assert high.ictl_q > trim(Filter()).ictl_q > low.ictl_q
+    assert high.final.fc_hz == pytest.approx(1000.0, rel=1e-4)
+    # with the centre corrected at the same time, the Q that the new centre will give is corrected
+    both = trim(Filter(fc_factor=1.015, q_factor=1.05))
+    assert both.final.fc_hz == pytest.approx(1000.0, rel=2e-3)
+    assert both.final.q == pytest.approx(2.0, rel=1e-3)
+
+
+def test_trim_q_correction_below_the_core_leaves_ictl_q_off():
+    # Q so low after the law that it would need less damping than the core gives
+    result = trim(Filter(q_factor=0.5))
+    assert not result.q_held
+    assert result.ictl_q == 1e-15
 
 
 def test_trim_reads_at_most_the_count():
