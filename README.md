@@ -95,7 +95,7 @@ Every die is trimmed once at test, at 27 C and 0.60 V, and the SoC then holds bo
 1. With both control currents at 1 fA, the centre and Q give f_core and Q_core, and va1/vo and va2/vo at 100 Hz give the stages' own gains A1_core and A2_core, which are not zero at ff_hot.
 2. The Q-hold law gives the A1 and A2 for 1 kHz and Q = 2. Where the stages leak, the law scales their own gains, 1 + A1 = (1 + A1_core)(f / f_core)^2 and 1 + A2 = (1 + A2_core)(Q_core / Q) sqrt((1 + A1) / (1 + A1_core)), which is the plain law when both are zero.
 3. Starting from the fixture's nominal currents, each current is scaled on a straight line through the stage's gain at zero current until both gains lie within 0.1% of the law's, for at most six settings.
-4. ictl_f is corrected once from the centre of that setting, with f^2 - f_core^2 taken as proportional to it. ictl_q keeps the law's value.
+4. ictl_f is corrected once from the centre of that setting, with f^2 - f_core^2 taken as proportional to it, and ictl_q once from its Q, with 1 + A2 scaled by the Q that the corrected centre will give over 2. The law alone lands Q about 6% high on transistors (2.131 at 1012 Hz at tt), and the correction brings it to 1.998 (trim bench at tt, extracted ddta, commit 4622604).
 
 A run fails when f_core already lies above 1 kHz, or when the ictl_f pin ends below the 50 mV at which its sink gives out. A dead ictl_q pin is left to the Q rows, because the fixture's sink gives out there as a real one would. The search is in meas/trim.py and the law in meas/law.py.
 
@@ -159,7 +159,7 @@ Each bench is a plain ngspice deck in benches/ that feeds the IP from {vdd}, dri
 | bulk | DC error of each DDA bulk against the mean of its inputs, and each follower's error at 100 Hz and 1 kHz over its largest input, with the input's DC level at and 50 mV off mid-rail | error_mv, gain_min |
 | follower (ddta configuration) | the extracted DDTA alone as a follower with x3's load and well junctions, opened by a double injection | pm_deg |
 | model | a command (benches/model.py): block benches at the corner write the real-number model's parameters, the model finds its centre in Icarus and in Verilator (which must agree to 0.1%), and the transistor filter's AC gives its own | fc_error_pct, model_fc_hz, transistors_fc_hz, model_q |
-| trim | a command (benches/trim.py): f_core and Q_core with both control currents off, the Q-hold law for 1 kHz and Q = 2, then ictl_f corrected once from the centre | fc_error_pct, fc_hz, q, ictl_f_na, ictl_q_na, and each pin's voltage |
+| trim | a command (benches/trim.py): f_core and Q_core with both control currents off, the Q-hold law for 1 kHz and Q = 2, then ictl_f corrected once from the centre and ictl_q from Q | fc_error_pct, fc_hz, q, ictl_f_na, ictl_q_na, and each pin's voltage |
 | trim_drift | the same command with --drift: the trim at 27 C and 0.60 V on the corner's process and passives, then the corner's own temperature and supply on the same pin currents | drift_error_pct, drift_q, and the trim's own figures |
 
 pm_schematic simulates build/schematic/ddta_schematic.spice, a copy of the ddta schematic under another name that `make schematic` writes, so it keeps judging the schematic once the ddta has a layout. The noise, offset and tuning benches instantiate genshade_core with each w_k tied to its fb_k in the deck, which is the same circuit as genshade. They do so because sign-off rewrites a probe two levels down (xdut.xcore.va1) into the flattened name of an extracted cell, so their probes and noise sources must sit one level down.
