@@ -8,7 +8,7 @@ TYPICAL_BENCHES := fc tone thd noise power
 ICTL_F_800 := 0.093n
 ICTL_Q_800 := 0.485n
 
-.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors tuning-corners ddta-blocks clean
+.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc mismatch-split crossings fc-factors tuning-corners ddta-blocks clean
 
 all: schematic layout
 
@@ -99,6 +99,12 @@ mismatch-fc: schematic
 	@for figure in fc_hz q; do \
 	  $(PYTHON) -m meas spread --figure $$figure build/review/mismatch_fc/spec/fc/tt_sample_*/post.log || exit 1; \
 	done
+
+# The same spread with the kit's mismatch on in one group of devices at a time (schematic, 30 seeds at
+# tt, two simulations at once, about 20 minutes); each group's share of sigma/mean of fc and Q
+mismatch-split: schematic
+	rm -rf build/review/mismatch_split
+	$(PYTHON) sim/mismatch_split.py build/review/mismatch_split
 
 crossings: schematic
 	sim/crossings.sh build/crossings
