@@ -153,3 +153,140 @@ The first whole filter on transistors was reviewed by reading its netlists, benc
      - Cc 0.3 pF with a 1.6 MOhm nulling resistor.
      - Rows pm, pm_schematic and follower_pm; ``make crossings``.
      - 60.3 deg on the schematic, 63.4 deg extracted, 59.1 deg at the worst crossing (schematic).
+
+Mismatch of the centre and Q
+----------------------------
+
+The centre goes as sqrt(g1 g2 (1 + A1) / (C1 C2)) and Q as sqrt(g1 C2 (1 + A1) / (g2 C1)) / (1 + A2). An error common to g1 and g2 therefore moves the centre alone, an error of one core TA moves the centre and Q by half its size each, and the shadow gains add a sixth of A1's error to both and a quarter of A2's to Q. The rows fc_mismatch and q_mismatch hold sigma/mean over the 30 seeds at tt to 1.5% and 2% (judged as the ratios 0.015 and 0.02).
+
+The kit draws one threshold offset for each MOS, with sigma A / sqrt(W L), where A is 5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt (the matching constants of the kit's models_global.spice). Nothing else is drawn for these devices. Every current that sets a g runs in weak inversion, where an offset dV moves the current by dV / (n Ut), about 3% per mV at 27 C. A self-cascode unit takes about 8/9 of its lower device's offset and 1/9 of its upper device's.
+
+``make mismatch-split`` reruns the fc deck on the schematic with the kit's mismatch on in one group of devices at a time and every random draw in place, so the groups' shares add roughly in squares to the whole (4.65% against 5.05% before this change). The table gives each group's sigma/mean in % over the 30 seeds at tt, before and after the bias change below. The ddta was not changed, so its groups have one figure. The whole filter on the extracted ddta (``make mismatch-fc``) went from 5.04% to 4.33% for the centre and from 4.64% to 4.78% for Q.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 10 9 9 9 9
+
+   * - group
+     - devices (lower device of a unit)
+     - sigma Vt, mV
+     - fc before
+     - Q before
+     - fc after
+     - Q after
+   * - whole filter (schematic)
+     -
+     -
+     - 4.65
+     - 4.65
+     - 4.13
+     - 4.65
+   * - ibias diode
+     - 10 units, 16/8, now 32/16
+     - 0.96, now 0.48
+     - 0.62
+     - 0.17
+     - 0.32
+     - 0.24
+   * - copy into the TA reference
+     - 1 unit, now 4 units of 32/16
+     - 0.96, now 0.48
+     - 1.45
+     - 0.16
+     - 0.44
+     - 0.24
+   * - TA reference diode (nfet)
+     - 2 units, now 8 units of 8/16
+     - 0.48
+     - 0.68
+     - 0.16
+     - 0.44
+     - 0.24
+   * - core TA sinks
+     - 89.4/16
+     - 0.14
+     - 0.27
+     - 0.31
+     - 0.27
+     - 0.31
+   * - shunts
+     - 112/8
+     - 0.36
+     - 0.48
+     - 0.41
+     - 0.41
+     - 0.58
+   * - shunt well bias
+     - diode 8/4, now 16 of them; its sink 1.6/16, now 16; the follower's source 1.6/8, now two of 1.6/16
+     - 1.92, 1.08, 3.04 each
+     - 1.23, 0.80, 1.27
+     - 0.16 each
+     - 0.73
+     - 0.24
+   * - TA nfet mirror units, x1 and x2
+     - 8/1 over 2/2, 16 units a TA
+     - 2.73
+     - 3.92
+     - 3.58
+     - 3.91
+     - 3.64
+   * - of which the 8/1 upper devices
+     -
+     - 1.93
+     -
+     -
+     - 0.34
+     - 0.45
+   * - TA pfet mirror units, x1 and x2
+     - 16/0.5 over 8/4, 7 units a TA
+     - 1.92
+     - 0.80
+     - 0.93
+     - 0.75
+     - 0.89
+   * - TA pair and degeneration, x1 and x2
+     - 32/2, 12/2 and 20/2
+     - 1.36
+     - 0.89
+     - 0.73
+     -
+     -
+   * - TA reference and tails, x1 and x2
+     - 32/8 and 128/8
+     - 0.68
+     - 0.42
+     - 0.42
+     -
+     -
+   * - every TA device of x3 and x4
+     -
+     -
+     - 0.96
+     - 1.78
+     -
+     -
+   * - DDAs
+     -
+     -
+     - 0.15
+     - 0.50
+     -
+     -
+   * - DDA bias in the bias block
+     -
+     -
+     - 0.29
+     - 0.20
+     -
+     -
+   * - capacitors and resistors alone
+     -
+     -
+     - 0.08
+     - 0.16
+     -
+     -
+
+The bias had 2.86% of the centre and 0.62% of Q, nearly all of it common to TA1 and TA2, and now has 1.30% and 0.60%. The first review read each core TA's 4.8 nA as the difference of a 49 nA sink and a 44 nA shunt, with both errors multiplied ten times. The shunt and the ddta's TA reference are diodes on one node, though, so they divide the sink in a fixed ratio: the sink's 0.4% error reaches ib_ta as 0.43%, and the shunt's 0.36 mV reaches it as 0.6 to 0.7%. The shunt split stays, with its temperature compensation. The common chain got four times the area in every ibias unit, four copy units in place of one and eight TA reference units in place of two. The well bias reaches both TAs through vshunt, where 10 mV moves ib_ta by about 9% by estimate, and its three small devices gave 1.2, 0.8 and 1.3% of the centre. It now has repeated copies of its old devices, which keep vshunt's drift over the corners. Larger or stacked well-bias devices moved the compensation (doc/failures.rst). The core g moves -3.7 / +0.75% over the corners (``make fc-factors``, schematic) against -3.7 / +1.0% before.
+
+The spread that is left comes from the TA's nfet mirror units, 3.9% of the centre and 3.6% of Q. Each lower device of 2/2 has 2.73 mV, about 7% of its 5 nA, and the partial positive feedback makes g about 0.8 times as sensitive as one unit. Meeting both rows needs about 0.7% from these units, about 30 times their area. In weak inversion that area is 30 times the capacitance on the mirror nodes at the same current, and the schematic showed the cost (TA1 alone at tt, then the filter): at 4/4 the TA's g fell from 185 to 151 nS and its bandwidth from 60 to 42 kHz, and at 8/8 (with pfet units of 12/6) the centre fell from 988 to 680 Hz and Q rose from 1.94 to 2.37. The mirror units were therefore left as they are. A fix has to raise the current through the mirror units without raising g, for example a tail current several times larger with the triode degeneration set to hold g, so that larger units keep today's bandwidth. That touches the TA's tails, reference and degeneration, and is not done. fc_mismatch and q_mismatch stand in signoff/pending.

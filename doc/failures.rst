@@ -86,3 +86,15 @@ At ss_cold and ss_cold_r_low_c_high x3 follows vo with a gain of 1.0069 at 100 H
 The model's Q was 12% low
 -------------------------
 The first model gave Q 1.74 against 1.99 on transistors at tt, with the centre 0.85% low. Each TA's transconductance has an imaginary part of about -3.5 nA per volt at 1 kHz (0.56 pF, independent of bias), a lag of 1.1 degrees for TA1 and TA2 and 3.8 degrees for TA3, which the static curve left out. The model now subtracts that capacitance times the rate of the TA's input, and reads 974.5 Hz and Q 1.93 at tt. Q stays 2.4 to 3.6% under the transistors' at every corner, and the cause has not been traced. The DDA inputs' conductance (0.08 to 0.3 nS at 1 kHz), which the model leaves out, moves Q by -0.4% in a linear solve, the wrong way.
+
+The centre's spread did not come from the shunt split
+-----------------------------------------------------
+The review of the first whole circuits put the centre's 4.6% spread (sigma/mean over the 30 seeds at tt) on the core TA bias, reading each TA's 4.8 nA as the difference of a 49 nA sink and a 44 nA shunt. The shunt and the ddta's TA reference are two diodes on one node, though, so they divide the sink in a fixed ratio and each passes its mismatch on in proportion. ``make mismatch-split`` (mismatch in one group of devices at a time, schematic) gave the sink 0.27% of the centre and the shunt devices 0.48%, while the TA's nfet mirror units gave 3.9% and the bias chain and the shunt's well bias 2.6% together, both common to TA1 and TA2. The bias fix went to the common chain and the well bias, and the shunt split stays.
+
+Larger bias devices moved the temperature compensation
+------------------------------------------------------
+The first larger well bias stacked the well diode as four devices in series with the W/L of the old one. vshunt rose by 20 mV at tt and by less at ff_hot, because a stack loses the single device's DIBL, and the core TA current fell to 3.5 nA. A shunt stacked the same way left its lower device without most of its body factor and let the core g rise 8% at ff_hot. A wider well-diode sink and a stacked source changed how their currents drift over the corners and left the centre at 799.5 Hz at ss_cold_r_low_c_high (extracted), and a follower at twice the current left the core g 2% low at ff_hot, because the shunt wells' junction current at 70 C, which adds to the follower's, then counts for half as much. The shunt is one device again, and the well diode, its sinks and the follower's sources are repeated copies of the old single devices, which keeps vshunt within 2 mV of the old figures at tt, ss_cold and ff_hot.
+
+Larger TA mirror units slowed the TA
+------------------------------------
+The TA's nfet mirror units (an 8/1 device over a 2/2 device) set most of the spread, so we tried larger lower devices at the same W/L on the schematic at tt. At 4/4 the TA's g fell from 185 to 151 nS and its bandwidth from 60 to 42 kHz, and at 8/8 with pfet units of 12/6 the filter's centre fell from 988 to 680 Hz and Q rose from 1.94 to 2.37. The units run in weak inversion, where the area that halves their mismatch doubles the capacitance of the mirror nodes, so the sizes were left as they are (see the design review, mismatch of the centre and Q).

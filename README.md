@@ -38,7 +38,7 @@ The filter runs on transistors with the drawn and extracted DDTA in all four pos
 
 [The datasheet](doc/datasheet.rst) gives the pins, operating conditions, these figures with their runs, typical curves and the control law.
 
-The project adds rows of its own. fc_passive_crossings holds the centre at the passive crossings (met, as under fc), fc_skew and function_skew hold it at fs_room and sf_hot_low_supply (1022 and 929 Hz, at least 24.9 dB), and thd_v1_shifted repeats THD with v1 moved 50 mV either way (0.70% worst). bulk_error (at most 10 mV) is under 4 mV at every corner but sf_hot_low_supply, where it is 47 mV, and follower_gain (at least 0.97) reaches 0.941 there and 0.95 at the fast and skewed corners: both are not met. startup_bulk holds the slowest DDA bulk to 300 ms and reads 327 ms at ss_cold_r_low_c_high (not met). v1_offset holds the C1 node to 50 mV at 3 sigma and reads 92 mV (not met).
+The project adds rows of its own. fc_passive_crossings holds the centre at the passive crossings (met, as under fc), fc_skew and function_skew hold it at fs_room and sf_hot_low_supply (1022 and 929 Hz, at least 24.9 dB), and thd_v1_shifted repeats THD with v1 moved 50 mV either way (0.70% worst). bulk_error (at most 10 mV) is under 4 mV at every corner but sf_hot_low_supply, where it is 47 mV, and follower_gain (at least 0.97) reaches 0.941 there and 0.95 at the fast and skewed corners: both are not met. startup_bulk holds the slowest DDA bulk to 300 ms and reads 327 ms at ss_cold_r_low_c_high (not met). v1_offset holds the C1 node to 50 mV at 3 sigma and reads 92 mV (not met). fc_mismatch and q_mismatch hold sigma/mean of the centre and Q over the 30 seeds at tt to 1.5% and 2%, and read 4.33% and 4.78% (not met).
 
 The centre is met at the passive crossings by 0.3% at the low end and 0.1% at the top. The capacitors alone take a ratio of 1.27 of the 1.5 that the row allows, the resistors and TA3 move sqrt(1 + A1) by another 10% between the two crossings, and the core TA's g moves 5% from ss_cold to ff_hot (`make fc-factors`), so there is almost nothing left.
 
@@ -80,11 +80,11 @@ The Q-hold law is 1 + A2 = (Q_core / Q) sqrt(1 + A1), with 1 + A1 = (f / f_core)
 
 The range of retuning depends on the corner (`make tuning-corners`): 781 to 1779 Hz at ss_cold, and 995 to 1577 Hz at ff_hot, where f_core lies above 0.8 kHz. At ff_hot the shadow TAs keep a g with their control currents near zero: an operating point with both pins sinking 1 fA read A1 = 0.22 and A2 = 0.11 there, with both pins within 0.04 mV of vdd, so the lvt bias devices of TA3 and TA4 leak (which device has not been traced). The tuning bench takes the centre with both currents off as f_core and asks for A1 on top of it, so its top setting at ff_hot stops at 1577 Hz with 5.8 nA of ictl_f, where ss_cold uses 17.5 nA. The short top is therefore a limit of the sweep at that corner, and a sweep to higher currents at ff_hot has not been run. At ss, 0 C, 0.57 V a control pin sits 108 mV above vss at 20 nA and 89 mV at 30 nA.
 
-Each core TA's current is the small remainder of a 49 nA sink shared with a shunt pfet whose well sits a PTAT voltage below vdd, which cancels the temperature drift of the bulk-driven pair's g per unit of current. The core g then moves -3.7 / +1.0% over the corners. Every copy of ibias that sets a g is a self-cascode unit at its diode's drain voltage.
+Each core TA's reference shares a 49 nA sink with a shunt pfet whose well sits a PTAT voltage (vshunt, about 0.17 V at 27 C) below vdd. The two are diodes on one node, so they split the sink in a fixed ratio, about 4.8 nA to the TA at 27 C, and the shunt's share grows with the same body factor that raises the bulk-driven pair's g per unit of current. The core g then moves -3.7 / +0.75% over the corners (`make fc-factors`, schematic). Every copy of ibias that sets a g is a self-cascode unit at its diode's drain voltage. Both core TAs hang on one chain (the ibias diode, a copy of four units and the TA reference diode) and on vshunt, so an error there moves the centre alone. That chain's units have 512 um2 each, and vshunt comes from 16 well diodes and their sinks and two follower sources, all repeated copies of single devices, because larger or stacked devices changed the compensation over the corners.
 
 Each pseudo-resistor takes its gate from a copy of its own source side shifted by a replica diode at about 0.2 pA, so its resistance stays at tens of GOhm over the corners. The DDA pair's gates sit on a lift node that raises the sources where the nfets are fast, which keeps the pair out of triode at fs. The class-A device and the DDA load share one length, so their ratio holds across skew.
 
-Mismatch moves the centre too (`make mismatch-fc`, 30 samples at tt): fc 981 Hz mean with 49 Hz sigma (859 to 1073 Hz), Q 2.02 with 0.09 sigma. The core TA's current is the difference of two larger currents, so its mirror mismatch counts about ten times.
+Mismatch moves the centre too. `make mismatch-fc` (30 samples at tt on the extracted ddta, the run that rows fc_mismatch and q_mismatch judge) gives fc 980.5 Hz mean with 42.4 Hz sigma (4.33%, 905 to 1063 Hz) and Q 2.014 with 0.096 sigma (4.78%), against 1.5% and 2%, so both rows are pending. `make mismatch-split` turns the kit's mismatch on in one group of devices at a time on the schematic. The TA's nfet mirror units (2/2 lower devices) give 3.9% of the centre and 3.6% of Q, the bias 1.3% and 0.6% (2.9% and 0.6% before its change), the pfet mirror units 0.75% and 0.89%, and the shadow TAs 1.0% and 1.8%. Larger mirror units slow the TA in proportion, so the mirror is left as it is; doc/design_review.rst (mismatch of the centre and Q) has the arithmetic.
 
 ### Devices
 
@@ -112,6 +112,7 @@ ngspice's raw files are read by meas/raw.py rather than spicelib's RawRead, beca
 | `make ddta-blocks` | the ddta's block benches: TA g over +-150 mV and its output resistance, the x1 follower's THD at 100 mV, the DDA's and TA's offset sigma over 30 seeds, TA g against its bias |
 | `make offset-low` | the offset bench at the 0.8 kHz setting, 200 samples, with the 95% upper bound on sigma |
 | `make mismatch-fc` | fc and Q over the 30 fixed seeds at tt |
+| `make mismatch-split` | the same spread on the schematic with mismatch in one group of devices at a time, each group's share of fc and Q (about 20 minutes) |
 | `make doc/ddta_layout.png` | the picture of the drawn DDTA |
 | `make model-params` | the model bench at the seven corners, one at a time, leaving each model.params in build/records/model (needs `make schematic layout model`) |
 | `make model-tuning` | on the parameters of `make model-params`, the model's centre and Q along the Q-hold law from 0.5 to 2 kHz at tt, ss_cold and ff_hot, into doc/records/model_tuning.txt and doc/model_tuning.png |
