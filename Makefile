@@ -101,7 +101,7 @@ mismatch-fc: schematic
 	done
 
 # The same spread with the kit's mismatch on in one group of devices at a time (schematic, 30 seeds at
-# tt, two simulations at once, about 20 minutes); each group's share of sigma/mean of fc and Q
+# tt, two simulations at once, about 30 minutes); each group's share of sigma/mean of fc and Q
 mismatch-split: schematic
 	rm -rf build/review/mismatch_split
 	$(PYTHON) sim/mismatch_split.py build/review/mismatch_split

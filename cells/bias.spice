@@ -107,7 +107,7 @@ xshunt2 ib_ta2 ib_ta2 vdd vshunt sky130_fd_pr__pfet_01v8_lvt w=112 l=8 ad=32.48 
 * Shunt well bias, vshunt = vdd - n Ut ln(ratio), about 0.17 V at 27 C. The follower runs at a
 * density about 90 times below the well diode's; its own well sits on its source. The forward
 * junction current of the shunt wells (tens of pA at 70 C) adds to its 1.7 nA, and the compensation
-* at 70 C counts on that share, so a follower at twice the current left the core g 2% low at ff_hot.
+* at 70 C counts on that share, so a follower at twice the current left ib_ta 2% low at ff_hot.
 * An error in vshunt moves both core TAs together, so the diode, its sinks and the follower's
 * sources are repeated units. The sinks and sources stay narrow single devices, because wider
 * or stacked ones change the currents' drift over the corners and with it the compensation.

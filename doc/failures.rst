@@ -93,7 +93,7 @@ The review of the first whole circuits put the centre's 4.6% spread (sigma/mean 
 
 Larger bias devices moved the temperature compensation
 ------------------------------------------------------
-The first larger well bias stacked the well diode as four devices in series with the W/L of the old one. vshunt rose by 20 mV at tt and by less at ff_hot, because a stack loses the single device's DIBL, and the core TA current fell to 3.5 nA. A shunt stacked the same way left its lower device without most of its body factor and let the core g rise 8% at ff_hot. A wider well-diode sink and a stacked source changed how their currents drift over the corners and left the centre at 799.5 Hz at ss_cold_r_low_c_high (extracted), and a follower at twice the current left the core g 2% low at ff_hot, because the shunt wells' junction current at 70 C, which adds to the follower's, then counts for half as much. The shunt is one device again, and the well diode, its sinks and the follower's sources are repeated copies of the old single devices, which keeps vshunt within 2 mV of the old figures at tt, ss_cold and ff_hot.
+The first larger well bias made the well diode, its sink and the follower's source stacks of four devices in series, each with the W/L of the old single device. vshunt rose from 173 to 194 mV at tt and by less at ff_hot, and the core TA current fell to 3.6 nA, because a stack's current and voltage do not follow a single device's over the corners. A shunt of two devices in series left its lower device without most of its body factor and let the core g rise 8% at ff_hot. With a wider single sink and a stacked source the currents still drifted differently, and the centre read 799.5 Hz at ss_cold_r_low_c_high (extracted). A follower at twice the current left the core TA current 2% low at ff_hot, because the shunt wells' junction current at 70 C, which adds to the follower's, then counts for half as much. The shunt is one device again, and the well diode, its sinks and the follower's sources are repeated copies of the old single devices, which keeps vshunt within 2 mV of the old figures at tt, ss_cold and ff_hot.
 
 Larger TA mirror units slowed the TA
 ------------------------------------

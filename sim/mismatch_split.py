@@ -36,11 +36,11 @@ DDTA_GROUPS = [
     ("ta_ref", r"x(ref|tail_[pn]|gate_[a-z]+)$"),
     ("ta_pair", r"x(in_|deg_)"),
     ("ta_nupper", r"x(diode_|sink_|flip_n|ppf_)\w*_top$"),
-    ("ta_nmirror", r"x(diode_|sink_|flip_n|ppf_)"),
+    ("ta_nlower", r"x(diode_|sink_|flip_n|ppf_)"),
     ("ta_pmirror", r"x(flip_p|source_\d+_(top|bot))"),
     ("dda", r"x"),
 ]
-DDTA_SPLIT = ["ta_ref", "ta_pair", "ta_nupper", "ta_nmirror", "ta_pmirror"]
+DDTA_SPLIT = ["ta_ref", "ta_pair", "ta_nupper", "ta_nlower", "ta_pmirror"]
 PARAMS = ([name for name, _ in BIAS_GROUPS] + [f"{name}_{side}" for name in DDTA_SPLIT for side in ("core", "shadow")]
           + ["dda"])
 RUNS = {
@@ -59,9 +59,9 @@ RUNS = {
     "bias_dda": ["bias_dda"],
     "ta_ref_core": ["ta_ref_core"],
     "ta_pair_core": ["ta_pair_core"],
-    "ta_nmirror_core": ["ta_nupper_core", "ta_nmirror_core"],
+    "ta_nmirror_core": ["ta_nupper_core", "ta_nlower_core"],
     "ta_nupper_core": ["ta_nupper_core"],
-    "ta_nlower_core": ["ta_nmirror_core"],
+    "ta_nlower_core": ["ta_nlower_core"],
     "ta_pmirror_core": ["ta_pmirror_core"],
     "ta_shadow": [f"{name}_shadow" for name in DDTA_SPLIT],
     "dda": ["dda"],

@@ -112,7 +112,7 @@ ngspice's raw files are read by meas/raw.py rather than spicelib's RawRead, beca
 | `make ddta-blocks` | the ddta's block benches: TA g over +-150 mV and its output resistance, the x1 follower's THD at 100 mV, the DDA's and TA's offset sigma over 30 seeds, TA g against its bias |
 | `make offset-low` | the offset bench at the 0.8 kHz setting, 200 samples, with the 95% upper bound on sigma |
 | `make mismatch-fc` | fc and Q over the 30 fixed seeds at tt |
-| `make mismatch-split` | the same spread on the schematic with mismatch in one group of devices at a time, each group's share of fc and Q (about 20 minutes) |
+| `make mismatch-split` | the same spread on the schematic with mismatch in one group of devices at a time, each group's share of fc and Q (about 30 minutes) |
 | `make doc/ddta_layout.png` | the picture of the drawn DDTA |
 | `make model-params` | the model bench at the seven corners, one at a time, leaving each model.params in build/records/model (needs `make schematic layout model`) |
 | `make model-tuning` | on the parameters of `make model-params`, the model's centre and Q along the Q-hold law from 0.5 to 2 kHz at tt, ss_cold and ff_hot, into doc/records/model_tuning.txt and doc/model_tuning.png |
