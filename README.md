@@ -38,7 +38,7 @@ The filter runs on transistors with the drawn and extracted DDTA in all four pos
 
 [The datasheet](doc/datasheet.rst) gives the pins, operating conditions, these figures with their runs, typical curves and the control law.
 
-The project adds rows of its own. fc_passive_crossings holds the centre at the passive crossings (met, as under fc), fc_skew and function_skew hold it at fs_room and sf_hot_low_supply (1022 and 929 Hz, at least 24.9 dB), and thd_v1_shifted repeats THD with v1 moved 50 mV either way (0.70% worst). Until v1_offset is met, `make thd-v1-offset` moves v1 by its measured 3-sigma limits instead (-92 and +85 mV, 30 seeds at tt) at every corner: THD is 1.55% at worst (ff_hot, v1 low), under the 2% row but not the 1% stretch (doc/records/thd_v1_offset.txt, commit 67f165d). bulk_error (at most 10 mV) is under 4 mV at every corner but sf_hot_low_supply, where it is 47 mV, and follower_gain (at least 0.97) reaches 0.941 there and 0.95 at the fast and skewed corners: both are not met. startup_bulk holds the slowest DDA bulk to 300 ms and reads 327 ms at ss_cold_r_low_c_high (not met). v1_offset holds the C1 node to 50 mV at 3 sigma and reads 92 mV (not met).
+The project adds rows of its own. fc_passive_crossings holds the centre at the passive crossings (met, as under fc), fc_skew and function_skew hold it at fs_room and sf_hot_low_supply (1022 and 929 Hz, at least 24.9 dB), and thd_v1_shifted repeats THD with v1 moved 50 mV either way (0.70% worst). Until v1_offset is met, `make thd-v1-offset` moves v1 by its measured 3-sigma limits instead (-92 and +85 mV, 30 seeds at tt) at every corner: THD is 1.55% at worst (ff_hot, v1 low), under the 2% row but not the 1% stretch (doc/records/thd_v1_offset.txt, commit 67f165d). bulk_error (at most 10 mV) is under 4 mV at every corner but sf_hot_low_supply, where it is 47 mV, and follower_gain (at least 0.97) reaches 0.941 there and 0.95 at the fast and skewed corners: both are not met. startup_bulk holds the slowest DDA bulk to 300 ms and reads 327 ms at ss_cold_r_low_c_high (not met). v1_offset holds the C1 node to 50 mV at 3 sigma and reads 92 mV (not met). fc_mismatch and q_mismatch hold sigma/mean of the centre and Q over the 30 seeds at tt to 1.5% and 2%, and read 4.33% and 4.78% (not met).
 
 The trim rows hold the part after its trim at test (see Trim below). trim_fc (within 1% of 1 kHz) and trim_q (1.9 to 2.1) judge the trim at the corner itself, drift_fc (within 3%) and drift_q judge a trim at 27 C and 0.60 V run at the corner's temperature and supply, and trim_fc_mismatch and trim_q_mismatch repeat the trim on the 30 fixed seeds at both passive crossings. None is met yet. On the trim and trim_drift runs of 2026-12-24 (signoff sim, extracted ddta) the trimmed centre lies within 0.19% of 1 kHz at six corners, but at ff_hot_r_high_c_low the centre with both currents off is already 1014.7 Hz, and 20 of the 30 samples there cannot be trimmed either (`make trim-mismatch`). The law leaves Q at 2.106 at tt and sf_hot_low_supply and at 2.087 to 2.121 on the cold crossing's samples, just over the row. After a trim at 27 C the centre moves by +4.5% at ff_hot and +7.1% at ff_hot_r_high_c_low, because the shadow TAs' leakage grows with temperature there, and by -2.4% and -2.6% at the cold corners.
 
@@ -82,11 +82,11 @@ The Q-hold law is 1 + A2 = (Q_core / Q) sqrt(1 + A1), with 1 + A1 = (f / f_core)
 
 The range of retuning depends on the corner (`make tuning-corners`): 781 to 1779 Hz at ss_cold, and 995 to 1577 Hz at ff_hot, where f_core lies above 0.8 kHz. At ff_hot the shadow TAs keep a g with their control currents near zero: an operating point with both pins sinking 1 fA read A1 = 0.22 and A2 = 0.11 there, with both pins within 0.04 mV of vdd, so the lvt bias devices of TA3 and TA4 leak (which device has not been traced). The tuning bench takes the centre with both currents off as f_core and asks for A1 on top of it, so its top setting at ff_hot stops at 1577 Hz with 5.8 nA of ictl_f, where ss_cold uses 17.5 nA. The short top is therefore a limit of the sweep at that corner, and a sweep to higher currents at ff_hot has not been run. At ss, 0 C, 0.57 V a control pin sits 108 mV above vss at 20 nA and 89 mV at 30 nA.
 
-Each core TA's current is the small remainder of a 49 nA sink shared with a shunt pfet whose well sits a PTAT voltage below vdd, which cancels the temperature drift of the bulk-driven pair's g per unit of current. The core g then moves -3.7 / +1.0% over the corners. Every copy of ibias that sets a g is a self-cascode unit at its diode's drain voltage.
+Each core TA's reference shares a 49 nA sink with a shunt pfet whose well sits a PTAT voltage (vshunt, about 0.17 V at 27 C) below vdd. The two are diodes on one node, so they split the sink in a fixed ratio, about 4.8 nA to the TA at 27 C, and the shunt's share grows with the same body factor that raises the bulk-driven pair's g per unit of current. The core g then moves -3.7 / +0.75% over the corners (`make fc-factors`, schematic). Every copy of ibias that sets a g is a self-cascode unit at its diode's drain voltage. Both core TAs hang on one chain (the ibias diode, a copy of four units and the TA reference diode) and on vshunt, so an error there moves the centre alone. That chain's units have 512 um2 each, and vshunt comes from 16 well diodes and their sinks and two follower sources, all repeated copies of single devices, because larger or stacked devices changed the compensation over the corners.
 
 Each pseudo-resistor takes its gate from a copy of its own source side shifted by a replica diode at about 0.2 pA, so its resistance stays at tens of GOhm over the corners. The DDA pair's gates sit on a lift node that raises the sources where the nfets are fast, which keeps the pair out of triode at fs. The class-A device and the DDA load share one length, so their ratio holds across skew.
 
-Mismatch moves the centre too (`make mismatch-fc`, 30 samples at tt): fc 981 Hz mean with 49 Hz sigma (859 to 1073 Hz), Q 2.02 with 0.09 sigma. The core TA's current is the difference of two larger currents, so its mirror mismatch counts about ten times.
+Mismatch moves the centre too. `make mismatch-fc` (30 samples at tt on the extracted ddta, the run that rows fc_mismatch and q_mismatch judge) gives fc 980.5 Hz mean with 42.4 Hz sigma (4.33%, 905 to 1063 Hz) and Q 2.014 with 0.096 sigma (4.78%), against 1.5% and 2%, so both rows are pending. `make mismatch-split` turns the kit's mismatch on in one group of devices at a time on the schematic. The TA's nfet mirror units (2/2 lower devices) give 3.9% of the centre and 3.6% of Q, the bias 1.3% and 0.6% (2.9% and 0.6% before its change), the pfet mirror units 0.75% and 0.89%, and the shadow TAs 1.0% and 1.8%. Larger mirror units slow the TA in proportion, so the mirror is left as it is; doc/design_review.rst (mismatch of the centre and Q) has the arithmetic.
 
 ### Trim
 
@@ -133,6 +133,7 @@ ngspice's raw files are read by meas/raw.py rather than spicelib's RawRead, beca
 | `make trim-mismatch` | the trim bench on the 30 fixed seeds at both passive crossings, sample by sample with the CPU time of each, into doc/records/trim_mismatch.txt |
 | `make offset-low` | the offset bench at the 0.8 kHz setting, 200 samples, with the 95% upper bound on sigma |
 | `make mismatch-fc` | fc and Q over the 30 fixed seeds at tt |
+| `make mismatch-split` | the same spread on the schematic with mismatch in one group of devices at a time, each group's share of fc and Q (about 30 minutes) |
 | `make doc/ddta_layout.png` | the picture of the drawn DDTA |
 | `make model-params` | the model bench at the seven corners, one at a time, leaving each model.params in build/records/model (needs `make schematic layout model`) |
 | `make model-tuning` | on the parameters of `make model-params`, the model's centre and Q along the Q-hold law from 0.5 to 2 kHz at tt, ss_cold and ff_hot, into doc/records/model_tuning.txt and doc/model_tuning.png |
