@@ -115,14 +115,15 @@ crossings: schematic
 fc-factors: schematic
 	sim/fc_factors.sh build/review/fc_factors
 
-# The retuning sweep at the slow and fast corners, then the voltage left at the control pins
-# at ss, 0 C, 0.57 V over the control currents
-TUNING_CORNERS := ss_cold ff_hot
-tuning-corners: schematic
+# The retuning sweep at every corner of the configuration, then the voltage left at the control
+# pins at ss, 0 C, 0.57 V over the control currents
+TUNING_CORNERS := tt ss_cold ff_hot ss_cold_r_low_c_high ff_hot_r_high_c_low fs_room sf_hot_low_supply
+tuning-corners: schematic layout
 	@for corner in $(TUNING_CORNERS); do \
 	  echo "== tuning at $$corner"; \
 	  $(SIGNOFF) sim $(CONFIG) tuning --corner $$corner --out build/review/tuning_corners/$$corner \
-	    | grep -oE '(f_core|ictl_f_na_1600|ictl_q_na_1600)=[-0-9.e+]+'; \
+	    | grep -oE 'f_core=[-0-9.e+]+'; \
+	  grep -hE '^(ictl_f_na_1600|ictl_q_na_1600) ' build/review/tuning_corners/$$corner/spec/tuning/$$corner/run.log; \
 	  $(PYTHON) -m meas tuning build/review/tuning_corners/$$corner/spec/tuning/$$corner/tuning.raw --nominal 3 --range-only \
 	    | grep -E '^fc_(min|max)_hz' || exit 1; \
 	  grep -E '^q_drift,' build/review/tuning_corners/$$corner/spec/values.csv | cut -d, -f1,3,4 \

@@ -16,7 +16,7 @@ vsig src 0 dc {vdd/2}
 rsource src vo 10k
 
 * x3 as in genshade_core, with w brought out
-xdut vo vo fb fb w fb va1 ib_dda ib_ta vcm vdd 0 bp bm ddta
+xdut vo vo fb fb w fb va1 ib_dda ib_ta vcm vdd 0 bp bm ta_src_p ta_src_n ddta
 xr_s1 va1 fb 0 sky130_fd_pr__res_xhigh_po_0p35 l={1355*rtc}  ; R_S1 of cells/genshade.spice, 10 MOhm
 cload fb 0 2p                                          ; out pin
 cw_fb fb 0 40f                                         ; wire estimate of the level above

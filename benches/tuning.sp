@@ -31,11 +31,18 @@ set q_core = $&q_core
 * measures va1/vo and va2/vo at 100 Hz and scales its control current until both gains hold,
 * because the shadow TA's g is not quite proportional to its current.
 * A setting below f_core cannot be reached, so the lowest one goes to 1% above f_core instead,
-* which still lies below 0.8 kHz wherever f_core does.
+* which still lies below 0.8 kHz wherever f_core lies 1% below it. Where it does not, the lowest
+* setting would repeat the 800 Hz one, and is left out.
 foreach f_set 780 800 900 1000 1100 1200 1300 1400 1500 1600 1700
   let f_target = $f_set
   if f_target < 1.01*$f_core
     let f_target = 1.01*$f_core
+    let f_next = 800
+    if f_target >= f_next
+      if $f_set < 800
+        continue
+      end
+    end
   end
   let a1 = (f_target/$f_core)^2 - 1
   let a2 = ($q_core/$q_target)*sqrt(1 + a1) - 1

@@ -1,5 +1,5 @@
 * ddta: multiple-input bulk-driven DDA with a Miller class-A stage, and a bulk-driven TA
-.subckt ddta yp1 yp2 ym1 ym2 w ta_in ota ib_dda ib_ta vcm vdd vss bp bm
+.subckt ddta yp1 yp2 ym1 ym2 w ta_in ota ib_dda ib_ta vcm vdd vss bp bm ta_src_p ta_src_n
 
 * DDA bias reference
 xbias_diode ib_dda ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit at ib_dda, 15 nA in x1, x2 and x4 and 45 nA in x3; L=4 for mirror accuracy

@@ -98,3 +98,7 @@ The first larger well bias made the well diode, its sink and the follower's sour
 Larger TA mirror units slowed the TA
 ------------------------------------
 The TA's nfet mirror units (an 8/1 device over a 2/2 device) set most of the spread, so we tried larger lower devices at the same W/L on the schematic at tt. At 4/4 the TA's g fell from 185 to 151 nS and its bandwidth from 60 to 42 kHz, and at 8/8 with pfet units of 12/6 the filter's centre fell from 988 to 680 Hz and Q rose from 1.94 to 2.37. The units run in weak inversion, where the area that halves their mismatch doubles the capacitance of the mirror nodes, so the sizes were left as they are (see the design review, mismatch of the centre and Q).
+
+The first bleed took too little from the tails
+----------------------------------------------
+The shadow TAs' bleed block (cells/bleed.spice) was first sized from a sweep that scaled the width of one bleed device per tail against a 4/4 diode, where 6.2 times a 32/8 replica balanced A1 at zero. Built as six 4/4 units a tail on a 33/8 replica, it left A1 at 0.115 and 0.121 and A2 at 0.065 and 0.068 at fs, 70 C (0.57 and 0.63 V) and A1 at 0.035 at ff_hot_r_high_c_low, with both control pins at 1 fA (sim/f_core.sp on the schematic). A 25 um nfet does not scale from the 4 um unit in the kit's binned model, and the replica's width is not worth the same as a copy, because xrev's current is drawn through xref as well and lifts its VSG, which shrinks the reverse part to be taken. Swept again in whole units, six copies of 36/8 still left 0.073 at fs, 70 C, eight copies of 26/8 went to -0.043, and seven copies of 30/8 hold A1 and A2 within 0.012 at every point of ``make crossings`` and of the configuration's corners.

@@ -536,7 +536,7 @@ foreach key [lsort [array names reach]] {
 
 # ports, labelled on their tracks in the subcircuit's order
 set index 1
-foreach net {yp1 yp2 ym1 ym2 w ta_in ota ib_dda ib_ta vcm vdd vss bp bm} {
+foreach net {yp1 yp2 ym1 ym2 w ta_in ota ib_dda ib_ta vcm vdd vss bp bm ta_src_p ta_src_n} {
     set key [expr {[info exists extent(dda,$net)] ? "dda,$net" : "ta,$net"}]
     lassign $extent($key) yt left right
     box values [dbu $left] [dbu [expr {$yt - $track_half}]] [dbu [expr {$left + 0.4}]] [dbu [expr {$yt + $track_half}]]

@@ -13,9 +13,16 @@ ff_hot_lowv         ff 70 0.57 low  low
 ff_hot_rc_high      ff 70 0.63 high high
 ff_hot_r_high_c_low ff 70 0.63 high low
 ss_hot_lowv         ss 70 0.57 typical typical
-sf_hot_lowv         sf 70 0.57 typical typical
 sf_typ              sf 27 0.60 typical typical
 fs_typ              fs 27 0.60 typical typical
+sf_cold_lowv        sf  0 0.57 typical typical
+sf_cold_highv       sf  0 0.63 typical typical
+sf_hot_lowv         sf 70 0.57 typical typical
+sf_hot_highv        sf 70 0.63 typical typical
+fs_cold_lowv        fs  0 0.57 typical typical
+fs_cold_highv       fs  0 0.63 typical typical
+fs_hot_lowv         fs 70 0.57 typical typical
+fs_hot_highv        fs 70 0.63 typical typical
 "
 
 declare -A options=(
@@ -37,6 +44,8 @@ while read -r name process temp vdd res cap; do
       status=1
     fi
   done
+  "$root/sim/run.sh" "$out/$name/f_core" "$root/sim/f_core.sp" "$process" "$temp" "$vdd" "$res" "$cap" \
+    | grep -E '^(f_core_hz|a1_zero|a2_zero) ' || status=1
   "$root/sim/run.sh" "$out/$name/bulk_op" "$root/sim/bulk_op.sp" "$process" "$temp" "$vdd" "$res" "$cap" \
     | awk '{ v = $3 + 0; if (v < 0) v = -v } /bulk_error/ && v > worst_error { worst_error = v }
            /vsb_dda/ && $3 + 0 > worst_vsb { worst_vsb = $3 + 0 }

@@ -1,4 +1,4 @@
-genshade centre factors: core TA g, its bias, A1, follower gains and capacitance, fc by formula beside the AC peak
+genshade centre factors: core TA g, its bias, A1 and A2, follower gains and capacitance, fc by formula beside the AC peak
 .include ../cells/genshade.spice
 .include ../benches/fixture.spice
 
@@ -20,8 +20,8 @@ vdrive_1 in1_r vcm_r dc 0 ac 1
 vdrive_2 in2_r vcm_r dc 0 ac 1
 vout_1 ota1_r 0 dc {vdd/2}
 vout_2 ota2_r 0 dc {vdd/2}
-xta1_r vcm_r vcm_r w1_r w1_r w1_r in1_r ota1_r dda1_r ta1_x vcm_r vdd 0 bp1_r bm1_r ddta
-xta2_r vcm_r vcm_r w2_r w2_r w2_r in2_r ota2_r dda2_r ta2_x vcm_r vdd 0 bp2_r bm2_r ddta
+xta1_r vcm_r vcm_r w1_r w1_r w1_r in1_r ota1_r dda1_r ta1_x vcm_r vdd 0 bp1_r bm1_r ta_src_p1_r ta_src_n1_r ddta
+xta2_r vcm_r vcm_r w2_r w2_r w2_r in2_r ota2_r dda2_r ta2_x vcm_r vdd 0 bp2_r bm2_r ta_src_p2_r ta_src_n2_r ddta
 cbp1_r bp1_r 0 100f
 cbm1_r bm1_r 0 100f
 cbp2_r bp2_r 0 100f

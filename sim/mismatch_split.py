@@ -18,7 +18,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous/models_fet.spice"
-MODELS = {"sky130_fd_pr__nfet_01v8_lvt": "nfet_lvt_split", "sky130_fd_pr__pfet_01v8_lvt": "pfet_lvt_split"}
+MODELS = {"sky130_fd_pr__nfet_01v8_lvt": "nfet_lvt_split", "sky130_fd_pr__pfet_01v8_lvt": "pfet_lvt_split",
+          "sky130_fd_pr__nfet_01v8": "nfet_split"}
 
 # groups by instance name, first match wins
 BIAS_GROUPS = [
@@ -41,6 +42,8 @@ DDTA_GROUPS = [
     ("dda", r"x"),
 ]
 DDTA_SPLIT = ["ta_ref", "ta_pair", "ta_nupper", "ta_nlower", "ta_pmirror"]
+# the shadow TAs' bleed counts with their reference
+BLEED_GROUPS = [("ta_ref_shadow", r"x")]
 PARAMS = ([name for name, _ in BIAS_GROUPS] + [f"{name}_{side}" for name in DDTA_SPLIT for side in ("core", "shadow")]
           + ["dda"])
 RUNS = {
@@ -111,6 +114,8 @@ def netlists(out):
     (out / "ddta.spice").write_text("".join(lines))
     bias = (ROOT / "cells/bias.spice").read_text().splitlines(keepends=True)
     (out / "bias.spice").write_text("".join(mark(line, BIAS_GROUPS, False) for line in bias))
+    bleed = (ROOT / "cells/bleed.spice").read_text().splitlines(keepends=True)
+    (out / "bleed.spice").write_text("".join(mark(line, BLEED_GROUPS, False) for line in bleed))
     core = []
     for line in (ROOT / "cells/genshade.spice").read_text().splitlines(keepends=True):
         if re.match(r"x[34] .* ddta\s*$", line.split(";")[0].rstrip() + "\n"):
@@ -130,7 +135,7 @@ def run(out, run_name, seed):
     body = body.replace(".include ../benches/fixture.spice", f".include {ROOT}/benches/fixture.spice")
     (folder / "run.sp").write_text(
         deck[0] + header + switches + f".include {out}/split/models.spice\n.include {out}/split/ddta.spice\n"
-        f".include {out}/split/bias.spice\n.include {ROOT}/cells/vcm.spice\n" + body)
+        f".include {out}/split/bias.spice\n.include {out}/split/bleed.spice\n.include {ROOT}/cells/vcm.spice\n" + body)
     (folder / ".spiceinit").write_text((ROOT / "sim/spiceinit").read_text())
     log = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(log.stdout + log.stderr)
