@@ -8,7 +8,7 @@ TYPICAL_BENCHES := fc tone thd noise power
 ICTL_F_800 := 0.093n
 ICTL_Q_800 := 0.485n
 
-.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors mismatch-split tuning-corners ddta-blocks resistor-tc thd-v1-offset trim-drift trim-mismatch clean
+.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors mismatch-split tuning-corners ddta-blocks resistor-tc thd-v1-offset trim-drift trim-mismatch trim-pins clean
 
 all: schematic layout
 
@@ -190,6 +190,16 @@ trim-mismatch: schematic layout
 	-$(SIGNOFF) sim $(TRIM_MISMATCH_ARGS) -j 2 --out $(TRIM_RECORDS)/mismatch
 	$(PYTHON) benches/trim_records.py mismatch --command "signoff sim $(TRIM_MISMATCH_ARGS)" $(TRIM_RECORDS)/mismatch/spec/trim doc/records/trim_mismatch.txt
 	@grep '^#  *[a-z_]*:' doc/records/trim_mismatch.txt
+
+# The trim from out alone at every corner, as a test program runs it, into doc/records/trim_pins.txt.
+# A corner that cannot be trimmed stays in the record with its reason.
+TRIM_PINS_ARGS := $(CONFIG) trim_pins --corner tt,ss_cold,ff_hot,ss_cold_r_low_c_high,ff_hot_r_high_c_low,fs_room,sf_hot_low_supply --samples 0
+
+trim-pins: schematic layout
+	rm -rf $(TRIM_RECORDS)/pins
+	-$(SIGNOFF) sim $(TRIM_PINS_ARGS) -j 2 --out $(TRIM_RECORDS)/pins
+	$(PYTHON) benches/trim_records.py corners --keep-failed --command "signoff sim $(TRIM_PINS_ARGS)" $(TRIM_RECORDS)/pins/spec/trim_pins doc/records/trim_pins.txt
+	@cat doc/records/trim_pins.txt
 
 clean:
 	rm -rf build

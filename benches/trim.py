@@ -18,7 +18,7 @@ from meas.centre import centre  # noqa: E402
 from meas.errors import MeasureError  # noqa: E402
 from meas.law import stage_gain  # noqa: E402
 from meas.raw import RawError, find_plot, read_raw, vector  # noqa: E402
-from meas.trim import Reading, error_pct, headroom, trim  # noqa: E402
+from meas.trim import Reading, error_pct, headroom, trim, trim_at_pins  # noqa: E402
 
 DECK = ROOT / "benches" / "trim.sp"
 
@@ -186,9 +186,9 @@ class Spice:
 
 # The trim and the drift
 
-def trimmed(spice, figures):
+def trimmed(spice, figures, method=trim):
     figures["rtc"] = spice.rtc
-    result = trim(spice.reading, F_TARGET, Q_TARGET)
+    result = method(spice.reading, F_TARGET, Q_TARGET)
     pins = spice.pins("trimmed_pins")
     figures.update(
         f_core_hz=result.core.fc_hz, q_core=result.core.q, a1_core=result.core.a1, a2_core=result.core.a2,
@@ -236,6 +236,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--drift", action="store_true",
                         help="trim at 27 C and 0.60 V, then run at the corner's temperature and supply")
+    parser.add_argument("--pins", action="store_true",
+                        help="trim from the centre and Q at out alone, with the design gains for the first setting")
     args = parser.parse_args()
     env = environment()
     folder = Path(env["dir"])
@@ -247,13 +249,13 @@ def main():
     try:
         if not args.drift:
             write_deck(folder / "trim.sp", env["header"], env["netlist"])
-            simulate(folder / "trim.sp", coefficient, trimmed, figures)
+            simulate(folder / "trim.sp", coefficient, trimmed, figures, trim_at_pins if args.pins else trim)
         else:
             header = folder / "header_trim.spice"
             header_at(env["header"], header, TRIM_TEMP, TRIM_VDD)
             write_deck(folder / "trim.sp", header, env["netlist"])
             write_deck(folder / "drift.sp", env["header"], env["netlist"])
-            i_f, i_q = simulate(folder / "trim.sp", coefficient, trimmed, figures)
+            i_f, i_q = simulate(folder / "trim.sp", coefficient, trimmed, figures, trim_at_pins if args.pins else trim)
             simulate(folder / "drift.sp", coefficient, drift, i_f, i_q, figures)
     finally:
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)

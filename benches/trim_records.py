@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Records from the trim benches' runs under signoff sim: the drift with and without the resistors' coefficient, and the trim on mismatch."""
+"""Records from the trim benches' runs under signoff sim: the drift with and without the resistors' coefficient, the trim on mismatch, and the trim at each corner."""
 
 import argparse
 import re
@@ -17,6 +17,8 @@ FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
 DRIFT_COLUMNS = ["rtc", "drift_rtc", "f_core_hz", "fc_hz", "q", "ictl_f_na", "ictl_q_na", "drift_fc_hz",
                  "drift_error_pct", "drift_q"]
+CORNER_COLUMNS = ["f_core_hz", "q_core", "law_reads", "fc_hz", "fc_error_pct", "q", "ictl_f_na", "ictl_q_na", "v_ictl_f_mv",
+                  "v_ictl_q_mv"]
 MISMATCH_COLUMNS = ["f_core_hz", "q_core", "law_reads", "fc_error_pct", "q", "ictl_f_na", "ictl_q_na", "v_ictl_f_mv",
                     "v_ictl_q_mv", "ngspice_cpu_s"]
 
@@ -59,27 +61,40 @@ def row(cells, widths):
     return " ".join([first] + [f"{cell:>{width}}" for cell, width in zip(cells[1:], widths[1:])]).rstrip()
 
 
-def drift(args):
+def table(args, notes, columns, first_width, keep_failed=False):
+    """One line a run folder, named by the folder, with the run's figures in columns."""
     runs = sorted(path for path in Path(args.runs).iterdir() if path.is_dir())
     if not runs:
         raise RecordError(f"no runs in {args.runs}")
-    lines = header(args.command, [
-        "Trimmed at 27 C and 0.60 V on tt, then run at each temperature on the same PTAT pin currents.",
-        "rtc scales R_S1, R_S2 and the C1 series resistor at the trim and at the run; 1 leaves the",
-        "coefficient out. Errors are against 1 kHz."])
+    lines = header(args.command, notes)
     lines.append("")
-    widths = [30] + [15] * len(DRIFT_COLUMNS)
-    lines.append(row(["# run"] + DRIFT_COLUMNS, widths))
+    widths = [first_width] + [15] * len(columns)
+    lines.append(row(["# run"] + columns, widths))
     missing = []
     for run in runs:
         values, failure = figures(run)
-        if failure or any(name not in values for name in DRIFT_COLUMNS):
+        if failure or any(name not in values for name in columns):
             missing.append(f"{run.name}: {failure or 'figures missing'}")
+            lines.append(f"{run.name:<{first_width}} {failure or 'figures missing'}")
             continue
-        lines.append(row([run.name] + [f"{values[name]:.5g}" for name in DRIFT_COLUMNS], widths))
+        lines.append(row([run.name] + [f"{values[name]:.5g}" for name in columns], widths))
     Path(args.out).write_text("\n".join(lines) + "\n")
-    if missing:
+    if missing and not keep_failed:
         raise RecordError("runs without their figures: " + "; ".join(missing))
+
+
+def drift(args):
+    table(args, [
+        "Trimmed at 27 C and 0.60 V on tt, then run at each temperature on the same PTAT pin currents.",
+        "rtc scales R_S1, R_S2 and the C1 series resistor at the trim and at the run; 1 leaves the",
+        "coefficient out. Errors are against 1 kHz."], DRIFT_COLUMNS, 30)
+
+
+def corners(args):
+    table(args, [
+        "The trim at each corner's own temperature and supply. Errors are against 1 kHz, and",
+        "law_reads counts the settings read after the core. A corner that cannot be trimmed",
+        "gives its reason in place of figures."], CORNER_COLUMNS, 22, args.keep_failed)
 
 
 def mismatch(args):
@@ -132,6 +147,10 @@ def main():
     command.add_argument("--q-low", type=float, default=1.9)
     command.add_argument("--q-high", type=float, default=2.1)
     command.set_defaults(run=mismatch)
+    command = commands.add_parser("corners")
+    command.add_argument("--keep-failed", action="store_true",
+                         help="write a corner that could not be trimmed as a line of the record and exit 0")
+    command.set_defaults(run=corners)
     for command in commands.choices.values():
         command.add_argument("--command", required=True, help="the run, as the record names it")
         command.add_argument("runs", help="the bench's folder under the signoff sim output, spec/BENCH")

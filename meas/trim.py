@@ -32,6 +32,14 @@ class Trim:
     q_held: bool
 
 
+def check_settings(reads, **positive):
+    if not (isinstance(reads, int) and reads >= 1):
+        raise MeasureError(f"reads must be a count of at least 1, not {reads!r}")
+    for name, value in positive.items():
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name.replace('_', ' ')} must be positive, not {value:g}")
+
+
 def trim(measure, f=1000.0, q=2.0, start=(1.227e-9, 2.0e-9), off=1e-15, reads=6, tolerance=1e-3):
     """Trim through measure(ictl_f, ictl_q, label), which returns a Reading of that setting.
 
@@ -41,11 +49,7 @@ def trim(measure, f=1000.0, q=2.0, start=(1.227e-9, 2.0e-9), off=1e-15, reads=6,
     once. Where the law, or the correction, asks A2 for less than the core gives, ictl_q stays
     off and Q is left as it comes.
     """
-    if not (isinstance(reads, int) and reads >= 1):
-        raise MeasureError(f"reads must be a count of at least 1, not {reads!r}")
-    for name, value in (("off", off), ("tolerance", tolerance), ("start ictl_f", start[0]), ("start ictl_q", start[1])):
-        if not (math.isfinite(value) and value > 0):
-            raise MeasureError(f"{name} must be positive, not {value:g}")
+    check_settings(reads, off=off, tolerance=tolerance, start_ictl_f=start[0], start_ictl_q=start[1])
 
     core = measure(off, off, "core")
     a1_target, a2_target = q_hold(f, core.fc_hz, core.q, q, core.a1, core.a2)
@@ -72,6 +76,45 @@ def trim(measure, f=1000.0, q=2.0, start=(1.227e-9, 2.0e-9), off=1e-15, reads=6,
         i_q = i_q if q_held else off
     final = measure(i_f, i_q, "trimmed")
     return Trim(core=core, law=law, final=final, reads=read, ictl_f=i_f, ictl_q=i_q, q_held=q_held)
+
+
+# design gains of the shadow stages per ampere at 27 C on tt (trim bench at tt), for the first setting
+DESIGN_GAINS = (0.41e9, 0.20e9)
+
+
+def trim_at_pins(measure, f=1000.0, q=2.0, gains=DESIGN_GAINS, off=1e-15, reads=4, tolerance=2e-3):
+    """Trim from the centre and Q at out alone, as a test program or the SoC can.
+
+    The core's centre and Q are read with both currents at off, and the law's A1 and A2
+    set the first currents through the design gains per ampere. Each later setting corrects
+    both currents from the centre and Q it gave, for at most reads settings, until both lie
+    within tolerance. The stage gains are never read: 1 + A1 is (fc / f_core)^2 and 1 + A2
+    is Q_core (fc / f_core) / Q, both on top of whatever the stages give with their currents
+    off.
+    """
+    check_settings(reads, off=off, tolerance=tolerance, ictl_f_gain=gains[0], ictl_q_gain=gains[1])
+
+    core = measure(off, off, "core")
+    a1_target, a2_target = q_hold(f, core.fc_hz, core.q, q)
+    if not a1_target > 0:
+        raise OutOfReach(f"f_core is {core.fc_hz:.6g} Hz with both currents off, so no setting reaches {f:g} Hz")
+
+    q_held = a2_target > 0
+    i_f = a1_target / gains[0]
+    i_q = a2_target / gains[1] if q_held else off
+    for read in range(1, reads + 1):
+        setting = measure(i_f, i_q, f"pins_{read}")
+        f_done = abs(setting.fc_hz / f - 1) < tolerance
+        q_done = not q_held or abs(setting.q / q - 1) < tolerance
+        if (f_done and q_done) or read == reads:
+            break
+        i_f = correct_centre(i_f, f, setting.fc_hz, core.fc_hz)
+        if q_held:
+            a2_now = core.q * (setting.fc_hz / core.fc_hz) / setting.q - 1
+            i_q, below = correct_q(i_q, q, setting.q * f / setting.fc_hz, a2_now)
+            q_held = not below
+            i_q = i_q if q_held else off
+    return Trim(core=core, law=setting, final=setting, reads=read, ictl_f=i_f, ictl_q=i_q, q_held=q_held)
 
 
 def error_pct(f_measured, f):

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from meas.errors import MeasureError
-from meas.trim import OutOfReach, Reading, error_pct, headroom, trim
+from meas.trim import OutOfReach, Reading, error_pct, headroom, trim, trim_at_pins
 
 
 class Filter:
@@ -125,6 +125,53 @@ def test_trim_dead_stage_fails():
 def test_trim_bad_settings(arguments):
     with pytest.raises(MeasureError):
         trim(Filter(), **arguments)
+
+
+# trim from out alone
+
+def blind(plant):
+    """The plant with its stage gains hidden, as a test program sees it at the pins."""
+    def measure(i_f, i_q, label):
+        reading = plant(i_f, i_q, label)
+        return Reading(a1=math.nan, a2=math.nan, fc_hz=reading.fc_hz, q=reading.q)
+    return measure
+
+
+def test_trim_at_pins_known_answer():
+    # the design gains are the plant's, so the first setting is already the law's
+    plant = Filter()
+    result = trim_at_pins(blind(plant), gains=plant.per_amp)
+    assert result.reads == 1
+    assert result.ictl_f == pytest.approx(((1000 / 785) ** 2 - 1) / 3.5e8, rel=1e-6)
+    assert result.ictl_q == pytest.approx((1.08 * 1000 / 785 - 1) / 1.75e8, rel=1e-6)
+    assert result.final.fc_hz == pytest.approx(1000.0, rel=1e-6)
+    assert result.final.q == pytest.approx(2.0, rel=1e-6)
+
+
+def test_trim_at_pins_corrects_wrong_design_gains():
+    # stages at 0.6 and 1.5 times the design gains, with the law's errors on top and a leaking core
+    plant = Filter(f0=880.0, leak=(0.1, 0.05), per_amp=(0.6 * 3.5e8, 1.5 * 1.75e8), fc_factor=1.01, q_factor=1.05)
+    result = trim_at_pins(blind(plant), gains=(3.5e8, 1.75e8))
+    assert 1 < result.reads <= 4
+    assert result.final.fc_hz == pytest.approx(1000.0, rel=2e-3)
+    assert result.final.q == pytest.approx(2.0, rel=2e-3)
+    assert plant.labels[0] == "core" and plant.labels[1:] == [f"pins_{read}" for read in range(1, result.reads + 1)]
+
+
+def test_trim_at_pins_out_of_reach():
+    with pytest.raises(OutOfReach, match="1005"):
+        trim_at_pins(blind(Filter(f0=1005.0)))
+
+
+@pytest.mark.parametrize("arguments", [dict(reads=0), dict(gains=(0.0, 1e8)), dict(gains=(1e8, math.nan)), dict(off=-1.0)])
+def test_trim_at_pins_bad_settings(arguments):
+    with pytest.raises(MeasureError):
+        trim_at_pins(blind(Filter()), **arguments)
+
+
+def test_trim_at_pins_garbled_reading_fails():
+    with pytest.raises(MeasureError):
+        trim_at_pins(lambda i_f, i_q, label: Reading(a1=0.0, a2=0.0, fc_hz=math.nan, q=2.1))
 
 
 def test_error_pct_sign():
