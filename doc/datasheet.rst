@@ -392,14 +392,128 @@ The range reached at each corner is:
      - the bottom is set by the IP, the top by the sweep
 
 At ff_hot the centre cannot be brought below about 995 Hz. With ictl_f trimmed down to 4 fA, A1
-still reads 0.217 there, so TA3 keeps some transconductance with no control current. A one-off
-operating-point probe on the schematic copies at ff_hot (not kept as a target) put both control
-pins within 0.04 mV of vdd at 1 fA, with A1 at 0.22 and A2 at 0.11, where tt gives -0.002 and
--0.003. The shadow TAs' lvt bias devices are then off and still conduct, so we take the floor to be
-their leakage at ff and 70 C. The bench takes the centre with both currents off as
-the core with A1 = 0, so at ff_hot its law asks for too little A1 at each setting, and its last
-setting ends at 1577 Hz with only 5.8 nA of ictl_f, against the 17.5 nA that ss_cold reaches. A
-sweep to higher currents at ff_hot has not been run, so the top of the range there is not known.
+still reads 0.217 there, so TA3 keeps some transconductance with no control current. With both
+pins sinking 1 fA, each pin sits within 0.04 mV of vdd at ff_hot, so the TA's reference diode runs
+near VSD = 0 and carries only the pin's current. Its tails, at the same VSG of about zero but with
+130 mV of VSD, carry the pfet_01v8_lvt's off current, about 0.2 nA a square at ff and 70 C against
+1.5 pA at tt, and give A1 = 0.22 and A2 = 0.11. No size of the reference cures this, because at
+sf and 0 C the same device needs 0.52 V of VSG to carry 4.7 nA at W/L = 1. The bench takes the
+centre with both currents off as the core with A1 = 0, so at ff_hot its law asks for too little A1
+at each setting, and its last setting ends at 1577 Hz with only 5.8 nA of ictl_f, against the
+17.5 nA that ss_cold reaches. A sweep to higher currents at ff_hot has not been run, so the top of
+the range there is not known.
+
+Trim
+----
+
+Every die is trimmed once at test, at 27 C and 0.60 V, and the SoC then holds ictl_f and ictl_q as
+PTAT sinks at the values found, as it does ibias. The test program needs only the centre and Q at
+out, and runs these steps:
+
+1. Set both control currents to zero and measure the centre and Q, which are f_core and Q_core.
+2. Set ictl_f and ictl_q from the control law for 1 kHz and Q = 2, with the shadow stages' gains
+   per nA at 27 C on tt: A1 = 0.41 per nA of ictl_f and A2 = 0.20 per nA of ictl_q.
+3. Measure the centre and Q, and correct both currents. ictl_f scales with f^2 - f_core^2. A2 is
+   read as Q_core (fc / f_core) / Q - 1 and scaled by the Q that the corrected centre will give
+   over 2.
+4. Repeat step 3 until the centre is within 0.2% of 1 kHz and Q within 0.2% of 2, at most three
+   times, and store both settings.
+
+At six corners these steps take three or four settings after the core and land within 0.043% of
+1 kHz, with Q 1.999 to 2.003 (``make trim-pins``, doc/records/trim_pins.txt, commit 3bb4389).
+One pA of ictl_f moves the centre by at most 0.013%, and one pA of ictl_q moves Q by at most
+0.014%, so a 20 pA step leaves both within about 0.14% of the exact setting. The trim needs up to
+3.6 nA of ictl_f and 4.2 nA of ictl_q, and 1.6 kHz at ss_cold needs about 14 nA of ictl_f, so a
+10-bit control DAC of 20 pA steps serves the trim and the tuning range.
+
+The trim rows judge the trim bench, which sets the first currents from the stage gains inside the
+filter and corrects each current once. The table gives its result at each corner's own
+temperature and supply, and the drift of a die trimmed at 27 C and 0.60 V and then run at the
+corner on the same PTAT currents (trim and trim_drift benches through ``signoff sim``, extracted
+DDTA, 2026-12-24, commit efb7426). The drift includes the resistors' temperature coefficient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 11 9 9 10 10 13 9
+
+   * - corner
+     - centre (Hz)
+     - error (%)
+     - Q
+     - ictl_f (nA)
+     - ictl_q (nA)
+     - drift (%)
+     - drift Q
+   * - tt
+     - 1002.5
+     - +0.25
+     - 1.998
+     - 1.443
+     - 2.195
+     - +0.25
+     - 1.998
+   * - ss_cold
+     - 1003.2
+     - +0.32
+     - 2.005
+     - 2.483
+     - 2.687
+     - -2.18
+     - 2.003
+   * - ff_hot
+     - 1000.3
+     - +0.03
+     - 2.010
+     - 0.183
+     - 1.565
+     - +4.24
+     - 2.065
+   * - ss_cold_r_low_c_high
+     - 1003.0
+     - +0.30
+     - 2.003
+     - 3.568
+     - 4.227
+     - -2.39
+     - 2.006
+   * - ff_hot_r_high_c_low
+     - not trimmed
+     -
+     -
+     -
+     -
+     - +6.83
+     - 2.070
+   * - fs_room
+     - 999.4
+     - -0.06
+     - 1.998
+     - 1.049
+     - 1.807
+     - -0.06
+     - 1.998
+   * - sf_hot_low_supply
+     - 1002.3
+     - +0.23
+     - 1.996
+     - 2.061
+     - 2.847
+     - +0.23
+     - 2.009
+
+At ff_hot_r_high_c_low the centre with both currents off is already 1013.8 Hz at 70 C, so no
+setting reaches 1 kHz at that corner's own temperature. The same die trimmed at 27 C reaches
+1001.3 Hz, and then runs 6.8% high at 70 C. At the hot ff corners the shadow TAs' tails carry the
+lvt pfet's off current with no control current (see the control law), and that current grows
+with temperature, so A1 rises on the same pin current. The cold corners run about 2.3% low,
+within the drift row's 3%.
+
+Mismatch spreads the untrimmed filter. Over the 30 fixed seeds at tt the centre at the nominal
+setting has a sigma of 4.33% (905 to 1063 Hz) and Q 4.78% (``make mismatch-fc``). At
+ss_cold_r_low_c_high f_core spreads by 4.4% sigma (621 to 734 Hz). After the trim every one of the 30 samples at ss_cold_r_low_c_high lies within 0.26 to 0.34% of
+1 kHz, with Q 2.000 to 2.006. At ff_hot_r_high_c_low 18 samples cannot be trimmed at 70 C,
+because their f_core lies at 1001.9 to 1088.0 Hz, and the other 12 land within 0.24% with Q 2.002
+to 2.025 (``make trim-mismatch``, doc/records/trim_mismatch.txt).
 
 Area and power
 --------------
@@ -492,7 +606,18 @@ These rows and parts are not met or not built yet. Each stays listed until it is
        and capacitors low (``make crossings``). The extracted filter, which the rows judge, gives
        1198.9 Hz there.
    * - tuning range at ff_hot
-     - The centre cannot be brought below about 995 Hz at ff_hot, because A1 stays at 0.217 with no
-       control current, which we take to be leakage of the shadow TAs' bias devices. The tuning bench counts that A1 as part of
-       the core, so its sweep ends at 1577 Hz there with 5.8 nA of ictl_f. The top of the range at
-       ff_hot is not known (see the control law).
+     - The centre cannot be brought below about 995 Hz at ff_hot, because the shadow TAs' tails
+       carry the lvt pfet's off current with no control current, so A1 stays at 0.217. The tuning
+       bench counts that A1 as part of the core, so its sweep ends at 1577 Hz there with 5.8 nA of
+       ictl_f. The top of the range at ff_hot is not known (see the control law).
+   * - trim at ff_hot_r_high_c_low (trim_fc, trim_q, trim_fc_mismatch, trim_q_mismatch)
+     - The centre with both currents off is 1013.8 Hz at that corner's 70 C, and 18 of 30 mismatch
+       samples lie above 1 kHz there too, so the trim at the corner itself cannot reach 1 kHz. The
+       other corners and samples trim within 0.34%.
+   * - drift after trim (drift_fc)
+     - +6.8% at ff_hot_r_high_c_low and +4.2% at ff_hot against 3%, from the same off current,
+       which grows with temperature.
+   * - spread from mismatch (fc_mismatch, q_mismatch)
+     - 4.33% and 4.78% sigma at tt against 1.5% and 2%. The TA's nfet mirror units give 3.9% of
+       the centre and 3.6% of Q, and larger units slow the TA in proportion
+       (doc/design_review.rst).

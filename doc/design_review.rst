@@ -175,6 +175,12 @@ The plan's second stage (trim and oscillator mode) was reviewed by hand analysis
      - The filter's resistor lengths are parameters scaled by rtc, and every bench sets rtc from its own temperature with the kit's tc1 = -2.47e-3 and tc2 = 2.7e-6 per K around 25 C (benches/resistor_tc.spice, through the fixture). The netlist that LVS reads is untouched. The ddta's nulling resistor and the vcm divider keep their 25 C value. The divider's four equal units hold their ratio. Scaling the nulling resistor to its 70 C value moved x3's margin from 60.4 to 61.3 deg at ff_hot_r_high_c_low (pm_schematic, one run on a scratch copy of the schematic), so leaving it out errs on the safe side there.
      - ``make resistor-tc`` (doc/records/resistor_tc.txt), and every row, which is now judged with the coefficient.
      - R_S1 10.63, 9.94 and 8.94 MOhm at 0, 27 and 70 C, R_S2 5.32, 4.98 and 4.47 MOhm, the C1 series resistor 1.73, 1.62 and 1.46 MOhm. At ff_hot the centre moved from 1120.8 to 1097.4 Hz and Q from 2.100 to 2.140 (fc bench, extracted ddta), and model_fc from 0.53% to 0.42%.
+   * - S6
+     - The centre spread by 4.6 to 4.8% sigma from mismatch, each core TA was read as the remainder of a 49 nA sink after a 44 nA shunt, and at ff_hot the centre could not be trimmed below about 995 Hz.
+     - serious
+     - The shunt and the TA reference are diodes on one node and split the sink in a fixed ratio, so the tenfold count does not hold (see below). The bias chain got four times the area in each unit. The spread that is left comes from the TA's nfet mirror units, whose larger sizes slow the TA in proportion, so they are unchanged and the rows stay pending. The floor at ff_hot is the shadow TAs' tails carrying the lvt pfet's off current at VSG = 0, and is not mended.
+     - Rows fc_mismatch and q_mismatch, ``make mismatch-split``, the trim rows on the 30 seeds at both passive crossings (trim_fc_mismatch and trim_q_mismatch, ``make trim-mismatch``).
+     - The centre's sigma went from 5.04 to 4.33% and Q's from 4.64 to 4.78% (extracted ddta). Every sample at ss_cold_r_low_c_high trims within 0.34%, and 18 of 30 at ff_hot_r_high_c_low cannot be trimmed at 70 C (f_core 1001.9 to 1088.0 Hz).
    * - S7
      - ``make typical`` failed in a fresh clone, because it did not build the drawn ddta, and CI skipped the curve script's test, because it did not install matplotlib.
      - serious

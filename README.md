@@ -40,7 +40,7 @@ The filter runs on transistors with the drawn and extracted DDTA in all four pos
 
 The project adds rows of its own. fc_passive_crossings holds the centre at the passive crossings (met, as under fc), fc_skew and function_skew hold it at fs_room and sf_hot_low_supply (1022 and 929 Hz, at least 24.9 dB), and thd_v1_shifted repeats THD with v1 moved 50 mV either way (0.70% worst). Until v1_offset is met, `make thd-v1-offset` moves v1 by its measured 3-sigma limits instead (-92 and +85 mV, 30 seeds at tt) at every corner: THD is 1.55% at worst (ff_hot, v1 low), under the 2% row but not the 1% stretch (doc/records/thd_v1_offset.txt, commit 67f165d). bulk_error (at most 10 mV) is under 4 mV at every corner but sf_hot_low_supply, where it is 47 mV, and follower_gain (at least 0.97) reaches 0.941 there and 0.95 at the fast and skewed corners: both are not met. startup_bulk holds the slowest DDA bulk to 300 ms and reads 327 ms at ss_cold_r_low_c_high (not met). v1_offset holds the C1 node to 50 mV at 3 sigma and reads 92 mV (not met). fc_mismatch and q_mismatch hold sigma/mean of the centre and Q over the 30 seeds at tt to 1.5% and 2%, and read 4.33% and 4.78% (not met).
 
-The trim rows hold the part after its trim at test (see Trim below). trim_fc (within 1% of 1 kHz) and trim_q (1.9 to 2.1) judge the trim at the corner itself, drift_fc (within 3%) and drift_q judge a trim at 27 C and 0.60 V run at the corner's temperature and supply, and trim_fc_mismatch and trim_q_mismatch repeat the trim on the 30 fixed seeds at both passive crossings. None is met yet. On the trim and trim_drift runs of 2026-12-24 (signoff sim, extracted ddta) the trimmed centre lies within 0.19% of 1 kHz at six corners, but at ff_hot_r_high_c_low the centre with both currents off is already 1014.7 Hz, and 20 of the 30 samples there cannot be trimmed either (`make trim-mismatch`). The law leaves Q at 2.106 at tt and sf_hot_low_supply and at 2.087 to 2.121 on the cold crossing's samples, just over the row. After a trim at 27 C the centre moves by +4.5% at ff_hot and +7.1% at ff_hot_r_high_c_low, because the shadow TAs' leakage grows with temperature there, and by -2.4% and -2.6% at the cold corners.
+The trim rows hold the part after its trim at test (see Trim below). trim_fc (within 1% of 1 kHz) and trim_q (1.9 to 2.1) judge the trim at the corner itself, drift_fc (within 3%) and drift_q judge a trim at 27 C and 0.60 V run at the corner's temperature and supply, and trim_fc_mismatch and trim_q_mismatch repeat the trim on the 30 fixed seeds at both passive crossings. On the trim and trim_drift runs of 2026-12-24 (signoff sim, extracted ddta, commit efb7426) the trimmed centre lies within 0.32% of 1 kHz with Q 1.996 to 2.010 at six corners, but at ff_hot_r_high_c_low the centre with both currents off is already 1013.8 Hz, so trim_fc and trim_q are not met there, and 18 of the 30 samples there cannot be trimmed either (`make trim-mismatch`); every sample that is trimmed lies within 0.34% with Q 2.000 to 2.025. drift_q is met at every corner (2.003 to 2.070). After a trim at 27 C the centre moves by +4.2% at ff_hot and +6.8% at ff_hot_r_high_c_low, because the off current of the shadow TAs' tails grows with temperature there, and by -2.2% and -2.4% at the cold corners, so drift_fc is not met.
 
 The centre is met at the passive crossings by 0.3% at the low end and 0.1% at the top. The capacitors alone take a ratio of 1.27 of the 1.5 that the row allows, the resistors and TA3 move sqrt(1 + A1) by another 10% between the two crossings, and the core TA's g moves 5% from ss_cold to ff_hot (`make fc-factors`), so there is almost nothing left.
 
@@ -80,7 +80,7 @@ The nominal setting puts the centre at 974 Hz with Q = 2.0 (extracted, tt). The 
 
 The Q-hold law is 1 + A2 = (Q_core / Q) sqrt(1 + A1), with 1 + A1 = (f / f_core)^2. The loop x3, R_S1, x1, TA1, x2, TA2 holds delay that would lift Q with the centre, and the resistor in series with C1 gives the same amount of phase lead. Both scale with w0, so the law holds over the whole range.
 
-The range of retuning depends on the corner (`make tuning-corners`): 781 to 1779 Hz at ss_cold, and 995 to 1577 Hz at ff_hot, where f_core lies above 0.8 kHz. At ff_hot the shadow TAs keep a g with their control currents near zero: an operating point with both pins sinking 1 fA read A1 = 0.22 and A2 = 0.11 there, with both pins within 0.04 mV of vdd, so the lvt bias devices of TA3 and TA4 leak (which device has not been traced). The tuning bench takes the centre with both currents off as f_core and asks for A1 on top of it, so its top setting at ff_hot stops at 1577 Hz with 5.8 nA of ictl_f, where ss_cold uses 17.5 nA. The short top is therefore a limit of the sweep at that corner, and a sweep to higher currents at ff_hot has not been run. At ss, 0 C, 0.57 V a control pin sits 108 mV above vss at 20 nA and 89 mV at 30 nA.
+The range of retuning depends on the corner (`make tuning-corners`): 781 to 1779 Hz at ss_cold, and 995 to 1577 Hz at ff_hot, where f_core lies above 0.8 kHz. At ff_hot the shadow TAs keep a g with their control currents near zero: an operating point with both pins sinking 1 fA read A1 = 0.22 and A2 = 0.11 there, with both pins within 0.04 mV of vdd. The TA's reference diode xref then runs at VSD = VSG near zero and carries the pin's 1 fA, while its tails xtail_p and xtail_n, at the same VSG but 130 mV of VSD, carry the pfet_01v8_lvt's off current at VSG = 0, about 0.2 nA a square at ff, 70 C (3.1 nA each, against 1.5 pA a square at tt). No size of the reference cures this, because at sf, 0 C the same device needs 0.52 V of VSG for 4.7 nA at W/L = 1. The tuning bench takes the centre with both currents off as f_core and asks for A1 on top of it, so its top setting at ff_hot stops at 1577 Hz with 5.8 nA of ictl_f, where ss_cold uses 17.5 nA. The short top is therefore a limit of the sweep at that corner, and a sweep to higher currents at ff_hot has not been run. At ss, 0 C, 0.57 V a control pin sits 108 mV above vss at 20 nA and 89 mV at 30 nA.
 
 Each core TA's reference shares a 49 nA sink with a shunt pfet whose well sits a PTAT voltage (vshunt, about 0.17 V at 27 C) below vdd. The two are diodes on one node, so they split the sink in a fixed ratio, about 4.8 nA to the TA at 27 C, and the shunt's share grows with the same body factor that raises the bulk-driven pair's g per unit of current. The core g then moves -3.7 / +0.75% over the corners (`make fc-factors`, schematic). Every copy of ibias that sets a g is a self-cascode unit at its diode's drain voltage. Both core TAs hang on one chain (the ibias diode, a copy of four units and the TA reference diode) and on vshunt, so an error there moves the centre alone. That chain's units have 512 um2 each, and vshunt comes from 16 well diodes and their sinks and two follower sources, all repeated copies of single devices, because larger or stacked devices changed the compensation over the corners.
 
@@ -90,18 +90,29 @@ Mismatch moves the centre too. `make mismatch-fc` (30 samples at tt on the extra
 
 ### Trim
 
-Every die is trimmed once at test, at 27 C and 0.60 V, and the SoC then holds both control currents as PTAT sinks. The trim bench (benches/trim.py) does what the test program does:
+Every die is trimmed once at test, at 27 C and 0.60 V. The SoC holds ibias, ictl_f and ictl_q as PTAT sinks, so a current set at 27 C scales with absolute temperature afterwards. The test program needs only the centre and Q at out (an AC sweep on the tester), and runs these steps:
 
-1. With both control currents at 1 fA, the centre and Q give f_core and Q_core, and va1/vo and va2/vo at 100 Hz give the stages' own gains A1_core and A2_core, which are not zero at ff_hot.
-2. The Q-hold law gives the A1 and A2 for 1 kHz and Q = 2. Where the stages leak, the law scales their own gains, 1 + A1 = (1 + A1_core)(f / f_core)^2 and 1 + A2 = (1 + A2_core)(Q_core / Q) sqrt((1 + A1) / (1 + A1_core)), which is the plain law when both are zero.
+1. Set ictl_f and ictl_q to zero and measure the centre and Q. These are f_core and Q_core.
+2. Take the Q-hold law's 1 + A1 = (1 kHz / f_core)^2 and 1 + A2 = (Q_core / 2) sqrt(1 + A1), and set ictl_f = A1 / 0.41 nA^-1 and ictl_q = A2 / 0.20 nA^-1, the shadow stages' gains per nA at 27 C on tt.
+3. Measure the centre fc and Q. Scale ictl_f by (1 kHz^2 - f_core^2) / (fc^2 - f_core^2). Read 1 + A2 as Q_core (fc / f_core) / Q, ask for it times Q (1 kHz / fc) / 2, and scale ictl_q in proportion to A2.
+4. Repeat step 3 until the centre lies within 0.2% of 1 kHz and Q within 0.2% of 2, at most three times, and store both settings.
+
+`make trim-pins` runs these steps at every corner (benches/trim.py --pins, trim_at_pins in meas/trim.py). They take three settings after the core at six corners and four at ff_hot, and land within 0.043% of 1 kHz with Q 1.999 to 2.003 (doc/records/trim_pins.txt, commit 3bb4389). At ff_hot_r_high_c_low the core already sits at 1013.8 Hz, so the trim at that corner's own 70 C fails; trimmed at 27 C, as at test, the same die reaches 1 kHz (see the drift below).
+
+One pA of ictl_f moves the centre by at most 0.013% (tt), and one pA of ictl_q moves Q by at most 0.014%, from the stage gains in the trim runs. A current step of 20 pA therefore leaves the centre within 0.13% and Q within 0.14% of the exact setting. The trim needs up to 3.6 nA of ictl_f and 4.2 nA of ictl_q (ss_cold_r_low_c_high), and the tuning range needs about 14 nA of ictl_f for 1.6 kHz at ss_cold, so a 10-bit control DAC with 20 pA steps serves both.
+
+The rows trim_fc and trim_q judge the trim bench (benches/trim.py), which does the same with one difference in the first setting. It reads the stage gains va1/vo and va2/vo at 100 Hz, which only a simulation can reach, finds the law's A1 and A2 with them, and then corrects each current once from the centre and Q:
+
+1. With both control currents at 1 fA, the centre and Q give f_core and Q_core, and the stage gains give A1_core and A2_core, which are not zero at ff_hot.
+2. The law gives A1 and A2 for 1 kHz and Q = 2. Where the stages leak, it scales their own gains, 1 + A1 = (1 + A1_core)(f / f_core)^2 and 1 + A2 = (1 + A2_core)(Q_core / Q) sqrt((1 + A1) / (1 + A1_core)), which is the plain law when both are zero.
 3. Starting from the fixture's nominal currents, each current is scaled on a straight line through the stage's gain at zero current until both gains lie within 0.1% of the law's, for at most six settings.
-4. ictl_f is corrected once from the centre of that setting, with f^2 - f_core^2 taken as proportional to it, and ictl_q once from its Q, with 1 + A2 scaled by the Q that the corrected centre will give over 2. The law alone lands Q about 6% high on transistors (2.131 at 1012 Hz at tt), and the correction brings it to 1.998 (trim bench at tt, extracted ddta, commit 4622604).
+4. ictl_f is corrected once from the centre of that setting, with f^2 - f_core^2 taken as proportional to it, and ictl_q once from its Q, with 1 + A2 scaled by the Q that the corrected centre will give over 2. The law alone lands Q about 6% high on transistors (2.131 at 1012 Hz at tt), and the correction brings it to 1.998.
 
 A run fails when f_core already lies above 1 kHz, or when the ictl_f pin ends below the 50 mV at which its sink gives out. A dead ictl_q pin is left to the Q rows, because the fixture's sink gives out there as a real one would. The search is in meas/trim.py and the law in meas/law.py.
 
 The bench keeps one ngspice process in pipe mode for a whole trim and sets the currents with alter on two sources that scale the fixture's sink law, because alterparam would need a reset, which parses the models again, for every setting. The drift bench (trim_drift, the same script with --drift) trims on a copy of the corner's header set to 27 C and 0.60 V, then starts a second process at the corner itself with the same two currents. Both processes draw the same mismatch from the run's seed, and each takes rtc for its own temperature from the fixture.
 
-The coefficient matters to the drift. Trimmed at 27 C on tt, the centre reads +1.04% at 0 C and +0.20% at 70 C with it, and -0.41% and +2.53% without it, and Q reads 2.099 and 2.133 with it against 2.124 and 2.096 without (`make trim-drift`, doc/records/trim_drift.txt). At 70 C the coefficient takes 2.3% off the centre and adds 1.8% to Q.
+The coefficient matters to the drift. Trimmed at 27 C on tt, the centre reads +1.24% at 0 C and +0.15% at 70 C with it, and -0.22% and +2.49% without it, and Q reads 1.991 and 2.027 with it against 2.019 and 1.983 without (`make trim-drift`, doc/records/trim_drift.txt, commit efb7426). At 70 C the coefficient takes 2.3% off the centre and adds 2.2% to Q.
 
 ### Devices
 
@@ -130,6 +141,7 @@ ngspice's raw files are read by meas/raw.py rather than spicelib's RawRead, beca
 | `make resistor-tc` | R_S1, R_S2, the C1 series resistor, the ddta's nulling resistor and a vcm divider unit at 0, 27 and 70 C with the coefficient the benches put back, into doc/records/resistor_tc.txt |
 | `make thd-v1-offset` | THD at every corner with v1 moved by its 3-sigma limits from the offset bench's 30 seeds, into doc/records/thd_v1_offset.txt |
 | `make trim-drift` | the drift bench at tt, trimmed at 27 C and run at 0 and 70 C, with the resistors' temperature coefficient and without it, into doc/records/trim_drift.txt |
+| `make trim-pins` | the trim from out alone, as a test program runs it, at every corner, into doc/records/trim_pins.txt |
 | `make trim-mismatch` | the trim bench on the 30 fixed seeds at both passive crossings, sample by sample with the CPU time of each, into doc/records/trim_mismatch.txt |
 | `make offset-low` | the offset bench at the 0.8 kHz setting, 200 samples, with the 95% upper bound on sigma |
 | `make mismatch-fc` | fc and Q over the 30 fixed seeds at tt |
