@@ -5,8 +5,8 @@ PYTHON ?= python3
 TYPICAL_BENCHES := fc tone thd noise power
 
 # control currents of the 0.8 kHz setting, from the Q-hold law at tt (printed by the tuning bench)
-ICTL_F_800 := 0.093n
-ICTL_Q_800 := 0.485n
+ICTL_F_800 := 0.662n
+ICTL_Q_800 := 1.054n
 
 .PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors mismatch-split tuning-corners ddta-blocks resistor-tc thd-v1-offset trim-drift trim-mismatch trim-pins clean
 

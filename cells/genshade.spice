@@ -2,7 +2,7 @@
 
 * Lengths of the filter's own poly resistors. ngspice drops res_xhigh_po's temperature coefficient,
 * so each length is scaled by rtc, which the benches set from their temperature (benches/resistor_tc.spice).
-.param l_rs1=1355 l_rs2=678 l_lead=221 rtc=1
+.param l_rs1=1355 l_rs2=678 l_lead=199 rtc=1
 
 .subckt genshade_core in vcm ibias ictl_f ictl_q vdd vss w1 fb1 w2 fb2 w3 fb3 w4 fb4
 
@@ -15,7 +15,7 @@ x2 v1 in va2 fb2 w2 fb2 vo ib_dda2 ib_ta2 vcm vdd vss bp2 bm2 ta_src_p2 ta_src_n
 * x3: centre stage and output follower, va1 = (1 + A1) vo
 x3 vo vo fb3 fb3 w3 fb3 va1 ib_dda3 ictl_f vcm vdd vss bp3 bm3 ta_src_p3 ta_src_n3 ddta
 xbleed3 ictl_f ta_src_p3 ta_src_n3 vdd vss bleed
-xr_s1 va1 fb3 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rs1*rtc}   ; R_S1, 10 MOhm, so that 1.6 kHz at ss_cold needs about 0.5 uS from TA3, 0.1 V above its pin's sink
+xr_s1 va1 fb3 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rs1*rtc}   ; R_S1, 10 MOhm, so that 1.6 kHz at ss_cold needs about 0.6 uS from TA3, 0.1 V above its pin's sink
 
 * x4: Q stage, va2 = (1 + A2) vo
 x4 vo vo fb4 fb4 w4 fb4 va2 ib_dda4 ictl_q vcm vdd vss bp4 bm4 ta_src_p4 ta_src_n4 ddta
@@ -25,8 +25,10 @@ xr_s2 va2 fb4 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2*rtc}   ; R_S2, 5 MOhm
 xbias ibias ib_dda1 ib_dda2 ib_dda3 ib_dda4 ib_ta1 ib_ta2 vdd vss bias
 xvcm vcm vdd vss vcm
 
-* C1, 9 units of 1.8 pF, and C2, 45 units, so C2/C1 = 5 sets Q_core with matched TAs
-xr_lead v1 c1_top vss sky130_fd_pr__res_xhigh_po_0p35 l={l_lead*rtc}   ; 1.63 MOhm; R C1 = 26 us of phase lead cancels the loop delay that lifts Q with the centre
+* C1, 10 units of 1.8 pF, and C2, 50 units, so C2/C1 = 5 sets Q_core with matched TAs; ten units
+* rather than nine put f_core at most 825 Hz at every corner and crossing, 3 sigma of mismatch and
+* 3% below 1 kHz, so that the trim can reach 1 kHz on every die
+xr_lead v1 c1_top vss sky130_fd_pr__res_xhigh_po_0p35 l={l_lead*rtc}   ; 1.47 MOhm; R C1 = 26 us of phase lead cancels the loop delay that lifts Q with the centre
 xc1_1 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_2 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_3 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -36,6 +38,7 @@ xc1_6 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_7 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_8 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_9 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_10 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_1 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_2 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_3 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -81,6 +84,11 @@ xc2_42 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_43 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_44 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_45 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_46 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_47 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_48 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_49 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_50 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire loads, estimates
 cw_v1 v1 vss 20f

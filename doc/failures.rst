@@ -102,3 +102,15 @@ The TA's nfet mirror units (an 8/1 device over a 2/2 device) set most of the spr
 The first bleed took too little from the tails
 ----------------------------------------------
 The shadow TAs' bleed block (cells/bleed.spice) was first sized from a sweep that scaled the width of one bleed device per tail against a 4/4 diode, where 6.2 times a 32/8 replica balanced A1 at zero. Built as six 4/4 units a tail on a 33/8 replica, it left A1 at 0.115 and 0.121 and A2 at 0.065 and 0.068 at fs, 70 C (0.57 and 0.63 V) and A1 at 0.035 at ff_hot_r_high_c_low, with both control pins at 1 fA (sim/f_core.sp on the schematic). A 25 um nfet does not scale from the 4 um unit in the kit's binned model, and the replica's width is not worth the same as a copy, because xrev's current is drawn through xref as well and lifts its VSG, which shrinks the reverse part to be taken. Swept again in whole units, six copies of 36/8 still left 0.073 at fs, 70 C, eight copies of 26/8 went to -0.043, and seven copies of 30/8 hold A1 and A2 within 0.012 at every point of ``make crossings`` and of the configuration's corners.
+
+A bleed inside the ddta starved the core TAs
+--------------------------------------------
+The first cure for the shadow TAs' off current put the bleed devices inside the ddta, so every one of the four TAs carried them. The core TAs run at 4.8 nA, where the bleed's share at fs, 70 C is large, and with seven copies of a 28/8 replica the centre fell to 430 Hz there with f_core at 375 Hz (schematic). A replica of 32/8 with four copies a tail left A1 at 0.54 with both pins off at fs, 70 C and 0.19 at ff, 70 C, because xrev's current is drawn through xref and the kit's lvt pfet has less body effect than its subthreshold slope, so the ideal count is near eight copies, not four. The bleed is now a block of its own (cells/bleed.spice) on the two shadow TAs only, and the ddta brings out the tails' source nodes.
+
+Nine units of C1 left the core too fast for the trim
+----------------------------------------------------
+With the bleed in place the shadow gains read within 0.012 of zero with both pins off, but the core itself sat at 880 to 915 Hz at ff and fs, 70 C, at 900 Hz on ff_hot_r_high_c_low and at 874 Hz on ss, 0 C with low resistors and capacitors (sim/f_core.sp on the schematic), above the 840 Hz that 3 sigma of the centre's mismatch (4.33%) and 3% leave below 1 kHz. C1 and C2 went from 9 and 45 units to 10 and 50, which keeps their ratio, the series resistor on C1 from 1.63 to 1.47 MOhm, which keeps its 26 us, and the nominal currents from 1.23 and 2.0 nA to 2.17 and 2.6 nA, which keep the centre and Q at the nominal setting. The core now lies at 619 to 825 Hz at every point, and the nominal setting at 826 to 1118 Hz.
+
+The bleed takes too much once the pin carries current
+-----------------------------------------------------
+The bleed is sized for a pin with no current, where the TA reference runs at VSD near zero. With current on the pin the tails carry less excess than the bleed takes: at 1.08 nA (27 C) on ff, 70 C, 0.63 V with high resistors, A1 reads 0.594 without the bleed, 0.393 with it and 0.469 on tt (sim/shadow_gain.sp, schematic). Trimmed at 27 C, the centre then falls by 3.80% at 70 C on ff_hot_r_high_c_low, where the larger capacitors ask for A1 = 0.51 (-2.93% with nine units of C1 and A1 = 0.24). drift_fc is pending there.

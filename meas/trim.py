@@ -40,7 +40,7 @@ def check_settings(reads, **positive):
             raise MeasureError(f"{name.replace('_', ' ')} must be positive, not {value:g}")
 
 
-def trim(measure, f=1000.0, q=2.0, start=(1.227e-9, 2.0e-9), off=1e-15, reads=6, tolerance=1e-3):
+def trim(measure, f=1000.0, q=2.0, start=(2.17e-9, 2.6e-9), off=1e-15, reads=6, tolerance=1e-3):
     """Trim through measure(ictl_f, ictl_q, label), which returns a Reading of that setting.
 
     The core is read with both currents at off. The law's A1 and A2 are then approached from

@@ -70,11 +70,11 @@ print gain_x1 gain_x2 gain_x3 gain_x4
 set gain_x1 = $&gain_x1
 set gain_x2 = $&gain_x2
 
-* centre: w0^2 = g1 g2 (1 + A1) / (C1 C2), with C1 and C2 as 9 and 45 units; the second figure
+* centre: w0^2 = g1 g2 (1 + A1) / (C1 C2), with C1 and C2 as 10 and 50 units; the second figure
 * also takes the x1 and x2 follower gains into the loop
 ac dec 4000 500 2k
-let c1 = 9*$c_unit_pf*1e-12
-let c2 = 45*$c_unit_pf*1e-12
+let c1 = 10*$c_unit_pf*1e-12
+let c2 = 50*$c_unit_pf*1e-12
 let fc_formula_hz = sqrt($g1_ns*$g2_ns*1e-18*(1 + $a1)/(c1*c2))/(2*pi)
 let fc_followers_hz = fc_formula_hz*sqrt($gain_x1*$gain_x2)
 meas ac fc_bench_hz max_at vm(out)
