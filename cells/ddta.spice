@@ -102,7 +102,7 @@ xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.3 pF, 55 deg for x3 at ss, 0 
 xnull cz w vss sky130_fd_pr__res_xhigh_po_0p35 l=220 ; about 1.6 MOhm, zero placed for the x3 margin
 
 * TA bias reference
-xref       ib_ta ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58     ; ib_ta (4.1 nA at 27 C in TA1, TA2); W/L 4 keeps a control pin 0.1 V above vss at 20 nA at ss, 0 C
+xref       ib_ta ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58     ; ib_ta (4.8 nA at 27 C in TA1, TA2); W/L 4 keeps a control pin 0.1 V above vss at 20 nA at ss, 0 C
 
 * TA tails
 xtail_p    ta_src_p ib_ta vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=8 ad=37.12 as=37.12 pd=256.58 ps=256.58   ; 4 x ib_ta; L=8 for tail ro at 0.1 V VSD

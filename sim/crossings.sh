@@ -47,8 +47,10 @@ while read -r name process temp vdd res cap; do
   "$root/sim/run.sh" "$out/$name/f_core" "$root/sim/f_core.sp" "$process" "$temp" "$vdd" "$res" "$cap" \
     | grep -E '^(f_core_hz|a1_zero|a2_zero) ' || status=1
   "$root/sim/run.sh" "$out/$name/bulk_op" "$root/sim/bulk_op.sp" "$process" "$temp" "$vdd" "$res" "$cap" \
-    | awk '{ v = $3 + 0; if (v < 0) v = -v } /bulk_error/ && v > worst_error { worst_error = v }
+    | awk '{ v = $3 + 0; if (v < 0) v = -v } /bulk_error/ { errors++ } /vsb_dda/ { sources++ }
+           /bulk_error/ && v > worst_error { worst_error = v }
            /vsb_dda/ && $3 + 0 > worst_vsb { worst_vsb = $3 + 0 }
-           END { printf "bulk_error_worst_mv = %.2f\nvsb_dda_worst_mv = %.1f\n", worst_error, worst_vsb }' || status=1
+           END { if (errors == 0 || sources == 0) { print "bulk_op: no figures" > "/dev/stderr"; exit 1 }
+                 printf "bulk_error_worst_mv = %.2f\nvsb_dda_worst_mv = %.1f\n", worst_error, worst_vsb }' || status=1
 done <<< "$crossings"
 exit $status

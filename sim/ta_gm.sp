@@ -27,8 +27,8 @@ foreach ib $sweep
   op
   let v_ib_ta_mv = v(ib_ta)*1e3
   let tail_na = abs(@m.xdut.xtail_p.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
-  let vsd_tail_mv = (v(vdd) - v(xdut.ta_src_p))*1e3
-  let vsb_pair_mv = (v(xdut.ta_src_p) - v(ta_in))*1e3
+  let vsd_tail_mv = (v(vdd) - v(ta_src_p))*1e3
+  let vsb_pair_mv = (v(ta_src_p) - v(ta_in))*1e3
   let vgate_mv = v(xdut.ta_vgate)*1e3
   print v_ib_ta_mv tail_na vsd_tail_mv vsb_pair_mv vgate_mv
   ac lin 1 100 100
