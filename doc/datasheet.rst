@@ -30,9 +30,9 @@ Block diagram
              |   x1 ddta   |   TA1, g1            |        x2 ddta       |   TA2, g2
              | follower w1 |-------------> v1     | follower w2          |-------------> vo
              +-------------+               |      +----------------------+               |
-                                   R_lead 1.63 MOhm                                  C2 81 pF
+                                   R_lead 1.47 MOhm                                  C2 90 pF
                                            |                                             |
-                                      C1 16.2 pF                                        vss
+                                        C1 18 pF                                        vss
                                            |
                                           vss
 
@@ -61,7 +61,7 @@ transconductances that the control currents set, the response from in to out is
 so that the centre moves as sqrt(1 + A1) and Q as sqrt(1 + A1) / (1 + A2). The gain at the
 centre is 1 / (1 + A2), about -2.2 dB at the nominal setting. Both shadow gains are 1 + A, never
 1 - A, so no setting of the control currents can make the filter unstable. With both control
-currents at zero the filter falls back to its core, 785 Hz with Q = 2.16 at tt.
+currents at zero the filter falls back to its core, 707 Hz with Q = 2.15 at tt.
 
 Pins
 ----
@@ -88,7 +88,7 @@ in the supply power.
    * - out
      - output
      - Filter output, x3's follower. The testbenches load it with 2 pF.
-     - 300.0 / 285.0 / 312.4 mV without mismatch; offset 37.3 mV at 3 sigma (see below)
+     - 300.0 / 285.3 / 313.3 mV without mismatch; offset 33.4 mV at 3 sigma (see below)
    * - vcm
      - output
      - VDD/2 reference for the driving stage. 1 MOhm source resistance with 10.8 pF, so it must
@@ -101,11 +101,11 @@ in the supply power.
    * - ictl_f
      - bias
      - Centre control current, sunk by the SoC, PTAT. Sets gS1 and so A1.
-     - 396 / 222 / 593 mV at 1.23 nA (nominal setting)
+     - 373 / 201 / 566 mV at 2.17 nA (nominal setting)
    * - ictl_q
      - bias
      - Q control current, sunk by the SoC, PTAT. Sets gS2 and so A2.
-     - 376 / 204 / 576 mV at 2.0 nA (nominal setting)
+     - 365 / 194 / 560 mV at 2.6 nA (nominal setting)
    * - vdd
      - supply
      - 0.6 V supply.
@@ -117,7 +117,7 @@ in the supply power.
 
 The control pins sit lowest at high current and low temperature. At ss, 0 C, 0.57 V with both
 control currents at 20 nA they sit 108 mV above vss, and at 30 nA 89 mV (``make tuning-corners``,
-schematic copies), while the top of the sweep at ss_cold takes 17.5 nA of ictl_f, and ibias sits
+schematic copies, 2026-12-24), while 1.6 kHz at ss_cold_r_low_c_high takes 31 nA of ictl_f, and ibias sits
 at 104 mV at ss_cold. Each current sink of the SoC must therefore hold its current with 100 mV
 across it. The testbenches model each
 sink as a PTAT current that falls by 1% at 92 mV and gives out below about 50 mV.
@@ -145,7 +145,7 @@ Operating conditions
      - 100 nA at 27 C, PTAT
      -
    * - ictl_f, ictl_q
-     - 0 to 17.5 nA and 0 to 9.1 nA, values at 27 C
+     - 0 to 31 nA and 0 to 14 nA, values at 27 C
      - see the control law below
    * - input DC level
      - VDD/2
@@ -168,8 +168,8 @@ and sf_hot_low_supply (sf, 0.57 V, 70 C).
 Signed-off figures
 ------------------
 
-Every figure below comes from the sign-off run of the genshade and ddta configurations on
-2026-12-24 (``signoff run``), with the drawn DDTA extracted in all four positions unless the source
+Every figure below comes from the sign-off run of the genshade and ddta configurations in CI's
+run of commit 55a91e2 on 2026-12-24 (``signoff run``), with the drawn DDTA extracted in all four positions unless the source
 says otherwise. The worst value over the corners of the row is given with the corner where it was
 found. Rows that are not met are listed under open items.
 
@@ -184,57 +184,57 @@ found. Rows that are not met are listed under open items.
      - where (run of 2026-12-24)
    * - centre at tt (fc_tt)
      - 950 to 1050 Hz
-     - 973.6 Hz
+     - 977.7 Hz
      - extracted
      - genshade, tt
    * - centre at every corner (fc)
      - 800 to 1200 Hz
-     - 802.3 to 1198.9 Hz
+     - 806.2 to 1111.2 Hz
      - extracted
      - genshade, ss_cold_r_low_c_high and ff_hot_r_high_c_low (849 Hz at ss_cold, 1121 Hz at ff_hot)
    * - Q drift, 0.8 to 1.6 kHz (q_drift)
      - at most 10%
-     - 3.9% (790 to 1764 Hz)
+     - 2.9% (785 to 1769 Hz)
      - extracted
      - genshade, tt
    * - noise, 100 Hz to 10 kHz, over the centre gain
      - at most 300 uVrms
-     - 209 uVrms
+     - 212 uVrms
      - extracted
      - genshade, tt
    * - THD, 50 mV peak at the centre
      - at most 2% (1% stretch)
-     - 0.33%
+     - 0.38%
      - extracted
      - genshade, worst at tt
    * - follower phase margin (pm)
      - at least 50 deg
-     - 63.4 deg
+     - 63.5 deg
      - extracted
      - genshade, ff_hot_r_high_c_low, x3
    * - follower phase margin (pm_schematic)
      - at least 50 deg
-     - 60.3 deg
+     - 60.4 deg
      - schematic
      - genshade, ff_hot_r_high_c_low, x3
    * - output offset, 3 sigma
      - within 60 mV
-     - 37.3 mV (30 samples)
+     - 33.4 mV (30 samples)
      - extracted
      - genshade, tt
    * - supply power
      - at most 4 uW
-     - 2.09 uW
+     - 2.13 uW
      - extracted
      - genshade, tt
    * - band-pass function (function_tt, function)
      - 24 dB at tt, 20 dB
-     - 25.2 dB, 21.4 dB
+     - 25.4 dB, 21.6 dB
      - extracted
      - genshade, tt and ss_cold_r_low_c_high
    * - start-up of out
      - at most 300 ms
-     - 128 ms
+     - 171 ms
      - extracted
      - genshade, ss_cold_r_low_c_high
    * - model against transistors, centre (model_fc)
@@ -253,9 +253,10 @@ found. Rows that are not met are listed under open items.
      - layout
      - ddta
 
-The project holds a few rows of its own besides these. The centre at the skewed corners is 1022 Hz at fs_room and
-929 Hz at sf_hot_low_supply, with at least 24.9 dB of band-pass function there. THD with v1 moved
-50 mV either way stays at 0.70% or less.
+The project holds a few rows of its own besides these. The centre at the skewed corners is 1011 Hz
+at fs_room and 910 Hz at sf_hot_low_supply, and 834 to 1065 Hz at both skewed corners at 0 and
+70 C and at 0.57 and 0.63 V, with at least 25.0 dB of band-pass function. THD with v1 moved 50 mV
+either way stays at 0.75% or less. The trim rows are given under Trim below.
 
 Typical curves
 --------------
@@ -285,12 +286,12 @@ from 1.93 to 2.10. The peak gain is -1.6 to -2.8 dB.
 
 The solid curve is the noise density at out, which is output noise and is not referred to the
 input. The noise row integrates it from 100 Hz to 10 kHz and divides the result by the gain at the
-centre (0.777, from the same run), which refers it to the input at the centre frequency only. The
+centre (0.716, from the same run), which refers it to the input at the centre frequency only. The
 dashed curve is the density divided by that same gain, so its integral over the band is the row's
 figure. Away from the centre the real input-referred density is higher,
-because the gain falls faster than the noise. Over the band the output noise is 163 uVrms, or
-209 uVrms over the centre gain. x1 and x3 give about 133 uVrms each of that figure, x2 75 and x4
-49, and the poly resistors 23 uVrms together. res_xhigh_po makes no body noise in ngspice, so the
+because the gain falls faster than the noise. Over the band the output noise is 152 uVrms, or
+212 uVrms over the centre gain. x3 gives 148 uVrms of that figure, x1 119, x2 74 and x4 54, and
+the poly resistors and the vcm divider 21 uVrms together. res_xhigh_po makes no body noise in ngspice, so the
 bench adds each poly resistor's 4kT/R itself.
 
 .. figure:: curve_thd.png
@@ -368,40 +369,59 @@ centres land from 0.3% below to 4.6% above their settings at tt and ss_cold. Q s
 and 2.18 at tt and between 2.10 and 2.13 at ss_cold, and the Q drift row reads 3.9% at tt over 0.8
 to 1.6 kHz.
 
-The range reached at each corner is:
+The range reached at each corner is given below (``make tuning-corners``, extracted DDTA,
+2026-12-24; f_core and Q_core from the trim bench's runs). The bottom of each sweep lies 1% above
+f_core, so at the two hot ff corners the centre cannot go below 0.8 kHz, and the top of every
+sweep passes 1.6 kHz.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 22 22 42
+   :widths: 24 22 22 32
 
    * - corner
      - f_core, Q_core (both currents off)
      - centres reached
-     - limit
+     - ictl_f at 1.6 kHz
    * - tt
-     - 785 Hz, 2.16
-     - 790 to 1764 Hz
-     - both ends of the sweep
+     - 707 Hz, 2.15
+     - 785 to 1769 Hz
+     - 12.3 nA
    * - ss_cold
-     - 676 Hz, 2.11
-     - 781 to 1779 Hz
-     - both ends of the sweep, where 1.6 kHz takes 14.1 nA of ictl_f
+     - 609 Hz, 2.09
+     - 784 to 1791 Hz
+     - 18.8 nA
    * - ff_hot
-     - 989 Hz, 2.32
-     - 995 to 1577 Hz
-     - the bottom is set by the IP, the top by the sweep
+     - 803 Hz, 2.25
+     - 817 to 1750 Hz
+     - 10.7 nA
+   * - ss_cold_r_low_c_high
+     - 607 Hz, 2.16
+     - 780 to 1723 Hz
+     - 31.0 nA
+   * - ff_hot_r_high_c_low
+     - 804 Hz, 2.20
+     - 818 to 1769 Hz
+     - 7.8 nA
+   * - fs_room
+     - 734 Hz, 2.18
+     - 789 to 1778 Hz
+     - 11.5 nA
+   * - sf_hot_low_supply
+     - 671 Hz, 2.16
+     - 791 to 1776 Hz
+     - 15.3 nA
 
-At ff_hot the centre cannot be brought below about 995 Hz. With ictl_f trimmed down to 4 fA, A1
-still reads 0.217 there, so TA3 keeps some transconductance with no control current. With both
-pins sinking 1 fA, each pin sits within 0.04 mV of vdd at ff_hot, so the TA's reference diode runs
-near VSD = 0 and carries only the pin's current. Its tails, at the same VSG of about zero but with
-130 mV of VSD, carry the pfet_01v8_lvt's off current, about 0.2 nA a square at ff and 70 C against
-1.5 pA at tt, and give A1 = 0.22 and A2 = 0.11. No size of the reference cures this, because at
-sf and 0 C the same device needs 0.52 V of VSG to carry 4.7 nA at W/L = 1. The bench takes the
-centre with both currents off as the core with A1 = 0, so at ff_hot its law asks for too little A1
-at each setting, and its last setting ends at 1577 Hz with only 5.8 nA of ictl_f, against the
-17.5 nA that ss_cold reaches. A sweep to higher currents at ff_hot has not been run, so the top of
-the range there is not known.
+With no control current a shadow TA's reference diode runs at VSD = VSG near zero and carries
+almost nothing, while its tails, at the same VSG but full VSD, carry the pfet_01v8_lvt's off
+current, about 0.2 nA a square at ff and 70 C against 1.5 pA at tt. Left alone, this gave A1 =
+0.22 and A2 = 0.11 at ff_hot with both pins at 1 fA, and the centre there could not be brought
+below about 995 Hz. A bleed block beside each shadow TA copies the reference's missing reverse
+current with a pfet whose source and gate sit on the reference node, and takes seven nfet copies
+of it from each tail. With both pins at 1 fA, A1 and A2 now stay within 0.012 of zero at every
+corner and crossing of the operating range. The bleed is sized for a pin with no current, and at
+70 C on fast pfets it takes a little more than the tails' excess once the pin carries current: at
+1.08 nA on ff, 70 C with high resistors A1 reads 0.39, against 0.47 on tt at 70 C
+(sim/shadow_gain.sp, schematic).
 
 Trim
 ----
@@ -419,18 +439,19 @@ out, and runs these steps:
 4. Repeat step 3 until the centre is within 0.2% of 1 kHz and Q within 0.2% of 2, at most three
    times, and store both settings.
 
-At six corners these steps take three or four settings after the core and land within 0.043% of
-1 kHz, with Q 1.999 to 2.003 (``make trim-pins``, doc/records/trim_pins.txt, commit 3bb4389).
-One pA of ictl_f moves the centre by at most 0.013%, and one pA of ictl_q moves Q by at most
+At every corner these steps take three or four settings after the core and land within 0.073% of
+1 kHz, with Q 1.999 to 2.004 (``make trim-pins``, doc/records/trim_pins.txt, commit 55a91e2).
+One pA of ictl_f moves the centre by at most 0.0125%, and one pA of ictl_q moves Q by at most
 0.014%, so a 20 pA step leaves both within about 0.14% of the exact setting. The trim needs up to
-3.6 nA of ictl_f and 4.2 nA of ictl_q, and 1.6 kHz at ss_cold needs about 14 nA of ictl_f, so a
-10-bit control DAC of 20 pA steps serves the trim and the tuning range.
+5.3 nA of ictl_f and 5.5 nA of ictl_q, and 1.6 kHz at ss_cold_r_low_c_high needs 31 nA of ictl_f,
+so an 11-bit control DAC of 20 pA steps serves the trim and the tuning range.
 
 The trim rows judge the trim bench, which sets the first currents from the stage gains inside the
 filter and corrects each current once. The table gives its result at each corner's own
 temperature and supply, and the drift of a die trimmed at 27 C and 0.60 V and then run at the
 corner on the same PTAT currents (trim and trim_drift benches through ``signoff sim``, extracted
-DDTA, 2026-12-24, commit efb7426). The drift includes the resistors' temperature coefficient.
+DDTA, 2026-12-24, on the circuit of commit 94eb254). The drift includes the resistors' temperature
+coefficient.
 
 .. list-table::
    :header-rows: 1
@@ -447,78 +468,77 @@ DDTA, 2026-12-24, commit efb7426). The drift includes the resistors' temperature
    * - tt
      - 1002.5
      - +0.25
-     - 1.998
-     - 1.443
-     - 2.195
+     - 2.000
+     - 2.415
+     - 2.994
      - +0.25
-     - 1.998
+     - 2.000
    * - ss_cold
-     - 1003.2
-     - +0.32
-     - 2.005
-     - 2.483
-     - 2.687
-     - -2.18
+     - 1003.4
+     - +0.34
+     - 2.007
+     - 3.708
+     - 3.493
+     - -2.38
      - 2.003
    * - ff_hot
-     - 1000.3
-     - +0.03
-     - 2.010
-     - 0.183
-     - 1.565
-     - +4.24
-     - 2.065
+     - 1000.6
+     - +0.06
+     - 1.986
+     - 1.804
+     - 3.018
+     - -2.87
+     - 2.005
    * - ss_cold_r_low_c_high
-     - 1003.0
-     - +0.30
-     - 2.003
-     - 3.568
-     - 4.227
-     - -2.39
+     - 1003.3
+     - +0.33
      - 2.006
+     - 5.345
+     - 5.478
+     - -2.68
+     - 2.008
    * - ff_hot_r_high_c_low
-     - not trimmed
-     -
-     -
-     -
-     -
-     - +6.83
-     - 2.070
+     - 1000.4
+     - +0.04
+     - 1.984
+     - 1.342
+     - 2.100
+     - -3.80
+     - 2.007
    * - fs_room
-     - 999.4
-     - -0.06
+     - 1001.8
+     - +0.18
      - 1.998
-     - 1.049
-     - 1.807
-     - -0.06
+     - 2.078
+     - 2.703
+     - +0.18
      - 1.998
    * - sf_hot_low_supply
-     - 1002.3
-     - +0.23
-     - 1.996
-     - 2.061
-     - 2.847
-     - +0.23
-     - 2.009
+     - 1002.4
+     - +0.24
+     - 1.998
+     - 3.241
+     - 3.782
+     - -0.05
+     - 2.014
 
-At ff_hot_r_high_c_low the centre with both currents off is already 1013.8 Hz at 70 C, so no
-setting reaches 1 kHz at that corner's own temperature. The same die trimmed at 27 C reaches
-1001.3 Hz, and then runs 6.8% high at 70 C. At the hot ff corners the shadow TAs' tails carry the
-lvt pfet's off current with no control current (see the control law), and that current grows
-with temperature, so A1 rises on the same pin current. The cold corners run about 2.3% low,
-within the drift row's 3%.
+Every corner trims, because the centre with both currents off lies at 607 to 804 Hz (the trim
+bench's f_core). The drift stays within 3% except at ff_hot_r_high_c_low, where the centre falls
+3.8% at 70 C. There the trim asks for A1 = 0.51, and on the same pin currents at 70 C A1 reads
+0.39: R_S1 is 10% lower, and the bleed blocks take a little more than the shadow TAs' off current
+once the pins carry current (see the control law). The cold corners run 2.4 to 2.7% low.
 
 Mismatch spreads the untrimmed filter. Over the 30 fixed seeds at tt the centre at the nominal
-setting has a sigma of 4.33% (905 to 1063 Hz) and Q 4.78% (``make mismatch-fc``). At
-ss_cold_r_low_c_high f_core spreads by 4.4% sigma (621 to 734 Hz). After the trim every one of the 30 samples at ss_cold_r_low_c_high lies within 0.26 to 0.34% of
-1 kHz, with Q 2.000 to 2.006. At ff_hot_r_high_c_low 18 samples cannot be trimmed at 70 C,
-because their f_core lies at 1001.9 to 1088.0 Hz, and the other 12 land within 0.24% with Q 2.002
-to 2.025 (``make trim-mismatch``, doc/records/trim_mismatch.txt).
+setting has a sigma of 3.87% (885 to 1060 Hz) and Q 4.97% (``make mismatch-fc``). After the trim
+every one of the 60 samples at the two passive crossings lies within 0.41% of 1 kHz with Q 1.972
+to 2.009. f_core spreads from 546 to 650 Hz over the samples at ss_cold_r_low_c_high and from
+741 to 857 Hz at ff_hot_r_high_c_low (``make trim-mismatch``, doc/records/trim_mismatch.txt,
+commit 94eb254).
 
 Area and power
 --------------
 
-The supply power is 2.09 uW at tt (sign-off run, power bench), 3.5 uA from 0.6 V, which includes
+The supply power is 2.13 uW at tt (sign-off run, power bench), 3.5 uA from 0.6 V, which includes
 the bias and control currents that the SoC sinks from the pins.
 
 Only the DDTA is drawn, so the area of the whole IP is an estimate. We took each part's footprint
@@ -584,40 +604,33 @@ These rows and parts are not met or not built yet. Each stays listed until it is
    * - item
      - state
    * - DC level of the C1 node (v1_offset)
-     - 92 mV at 3 sigma at tt against 50 mV. v1 takes the offsets of x2, TA2, x4 and TA4 that the
+     - 89.5 mV at 3 sigma at tt against 50 mV. v1 takes the offsets of x2, TA2, x4 and TA4 that the
        loop does not force onto out. Halving them needs about four times the area of the DDA pair,
        its load and the TA's input and mirror devices. THD with v1 moved 50 mV either way is met.
    * - bulk DC error (bulk_error)
-     - 47 mV at sf_hot_low_supply against 10 mV, and under 4 mV at every other corner. At 70 C and
+     - 46.8 mV at sf_hot_low_supply against 10 mV, and under 3.9 mV at every other corner. At 70 C and
        0.57 V with slow pMOS the pair's source junctions carry more current than the
        pseudo-resistors, so every bulk sits high.
    * - follower gain (follower_gain)
      - 0.941 at sf_hot_low_supply against 0.97, for the same reason, and 0.948 to 0.969 at fs_room,
-       ff_hot and tt, where the slower extracted follower adds phase lag at 1 kHz.
+       the fast corners and tt, where the slower extracted follower adds phase lag at 1 kHz.
    * - start-up of the bulks (startup_bulk)
-     - 327 ms at ss_cold_r_low_c_high against 300 ms. The bulks are set by pseudo-resistors of
-       tens of GOhm. out itself settles in 128 ms there.
-   * - offset at the 0.8 kHz setting
-     - 57.9 mV at 3 sigma over 200 samples, 63.1 mV with the 95% upper bound on sigma, against
-       60 mV (``make offset-low``). At 0.8 kHz 1 + A1 is close to 1 and divides none of the offset
-       away.
+     - 335 ms at ss_cold_r_low_c_high against 300 ms. The bulks are set by pseudo-resistors of
+       tens of GOhm. out itself settles in 171 ms there.
    * - crossings
-     - On the schematic copies the centre reaches 1206 Hz at ff, 70 C, 0.63 V with resistors high
-       and capacitors low (``make crossings``). The extracted filter, which the rows judge, gives
-       1198.9 Hz there.
-   * - tuning range at ff_hot
-     - The centre cannot be brought below about 995 Hz at ff_hot, because the shadow TAs' tails
-       carry the lvt pfet's off current with no control current, so A1 stays at 0.217. The tuning
-       bench counts that A1 as part of the core, so its sweep ends at 1577 Hz there with 5.8 nA of
-       ictl_f. The top of the range at ff_hot is not known (see the control law).
-   * - trim at ff_hot_r_high_c_low (trim_fc, trim_q, trim_fc_mismatch, trim_q_mismatch)
-     - The centre with both currents off is 1013.8 Hz at that corner's 70 C, and 18 of 30 mismatch
-       samples lie above 1 kHz there too, so the trim at the corner itself cannot reach 1 kHz. The
-       other corners and samples trim within 0.34%.
+     - On the schematic copies at the crossings of the operating range the bulks sit 36 to 47 mV
+       high at 70 C on slow pfets (sf and ss), as under bulk_error (``make crossings``). The
+       centre, the band-pass function and the margins are met at every crossing.
+   * - shadow gains over the corners
+     - A1 and A2 at the nominal setting move by -35 / +17% and -29 / +16% from typical against the
+       plan's 15% (``make fc-factors``). R_S1's corner and temperature coefficient alone move A1 by
+       more than that, because the PTAT pin currents hold the TAs' g but nothing holds the
+       resistor. The trim takes out what is there at 27 C.
    * - drift after trim (drift_fc)
-     - +6.8% at ff_hot_r_high_c_low and +4.2% at ff_hot against 3%, from the same off current,
-       which grows with temperature.
+     - -3.8% at ff_hot_r_high_c_low against 3%. R_S1 is 10% lower at 70 C, and the bleed blocks
+       take a little more than the shadow TAs' off current once the pins carry current, so A1
+       falls from 0.51 to 0.39 on the currents of the 27 C trim.
    * - spread from mismatch (fc_mismatch, q_mismatch)
-     - 4.33% and 4.78% sigma at tt against 1.5% and 2%. The TA's nfet mirror units give 3.9% of
-       the centre and 3.6% of Q, and larger units slow the TA in proportion
+     - 3.87% and 4.97% sigma at tt against 1.5% and 2%. The TA's nfet mirror units gave 3.9% of
+       the centre and 3.6% of Q in the last split, and larger units slow the TA in proportion
        (doc/design_review.rst).

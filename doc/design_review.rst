@@ -132,9 +132,9 @@ The first whole filter on transistors was reviewed by reading its netlists, benc
    * - W6
      - The range of retuning held at tt only.
      - serious
-     - R_S1 at 10 MOhm and a wider TA reference for pin headroom; the range is stated per corner.
+     - R_S1 at 10 MOhm and a wider TA reference for pin headroom, a bleed block on each shadow TA that takes its tails' off current, and C1 and C2 at 10 and 50 units; the range is stated per corner.
      - ``make tuning-corners``.
-     - 781 to 1779 Hz at ss_cold, 995 to 1577 Hz at ff_hot (schematic). 0.8 kHz cannot be reached at ff_hot, where f_core lies above it.
+     - 780 to 1723 Hz at ss_cold_r_low_c_high, 817 to 1750 Hz at ff_hot, 785 to 1769 Hz at tt (extracted ddta). 0.8 kHz cannot be reached at the two hot ff corners, where f_core lies at 803 and 804 Hz.
    * - W7
      - Documented block figures came from benches that were not in the project.
      - serious
@@ -146,7 +146,7 @@ The first whole filter on transistors was reviewed by reading its netlists, benc
      - minor
      - 200 samples with the 95% upper bound on sigma.
      - ``make offset-low``.
-     - 57.9 mV at 3 sigma, 63.1 mV with the bound, against 60 mV: listed in signoff/pending. With f_core at 785 Hz, 1 + A1 is near 1 there.
+     - 48.1 mV at 3 sigma and 52.4 mV with the bound, against 60 mV (2026-12-24, at 0.66 and 1.05 nA after C1 and C2 grew). It was 57.9 and 63.1 mV with f_core at 785 Hz, where 1 + A1 was near 1 at 0.8 kHz.
    * - W9
      - Follower margins were thin before extraction.
      - minor
@@ -178,9 +178,9 @@ The plan's second stage (trim and oscillator mode) was reviewed by hand analysis
    * - S6
      - The centre spread by 4.6 to 4.8% sigma from mismatch, each core TA was read as the remainder of a 49 nA sink after a 44 nA shunt, and at ff_hot the centre could not be trimmed below about 995 Hz.
      - serious
-     - The shunt and the TA reference are diodes on one node and split the sink in a fixed ratio, so the tenfold count does not hold (see below). The bias chain got four times the area in each unit. The spread that is left comes from the TA's nfet mirror units, whose larger sizes slow the TA in proportion, so they are unchanged and the rows stay pending. The floor at ff_hot is the shadow TAs' tails carrying the lvt pfet's off current at VSG = 0, and is not mended.
+     - The shunt and the TA reference are diodes on one node and split the sink in a fixed ratio, so the tenfold count does not hold (see below). The bias chain got four times the area in each unit. The spread that is left comes from the TA's nfet mirror units, whose larger sizes slow the TA in proportion, so they are unchanged and the rows stay pending. The floor at ff_hot was the shadow TAs' tails carrying the lvt pfet's off current at VSG = 0. A bleed block beside each shadow TA (cells/bleed.spice) now takes it, and C1 and C2 grew from 9 and 45 to 10 and 50 units, so the core lies at most 825 Hz everywhere.
      - Rows fc_mismatch and q_mismatch, ``make mismatch-split``, the trim rows on the 30 seeds at both passive crossings (trim_fc_mismatch and trim_q_mismatch, ``make trim-mismatch``).
-     - The centre's sigma went from 5.04 to 4.33% and Q's from 4.64 to 4.78% (extracted ddta). Every sample at ss_cold_r_low_c_high trims within 0.34%, and 18 of 30 at ff_hot_r_high_c_low cannot be trimmed at 70 C (f_core 1001.9 to 1088.0 Hz).
+     - The centre's sigma went from 5.04 to 4.33% with the bias change and to 3.87% with the larger capacitors, and Q's from 4.64 to 4.78% and 4.97% (extracted ddta). f_core lies at 619 to 825 Hz at every corner and crossing (schematic). Every one of the 60 samples trims within 0.41% with Q 1.972 to 2.009 (doc/records/trim_mismatch.txt); before the bleed, 18 of 30 at ff_hot_r_high_c_low could not be trimmed.
    * - S7
      - ``make typical`` failed in a fresh clone, because it did not build the drawn ddta, and CI skipped the curve script's test, because it did not install matplotlib.
      - serious

@@ -17,32 +17,32 @@ H(s) = s C1 g2 / (s^2 C1 C2 + s C1 g2 (1 + A2) + g1 g2 (1 + A1)), with A1 = gS1 
 
 ## Results
 
-The filter runs on transistors with the drawn and extracted DDTA in all four positions. Every figure below comes from `signoff run signoff/genshade.toml` and `signoff run signoff/ddta.toml` on 2026-12-24, and says where its worst value was found. pm_schematic judges the schematic with the extraction's wire loads as estimates; every other filter row is on the extracted ddta. Rows that are not met stand in signoff/pending with their reason.
+The filter runs on transistors with the drawn and extracted DDTA in all four positions. Every figure below comes from `signoff run signoff/genshade.toml` and `signoff run signoff/ddta.toml` in CI's run of commit 55a91e2 (a clean clone, 2026-12-24), and says where its worst value was found. pm_schematic judges the schematic with the extraction's wire loads as estimates; every other filter row is on the extracted ddta. Rows that are not met stand in signoff/pending with their reason.
 
 | row | limit | figure (extracted unless said) | worst at |
 |---|---|---|---|
-| fc_tt | 950 to 1050 Hz | 973.6 Hz | tt |
-| fc | 800 to 1200 Hz | 802.3 to 1198.9 Hz (849 at ss_cold, 1121 at ff_hot) | the passive crossings |
-| q_drift | at most 10% | 3.9% (790 to 1764 Hz) | tt |
-| noise | at most 300 uVrms | 209 uVrms | tt |
-| thd | at most 2% (1% stretch) | 0.33% | tt |
-| pm | at least 50 deg | 63.4 deg | ff_hot_r_high_c_low, x3 |
-| pm_schematic | at least 50 deg | 60.3 deg | ff_hot_r_high_c_low, x3 |
-| offset | within 60 mV, 3 sigma | 37.3 mV (30 samples) | tt |
-| power | at most 4 uW | 2.09 uW | tt |
-| function_tt, function | 24 dB, 20 dB | 25.2 dB, 21.4 dB | tt, ss_cold_r_low_c_high |
-| startup | at most 300 ms | 128 ms | ss_cold_r_low_c_high |
+| fc_tt | 950 to 1050 Hz | 977.7 Hz | tt |
+| fc | 800 to 1200 Hz | 806.2 to 1111.2 Hz (872 at ss_cold, 1036 at ff_hot) | the passive crossings |
+| q_drift | at most 10% | 2.9% (785 to 1769 Hz) | tt |
+| noise | at most 300 uVrms | 212 uVrms | tt |
+| thd | at most 2% (1% stretch) | 0.38% | tt |
+| pm | at least 50 deg | 63.5 deg | ff_hot_r_high_c_low, x3 |
+| pm_schematic | at least 50 deg | 60.4 deg | ff_hot_r_high_c_low, x3 |
+| offset | within 60 mV, 3 sigma | 33.4 mV (30 samples) | tt |
+| power | at most 4 uW | 2.13 uW | tt |
+| function_tt, function | 24 dB, 20 dB | 25.4 dB, 21.6 dB | tt, ss_cold_r_low_c_high |
+| startup | at most 300 ms | 171 ms | ss_cold_r_low_c_high |
 | model_fc | within 5% | 0.86% (model 1209.2 Hz against 1198.9 Hz; 0.09% at tt) | ff_hot_r_high_c_low |
 | follower_pm (ddta) | at least 50 deg | 64.9 / 69.0 / 65.3 deg | tt / ss_cold / ff_hot |
 | DRC, LVS (ddta) | zero errors, match | clean in Magic and KLayout, 125 devices matched | |
 
 [The datasheet](doc/datasheet.rst) gives the pins, operating conditions, these figures with their runs, typical curves and the control law.
 
-The project adds rows of its own. fc_passive_crossings holds the centre at the passive crossings (met, as under fc), fc_skew and function_skew hold it at fs_room and sf_hot_low_supply (1022 and 929 Hz, at least 24.9 dB), and thd_v1_shifted repeats THD with v1 moved 50 mV either way (0.70% worst). Until v1_offset is met, `make thd-v1-offset` moves v1 by its measured 3-sigma limits instead (-92 and +85 mV, 30 seeds at tt) at every corner: THD is 1.55% at worst (ff_hot, v1 low), under the 2% row but not the 1% stretch (doc/records/thd_v1_offset.txt, commit 67f165d). bulk_error (at most 10 mV) is under 4 mV at every corner but sf_hot_low_supply, where it is 47 mV, and follower_gain (at least 0.97) reaches 0.941 there and 0.95 at the fast and skewed corners: both are not met. startup_bulk holds the slowest DDA bulk to 300 ms and reads 327 ms at ss_cold_r_low_c_high (not met). v1_offset holds the C1 node to 50 mV at 3 sigma and reads 92 mV (not met). fc_mismatch and q_mismatch hold sigma/mean of the centre and Q over the 30 seeds at tt to 1.5% and 2%, and read 4.33% and 4.78% (not met).
+The project adds rows of its own. fc_passive_crossings holds the centre at the passive crossings (met, as under fc), fc_skew and function_skew hold it at fs_room and sf_hot_low_supply (1011 and 910 Hz, at least 25.0 dB), fc_skew_ends repeats the centre at both skewed corners at 0 and 70 C and at 0.57 and 0.63 V (834 to 1065 Hz), and function_skew_ends the band-pass function at fs_room at those four points (at least 25.2 dB). thd_v1_shifted repeats THD with v1 moved 50 mV either way (0.75% worst, ff_hot). Until v1_offset is met, `make thd-v1-offset` moves v1 by its measured 3-sigma limits instead (-92 and +85 mV, 30 seeds at tt) at every corner: THD was 1.55% at worst (ff_hot, v1 low), under the 2% row but not the 1% stretch (doc/records/thd_v1_offset.txt, commit 67f165d, on the circuit before the bleed and the larger capacitors; not run since). bulk_error (at most 10 mV) is under 3.9 mV at every corner but sf_hot_low_supply, where it is 46.8 mV, and follower_gain (at least 0.97) reaches 0.941 there and 0.948 to 0.953 at the fast and skewed corners: both are not met. startup_bulk holds the slowest DDA bulk to 300 ms and reads 335 ms at ss_cold_r_low_c_high (not met). v1_offset holds the C1 node to 50 mV at 3 sigma and reads 89.5 mV (not met). fc_mismatch and q_mismatch hold sigma/mean of the centre and Q over the 30 seeds at tt to 1.5% and 2%, and read 3.87% and 4.97% (not met).
 
-The trim rows hold the part after its trim at test (see Trim below). trim_fc (within 1% of 1 kHz) and trim_q (1.9 to 2.1) judge the trim at the corner itself, drift_fc (within 3%) and drift_q judge a trim at 27 C and 0.60 V run at the corner's temperature and supply, and trim_fc_mismatch and trim_q_mismatch repeat the trim on the 30 fixed seeds at both passive crossings. On the trim and trim_drift runs of 2026-12-24 (signoff sim, extracted ddta, commit efb7426) the trimmed centre lies within 0.32% of 1 kHz with Q 1.996 to 2.010 at six corners, but at ff_hot_r_high_c_low the centre with both currents off is already 1013.8 Hz, so trim_fc and trim_q are not met there, and 18 of the 30 samples there cannot be trimmed either (`make trim-mismatch`); every sample that is trimmed lies within 0.34% with Q 2.000 to 2.025. drift_q is met at every corner (2.003 to 2.070). After a trim at 27 C the centre moves by +4.2% at ff_hot and +6.8% at ff_hot_r_high_c_low, because the off current of the shadow TAs' tails grows with temperature there, and by -2.2% and -2.4% at the cold corners, so drift_fc is not met.
+The trim rows hold the part after its trim at test (see Trim below). trim_fc (within 1% of 1 kHz) and trim_q (1.9 to 2.1) judge the trim at the corner itself, drift_fc (within 3%) and drift_q judge a trim at 27 C and 0.60 V run at the corner's temperature and supply, and trim_fc_mismatch and trim_q_mismatch repeat the trim on the 30 fixed seeds at both passive crossings. The trimmed centre lies within 0.34% of 1 kHz with Q 1.984 to 2.007 at every corner, and every one of the 60 mismatch samples within 0.41% with Q 1.972 to 2.009. drift_q is met at every corner (1.998 to 2.014). After a trim at 27 C the centre moves by -3.80% at ff_hot_r_high_c_low, so drift_fc is not met there, by -2.87% at ff_hot, by -2.38% and -2.68% at the cold corners, and by at most 0.26% at tt, fs_room and sf_hot_low_supply.
 
-The centre is met at the passive crossings by 0.3% at the low end and 0.1% at the top. The capacitors alone take a ratio of 1.27 of the 1.5 that the row allows, the resistors and TA3 move sqrt(1 + A1) by another 10% between the two crossings, and the core TA's g moves 5% from ss_cold to ff_hot (`make fc-factors`), so there is almost nothing left.
+The centre at the nominal setting is met at the passive crossings by 0.8% at the low end (806.2 Hz) and 7% at the top (1111.2 Hz). The capacitors alone take a ratio of 1.27 of the 1.5 that the row allows, the resistors and TA3 move sqrt(1 + A1) by another 2.4% between the two crossings (A1 is 0.76 and 0.84 there, `make fc-factors`, schematic), the core TA's g moves 4.6% from ss_cold to ff_hot, and the followers the rest, so the low end has little left.
 
 ![drawn ddta](doc/ddta_layout.png)
 
@@ -65,28 +65,30 @@ The datasheet's curves are redrawn by `make datasheet-runs` (the fc, noise and t
 
 ## Design
 
-The nominal setting puts the centre at 974 Hz with Q = 2.0 (extracted, tt). The figures below come from the tuning bench at tt on the extracted ddta and from `make fc-factors`.
+The nominal setting puts the centre at 974 Hz with Q = 2.0 (extracted, tt). The figures below come from the trim and tuning benches at tt on the extracted ddta (signoff sim, 2026-12-24) and from `make fc-factors`.
 
 | quantity | value |
 |---|---|
-| f_core, Q_core (control currents off) | 785 Hz, 2.16 |
-| C1, C2 | 16.2 pF, 81 pF (9 and 45 units of 1.8 pF, so C2/C1 = 5 exactly) |
+| f_core, Q_core (control currents off) | 707 Hz, 2.15 |
+| C1, C2 | 18 pF, 90 pF (10 and 50 units of 1.8 pF, so C2/C1 = 5 exactly) |
 | g1, g2 (core TAs, 4.8 nA each) | 185 nS |
 | R_S1, R_S2 | 10 MOhm, 5 MOhm (res_xhigh_po) |
-| resistor in series with C1 | 1.63 MOhm (R C1 = 26 us) |
-| A1 at the nominal setting | 0.51 (fc-factors, schematic) |
-| ictl_f, ictl_q at the nominal setting (27 C, PTAT) | 1.23 nA, 2.0 nA |
-| ictl_f, ictl_q at 0.8 kHz and at 1.6 kHz | 0.09 and 0.49 nA, and 9.0 and 6.5 nA |
+| resistor in series with C1 | 1.47 MOhm (R C1 = 26 us) |
+| A1, A2 at the nominal setting | 0.87, 0.52 (fc-factors, schematic) |
+| ictl_f, ictl_q at the nominal setting (27 C, PTAT) | 2.17 nA, 2.6 nA |
+| ictl_f, ictl_q at 0.8 kHz and at 1.6 kHz | 0.66 and 1.05 nA, and 12.3 and 8.0 nA |
 
 The Q-hold law is 1 + A2 = (Q_core / Q) sqrt(1 + A1), with 1 + A1 = (f / f_core)^2. The loop x3, R_S1, x1, TA1, x2, TA2 holds delay that would lift Q with the centre, and the resistor in series with C1 gives the same amount of phase lead. Both scale with w0, so the law holds over the whole range.
 
-The range of retuning depends on the corner (`make tuning-corners`): 781 to 1779 Hz at ss_cold, and 995 to 1577 Hz at ff_hot, where f_core lies above 0.8 kHz. At ff_hot the shadow TAs keep a g with their control currents near zero: an operating point with both pins sinking 1 fA read A1 = 0.22 and A2 = 0.11 there, with both pins within 0.04 mV of vdd. The TA's reference diode xref then runs at VSD = VSG near zero and carries the pin's 1 fA, while its tails xtail_p and xtail_n, at the same VSG but 130 mV of VSD, carry the pfet_01v8_lvt's off current at VSG = 0, about 0.2 nA a square at ff, 70 C (3.1 nA each, against 1.5 pA a square at tt). No size of the reference cures this, because at sf, 0 C the same device needs 0.52 V of VSG for 4.7 nA at W/L = 1. The tuning bench takes the centre with both currents off as f_core and asks for A1 on top of it, so its top setting at ff_hot stops at 1577 Hz with 5.8 nA of ictl_f, where ss_cold uses 17.5 nA. The short top is therefore a limit of the sweep at that corner, and a sweep to higher currents at ff_hot has not been run. At ss, 0 C, 0.57 V a control pin sits 108 mV above vss at 20 nA and 89 mV at 30 nA.
+The range of retuning depends on the corner (`make tuning-corners`, the tuning bench at the seven corners on the extracted ddta, 2026-12-24): 785 to 1769 Hz at tt, 784 to 1791 Hz at ss_cold, 780 to 1723 Hz at ss_cold_r_low_c_high, 789 to 1778 Hz at fs_room, 791 to 1776 Hz at sf_hot_low_supply, 817 to 1750 Hz at ff_hot and 818 to 1769 Hz at ff_hot_r_high_c_low. The bottom of each sweep lies 1% above f_core, so at the two hot ff corners it cannot reach 0.8 kHz, and the top reaches 1.6 kHz everywhere. 1.6 kHz takes 31 nA of ictl_f at ss_cold_r_low_c_high and 18.8 nA at ss_cold, and at ss, 0 C, 0.57 V a control pin sits 108 mV above vss at 20 nA and 89 mV at 30 nA, above the 50 mV at which its sink gives out.
+
+With both control currents off, the centre must lie at least 3 sigma of mismatch and 3% below 1 kHz at every corner and crossing, so that the trim can reach 1 kHz on every die. With the centre's sigma at 4.33%, as measured before the change below, that is 840 Hz (854 Hz with today's 3.87%). At zero pin current the shadow TA's reference diode xref runs at VSD = VSG near zero and carries almost nothing, while its tails xtail_p and xtail_n, at the same VSG but full VSD, carry the pfet_01v8_lvt's off current (about 0.2 nA a square at ff, 70 C, 1.5 pA at tt). Without a cure A1 read 0.19 and A2 0.10 at ff_hot with both pins off, and the centre there could not be brought below about 995 Hz. The bleed block (cells/bleed.spice), one beside each shadow TA, copies xref's missing reverse part with xrev, a pfet with its source and gate on the TA's reference node, and takes seven nfet copies of it from each tail. With both pins at 1 fA, A1 and A2 now stay within 0.012 of zero at every corner and crossing (sim/f_core.sp on the schematic). The core itself lay at 880 to 915 Hz at ff and fs, 70 C, so C1 and C2 went from 9 and 45 units to 10 and 50, and f_core now lies at 619 to 825 Hz at every point (`make crossings` and `make fc-factors`). The bleed is sized for a pin with no current, and takes a little more than the tails' excess once the pin carries current at 70 C on fast pfets, which lowers A1 there (see drift_fc in signoff/pending).
 
 Each core TA's reference shares a 49 nA sink with a shunt pfet whose well sits a PTAT voltage (vshunt, about 0.17 V at 27 C) below vdd. The two are diodes on one node, so they split the sink in a fixed ratio, about 4.8 nA to the TA at 27 C, and the shunt's share grows with the same body factor that raises the bulk-driven pair's g per unit of current. The core g then moves -3.7 / +0.75% over the corners (`make fc-factors`, schematic). Every copy of ibias that sets a g is a self-cascode unit at its diode's drain voltage. Both core TAs hang on one chain (the ibias diode, a copy of four units and the TA reference diode) and on vshunt, so an error there moves the centre alone. That chain's units have 512 um2 each, and vshunt comes from 16 well diodes and their sinks and two follower sources, all repeated copies of single devices, because larger or stacked devices changed the compensation over the corners.
 
 Each pseudo-resistor takes its gate from a copy of its own source side shifted by a replica diode at about 0.2 pA, so its resistance stays at tens of GOhm over the corners. The DDA pair's gates sit on a lift node that raises the sources where the nfets are fast, which keeps the pair out of triode at fs. The class-A device and the DDA load share one length, so their ratio holds across skew.
 
-Mismatch moves the centre too. `make mismatch-fc` (30 samples at tt on the extracted ddta, the run that rows fc_mismatch and q_mismatch judge) gives fc 980.5 Hz mean with 42.4 Hz sigma (4.33%, 905 to 1063 Hz) and Q 2.014 with 0.096 sigma (4.78%), against 1.5% and 2%, so both rows are pending. `make mismatch-split` turns the kit's mismatch on in one group of devices at a time on the schematic. The TA's nfet mirror units (2/2 lower devices) give 3.9% of the centre and 3.6% of Q, the bias 1.3% and 0.6% (2.9% and 0.6% before its change), the pfet mirror units 0.75% and 0.89%, and the shadow TAs 1.0% and 1.8%. Larger mirror units slow the TA in proportion, so the mirror is left as it is; doc/design_review.rst (mismatch of the centre and Q) has the arithmetic.
+Mismatch moves the centre too. `make mismatch-fc` (30 samples at tt on the extracted ddta, the run that rows fc_mismatch and q_mismatch judge) gives fc 981.8 Hz mean with 38.0 Hz sigma (3.87%, 885 to 1060 Hz) and Q 2.067 with 0.103 sigma (4.97%), against 1.5% and 2%, so both rows are pending (2026-12-24, after C1 and C2 grew; 4.33% and 4.78% before). `make mismatch-split` turns the kit's mismatch on in one group of devices at a time on the schematic. Before C1 and C2 grew, the TA's nfet mirror units (2/2 lower devices) give 3.9% of the centre and 3.6% of Q, the bias 1.3% and 0.6% (2.9% and 0.6% before its change), the pfet mirror units 0.75% and 0.89%, and the shadow TAs 1.0% and 1.8%. Larger mirror units slow the TA in proportion, so the mirror is left as it is; doc/design_review.rst (mismatch of the centre and Q) has the arithmetic.
 
 ### Trim
 
@@ -97,22 +99,22 @@ Every die is trimmed once at test, at 27 C and 0.60 V. The SoC holds ibias, ictl
 3. Measure the centre fc and Q. Scale ictl_f by (1 kHz^2 - f_core^2) / (fc^2 - f_core^2). Read 1 + A2 as Q_core (fc / f_core) / Q, ask for it times Q (1 kHz / fc) / 2, and scale ictl_q in proportion to A2.
 4. Repeat step 3 until the centre lies within 0.2% of 1 kHz and Q within 0.2% of 2, at most three times, and store both settings.
 
-`make trim-pins` runs these steps at every corner (benches/trim.py --pins, trim_at_pins in meas/trim.py). They take three settings after the core at six corners and four at ff_hot, and land within 0.043% of 1 kHz with Q 1.999 to 2.003 (doc/records/trim_pins.txt, commit 3bb4389). At ff_hot_r_high_c_low the core already sits at 1013.8 Hz, so the trim at that corner's own 70 C fails; trimmed at 27 C, as at test, the same die reaches 1 kHz (see the drift below).
+`make trim-pins` runs these steps at every corner (benches/trim.py --pins, trim_at_pins in meas/trim.py). They take three settings after the core at six corners and four at ff_hot, and land within 0.073% of 1 kHz with Q 1.999 to 2.004 at every corner (doc/records/trim_pins.txt, commit 55a91e2).
 
-One pA of ictl_f moves the centre by at most 0.013% (tt), and one pA of ictl_q moves Q by at most 0.014%, from the stage gains in the trim runs. A current step of 20 pA therefore leaves the centre within 0.13% and Q within 0.14% of the exact setting. The trim needs up to 3.6 nA of ictl_f and 4.2 nA of ictl_q (ss_cold_r_low_c_high), and the tuning range needs about 14 nA of ictl_f for 1.6 kHz at ss_cold, so a 10-bit control DAC with 20 pA steps serves both.
+One pA of ictl_f moves the centre by at most 0.0125% (ff_hot_r_high_c_low), and one pA of ictl_q moves Q by at most 0.014%, from the stage gains in the trim runs. A current step of 20 pA therefore leaves the centre within 0.13% and Q within 0.14% of the exact setting. The trim needs up to 5.3 nA of ictl_f and 5.5 nA of ictl_q (ss_cold_r_low_c_high), and the tuning range needs 31 nA of ictl_f for 1.6 kHz there, so an 11-bit control DAC with 20 pA steps (41 nA full scale) serves both.
 
 The rows trim_fc and trim_q judge the trim bench (benches/trim.py), which does the same with one difference in the first setting. It reads the stage gains va1/vo and va2/vo at 100 Hz, which only a simulation can reach, finds the law's A1 and A2 with them, and then corrects each current once from the centre and Q:
 
 1. With both control currents at 1 fA, the centre and Q give f_core and Q_core, and the stage gains give A1_core and A2_core, which are not zero at ff_hot.
 2. The law gives A1 and A2 for 1 kHz and Q = 2. Where the stages leak, it scales their own gains, 1 + A1 = (1 + A1_core)(f / f_core)^2 and 1 + A2 = (1 + A2_core)(Q_core / Q) sqrt((1 + A1) / (1 + A1_core)), which is the plain law when both are zero.
 3. Starting from the fixture's nominal currents, each current is scaled on a straight line through the stage's gain at zero current until both gains lie within 0.1% of the law's, for at most six settings.
-4. ictl_f is corrected once from the centre of that setting, with f^2 - f_core^2 taken as proportional to it, and ictl_q once from its Q, with 1 + A2 scaled by the Q that the corrected centre will give over 2. The law alone lands Q about 6% high on transistors (2.131 at 1012 Hz at tt), and the correction brings it to 1.998.
+4. ictl_f is corrected once from the centre of that setting, with f^2 - f_core^2 taken as proportional to it, and ictl_q once from its Q, with 1 + A2 scaled by the Q that the corrected centre will give over 2. The law alone lands Q about 6% high on transistors (2.128 at 1012.5 Hz at tt), and the correction brings it to 2.000.
 
 A run fails when f_core already lies above 1 kHz, or when the ictl_f pin ends below the 50 mV at which its sink gives out. A dead ictl_q pin is left to the Q rows, because the fixture's sink gives out there as a real one would. The search is in meas/trim.py and the law in meas/law.py.
 
 The bench keeps one ngspice process in pipe mode for a whole trim and sets the currents with alter on two sources that scale the fixture's sink law, because alterparam would need a reset, which parses the models again, for every setting. The drift bench (trim_drift, the same script with --drift) trims on a copy of the corner's header set to 27 C and 0.60 V, then starts a second process at the corner itself with the same two currents. Both processes draw the same mismatch from the run's seed, and each takes rtc for its own temperature from the fixture.
 
-The coefficient matters to the drift. Trimmed at 27 C on tt, the centre reads +1.24% at 0 C and +0.15% at 70 C with it, and -0.22% and +2.49% without it, and Q reads 1.991 and 2.027 with it against 2.019 and 1.983 without (`make trim-drift`, doc/records/trim_drift.txt, commit efb7426). At 70 C the coefficient takes 2.3% off the centre and adds 2.2% to Q.
+The coefficient matters to the drift. Trimmed at 27 C on tt, the centre reads +1.32% at 0 C and -0.36% at 70 C with it, and -0.53% and +2.60% without it, and Q reads 1.991 and 2.031 with it against 2.021 and 1.984 without (`make trim-drift`, doc/records/trim_drift.txt, commit ba6d67d). At 70 C the coefficient takes 2.9% off the centre and adds 2.3% to Q.
 
 ### Devices
 
@@ -135,8 +137,8 @@ ngspice's raw files are read by meas/raw.py rather than spicelib's RawRead, beca
 | `make input-device` | pfet_01v8 against pfet_01v8_lvt at tt, ss_cold and ff_hot |
 | `make bulk-op` | source-to-bulk voltage of every input device and each bulk's DC error, at the corners and the hot crossings |
 | `make crossings` | fc, pm, tone and the bulk operating point at the crossings of the specification's ranges |
-| `make fc-factors` | g1, g2, ib_ta1, A1, the follower gains and the unit capacitance at the five corners, with fc from the formula beside the bench's |
-| `make tuning-corners` | the tuning bench at ss_cold and ff_hot, and the control pins' voltage at ss, 0 C, 0.57 V |
+| `make fc-factors` | g1, g2, ib_ta1, A1, A2, the follower gains and the unit capacitance at the five corners and at fs and sf at both ends of temperature and supply, with fc from the formula beside the bench's, and f_core |
+| `make tuning-corners` | the tuning bench at the seven corners of the configuration, and the control pins' voltage at ss, 0 C, 0.57 V |
 | `make ddta-blocks` | the ddta's block benches: TA g over +-150 mV and its output resistance, the x1 follower's THD at 100 mV, the DDA's and TA's offset sigma over 30 seeds, TA g against its bias |
 | `make resistor-tc` | R_S1, R_S2, the C1 series resistor, the ddta's nulling resistor and a vcm divider unit at 0, 27 and 70 C with the coefficient the benches put back, into doc/records/resistor_tc.txt |
 | `make thd-v1-offset` | THD at every corner with v1 moved by its 3-sigma limits from the offset bench's 30 seeds, into doc/records/thd_v1_offset.txt |
