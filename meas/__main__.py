@@ -10,6 +10,7 @@ from .centre import centre
 from .errors import MeasureError
 from .loop import margins, middlebrook
 from .noise import split
+from .oscillation import excursion, frequency, phase, startup, swing
 from .settle import settle_time
 from .spread import read_figure, spread
 from .tuning import q_drift
@@ -131,6 +132,67 @@ def run_thd(args):
         f0 = args.f0
     value = thd(*_trace(plot, args.node), f0, harmonics=args.harmonics, settle=args.settle)
     return [("thd_pct", value), ("f0_hz", f0)]
+
+
+def _supply_mid(plot, name):
+    supply = np.real(vector(plot, name))
+    mid = float(np.mean(supply)) / 2
+    if not mid > 0:
+        raise MeasureError(f"vector '{name}' gives a supply of {2 * mid:g} V")
+    return mid
+
+
+def run_oscillation(args):
+    plot = find_plot(read_raw(args.raw), "tran")
+    t = np.real(vector(plot, plot.scale))
+    out = np.real(vector(plot, args.node))
+    quadrature = np.real(vector(plot, args.quadrature))
+    v1 = np.real(vector(plot, args.v1))
+    mid = _supply_mid(plot, args.supply)
+
+    f_osc, periods = frequency(t, out, args.settle, args.min_amplitude)
+    frequency(t, quadrature, args.settle, args.min_amplitude)
+    window = dict(settle=args.settle)
+    swings = {name: swing(t, trace, f_osc, **window) for name, trace in (("out", out), ("q", quadrature), ("v1", v1))}
+    thds = {name: thd(t, trace, f_osc, harmonics=args.harmonics, **window) for name, trace in (("out", out), ("q", quadrature))}
+    worst_name, worst_thd = worst(thds, "max")
+    return [
+        ("f_osc_hz", f_osc),
+        ("periods", periods),
+        ("phase_deg", phase(t, out, quadrature, f_osc, **window)),
+        ("amp_out_mv", 1e3 * swings["out"].peak),
+        ("amp_q_mv", 1e3 * swings["q"].peak),
+        ("amp_v1_mv", 1e3 * swings["v1"].peak),
+        ("v1_dc_mv", 1e3 * (swings["v1"].mean - mid)),
+        ("v1_excursion_mv", 1e3 * excursion(swings["v1"], mid)),
+        ("thd_out_pct", thds["out"]),
+        ("thd_q_pct", thds["q"]),
+        ("thd_worst_pct", worst_thd),
+        ("thd_worst", list(thds).index(worst_name)),
+    ]
+
+
+def run_osc_startup(args):
+    plot = find_plot(read_raw(args.raw), "tran")
+    t = np.real(vector(plot, plot.scale))
+    if args.edge_node is not None:
+        mode = np.real(vector(plot, args.edge_node))
+        level = (np.max(mode) + np.min(mode)) / 2
+        rises = np.nonzero((mode[:-1] < level) & (mode[1:] >= level))[0]
+        if np.max(mode) - np.min(mode) < 0.1:
+            raise MeasureError(f"'{args.edge_node}' moves by {1e3 * (np.max(mode) - np.min(mode)):.3g} mV, it never switches")
+        if len(rises) != 1:
+            raise MeasureError(f"'{args.edge_node}' must rise once, it rises {len(rises)} times")
+        edge = float(t[rises[0] + 1])
+    else:
+        edge = args.edge
+    band = None if args.growth is None else tuple(args.growth)
+    result = startup(t, np.real(vector(plot, args.node)), edge, level=args.level, tail=args.tail,
+                     tolerance=args.tolerance, min_amplitude=args.min_amplitude, growth_band=band)
+    lines = [("startup_ms", 1e3 * result.time), ("final_mv", 1e3 * result.final), ("edge_ms", 1e3 * edge)]
+    if band is not None:
+        lines.append(("growth_per_s", result.growth_per_s))
+    return lines
 
 
 def run_tone(args):
@@ -273,6 +335,31 @@ def _parser():
     command.add_argument("--tail", type=float, default=0.1, help="share of the run at its end that must lie in the band")
     command.add_argument("--op-window", dest="op_window", type=float, default=60e-3, help="largest distance of the operating point from VDD/2 (V)")
     command.set_defaults(run=run_startup)
+
+    command = commands.add_parser("oscillation", help="frequency, phase, swing and THD of the oscillator's two outputs")
+    command.add_argument("raw")
+    command.add_argument("--node", default="v(out)")
+    command.add_argument("--quadrature", default="v(out_q)")
+    command.add_argument("--v1", default="v(xdut.v1)", help="the C1 node, whose DC error plus peak is judged against VDD/2")
+    command.add_argument("--supply", default="v(vdd)")
+    command.add_argument("--settle", type=float)
+    command.add_argument("--harmonics", type=int, default=9)
+    command.add_argument("--min-amplitude", dest="min_amplitude", type=float, default=1e-3, help="smallest half swing that counts as oscillating (V)")
+    command.set_defaults(run=run_oscillation)
+
+    command = commands.add_parser("osc-startup", help="time from the mode edge to 90%% of the oscillator's final amplitude")
+    command.add_argument("raw")
+    command.add_argument("--node", default="v(out)")
+    edge = command.add_mutually_exclusive_group(required=True)
+    edge.add_argument("--edge", type=float, help="time of the mode edge (s)")
+    edge.add_argument("--edge-node", dest="edge_node", help="vector of the osc pin, whose one rising edge is the mode edge")
+    command.add_argument("--level", type=float, default=0.9)
+    command.add_argument("--tail", type=float, default=0.1, help="share of the run at its end that sets the final amplitude")
+    command.add_argument("--tolerance", type=float, default=0.05, help="largest move of the envelope about the final amplitude in the tail")
+    command.add_argument("--min-amplitude", dest="min_amplitude", type=float, default=1e-3)
+    command.add_argument("--growth", type=float, nargs=2, metavar=("LOW", "HIGH"),
+                         help="also fit the growth rate between these shares of the final amplitude")
+    command.set_defaults(run=run_osc_startup)
 
     command = commands.add_parser("spread", help="mean, sigma and its 95% upper bound of a figure over sample logs")
     command.add_argument("--figure", required=True)

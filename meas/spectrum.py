@@ -21,6 +21,15 @@ def amplitude(t, v, f, periods=None, settle=None, base=None):
     base, which defaults to f itself or to the lowest of several frequencies.
     Every f must be a whole multiple of base.
     """
+    values = np.abs(phasor(t, v, f, periods, settle, base))
+    return float(values) if np.ndim(f) == 0 else values
+
+
+def phasor(t, v, f, periods=None, settle=None, base=None):
+    """Complex amplitude of the component at f, a e^(jp) for a sin(2 pi f t + p), over amplitude()'s window.
+
+    The phase is taken at the window's start, so two signals of one record can be compared.
+    """
     frequencies = np.atleast_1d(np.asarray(f, dtype=float))
     single = np.ndim(f) == 0
     if len(frequencies) == 0 or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
@@ -52,8 +61,8 @@ def amplitude(t, v, f, periods=None, settle=None, base=None):
     phase = 2 * np.pi * np.outer(frequencies, grid - start)
     cosine = resampled @ np.cos(phase).T
     sine = resampled @ np.sin(phase).T
-    amplitudes = 2 / count * np.hypot(cosine, sine)
-    return float(amplitudes[0]) if single else amplitudes
+    phasors = 2 / count * (sine + 1j * cosine)
+    return complex(phasors[0]) if single else phasors
 
 
 def thd(t, v, f0, harmonics=9, settle=None):

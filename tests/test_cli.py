@@ -188,6 +188,52 @@ def test_pm(cases):
     assert "no vector 'tv5'" in fails("pm", cases / "pm.raw", "--loops", 5)
 
 
+def test_oscillation(cases):
+    values = figures("oscillation", cases / "osc_wave.raw")
+    assert list(values) == [
+        "f_osc_hz", "periods", "phase_deg", "amp_out_mv", "amp_q_mv", "amp_v1_mv", "v1_dc_mv",
+        "v1_excursion_mv", "thd_out_pct", "thd_q_pct", "thd_worst_pct", "thd_worst",
+    ]
+    case = make_cases.OSC
+    assert values["f_osc_hz"] == pytest.approx(case["f"], rel=1e-5)
+    assert values["phase_deg"] == pytest.approx(90.0, abs=0.05)
+    assert values["amp_v1_mv"] == pytest.approx(1e3 * case["v1"], rel=1e-3)
+    assert values["v1_dc_mv"] == pytest.approx(1e3 * case["dc_v1"], abs=0.01)
+    assert values["v1_excursion_mv"] == pytest.approx(1e3 * (case["v1"] + case["dc_v1"]), rel=1e-3)
+    for name in ("out", "q"):
+        amplitude, second, third = case["out" if name == "out" else "out_q"]
+        assert values[f"thd_{name}_pct"] == pytest.approx(100 * np.hypot(second, third), abs=0.01)
+        # the peak of a wave with harmonics is not its fundamental; a check within 2% holds it to the case
+        assert values[f"amp_{name}_mv"] == pytest.approx(1e3 * amplitude, rel=0.02)
+    assert values["thd_worst"] == 0
+    assert values["thd_worst_pct"] == values["thd_out_pct"]
+
+    # out and out_q exchanged: out_q lags, and the worst THD is the other output
+    swapped = figures("oscillation", cases / "osc_wave.raw", "--node", "v(out_q)", "--quadrature", "v(out)")
+    assert swapped["phase_deg"] == pytest.approx(-90.0, abs=0.05)
+    assert swapped["thd_worst"] == 1
+    assert swapped["thd_worst_pct"] == values["thd_out_pct"]
+
+    assert "no vector 'v(xdut.vo)'" in fails("oscillation", cases / "osc_wave.raw", "--v1", "v(xdut.vo)")
+    assert "no oscillation" in fails("oscillation", cases / "osc_wave.raw", "--node", "v(vdd)")
+
+
+def test_osc_startup(cases):
+    values = figures("osc-startup", cases / "osc_startup.raw", "--edge-node", "v(osc)", "--growth", "0.01", "0.1")
+    assert list(values) == ["startup_ms", "final_mv", "edge_ms", "growth_per_s"]
+    case = make_cases.OSC_STARTUP
+    assert values["edge_ms"] == pytest.approx(1e3 * case["edge"], abs=0.01)
+    assert values["startup_ms"] == pytest.approx(1e3 * make_cases.osc_startup_time(), rel=3e-3)
+    assert values["final_mv"] == pytest.approx(1e3 * case["a_final"], rel=1e-3)
+    assert values["growth_per_s"] == pytest.approx(case["sigma"], rel=0.01)
+
+    timed = figures("osc-startup", cases / "osc_startup.raw", "--edge", case["edge"])
+    assert timed["startup_ms"] == pytest.approx(values["startup_ms"], abs=0.01)
+    assert "no oscillation" in fails("osc-startup", cases / "osc_startup.raw", "--edge", 0, "--node", "v(dead)")
+    assert "never switches" in fails("osc-startup", cases / "osc_startup.raw", "--edge-node", "v(dead)")
+    assert "rises 2 times" in fails("osc-startup", cases / "osc_startup.raw", "--edge-node", "v(bounce)")
+
+
 @pytest.mark.parametrize(
     "pairs, sense, index, value",
     [
@@ -217,6 +263,8 @@ COMMANDS = [
     ("tone.raw", ["tone", "--pass", "1000", "--stop", "100", "10000", "--base", "100", "--settle", "0.01"]),
     ("pm.raw", ["pm", "--loops", "4"]),
     ("startup.raw", ["startup", "--bulks", "bp1"]),
+    ("osc_wave.raw", ["oscillation"]),
+    ("osc_startup.raw", ["osc-startup", "--edge", "1e-3"]),
 ]
 
 

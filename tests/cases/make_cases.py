@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes the raw test inputs into a folder: python3 tests/cases/make_cases.py FOLDER (the tests do it in a temporary one)."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -210,6 +211,67 @@ def startup_case():
     return [("startup bench", "Transient Analysis", vectors)]
 
 
+# Oscillator in quadrature: out, out_q and the C1 node about VDD/2, with v1 above it by dc_v1
+OSC = dict(
+    vdd=0.6,
+    f=1013.7,
+    stop=10.4e-3,
+    out=(0.037, 0.012, 0.006),
+    out_q=(0.1, 0.004, 0.009),
+    v1=0.098,
+    dc_v1=0.021,
+)
+
+# Start-up: seed a0 at the mode edge growing at sigma towards a_final, with the envelope of a van
+# der Pol oscillator, a / a_final = 1 / sqrt(1 + (a_final^2 / a0^2 - 1) exp(-2 sigma t))
+OSC_STARTUP = dict(vdd=0.6, f=1000.0, edge=1e-3, stop=60e-3, a0=0.3e-3, a_final=0.04, sigma=250.0)
+
+
+def osc_startup_time(level=0.9):
+    case = OSC_STARTUP
+    spread = (case["a_final"] / case["a0"]) ** 2 - 1
+    return math.log(spread / (1 / level**2 - 1)) / (2 * case["sigma"])
+
+
+def osc_wave(t, amplitude, second, third, phase):
+    w = 2 * np.pi * OSC["f"]
+    return (
+        amplitude * np.sin(w * t + phase)
+        + second * amplitude * np.sin(2 * (w * t + phase) + 0.7)
+        + third * amplitude * np.sin(3 * (w * t + phase) - 0.2)
+    )
+
+
+def osc_case():
+    case = OSC
+    t = time_grid(case["stop"], 1 / (300 * case["f"]), seed=7)
+    mid = case["vdd"] / 2
+    vectors = {
+        "time": t,
+        "v(out)": mid + osc_wave(t, *case["out"], 0.3),
+        "v(out_q)": mid + osc_wave(t, *case["out_q"], 0.3 + np.pi / 2),
+        "v(xdut.v1)": mid + case["dc_v1"] + case["v1"] * np.sin(2 * np.pi * case["f"] * t + 0.3 + np.pi / 2),
+        "v(vdd)": np.full_like(t, case["vdd"]),
+    }
+    return [("osc_wave bench", "Transient Analysis", vectors)]
+
+
+def osc_startup_case():
+    case = OSC_STARTUP
+    t = time_grid(case["stop"], 1 / (200 * case["f"]), seed=8)
+    after = np.maximum(t - case["edge"], 0)
+    spread = (case["a_final"] / case["a0"]) ** 2 - 1
+    envelope = case["a_final"] / np.sqrt(1 + spread * np.exp(-2 * case["sigma"] * after))
+    mid = case["vdd"] / 2
+    out = mid + np.where(t >= case["edge"], envelope * np.sin(2 * np.pi * case["f"] * after), 0.0)
+    # the filter before the edge rings down from its supply step and never oscillates
+    dead = mid + 0.02 * np.exp(-t / 0.6e-3) * np.sin(2 * np.pi * case["f"] * t)
+    osc = np.where(t >= case["edge"], case["vdd"], 0.0)
+    bounce = np.where((t >= case["edge"]) & ((t < 2 * case["edge"]) | (t >= 3 * case["edge"])), case["vdd"], 0.0)
+    vectors = {"time": t, "v(out)": out, "v(dead)": dead, "v(osc)": osc, "v(bounce)": bounce}
+    return [("osc_startup bench", "Transient Analysis", vectors)]
+
+
 CASES = {
     "fc.raw": (fc_case, False),
     "tuning.raw": (tuning_case, True),
@@ -217,6 +279,8 @@ CASES = {
     "tone.raw": (tone_case, True),
     "pm.raw": (pm_case, True),
     "startup.raw": (startup_case, True),
+    "osc_wave.raw": (osc_case, True),
+    "osc_startup.raw": (osc_startup_case, True),
 }
 
 
