@@ -222,6 +222,8 @@ model-check: model
 	    echo "== genshade_check in $$sim on $$params"; \
 	    $(PYTHON) -m model.run check --sim $$sim --build build/model/$$sim --params $$params || exit 1; \
 	  done; \
+	  echo "== genshade_osc_check in $$sim on tests/cases/model_ideal.params"; \
+	  $(PYTHON) -m model.run osc-check --sim $$sim --build build/model/$$sim --params tests/cases/model_ideal.params || exit 1; \
 	done
 
 # datasheet curves
@@ -250,7 +252,7 @@ datasheet-curves:
 MODEL_RECORDS := build/records/model
 MODEL_CORNERS := tt ss_cold ff_hot ss_cold_r_low_c_high ff_hot_r_high_c_low fs_room sf_hot_low_supply
 
-.PHONY: model-params model-tuning model-thd model-speed
+.PHONY: model-params model-startup model-tuning model-thd model-speed
 
 # A missed model_fc row makes signoff sim exit 1 with its parameters written, so the parameter file
 # decides. Every corner is run before a missing file fails the target.
@@ -262,6 +264,18 @@ model-params: schematic layout model
 	  test -s $$out/spec/model/$$corner/model.params || { echo "no model.params at $$corner, see $$out.log"; missing="$$missing $$corner"; }; \
 	done; \
 	test -z "$$missing" || { echo "model-params: no parameter file at$$missing"; exit 1; }
+
+# The amplitude block's figures are its targets until the model bench measures them on the block
+MODEL_AMPLITUDE := tests/cases/model_amplitude.params
+
+model-startup: model
+	@for corner in $(MODEL_CORNERS); do \
+	  params=$(MODEL_RECORDS)/$$corner/spec/model/$$corner/model.params; \
+	  test -s $$params || { echo "no $$params, run make model-params"; exit 1; }; \
+	  echo "== oscillator start-up on the model at $$corner"; \
+	  $(PYTHON) -m model.run startup --sim verilator --build build/model/verilator --params $$params \
+	    --amplitude $(MODEL_AMPLITUDE) || exit 1; \
+	done
 
 model-tuning: model
 	$(PYTHON) sim/model_records.py tuning --params $(MODEL_RECORDS) --out doc

@@ -172,6 +172,29 @@ def run_oscillation(args):
     ]
 
 
+def run_osc_match(args):
+    plots = find_plots(read_raw(args.raw), "ac")
+    if len(plots) != 2:
+        raise MeasureError(f"{len(plots)} ac plots in the raw file, expected the filter's and the oscillator's")
+    try:
+        filter_ = centre(*_trace(plots[0], args.node))
+    except MeasureError as error:
+        raise MeasureError(f"filter mode: {error}") from None
+    try:
+        oscillator = centre(*_trace(plots[1], args.node))
+    except MeasureError as error:
+        raise MeasureError(f"oscillator mode: {error}") from None
+    if not oscillator.q > args.min_q:
+        raise MeasureError(f"the oscillator-mode resonance has Q {oscillator.q:.3g}, under {args.min_q:g}: A2 is not near 1")
+    return [
+        ("fc_hz", filter_.fc_hz),
+        ("q", filter_.q),
+        ("f_osc_hz", oscillator.fc_hz),
+        ("q_osc", oscillator.q),
+        ("match_pct", 100 * (oscillator.fc_hz / filter_.fc_hz - 1)),
+    ]
+
+
 def run_osc_startup(args):
     plot = find_plot(read_raw(args.raw), "tran")
     t = np.real(vector(plot, plot.scale))
@@ -346,6 +369,12 @@ def _parser():
     command.add_argument("--harmonics", type=int, default=9)
     command.add_argument("--min-amplitude", dest="min_amplitude", type=float, default=1e-3, help="smallest half swing that counts as oscillating (V)")
     command.set_defaults(run=run_oscillation)
+
+    command = commands.add_parser("osc-match", help="the oscillator's frequency against the filter's centre, from an AC plot of each")
+    command.add_argument("raw")
+    command.add_argument("--node", default="v(out)")
+    command.add_argument("--min-q", dest="min_q", type=float, default=10.0, help="lowest Q of the oscillator-mode resonance")
+    command.set_defaults(run=run_osc_match)
 
     command = commands.add_parser("osc-startup", help="time from the mode edge to 90%% of the oscillator's final amplitude")
     command.add_argument("raw")

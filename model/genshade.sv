@@ -3,7 +3,9 @@
 // Real-number model of the genshade biquad: the four DDA followers, the four TA output nodes and
 // the two filter capacitors, with every voltage taken from vcm. Each rising edge of clk advances
 // every state by one exponential Euler step of STEP, in the order of the signal flow (vo, the
-// shadow stages, integrator 1, x2), each state from the newest values of the others. The
+// shadow stages, integrator 1, x2), each state from the newest values of the others. With osc
+// high, TA4's inputs are exchanged, x2's in input is parked and the amplitude block (a rectifying
+// detector on v1 that takes TA4's current down) closes its loop unless amp_enable is low. The
 // parameters come from the file named by +params=FILE, read once at time zero.
 module genshade_model #(
   parameter real STEP = 100e-9
@@ -12,7 +14,10 @@ module genshade_model #(
   input  real  vin,
   input  real  ictl_f,
   input  real  ictl_q,
-  output real  vout
+  input  logic osc,
+  input  logic amp_enable,
+  output real  vout,
+  output real  vout_q
 );
 
   localparam real PI = 3.14159265358979323846;
@@ -23,16 +28,20 @@ module genshade_model #(
   real ta_g [1:4], ta_a [1:4][2:7], ta_umax [1:4], ta_ro [1:4], ta_cx [1:4];
   real ta3_ictl, ta4_ictl;
   real dda_div [1:4], dda_gain [1:4], dda_pole [1:4], dda_balance [1:4];
+  real amp_ref, amp_gain, amp_tau;
+  bit has_amplitude;
+  string path;
 
   // states
   real v1, vc1, vo, va1, va2;
   real w1, w2, w3, w4;
   real w_last [1:4];
   real bp1, bm1, bp2, bm2, bp3, bm3, bp4, bm4;
+  real detector, ta4_share;
 
   // step factors
   real omega [1:4], step_w [1:4];
-  real step_vo, step_va1, step_va2;
+  real step_vo, step_va1, step_va2, step_detector;
   real lead [0:1][0:1], lead_in [0:1];
 
   // TA curves, held flat beyond their fitted range
@@ -66,7 +75,11 @@ module genshade_model #(
     bp4 = dda_balance[4] * dda_div[4] * (vo + vo) / 2;
     bm4 = dda_div[4] * (w4 + w4) / 2;
     w4 += step_w[4] * omega[4] * (dda_gain[4] * (bp4 - bm4) - w4);
-    va2 += step_va2 * (ta_current(4, ictl_q / ta4_ictl, w4, w4 - w_last[4]) - va2 / ta_ro[4] - (va2 - w4) / r_s2);
+    if (osc)
+      va2 += step_va2 * (ta_current(4, ta4_share * ictl_q / ta4_ictl, -w4, w_last[4] - w4) - va2 / ta_ro[4]
+                         - (va2 - w4) / r_s2);
+    else
+      va2 += step_va2 * (ta_current(4, ictl_q / ta4_ictl, w4, w4 - w_last[4]) - va2 / ta_ro[4] - (va2 - w4) / r_s2);
 
     // integrator 1
     w_last[1] = w1;
@@ -77,12 +90,31 @@ module genshade_model #(
 
     // x2 adds the input
     w_last[2] = w2;
-    bp2 = dda_balance[2] * dda_div[2] * (v1 + vin) / 2;
+    bp2 = dda_balance[2] * dda_div[2] * (v1 + (osc ? 0.0 : vin)) / 2;
     bm2 = dda_div[2] * (va2 + w2) / 2;
     w2 += step_w[2] * omega[2] * (dda_gain[2] * (bp2 - bm2) - w2);
 
+    // amplitude block, acting on the next step
+    step_amplitude();
+
     vout = w3;
+    vout_q = w2;
   end
+
+  // The detector averages |v1| over amp_tau. Above amp_ref the block takes amp_gain of TA4's
+  // current off per volt of detector level, and below it takes nothing, so A2 starts at its set
+  // value and settles where the loop's damping is zero.
+  task step_amplitude();
+    if (!(osc && amp_enable)) begin
+      detector = 0;
+      ta4_share = 1;
+      return;
+    end
+    if (!has_amplitude) $fatal(1, "genshade_model: %s holds no amplitude block parameters (amp_ref, amp_gain, amp_tau)", path);
+    detector += step_detector * ((v1 < 0 ? -v1 : v1) - detector);
+    ta4_share = detector > amp_ref ? 1 - amp_gain * (detector - amp_ref) : 1;
+    if (ta4_share < 0) ta4_share = 0;
+  endtask
 
   // The C1 series resistor ties v1 to C1 with a time constant that can be far below one step (the
   // check sets it to nearly zero), where two separate steps would leave C1 charging at the
@@ -130,6 +162,7 @@ module genshade_model #(
     step_vo = node_step(c2 + c_vo, 1 / ta_ro[2]);
     step_va1 = node_step(c_va1, 1 / ta_ro[3] + 1 / r_s1);
     step_va2 = node_step(c_va2, 1 / ta_ro[4] + 1 / r_s2);
+    step_detector = has_amplitude ? one_minus_exp(STEP / amp_tau) : 0;
 
     // lead pair, {v1, vc1} = lead {v1, vc1} + lead_in i1
     ga = 1 / ta_ro[1];
@@ -168,11 +201,12 @@ module genshade_model #(
   endtask
 
   // parameter file
-  localparam int COUNT = 67;
+  // the last three belong to the amplitude block, and a file holds all of them or none
+  localparam int COUNT = 70;
+  localparam int OPTIONAL = 3;
   string names [COUNT];
   real values [COUNT];
   int lines [COUNT];
-  string path;
 
   task automatic list_names();
     string fixed [11];
@@ -191,6 +225,9 @@ module genshade_model #(
       names[n++] = $sformatf("dda%0d_pole", k);
       names[n++] = $sformatf("dda%0d_balance", k);
     end
+    names[n++] = "amp_ref";
+    names[n++] = "amp_gain";
+    names[n++] = "amp_tau";
     if (n != COUNT) $fatal(1, "genshade_model: %0d parameter names listed, %0d expected", n, COUNT);
   endtask
 
@@ -279,8 +316,13 @@ module genshade_model #(
     end
     $fclose(file);
 
-    foreach (names[i])
+    for (int i = 0; i < COUNT - OPTIONAL; i++)
       if (lines[i] == 0) $fatal(1, "genshade_model: %s: parameter %s is missing", path, names[i]);
+    has_amplitude = lines[COUNT - OPTIONAL] != 0;
+    for (int i = COUNT - OPTIONAL; i < COUNT; i++)
+      if ((lines[i] != 0) != has_amplitude)
+        $fatal(1, "genshade_model: %s: give amp_ref, amp_gain and amp_tau together, %s is %s", path, names[i],
+               lines[i] != 0 ? "given" : "missing");
 
     c1 = positive("c1");
     c2 = positive("c2");
@@ -303,6 +345,11 @@ module genshade_model #(
       dda_gain[k] = positive($sformatf("dda%0d_gain", k));
       dda_pole[k] = positive($sformatf("dda%0d_pole", k));
       dda_balance[k] = positive($sformatf("dda%0d_balance", k));
+    end
+    if (has_amplitude) begin
+      amp_ref = not_negative("amp_ref");
+      amp_gain = positive("amp_gain");
+      amp_tau = positive("amp_tau");
     end
   endtask
 
@@ -334,7 +381,10 @@ module genshade_model #(
     w3 = 0;
     w4 = 0;
     w_last = '{0, 0, 0, 0};
+    detector = 0;
+    ta4_share = 1;
     vout = 0;
+    vout_q = 0;
   end
 
 endmodule

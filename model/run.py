@@ -14,10 +14,13 @@ import numpy as np
 
 from meas.centre import centre as measure_centre
 from meas.errors import MeasureError
+from meas.oscillation import frequency as measure_frequency
+from meas.oscillation import startup as measure_startup
+from meas.oscillation import swing as measure_swing
 from meas.spectrum import thd as measure_thd
 
 SOURCES = Path(__file__).resolve().parent
-BENCHES = ("genshade_check", "genshade_ac", "genshade_thd")
+BENCHES = ("genshade_check", "genshade_ac", "genshade_thd", "genshade_osc_check", "genshade_osc")
 SIMULATORS = ("icarus", "verilator")
 
 # step and DFT spacing of the testbenches (model/sine.svh)
@@ -30,6 +33,16 @@ NAMES = ["c1", "c2", "c_v1", "c_vo", "c_va1", "c_va2", "r_lead", "r_s1", "r_s2",
 for _k in range(1, 5):
     NAMES += [f"ta{_k}_g"] + [f"ta{_k}_a{n}" for n in range(2, 8)] + [f"ta{_k}_umax", f"ta{_k}_ro", f"ta{_k}_cx"]
     NAMES += [f"dda{_k}_div", f"dda{_k}_gain", f"dda{_k}_pole", f"dda{_k}_balance"]
+
+# the amplitude block's, which only the oscillator with its loop closed needs, all or none
+AMPLITUDE_NAMES = ["amp_ref", "amp_gain", "amp_tau"]
+
+# start-up: the seed on C2 is the .noise rms at out, and ictl_q sits EXCESS above A2 = 1
+SEED = 0.2e-3
+EXCESS = 0.1
+STARTUP_EDGE = 1e-3
+STARTUP_STOP = 80e-3
+STARTUP_EVERY = 20
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
@@ -67,7 +80,7 @@ def read_params(path):
         if len(words) != 2:
             raise ModelError(f"{path} line {number}: {words[0]} should be followed by one value, found {len(words) - 1}")
         name, value = words
-        if name not in NAMES:
+        if name not in NAMES + AMPLITUDE_NAMES:
             raise ModelError(f"{path} line {number}: unknown parameter {name}")
         if name in values:
             raise ModelError(f"{path} line {number}: {name} given again (first on line {lines[name]})")
@@ -79,7 +92,32 @@ def read_params(path):
     missing = [name for name in NAMES if name not in values]
     if missing:
         raise ModelError(f"{path}: parameter {missing[0]} is missing" + (f" (and {len(missing) - 1} more)" if len(missing) > 1 else ""))
+    given = [name for name in AMPLITUDE_NAMES if name in values]
+    if given and len(given) != len(AMPLITUDE_NAMES):
+        raise ModelError(f"{path}: give {', '.join(AMPLITUDE_NAMES)} together, found only {', '.join(given)}")
     return values
+
+
+def with_amplitude(params, amplitude, target):
+    """Writes the filter's parameter file and the amplitude block's into one file at target."""
+    values = read_params(params)
+    if any(name in values for name in AMPLITUDE_NAMES):
+        raise ModelError(f"{params} already holds amplitude block parameters")
+    try:
+        extra = Path(amplitude).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read amplitude block parameters {amplitude}: {error.strerror}") from None
+    Path(target).write_text(Path(params).read_text().rstrip("\n") + f"\n# amplitude block, from {amplitude}\n" + extra)
+    merged = read_params(target)
+    missing = [name for name in AMPLITUDE_NAMES if name not in merged]
+    if missing:
+        raise ModelError(f"{amplitude} holds no {', '.join(missing)}")
+    return target
+
+
+def sustaining_ictl_q(values):
+    """The ictl_q at which TA4's g times R_S2 is 1, A2 = 1 in the model's terms."""
+    return values["ta4_ictl"] / (values["ta4_g"] * values["r_s2"])
 
 
 def _tool(name):
@@ -275,13 +313,62 @@ def thd(sim, build_dir, params, freq, amplitude, ictl_f=None, ictl_q=None, workd
         raise ModelError(f"THD of genshade_thd's record: {error}") from None
 
 
-def check(sim, build_dir, params):
-    """Runs the self-check on a parameter file and returns its printout; raises on a failed point."""
+def startup(sim, build_dir, params, ictl_f=None, excess=EXCESS, seed=SEED, stop=STARTUP_STOP, workdir=None,
+            amplitude_loop=True):
+    """Start-up of the oscillator mode from a seed on C2, with ictl_q at excess above A2 = 1.
+
+    Returns a dict of the start-up time from the mode edge to 90% of out's final amplitude, the
+    final amplitudes of out and out_q, the oscillation frequency over the last tenth of the run
+    and the growth rate on the way up.
+    """
+    values = read_params(params)
+    if amplitude_loop and not all(name in values for name in AMPLITUDE_NAMES):
+        raise ModelError(f"{params} holds no amplitude block parameters ({', '.join(AMPLITUDE_NAMES)})")
+    if not (math.isfinite(excess) and excess > -1 and math.isfinite(seed) and seed > 0):
+        raise ModelError(f"excess {excess} and seed {seed} must be numbers, the excess above -1 and the seed above 0")
+    ictl_q = (1 + excess) * sustaining_ictl_q(values)
+    plusargs = _controls(ictl_f, ictl_q)
+    plusargs.update(seed=f"{seed:.12e}", edge=f"{STARTUP_EDGE:.12e}", stop=f"{stop:.12e}", every=STARTUP_EVERY,
+                    amp_enable=int(amplitude_loop))
+    with _workdir(workdir) as folder:
+        out_path = Path(folder) / "osc.txt"
+        out_path.unlink(missing_ok=True)
+        plusargs["out"] = out_path
+        _simulate(sim, build_dir, "genshade_osc", params, plusargs)
+        rows = _table(out_path, 4, "genshade_osc")
+
+    t, mode, out, quadrature = rows.T
+    rises = np.nonzero(np.diff(mode) > 0.5)[0]
+    if len(rises) != 1:
+        raise ModelError(f"genshade_osc raised osc {len(rises)} times")
+    edge = t[rises[0] + 1]
+    try:
+        result = measure_startup(t, out, edge, growth_band=(0.02, 0.2))
+        settle = t[-1] - 0.1 * (t[-1] - edge)
+        f_osc, _ = measure_frequency(t, out, settle=settle)
+        out_swing = measure_swing(t, out, f_osc, settle=settle)
+        q_swing = measure_swing(t, quadrature, f_osc, settle=settle)
+    except MeasureError as error:
+        raise ModelError(f"start-up of the model on {params}: {error}") from None
+    return {
+        "startup_ms": 1e3 * result.time,
+        "growth_per_s": result.growth_per_s,
+        "f_osc_hz": f_osc,
+        "amp_out_mv": 1e3 * out_swing.peak,
+        "amp_q_mv": 1e3 * q_swing.peak,
+        "ictl_q_na": 1e9 * ictl_q,
+    }
+
+
+def check(sim, build_dir, params, bench="genshade_check"):
+    """Runs a self-check (genshade_check or genshade_osc_check) on a parameter file and returns its printout; raises on a failed point."""
+    if bench not in ("genshade_check", "genshade_osc_check"):
+        raise ModelError(f"{bench} is not a self-check")
     # Verilator's own report lines start with "- "
-    output = "".join(line for line in _simulate(sim, build_dir, "genshade_check", params, {}).splitlines(True)
+    output = "".join(line for line in _simulate(sim, build_dir, bench, params, {}).splitlines(True)
                      if not line.startswith("- "))
-    if "genshade_check: PASS" not in output:
-        raise ModelError(f"genshade_check in {sim} on {params} did not pass:\n{output}")
+    if f"{bench}: PASS" not in output:
+        raise ModelError(f"{bench} in {sim} on {params} did not pass:\n{output}")
     return output
 
 
@@ -303,6 +390,12 @@ def main(argv=None):
 
     add("build", params=False)
     add("check")
+    add("osc-check")
+    startup_command = add("startup", controls=True)
+    startup_command.add_argument("--amplitude", type=Path, help="amplitude block parameters to add to --params")
+    startup_command.add_argument("--excess", type=float, default=EXCESS, help="A2 - 1 that ictl_q is set to")
+    startup_command.add_argument("--seed", type=float, default=SEED, help="vo at the start (V)")
+    startup_command.add_argument("--stop", type=float, default=STARTUP_STOP)
     add("centre", controls=True)
     thd_command = add("thd", controls=True)
     thd_command.add_argument("--freq", required=True, type=float)
@@ -314,6 +407,19 @@ def main(argv=None):
             build(arguments.sim, arguments.build)
         elif arguments.command == "check":
             print(check(arguments.sim, arguments.build, arguments.params), end="")
+        elif arguments.command == "osc-check":
+            print(check(arguments.sim, arguments.build, arguments.params, "genshade_osc_check"), end="")
+        elif arguments.command == "startup":
+            if arguments.ictl_q is not None:
+                raise ModelError("the start-up sets ictl_q from --excess")
+            with _workdir(arguments.workdir) as folder:
+                params = arguments.params
+                if arguments.amplitude is not None:
+                    params = with_amplitude(params, arguments.amplitude, Path(folder) / "startup.params")
+                figures = startup(arguments.sim, arguments.build, params, arguments.ictl_f, arguments.excess,
+                                  arguments.seed, arguments.stop, folder)
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
         elif arguments.command == "centre":
             result = centre(arguments.sim, arguments.build, arguments.params, arguments.ictl_f, arguments.ictl_q,
                             arguments.workdir)

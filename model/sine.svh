@@ -9,10 +9,10 @@ localparam int MAX_TONES = 64;
 // drive and DFT points, every 8th step
 localparam int DECIMATION = 8;
 
-logic clk = 0;
-real vin = 0, ictl_f = 0, ictl_q = 0, vout;
+logic clk = 0, osc = 0, amp_enable = 1;
+real vin = 0, ictl_f = 0, ictl_q = 0, vout, vout_q;
 
-genshade_model #(.STEP(STEP)) dut (.clk, .vin, .ictl_f, .ictl_q, .vout);
+genshade_model #(.STEP(STEP)) dut (.clk, .vin, .ictl_f, .ictl_q, .osc, .amp_enable, .vout, .vout_q);
 
 always #50 clk = ~clk;
 

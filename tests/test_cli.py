@@ -218,6 +218,18 @@ def test_oscillation(cases):
     assert "no oscillation" in fails("oscillation", cases / "osc_wave.raw", "--node", "v(vdd)")
 
 
+def test_osc_match(cases):
+    values = figures("osc-match", cases / "osc.raw")
+    assert list(values) == ["fc_hz", "q", "f_osc_hz", "q_osc", "match_pct"]
+    case = make_cases.OSC_MATCH
+    assert values["fc_hz"] == pytest.approx(case["fc"], rel=1e-4)
+    assert values["f_osc_hz"] == pytest.approx(case["f_osc"], rel=1e-4)
+    assert values["q_osc"] == pytest.approx(case["q_osc"], rel=0.02)
+    assert values["match_pct"] == pytest.approx(100 * (case["f_osc"] / case["fc"] - 1), abs=0.01)
+    assert "A2 is not near 1" in fails("osc-match", cases / "osc.raw", "--min-q", 60)
+    assert "1 ac plots" in fails("osc-match", cases / "fc.raw")
+
+
 def test_osc_startup(cases):
     values = figures("osc-startup", cases / "osc_startup.raw", "--edge-node", "v(osc)", "--growth", "0.01", "0.1")
     assert list(values) == ["startup_ms", "final_mv", "edge_ms", "growth_per_s"]
@@ -263,6 +275,7 @@ COMMANDS = [
     ("tone.raw", ["tone", "--pass", "1000", "--stop", "100", "10000", "--base", "100", "--settle", "0.01"]),
     ("pm.raw", ["pm", "--loops", "4"]),
     ("startup.raw", ["startup", "--bulks", "bp1"]),
+    ("osc.raw", ["osc-match"]),
     ("osc_wave.raw", ["oscillation"]),
     ("osc_startup.raw", ["osc-startup", "--edge", "1e-3"]),
 ]

@@ -47,6 +47,7 @@ def test_known_sets_read(name):
     values = run.read_params(CASES / f"{name}.params")
     assert sorted(values) == sorted(run.NAMES)
     assert len(run.NAMES) == 67
+    assert not set(run.AMPLITUDE_NAMES) & set(values)
 
 
 def test_values_and_comments(tmp_path):
@@ -109,6 +110,7 @@ def test_unknown_simulator_raises(tmp_path):
     ("missing", {"drop": "dda4_pole"}, "parameter dda4_pole is missing"),
     ("unknown", {"append": "c3 1e-12\n"}, "unknown parameter c3"),
     ("garbled", {"replace": {"r_lead": "1x"}}, "value of r_lead is not a number"),
+    ("half of the amplitude block", {"append": "amp_ref 50e-3\n"}, "give amp_ref, amp_gain and amp_tau together"),
 ])
 def test_model_reader_fatal(icarus, tmp_path, name, fault, message):
     # the model reads the file on its own and must stop on the same faults as the runner
@@ -222,3 +224,58 @@ def test_bad_output_file_raises(tmp_path, text, message):
 def test_missing_output_file_raises(tmp_path):
     with pytest.raises(run.ModelError, match="cannot read"):
         run._table(tmp_path / "none.txt", 3, "genshade_ac")
+
+
+# oscillator mode
+
+AMPLITUDE = CASES / "model_amplitude.params"
+
+
+def test_amplitude_parameters_come_together(tmp_path):
+    merged = run.with_amplitude(IDEAL, AMPLITUDE, tmp_path / "merged.params")
+    values = run.read_params(merged)
+    assert [values[name] for name in run.AMPLITUDE_NAMES] == [50e-3, 6.6, 1e-3]
+    with pytest.raises(run.ModelError, match="together"):
+        run.read_params(edited(tmp_path, append="amp_ref 50e-3\namp_tau 1e-3\n"))
+    with pytest.raises(run.ModelError, match="already holds"):
+        run.with_amplitude(merged, AMPLITUDE, tmp_path / "again.params")
+
+
+def test_sustaining_current():
+    values = run.read_params(IDEAL)
+    assert run.sustaining_ictl_q(values) * values["ta4_g"] / values["ta4_ictl"] * values["r_s2"] == pytest.approx(1.0)
+
+
+def test_osc_check_passes_on_the_ideal_set(icarus):
+    output = run.check("icarus", icarus, IDEAL, "genshade_osc_check")
+    assert "oscillator at A2 = 1 995.49" in output
+
+
+def test_osc_check_fails_where_the_lead_slows_the_oscillator(icarus):
+    # the C1 series resistor's lead adds damping that A2 = 1 no longer cancels, and pulls the
+    # frequency 0.25% under the filter's centre
+    with pytest.raises(run.ModelError, match="off the filter's centre"):
+        run.check("icarus", icarus, CASES / "model_lead.params", "genshade_osc_check")
+
+
+def test_startup_follows_the_growth_rate(icarus, tmp_path):
+    params = run.with_amplitude(IDEAL, AMPLITUDE, tmp_path / "merged.params")
+    values = run.read_params(IDEAL)
+    figures = run.startup("icarus", icarus, params, stop=60e-3)
+    sigma = run.EXCESS * values["ta2_g"] / (2 * values["c2"])
+    assert figures["growth_per_s"] == pytest.approx(sigma, rel=0.01)
+    # from the seed to 90% of the final amplitude at that rate
+    assert figures["startup_ms"] == pytest.approx(1e3 * math.log(0.9 * figures["amp_out_mv"] / 1e3 / run.SEED) / sigma, rel=0.01)
+    assert figures["amp_q_mv"] == pytest.approx(100, rel=0.03)
+    assert figures["f_osc_hz"] == pytest.approx(analytic_centre_hz(values), rel=0.005)
+
+
+def test_startup_needs_the_amplitude_block(icarus):
+    with pytest.raises(run.ModelError, match="no amplitude block parameters"):
+        run.startup("icarus", icarus, IDEAL)
+
+
+def test_startup_without_growth_fails(icarus, tmp_path):
+    params = run.with_amplitude(IDEAL, AMPLITUDE, tmp_path / "merged.params")
+    with pytest.raises(run.ModelError, match="no oscillation|not settled"):
+        run.startup("icarus", icarus, params, excess=-0.05, stop=20e-3)

@@ -242,6 +242,23 @@ def osc_wave(t, amplitude, second, third, phase):
     )
 
 
+# The filter's centre, then the oscillator-mode resonance with A2 just below 1, driven at out_q
+OSC_MATCH = dict(fc=1000.0, q=2.0, f_osc=994.0, q_osc=50.0)
+
+
+def osc_match_case():
+    case = OSC_MATCH
+    freq = log_grid(300.0, 3e3, 400)
+    sweep = np.linspace(0.9 * case["fc"], 1.1 * case["fc"], 2001)
+    s = 2j * np.pi * sweep
+    w = 2 * np.pi * case["f_osc"]
+    resonance = 1e6 * s * s / (s * s + s * w / case["q_osc"] + w * w)
+    return [
+        ("osc bench", "AC Analysis", {"frequency": freq + 0j, "v(out)": biquad(freq, case["fc"], case["q"])}),
+        ("osc bench", "AC Analysis", {"frequency": sweep + 0j, "v(out)": resonance}),
+    ]
+
+
 def osc_case():
     case = OSC
     t = time_grid(case["stop"], 1 / (300 * case["f"]), seed=7)
@@ -279,6 +296,7 @@ CASES = {
     "tone.raw": (tone_case, True),
     "pm.raw": (pm_case, True),
     "startup.raw": (startup_case, True),
+    "osc.raw": (osc_match_case, True),
     "osc_wave.raw": (osc_case, True),
     "osc_startup.raw": (osc_startup_case, True),
 }
