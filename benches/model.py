@@ -1,4 +1,8 @@
-"""Model bench: block simulations at the corner, the real-number model on their figures, and the transistor filter's centre."""
+"""Model bench: block simulations at the corner, the real-number model on their figures, and the transistor filter's centre.
+
+With --osc it compares the oscillator mode instead: the model's start-up and frequency against the
+transistors' frequency from the osc deck.
+"""
 
 import math
 import os
@@ -23,6 +27,9 @@ from model.run import ModelError  # noqa: E402
 CELLS = ROOT / "cells" / "genshade.spice"
 BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
 FC_DECK = ROOT / "benches" / "fc.sp"
+OSC_DECK = ROOT / "benches" / "osc.sp"
+# the amplitude block's figures, targets until the block benches measure them
+AMPLITUDE = ROOT / "tests" / "cases" / "model_amplitude.params"
 SIMULATORS = {"icarus": "build/model/icarus", "verilator": "build/model/verilator"}
 SIMULATOR_AGREEMENT = 1e-3
 NGSPICE_MINUTES = 10
@@ -274,6 +281,22 @@ def transistor_centre(folder):
     return centre(vector(plot, plot.scale), vector(plot, "v(out)"))
 
 
+def transistor_oscillator(folder):
+    (plots,) = ngspice(folder / "model_osc.sp", ["osc.raw"])
+    sweeps = [plot for plot in plots if plot.name.lower().startswith("ac analysis")]
+    if len(sweeps) != 2:
+        raise BenchError(f"osc.raw holds {len(sweeps)} AC plots, expected the filter's and the oscillator's")
+    return centre(vector(sweeps[1], sweeps[1].scale), vector(sweeps[1], "v(out)"))
+
+
+def model_startups(params_path):
+    merged = model_run.with_amplitude(params_path, AMPLITUDE, params_path.parent / "model_osc.params")
+    results = {}
+    for sim, build in SIMULATORS.items():
+        results[sim] = model_run.startup(sim, build, merged, workdir=params_path.parent / f"model_osc_{sim}")
+    return results
+
+
 def model_centres(params_path):
     results = {}
     for sim, build in SIMULATORS.items():
@@ -294,16 +317,23 @@ FIGURES = (
     + [f"{name}{k}_{figure}" for k in range(1, 5) for name, figure in (("dda", "balance"), ("x", "gain"), ("x", "model_gain"))]
     + ["transistors_fc_hz", "transistors_q", "model_icarus_fc_hz", "model_verilator_fc_hz"]
     + ["model_fc_hz", "model_q", "fc_error_pct"]
+    + ["transistors_f_osc_hz", "transistors_q_osc", "model_icarus_f_osc_hz", "model_verilator_f_osc_hz"]
+    + ["model_startup_ms", "model_growth_per_s", "model_amp_out_mv", "model_amp_q_mv", "model_f_osc_hz", "osc_error_pct"]
 )
 
 
 def main():
+    oscillator = sys.argv[1:] == ["--osc"]
+    if sys.argv[1:] and not oscillator:
+        raise BenchError(f"unknown arguments {' '.join(sys.argv[1:])}, the only one is --osc")
     env = environment()
     folder = Path(env["dir"])
     filter_ = filter_values()
     deck_params = {name: value for name, value in filter_.items() if not name.endswith("_units")}
     write_deck(BLOCKS_DECK, folder / "model_blocks.sp", env["header"], env["netlist"], deck_params)
     write_deck(FC_DECK, folder / "model_fc.sp", env["header"], env["netlist"])
+    if oscillator:
+        write_deck(OSC_DECK, folder / "model_osc.sp", env["header"], env["netlist"])
     plots = block_simulation(folder)
     transistors = transistor_centre(folder)
 
@@ -324,6 +354,9 @@ def main():
     print_figures(figures)
     params_path = folder / "model.params"
     write_parameters(params_path, params, env["corner"])
+    if oscillator:
+        compare_oscillators(folder, params_path)
+        return
 
     results = model_centres(params_path)
     figures = {f"model_{sim}_fc_hz": result.fc_hz for sim, result in results.items()}
@@ -336,6 +369,26 @@ def main():
         "model_fc_hz": model.fc_hz,
         "model_q": model.q,
         "fc_error_pct": 100 * abs(model.fc_hz - transistors.fc_hz) / transistors.fc_hz,
+    })
+
+
+def compare_oscillators(folder, params_path):
+    print(f"model bench: the amplitude block's parameters are the targets in {AMPLITUDE.relative_to(ROOT)}, not measured")
+    transistors = transistor_oscillator(folder)
+    print_figures({"transistors_f_osc_hz": transistors.fc_hz, "transistors_q_osc": transistors.q})
+    results = model_startups(params_path)
+    print_figures({f"model_{sim}_f_osc_hz": result["f_osc_hz"] for sim, result in results.items()})
+    spread = abs(results["icarus"]["startup_ms"] - results["verilator"]["startup_ms"]) / results["icarus"]["startup_ms"]
+    if spread > SIMULATOR_AGREEMENT:
+        raise BenchError(f"Icarus and Verilator differ by {spread * 100:.3g}% on the start-up")
+    model = results["icarus"]
+    print_figures({
+        "model_startup_ms": model["startup_ms"],
+        "model_growth_per_s": model["growth_per_s"],
+        "model_amp_out_mv": model["amp_out_mv"],
+        "model_amp_q_mv": model["amp_q_mv"],
+        "model_f_osc_hz": model["f_osc_hz"],
+        "osc_error_pct": 100 * abs(model["f_osc_hz"] - transistors.fc_hz) / transistors.fc_hz,
     })
 
 
