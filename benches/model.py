@@ -229,6 +229,7 @@ def block_parameters(plots, filter_, figures):
         params[f"dda{k}_gain"] = dda.gain
         params[f"dda{k}_pole"] = dda.pole_hz
         params[f"dda{k}_balance"] = dda.balance
+        params[f"dda{k}_leak"] = dda.leak
 
         # each follower in its filter connection against the gain these figures predict
         if k == 1:
@@ -251,14 +252,21 @@ def block_parameters(plots, filter_, figures):
                       + filter_["cw_vo"])
     params["c_va1"] = figures["ta3_cout"] + input_capacitance(inputs, "vx1_ym1") + filter_["cw_va1"]
     params["c_va2"] = figures["ta4_cout"] + input_capacitance(outputs, "vx2_ym1") + filter_["cw_va2"]
+
+    # x2's input capacitors couple to its bulks. With x2 closed as in the filter, its minus bulk
+    # stands still while ym1 alone is driven, so that capacitor reads whole; on the plus side the
+    # bulk takes d/2 of yp1, so the capacitor is the reading over 1 - d/2, and in drives d/2 of it.
+    params["cc_va2"] = input_capacitance(outputs, "vx2_ym1")
+    half = abs(dividers[2]) / 2
+    params["cc_v1"] = input_capacitance(inputs, "vx2_yp1") * half / (1 - half)
     return params
 
 
 PARAMETER_ORDER = (
-    ["c1", "c2", "c_v1", "c_vo", "c_va1", "c_va2", "r_lead", "r_s1", "r_s2"]
+    ["c1", "c2", "c_v1", "c_vo", "c_va1", "c_va2", "cc_v1", "cc_va2", "r_lead", "r_s1", "r_s2"]
     + [f"ta{k}_{name}" for k in range(1, 5) for name in ["g", "a2", "a3", "a4", "a5", "a6", "a7", "umax", "ro", "cx"]]
     + ["ta3_ictl", "ta4_ictl"]
-    + [f"dda{k}_{name}" for k in range(1, 5) for name in ("div", "gain", "pole", "balance")]
+    + [f"dda{k}_{name}" for k in range(1, 5) for name in ("div", "gain", "pole", "balance", "leak")]
 )
 
 

@@ -31,11 +31,12 @@ class Dda:
     gain: float
     pole_hz: float
     balance: float
+    leak: float = 1.0
 
     def follower(self, divider, feedback_inputs, freq, plus=True):
         """Follower gain at freq with the output on 1 or 2 minus inputs, from the plus side or from ym1."""
         loop = self.gain * divider * feedback_inputs / 2
-        gain = loop / (1 + loop + 1j * freq / self.pole_hz)
+        gain = loop / (self.leak + loop + 1j * freq / self.pole_hz)
         return self.balance * gain if plus else -gain
 
 
@@ -121,11 +122,13 @@ def _longest_run(mask):
 
 
 def split_follower(minus, plus, freq, divider):
-    """DDA gain, open-loop pole and side balance from a follower fed back through ym2 alone.
+    """DDA gain, open-loop pole, leak and side balance from a follower fed back through ym2 alone.
 
     minus and plus are w / ym1 and w / yp1 at freq. A one-pole DDA gives
-    minus = -L / (1 + L + j f / f_a) with L = A d / 2, so -1 / minus = 1 + 1 / L + j f / (f_a L),
-    and plus = -balance minus.
+    minus = -L / (k + L + j f / f_a) with L = A d / 2, so -1 / minus = 1 + k / L + j f / (f_a L),
+    and plus = -balance minus. The leak k is the DDA's own output conductance with its load, over
+    the output conductance alone, and only its sign can be told from k / L: it is 1, or -1 where a
+    shadow TA returns more current through its resistor into w than the output stage conducts.
     """
     if not (math.isfinite(freq) and freq > 0):
         raise MeasureError(f"frequency {freq} must be positive")
@@ -135,15 +138,17 @@ def split_follower(minus, plus, freq, divider):
     if minus == 0:
         raise MeasureError("the gain from ym1 is zero")
     inverse = -1 / minus
-    if not inverse.real > 1:
-        raise MeasureError(f"the gain from ym1 is {minus:.5g}, which is not a follower's negative gain below 1")
-    loop = 1 / (inverse.real - 1)
+    if not inverse.real > 0 or inverse.real == 1:
+        raise MeasureError(f"the gain from ym1 is {minus:.5g}, which is not a follower's negative gain")
+    leak = 1.0 if inverse.real > 1 else -1.0
+    # with 0 < k / L + 1 < 1, L is above 1, so the follower with k = -1 is stable
+    loop = 1 / abs(inverse.real - 1)
     if not inverse.imag > 0:
         raise MeasureError(f"the gain from ym1 is {minus:.5g}, which is not the lag of a single pole")
     balance = (-plus / minus).real
     if not balance > 0:
         raise MeasureError(f"plus and minus sides have opposite signs ({plus:.5g} against {minus:.5g})")
-    return Dda(loop_gain=loop, gain=2 * loop / divider, pole_hz=freq / (loop * inverse.imag), balance=balance)
+    return Dda(loop_gain=loop, gain=2 * loop / divider, pole_hz=freq / (loop * inverse.imag), balance=balance, leak=leak)
 
 
 def capacitance(admittance, freq):

@@ -19,7 +19,7 @@ endtask
 task automatic follower(input int k, input real w, output real re, im);
   real loop_gain;
   loop_gain = dut.dda_gain[k] * dut.dda_div[k] * (k <= 2 ? 0.5 : 1.0);
-  divide(loop_gain, 0, 1 + loop_gain, w / (2 * PI * dut.dda_pole[k]), re, im);
+  divide(loop_gain, 0, dut.dda_leak[k] + loop_gain, w / (2 * PI * dut.dda_pole[k]), re, im);
 endtask
 
 // vout / vin at s = jw, from the node equations with TAs of slope g - jw cx

@@ -23,11 +23,11 @@ module genshade_model #(
   localparam real PI = 3.14159265358979323846;
 
   // parameters, named as in the file
-  real c1, c2, c_v1, c_vo, c_va1, c_va2;
+  real c1, c2, c_v1, c_vo, c_va1, c_va2, cc_v1, cc_va2;
   real r_lead, r_s1, r_s2;
   real ta_g [1:4], ta_a [1:4][2:7], ta_umax [1:4], ta_ro [1:4], ta_cx [1:4];
   real ta3_ictl, ta4_ictl;
-  real dda_div [1:4], dda_gain [1:4], dda_pole [1:4], dda_balance [1:4];
+  real dda_div [1:4], dda_gain [1:4], dda_pole [1:4], dda_balance [1:4], dda_leak [1:4];
   real amp_ref, amp_gain, amp_tau;
   bit has_amplitude;
   string path;
@@ -38,6 +38,7 @@ module genshade_model #(
   real w_last [1:4];
   real bp1, bm1, bp2, bm2, bp3, bm3, bp4, bm4;
   real detector, ta4_share;
+  real bm2_last, in_last;
 
   // step factors
   real omega [1:4], step_w [1:4];
@@ -67,32 +68,35 @@ module genshade_model #(
     w_last[3] = w3;
     bp3 = dda_balance[3] * dda_div[3] * (vo + vo) / 2;
     bm3 = dda_div[3] * (w3 + w3) / 2;
-    w3 += step_w[3] * omega[3] * (dda_gain[3] * (bp3 - bm3) - w3);
+    w3 += step_w[3] * omega[3] * (dda_gain[3] * (bp3 - bm3) - dda_leak[3] * w3);
     va1 += step_va1 * (ta_current(3, ictl_f / ta3_ictl, w3, w3 - w_last[3]) - va1 / ta_ro[3] - (va1 - w3) / r_s1);
 
     // Q stage
     w_last[4] = w4;
     bp4 = dda_balance[4] * dda_div[4] * (vo + vo) / 2;
     bm4 = dda_div[4] * (w4 + w4) / 2;
-    w4 += step_w[4] * omega[4] * (dda_gain[4] * (bp4 - bm4) - w4);
+    w4 += step_w[4] * omega[4] * (dda_gain[4] * (bp4 - bm4) - dda_leak[4] * w4);
     if (osc)
       va2 += step_va2 * (ta_current(4, ta4_share * ictl_q / ta4_ictl, -w4, w_last[4] - w4) - va2 / ta_ro[4]
-                         - (va2 - w4) / r_s2);
+                         - (va2 - w4) / r_s2 + coupling_va2());
     else
-      va2 += step_va2 * (ta_current(4, ictl_q / ta4_ictl, w4, w4 - w_last[4]) - va2 / ta_ro[4] - (va2 - w4) / r_s2);
+      va2 += step_va2 * (ta_current(4, ictl_q / ta4_ictl, w4, w4 - w_last[4]) - va2 / ta_ro[4] - (va2 - w4) / r_s2
+                         + coupling_va2());
 
     // integrator 1
     w_last[1] = w1;
     bp1 = dda_balance[1] * dda_div[1] * (0.0 + 0.0) / 2;
     bm1 = dda_div[1] * (va1 + w1) / 2;
-    w1 += step_w[1] * omega[1] * (dda_gain[1] * (bp1 - bm1) - w1);
-    step_lead(ta_current(1, 1.0, w1, w1 - w_last[1]));
+    w1 += step_w[1] * omega[1] * (dda_gain[1] * (bp1 - bm1) - dda_leak[1] * w1);
+    step_lead(ta_current(1, 1.0, w1, w1 - w_last[1]) + cc_v1 * ((osc ? 0.0 : vin) - in_last) / STEP);
+    in_last = osc ? 0.0 : vin;
 
     // x2 adds the input
     w_last[2] = w2;
     bp2 = dda_balance[2] * dda_div[2] * (v1 + (osc ? 0.0 : vin)) / 2;
+    bm2_last = bm2;
     bm2 = dda_div[2] * (va2 + w2) / 2;
-    w2 += step_w[2] * omega[2] * (dda_gain[2] * (bp2 - bm2) - w2);
+    w2 += step_w[2] * omega[2] * (dda_gain[2] * (bp2 - bm2) - dda_leak[2] * w2);
 
     // amplitude block, acting on the next step
     step_amplitude();
@@ -100,6 +104,14 @@ module genshade_model #(
     vout = w3;
     vout_q = w2;
   end
+
+  // x2's ym1 capacitor ties va2 to x2's minus bulk, which moves with v1 and in, because bm2 is the
+  // mean of va2 and w2. c_va2 holds the capacitor as if the bulk stood still, so the current from
+  // the bulk's own motion over the latest step is added here. The same holds for v1 and in on the
+  // plus bulk, where cc_v1 is the share of x2's yp1 capacitor that in drives.
+  function real coupling_va2();
+    return cc_va2 * (bm2 - bm2_last) / STEP;
+  endfunction
 
   // The detector averages |v1| over amp_tau. Above amp_ref the block takes amp_gain of TA4's
   // current off per volt of detector level, and below it takes nothing, so A2 starts at its set
@@ -156,7 +168,7 @@ module genshade_model #(
     for (int k = 1; k <= 4; k++) begin
       loop_gain = dda_gain[k] * dda_div[k] * (k <= 2 ? 0.5 : 1.0);
       omega[k] = 2 * PI * dda_pole[k];
-      step_w[k] = follower_step(omega[k] * (1 + loop_gain));
+      step_w[k] = follower_step(omega[k] * (dda_leak[k] + loop_gain));
     end
 
     step_vo = node_step(c2 + c_vo, 1 / ta_ro[2]);
@@ -202,16 +214,17 @@ module genshade_model #(
 
   // parameter file
   // the last three belong to the amplitude block, and a file holds all of them or none
-  localparam int COUNT = 70;
+  localparam int COUNT = 76;
   localparam int OPTIONAL = 3;
   string names [COUNT];
   real values [COUNT];
   int lines [COUNT];
 
   task automatic list_names();
-    string fixed [11];
+    string fixed [13];
     int n;
-    fixed = '{"c1", "c2", "c_v1", "c_vo", "c_va1", "c_va2", "r_lead", "r_s1", "r_s2", "ta3_ictl", "ta4_ictl"};
+    fixed = '{"c1", "c2", "c_v1", "c_vo", "c_va1", "c_va2", "cc_v1", "cc_va2", "r_lead", "r_s1", "r_s2", "ta3_ictl",
+              "ta4_ictl"};
     n = 0;
     foreach (fixed[i]) names[n++] = fixed[i];
     for (int k = 1; k <= 4; k++) begin
@@ -224,6 +237,7 @@ module genshade_model #(
       names[n++] = $sformatf("dda%0d_gain", k);
       names[n++] = $sformatf("dda%0d_pole", k);
       names[n++] = $sformatf("dda%0d_balance", k);
+      names[n++] = $sformatf("dda%0d_leak", k);
     end
     names[n++] = "amp_ref";
     names[n++] = "amp_gain";
@@ -330,6 +344,8 @@ module genshade_model #(
     c_vo = not_negative("c_vo");
     c_va1 = not_negative("c_va1");
     c_va2 = not_negative("c_va2");
+    cc_v1 = not_negative("cc_v1");
+    cc_va2 = not_negative("cc_va2");
     r_lead = positive("r_lead");
     r_s1 = positive("r_s1");
     r_s2 = positive("r_s2");
@@ -345,6 +361,9 @@ module genshade_model #(
       dda_gain[k] = positive($sformatf("dda%0d_gain", k));
       dda_pole[k] = positive($sformatf("dda%0d_pole", k));
       dda_balance[k] = positive($sformatf("dda%0d_balance", k));
+      dda_leak[k] = values[index_of($sformatf("dda%0d_leak", k))];
+      if (!(dda_leak[k] + dda_gain[k] * dda_div[k] * (k <= 2 ? 0.5 : 1.0) > 0))
+        $fatal(1, "genshade_model: %s: dda%0d_leak of %g leaves follower x%0d unstable", path, k, dda_leak[k], k);
     end
     if (has_amplitude) begin
       amp_ref = not_negative("amp_ref");
@@ -383,6 +402,10 @@ module genshade_model #(
     w_last = '{0, 0, 0, 0};
     detector = 0;
     ta4_share = 1;
+    bp2 = 0;
+    bm2 = 0;
+    bm2_last = 0;
+    in_last = 0;
     vout = 0;
     vout_q = 0;
   end

@@ -28,6 +28,8 @@ module genshade_check;
       for (int n = 2; n <= 7; n++)
         if (dut.ta_a[k][n] != 0)
           $fatal(1, "genshade_check: ta%0d_a%0d is %g, the check needs straight TA curves", k, n, dut.ta_a[k][n]);
+    if (dut.cc_v1 != 0 || dut.cc_va2 != 0)
+      $fatal(1, "genshade_check: the closed form leaves out x2's bulk coupling, give cc_v1 and cc_va2 as 0");
 
     $display("genshade_check on %s", dut.path);
     $display("%10s %12s %12s %9s %10s %10s %9s", "f_hz", "gain", "expected", "err_pct", "phase_deg", "expected", "err_deg");

@@ -112,6 +112,8 @@ module genshade_osc_check;
       for (int n = 2; n <= 7; n++)
         if (dut.ta_a[k][n] != 0)
           $fatal(1, "genshade_osc_check: ta%0d_a%0d is %g, the check needs straight TA curves", k, n, dut.ta_a[k][n]);
+    if (dut.cc_v1 != 0 || dut.cc_va2 != 0)
+      $fatal(1, "genshade_osc_check: the closed form leaves out x2's bulk coupling, give cc_v1 and cc_va2 as 0");
 
     // A2 = g4 R_S2 = 1
     sustain = dut.ta4_ictl / (dut.ta_g[4] * dut.r_s2);

@@ -29,10 +29,10 @@ DECIMATION = 8
 
 TIMEOUT_S = 1800
 
-NAMES = ["c1", "c2", "c_v1", "c_vo", "c_va1", "c_va2", "r_lead", "r_s1", "r_s2", "ta3_ictl", "ta4_ictl"]
+NAMES = ["c1", "c2", "c_v1", "c_vo", "c_va1", "c_va2", "cc_v1", "cc_va2", "r_lead", "r_s1", "r_s2", "ta3_ictl", "ta4_ictl"]
 for _k in range(1, 5):
     NAMES += [f"ta{_k}_g"] + [f"ta{_k}_a{n}" for n in range(2, 8)] + [f"ta{_k}_umax", f"ta{_k}_ro", f"ta{_k}_cx"]
-    NAMES += [f"dda{_k}_div", f"dda{_k}_gain", f"dda{_k}_pole", f"dda{_k}_balance"]
+    NAMES += [f"dda{_k}_div", f"dda{_k}_gain", f"dda{_k}_pole", f"dda{_k}_balance", f"dda{_k}_leak"]
 
 # the amplitude block's, which only the oscillator with its loop closed needs, all or none
 AMPLITUDE_NAMES = ["amp_ref", "amp_gain", "amp_tau"]

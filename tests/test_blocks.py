@@ -85,9 +85,9 @@ def test_ramp_average_needs_both_ramps():
         ramp_average(np.concatenate((ramp, ramp[::-1])) + 0.3, known_curve(np.concatenate((ramp, ramp[::-1]))), 5e-3)
 
 
-def split_gains(dda_gain, divider, pole, balance, freq=1e3):
+def split_gains(dda_gain, divider, pole, balance, freq=1e3, leak=1.0):
     loop = dda_gain * divider / 2
-    minus = -loop / (1 + loop + 1j * freq / pole)
+    minus = -loop / (leak + loop + 1j * freq / pole)
     return minus, -balance * minus
 
 
@@ -98,6 +98,19 @@ def test_split_follower_recovers_a_known_dda():
     assert dda.gain == pytest.approx(400.0, rel=1e-9)
     assert dda.pole_hz == pytest.approx(900.0, rel=1e-9)
     assert dda.balance == pytest.approx(1.012, rel=1e-12)
+    assert dda.leak == 1
+
+
+def test_split_follower_with_a_negative_leak():
+    # a shadow TA that returns current through its resistor into w lifts the gain from ym1 above 1
+    minus, plus = split_gains(30000.0, 0.8, 50.0, 0.996, leak=-1.0)
+    assert abs(minus) > 1
+    dda = split_follower(minus, plus, 1e3, 0.8)
+    assert dda.leak == -1
+    assert dda.gain == pytest.approx(30000.0, rel=1e-9)
+    assert dda.pole_hz == pytest.approx(50.0, rel=1e-9)
+    assert dda.follower(0.8, 1, 1e3, plus=False) == pytest.approx(minus, rel=1e-9)
+    assert dda.follower(0.8, 2, 1e3) == pytest.approx(0.996 * 24000.0 / (-1 + 24000.0 + 1j * 1e3 / 50.0), rel=1e-9)
 
 
 def test_split_follower_predicts_both_connections():
@@ -116,8 +129,8 @@ def test_split_follower_predicts_both_connections():
     "minus, plus, divider, message",
     [
         (-0.5 + 0.01j, 0.5, 0.9, None),
-        (0.99 - 0.01j, 0.99, 0.9, "negative gain below 1"),
-        (-1.01 - 0.001j, 1.01, 0.9, "negative gain below 1"),
+        (0.99 - 0.01j, 0.99, 0.9, "negative gain"),
+        (-1.01 - 0.001j, 1.01, 0.9, "lag"),
         (-0.99 - 0.01j, 0.99, 0.9, "lag"),
         (-0.99 + 0.01j, -0.99, 0.9, "opposite signs"),
         (complex(math.nan, 0), 0.99, 0.9, "NaN"),
