@@ -114,3 +114,15 @@ With the bleed in place the shadow gains read within 0.012 of zero with both pin
 The bleed takes too much once the pin carries current
 -----------------------------------------------------
 The bleed is sized for a pin with no current, where the TA reference runs at VSD near zero. With current on the pin the tails carry less excess than the bleed takes: at 1.08 nA (27 C) on ff, 70 C, 0.63 V with high resistors, A1 reads 0.594 without the bleed, 0.393 with it and 0.469 on tt (sim/shadow_gain.sp, schematic). Trimmed at 27 C, the centre then falls by 3.80% at 70 C on ff_hot_r_high_c_low, where the larger capacitors ask for A1 = 0.51 (-2.93% with nine units of C1 and A1 = 0.24). drift_fc is pending there.
+
+The model bench stopped at x4 once ictl_q rose
+----------------------------------------------
+After the nominal currents moved to 2.17 and 2.6 nA, the model bench stopped at tt, ss_cold and ss_cold_r_low_c_high, because x4's split copy read a gain from ym1 of -0.99959 + 0.02222j at tt, whose magnitude is above 1 and which a one-pole follower cannot give. TA4 pushes its current back through R_S2 into x4's output, a negative conductance of TA4's g on w4, and at the new current it exceeds the conductance of x4's output stage. With ictl_q near zero the same split copy read -0.99605 + 0.02265j. Each DDA in the model now has a leak, 1 or -1, in place of the fixed 1 on its output, and the bench takes its sign from the split copy. The follower stays stable because its loop gain is far above 1.
+
+The model's Q was low by x2's bulk coupling
+-------------------------------------------
+The model's Q sat 2.4 to 3.6% under the transistors' at every corner. sim/model_nodes.py compares each block's output on transistors with the model's prediction from the same node voltages, and at ff_hot it found va2 2.2% low at 1 kHz and 8.2% low at 2 kHz, growing as f squared, while every other block agreed within 0.9%. x2's ym1 capacitor sits between va2 and x2's minus bulk, which follows (v1 + in) d / 2 in the filter but stands still in the block bench that measured the capacitor, so the model left out a current of the capacitor times the bulk's rate into va2. It takes about 2.8% off the damping term. The model now adds that current, and the like one from in onto v1 through x2's plus bulk, and at tt its Q reads 2.0467 against 2.0486 on transistors.
+
+The start-up seed decayed before the mode edge
+----------------------------------------------
+The first start-up runs of the model put the 0.2 mV seed on C2 at time zero and raised osc at 1 ms. In that millisecond the filter damped the seed by exp(-1.6), and the start-up read 64 ms where the growth rate gives 45 ms. The seed is now put on C2 at the edge itself, and the start-up on model_ideal.params reads 44.7 ms against 44.7 ms from the growth rate.

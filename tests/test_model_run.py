@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from model import run
+from model import linear, run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -203,53 +203,11 @@ def test_ac_with_capacitance_and_balance(icarus, tmp_path):
     assert abs(h / expected - 1) == pytest.approx(0, abs=1e-3)
 
 
-def node_solution(p, f, ictl_f=None, ictl_q=None):
-    """out / in of the model's linear node equations at f, solved as they stand."""
-    import numpy as np
-
-    s = 2j * math.pi * f
-    scale3 = (ictl_f or p["ta3_ictl"]) / p["ta3_ictl"]
-    scale4 = (ictl_q or p["ta4_ictl"]) / p["ta4_ictl"]
-    w1, w2, w3, w4, v1, vc1, vo, va1, va2 = range(9)
-    m = np.zeros((9, 9), complex)
-    rhs = np.zeros(9, complex)
-
-    def dda(row, k, half):
-        gain, div = p[f"dda{k}_gain"], p[f"dda{k}_div"]
-        m[row, row] = s / (2 * math.pi * p[f"dda{k}_pole"]) + p[f"dda{k}_leak"] + gain * div * (0.5 if half else 1.0)
-        return gain, div, p[f"dda{k}_balance"]
-
-    gain, div, _ = dda(w1, 1, True)
-    m[w1, va1] = gain * div / 2
-    gain, div, balance = dda(w2, 2, True)
-    m[w2, v1] = -gain * balance * div / 2
-    m[w2, va2] = gain * div / 2
-    rhs[w2] = gain * balance * div / 2
-    for row, k in ((w3, 3), (w4, 4)):
-        gain, div, balance = dda(row, k, False)
-        m[row, vo] = -gain * balance * div
-    m[va1, va1] = s * p["c_va1"] + 1 / p["ta3_ro"] + 1 / p["r_s1"]
-    m[va1, w3] = -(scale3 * p["ta3_g"] - s * p["ta3_cx"] + 1 / p["r_s1"])
-    coupling = s * p["cc_va2"] * p["dda2_div"] / 2
-    m[va2, va2] = s * p["c_va2"] + 1 / p["ta4_ro"] + 1 / p["r_s2"] - coupling
-    m[va2, w4] = -(scale4 * p["ta4_g"] - s * p["ta4_cx"] + 1 / p["r_s2"])
-    m[va2, w2] = -coupling
-    m[v1, v1] = s * p["c_v1"] + 1 / p["ta1_ro"] + 1 / p["r_lead"]
-    m[v1, vc1] = -1 / p["r_lead"]
-    m[v1, w1] = -(p["ta1_g"] - s * p["ta1_cx"])
-    rhs[v1] = s * p["cc_v1"]
-    m[vc1, vc1] = s * p["c1"] + 1 / p["r_lead"]
-    m[vc1, v1] = -1 / p["r_lead"]
-    m[vo, vo] = s * (p["c2"] + p["c_vo"]) + 1 / p["ta2_ro"]
-    m[vo, w2] = -(p["ta2_g"] - s * p["ta2_cx"])
-    return np.linalg.solve(m, rhs)[w3]
-
-
-def test_node_solution_matches_the_closed_form():
+def test_linear_response_matches_the_closed_form():
     p = run.read_params(IDEAL)
     s = 2j * math.pi * 1000.0
     expected = s * p["c1"] * p["ta2_g"] / (s**2 * p["c1"] * p["c2"] + s * p["c1"] * p["ta2_g"] * 1.4 + p["ta2_g"] ** 2 * 1.5)
-    assert node_solution(p, 1000.0) == pytest.approx(expected, rel=1e-5)
+    assert linear.response(p, 1000.0) == pytest.approx(expected, rel=1e-5)
 
 
 def test_ac_with_bulk_coupling(icarus, tmp_path):
@@ -262,11 +220,11 @@ def test_ac_with_bulk_coupling(icarus, tmp_path):
     freqs, h = run.ac("icarus", icarus, params, [500.0, 1000.0, 2000.0], base=500.0, settle=8e-3)
     plain = run.read_params(CASES / "model_design.params")
     for f, measured in zip(freqs, h):
-        expected = node_solution(values, f)
+        expected = linear.response(values, f)
         assert abs(measured / expected - 1) < 3e-3
         assert abs(math.degrees(cmath.phase(measured / expected))) < 0.3
         # the coupling itself is far larger than that tolerance
-        assert abs(node_solution(plain, f) / expected - 1) > 1e-2
+        assert abs(linear.response(plain, f) / expected - 1) > 1e-2
 
 
 def test_negative_balance_raises(icarus, tmp_path):
@@ -346,3 +304,17 @@ def test_startup_without_growth_fails(icarus, tmp_path):
     params = run.with_amplitude(IDEAL, AMPLITUDE, tmp_path / "merged.params")
     with pytest.raises(run.ModelError, match="no oscillation|not settled"):
         run.startup("icarus", icarus, params, excess=-0.05, stop=20e-3)
+
+
+def test_linear_oscillator_on_the_ideal_set():
+    f_filter, f_osc, a2 = linear.oscillator(run.read_params(IDEAL))
+    assert f_filter == pytest.approx(analytic_centre_hz(run.read_params(IDEAL)), rel=1e-6)
+    assert f_osc == pytest.approx(f_filter, rel=1e-6)
+    assert a2 == pytest.approx(1.0, rel=1e-6)
+
+
+def test_linear_oscillator_on_the_design_set():
+    # the damping path's delays no longer lift the oscillator as they lift the filter
+    f_filter, f_osc, a2 = linear.oscillator(run.read_params(CASES / "model_design.params"))
+    assert f_osc < 0.98 * f_filter
+    assert a2 > 1.2
