@@ -1,17 +1,10 @@
-"""The model's node equations, linearised, solved in the frequency domain.
+"""The model's node equations, linearised, solved in the frequency domain (python3 -m model.run linear)."""
 
-python3 -m model.linear PARAMS... prints for each parameter file the filter's natural frequency, the
-oscillator's frequency where it sustains, and the A2 = g4 R_S2 that sustains it. --without NAME
-sets parameters to zero first, to show what each contributes.
-"""
-
-import argparse
 import math
-import sys
 
 import numpy as np
 
-from .run import ModelError, read_params
+from .run import ModelError
 
 W1, W2, W3, W4, V1, VC1, VO, VA1, VA2 = range(9)
 
@@ -106,28 +99,3 @@ def oscillator(p):
         if high - low < 1e-9 * middle:
             break
     return abs(filter_pole) / (2 * math.pi), sustain.imag / (2 * math.pi), middle * p["ta4_g"] * p["r_s2"]
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.linear", description=__doc__)
-    parser.add_argument("params", nargs="+")
-    parser.add_argument("--without", nargs="*", default=[], metavar="NAME")
-    arguments = parser.parse_args(argv)
-    try:
-        for path in arguments.params:
-            values = read_params(path)
-            for name in arguments.without:
-                if name not in values:
-                    raise ModelError(f"{path} has no parameter {name}")
-                values[name] = 0.0
-            f_filter, f_osc, a2 = oscillator(values)
-            print(f"{path}: filter {f_filter:.2f} Hz, oscillator {f_osc:.2f} Hz ({100 * (f_osc / f_filter - 1):+.2f}%), "
-                  f"sustaining A2 {a2:.3f}")
-    except ModelError as error:
-        print(f"model.linear: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

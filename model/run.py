@@ -372,6 +372,20 @@ def check(sim, build_dir, params, bench="genshade_check"):
     return output
 
 
+def linear_figures(paths, without):
+    from .linear import oscillator
+
+    for path in paths:
+        values = read_params(path)
+        for name in without:
+            if name not in values:
+                raise ModelError(f"{path} has no parameter {name}")
+            values[name] = 0.0
+        f_filter, f_osc, a2 = oscillator(values)
+        print(f"{path}: filter {f_filter:.2f} Hz, oscillator {f_osc:.2f} Hz ({100 * (f_osc / f_filter - 1):+.2f}%), "
+              f"sustaining A2 {a2:.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.run", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -388,6 +402,10 @@ def main(argv=None):
             command.add_argument("--workdir", type=Path)
         return command
 
+    linear_command = commands.add_parser("linear", help="the filter's natural frequency and the oscillator's, from the linear equations")
+    linear_command.add_argument("params", nargs="+", type=Path)
+    linear_command.add_argument("--without", nargs="*", default=[], metavar="NAME",
+                                help="parameters set to zero first, to show what each contributes")
     add("build", params=False)
     add("check")
     add("osc-check")
@@ -403,7 +421,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.command == "build":
+        if arguments.command == "linear":
+            linear_figures(arguments.params, arguments.without)
+        elif arguments.command == "build":
             build(arguments.sim, arguments.build)
         elif arguments.command == "check":
             print(check(arguments.sim, arguments.build, arguments.params), end="")
