@@ -269,12 +269,19 @@ model-params: schematic layout model
 MODEL_AMPLITUDE := tests/cases/model_amplitude.params
 
 model-startup: model
-	@for corner in $(MODEL_CORNERS); do \
+	@record=doc/records/model_startup.txt; \
+	{ echo "# written by make model-startup on $$(date -u +%F), commit $$(git rev-parse --short HEAD), Verilator, on the"; \
+	  echo "# model.params of make model-params and the amplitude block's targets in $(MODEL_AMPLITUDE);"; \
+	  echo "# ictl_q 10% above A2 = 1, 0.2 mV on C2 at the mode edge"; } > $$record; \
+	for corner in $(MODEL_CORNERS); do \
 	  params=$(MODEL_RECORDS)/$$corner/spec/model/$$corner/model.params; \
 	  test -s $$params || { echo "no $$params, run make model-params"; exit 1; }; \
-	  echo "== oscillator start-up on the model at $$corner"; \
-	  $(PYTHON) -m model.run startup --sim verilator --build build/model/verilator --params $$params \
-	    --amplitude $(MODEL_AMPLITUDE) || exit 1; \
+	  echo "== oscillator start-up on the model at $$corner" | tee -a $$record; \
+	  figures=$$($(PYTHON) -m model.run startup --sim verilator --build build/model/verilator --params $$params \
+	    --amplitude $(MODEL_AMPLITUDE)) || exit 1; \
+	  echo "$$figures" | tee -a $$record; \
+	  figures=$$($(PYTHON) -m model.run linear $$params) || exit 1; \
+	  echo "$$figures" | tee -a $$record; \
 	done
 
 model-tuning: model
