@@ -20,10 +20,17 @@ through one pole:
 
    b_p = \beta \, d \, (y_{p1} + y_{p2}) / 2, \qquad b_m = d \, (y_{m1} + y_{m2}) / 2
 
-   \frac{dw}{dt} = 2 \pi f_a \, \big( A \, (b_p - b_m) - w \big)
+   \frac{dw}{dt} = 2 \pi f_a \, \big( A \, (b_p - b_m) - k \, w \big)
 
-with the divider gain d, the DDA's DC gain A from bulk difference to w, its open-loop pole f_a, and
-its balance beta, the gain of the plus side over that of the minus side. Every follower closes its
+with the divider gain d, the DDA's DC gain A from bulk difference to w, its open-loop pole f_a, its
+balance beta, the gain of the plus side over that of the minus side, and its leak k. The leak is 1
+for a DDA whose output stage conducts more than its load returns. x3 and x4 drive their shadow
+resistors, and each shadow TA pushes its current back through the resistor into w, a negative
+conductance of the TA's g on the follower's output. Where that exceeds the output stage's own
+conductance, k is -1 and the open-loop DDA would run away, while the follower, whose loop gain is
+far above 1, stays stable. At tt, x4's gain from ym1 in the split connection reads -0.99959 +
+0.02222j with TA4 at the nominal ictl_q and -0.99605 + 0.02265j with ictl_q near zero (model bench
+deck, 2026-12-25), so the same DDA has k = -1 in the first case and 1 in the second. Every follower closes its
 loop through the minus side, so beta scales only what comes in on the plus inputs. x3 and x4, whose
 outputs return to both minus inputs, follow vo with a DC gain of beta A d / (1 + A d), which can
 exceed 1. At ss_cold x3's beta is 1.008 and its follower gain 1.007, while the other three DDAs sit
@@ -78,6 +85,18 @@ A1 = g_3 R_S1 and A2 = g_4 R_S2:
 
    H(s) = \frac{s C_1 g_2}{s^2 C_1 C_2 + s C_1 g_2 (1 + A_2) + g_1 g_2 (1 + A_1)}
 
+The node capacitances hold each DDA input's capacitor as the block benches measure it, with the
+other inputs of its side held. x2 is the one DDA whose bulks then move differently in the filter.
+Its minus bulk is the mean of va2 and w2, which is (v1 + in) d / 2 in the filter but stands still
+when ym1 alone is driven, and its plus bulk takes in as well as v1. Two currents are therefore added:
+cc_va2 db_m2/dt into va2, where b_m2 = d (v_a2 + w_2) / 2, and cc_v1 dv_in/dt into v1. Each takes
+the rate from the change over the latest step, as the c_x term does. By hand, the first moves va2 by
+about -0.04 vo at the centre (1 pF, d near 0.9, R_S2 = 5 MOhm, v1 about 2.7 vo and in quadrature),
+which is 2.8% of the damping term (1 + A2) vo. The model's Q read 2.4 to 3.6% under the transistors'
+at every corner without it, and sim/model_nodes.py, which compares every block's output on
+transistors with the model's prediction from the same inputs, found va2 2.2% low at 1 kHz and 8.2%
+low at 2 kHz at ff_hot, while every other block agreed within 0.9% and 0.35 degree at 1 kHz there.
+
 Integration
 -----------
 
@@ -105,6 +124,46 @@ separate steps would charge C1 at the resistor's rate instead of TA1's. Even at 
 steps would misplace C1 by about 1.5 h / (r_lead C1), or 0.6%. Where c_v1 is zero, v1 follows vc1
 at once, and C1 sees TA1 as a current source behind r_o1 + r_lead.
 
+Oscillator mode
+---------------
+
+With osc high, TA4 takes its input with the sign exchanged, so its current is -s F(w_4) + c_x
+dw_4/dt, x2's in input reads zero (the pin is parked), and the damping term becomes
+C_1 g_2 (1 - A_2). The characteristic equation of the ideal filter is then
+
+.. math::
+
+   s^2 C_1 C_2 + s C_1 g_2 (1 - A_2) + g_1 g_2 (1 + A_1) = 0
+
+so the model oscillates where A_2 = g_4 R_{S2} = 1, at the filter's w_0, and for A_2 above 1 its
+envelope grows as exp(sigma t) with sigma = (A_2 - 1) g_2 / (2 C_2), 114 /s for A_2 = 1.1 at the
+design's g_2 and C_2.
+
+The amplitude block is a detector that averages |v_1| with the time constant amp_tau, and a
+proportional action on TA4's current. Below amp_ref it takes nothing off, and above it TA4 runs
+on the share 1 - amp_gain (D - amp_ref) of ictl_q, where D is the detector's level. The loop settles
+where that share times A_2 is 1, at D = amp_ref + (1 - 1/A_2) / amp_gain. v_1's peak is pi/2
+times D. The model holds no offsets, so v1's DC servo does not appear in it.
+
+Until the block benches measure the amplitude block, its parameters are targets, written in
+tests/cases/model_amplitude.params: amp_ref 50 mV, amp_gain 6.6 /V and amp_tau 1 ms, which
+settle v_1 at 100 mV peak with ictl_q 10% above A_2 = 1.
+
+``python3 -m model.run startup`` sets ictl_q 10% above A_2 = 1 (``--excess``), raises osc at 1 ms
+with a seed of 0.2 mV on C_2, the .noise rms at out, and measures with meas/oscillation.py the time
+from the edge until the envelope of out first reaches 90% of its final amplitude, the growth rate on
+the way up (between 2 and 20% of the final amplitude), and the frequency and both amplitudes over
+the last tenth of the run. ``--amplitude FILE`` adds the block's parameters to a file that has
+none. ``make model-startup`` runs it on the model bench's parameter file of every corner.
+
+genshade_osc_check starts from 0.2 mV on C_2 with the amplitude block off. With ictl_q at A_2 = 1
+it takes the frequency from the rising zero crossings of out between 3 and 30 ms and compares it
+with the filter's centre at the same control currents, the frequency at which the closed form's
+phase passes through zero, to 0.25%. It then repeats the run at A_2 = 1.1 and fits the log of the
+half-cycle peaks against time, and the growth rate must exceed the one at A_2 = 1 by the equation's
+sigma within 2%. It needs straight TA curves, and ``make model-check`` runs it on model_ideal.params
+in both simulators.
+
 Parameter file
 --------------
 
@@ -122,6 +181,8 @@ c1, c2                      F       C1 and C2 (9 and 45 MIM units)
 c_v1                        F       TA1 output and x2's y_p1 input, at v1
 c_vo                        F       TA2 output and the inputs of x3 and x4, at vo
 c_va1, c_va2                F       TA3 output and x1's y_m1 input; TA4 output and x2's y_m1 input
+cc_v1                       F       share of x2's y_p1 capacitor that in drives onto v1
+cc_va2                      F       x2's y_m1 capacitor, which couples x2's minus bulk into va2
 r_lead                      Ohm     resistor in series with C1
 r_s1, r_s2                  Ohm     R_S1 and R_S2
 taK_g                       S       TA K's transconductance at its input's DC level (K = 1 to 4)
@@ -134,7 +195,14 @@ ddaK_div                    1       divider gain from an input to its bulk (K = 
 ddaK_gain                   1       DC gain from bulk difference to w
 ddaK_pole                   Hz      open-loop pole
 ddaK_balance                1       gain of the plus side over that of the minus side
+ddaK_leak                   1       1, or -1 where the load returns more than the output stage conducts
+amp_ref                     V       amplitude block: detector level at which it starts to act
+amp_gain                    1/V     amplitude block: share of TA4's current taken off per volt above amp_ref
+amp_tau                     s       amplitude block: averaging time constant of the detector
 ==========================  ======  ========================================================
+
+The three amplitude block names are given all together or not at all. Only the oscillator with its
+amplitude loop closed needs them.
 
 The model bench takes each TA's g and c_x from the real and imaginary parts of its transconductance
 at 1 kHz. For the DDAs it simulates a second copy of each in a split connection, with the output
@@ -143,10 +211,11 @@ position, and the filter's loads on w. With L' = A d / 2 the gains from ym1 and 
 
 .. math::
 
-   T_m = -\frac{L'}{1 + L' + j f / f_a}, \qquad T_p = -\beta \, T_m
+   T_m = -\frac{L'}{k + L' + j f / f_a}, \qquad T_p = -\beta \, T_m
 
-so at 1 kHz the real part of -1 / T_m is 1 + 1 / L', its imaginary part is f / (f_a L'), and
--T_p / T_m is beta. The divider gain d comes from the bulk that each follower drives in its filter
+so at 1 kHz the real part of -1 / T_m is 1 + k / L', its imaginary part is f / (f_a L'), and
+-T_p / T_m is beta. Only the sign of k can be told from these, and the response of the follower in
+either connection depends on k / L' alone, so the bench takes k as 1 or -1. The divider gain d comes from the bulk that each follower drives in its filter
 connection (b_p over y_p, and for x1 b_m over the mean of ym1 and w), and A = 2 L' / d. No loop is
 opened, so a follower gain above 1 is measured like any other. The bench prints each follower's
 gain at 1 kHz in its filter connection (x1_gain to x4_gain) beside the gain that these parameters
@@ -155,29 +224,35 @@ predict there (x1_model_gain to x4_model_gain). The two agree to 0.02% at every 
 Agreement with the transistors
 ------------------------------
 
-The model bench (``signoff sim signoff/genshade.toml model --corner C``) was run at each corner of
-the sign-off on 2026-12-24, on the extracted ddta. It takes about 95 s a corner. The transistor
-centre comes from the filter's AC run, the model's from centre() in Icarus, and Verilator gave the
-same centre at every corner. The specification's limit is 5%.
+The model bench (``signoff sim signoff/genshade.toml model --corner C``, through ``make
+model-params``) was run at each corner of the sign-off on 2026-12-25, on the extracted ddta, with the
+model of commit cf0a072. It takes about two to five minutes a corner on a shared machine. The
+transistor centre comes from the filter's AC run, the model's from centre() in Icarus, and Verilator
+gave the same centre at every corner. The specification's limit is 5%.
 
-=====================  ===================  ===================  ========
-corner                 transistors          model                fc error
-=====================  ===================  ===================  ========
-tt                     973.6 Hz, Q 1.992    974.5 Hz, Q 1.928    0.09%
-ss_cold                849.4 Hz, Q 1.928    850.2 Hz, Q 1.858    0.09%
-ff_hot                 1120.8 Hz, Q 2.100   1126.7 Hz, Q 2.049   0.52%
-ss_cold_r_low_c_high   802.3 Hz, Q 2.047    802.8 Hz, Q 1.992    0.05%
-ff_hot_r_high_c_low    1198.9 Hz, Q 1.971   1209.2 Hz, Q 1.902   0.86%
-fs_room                1022.4 Hz, Q 1.990   1025.8 Hz, Q 1.924   0.33%
-sf_hot_low_supply      929.4 Hz, Q 1.968    929.7 Hz, Q 1.917    0.04%
-=====================  ===================  ===================  ========
+=====================  ===================  ===================  ========  =======
+corner                 transistors          model                fc error  Q error
+=====================  ===================  ===================  ========  =======
+tt                     977.7 Hz, Q 2.049    977.7 Hz, Q 2.047    0.003%    -0.09%
+ss_cold                872.5 Hz, Q 1.952    872.6 Hz, Q 1.948    0.010%    -0.24%
+ff_hot                 1035.6 Hz, Q 2.181   1038.9 Hz, Q 2.188   0.31%     +0.33%
+ss_cold_r_low_c_high   806.2 Hz, Q 2.080    806.2 Hz, Q 2.076    0.002%    -0.17%
+ff_hot_r_high_c_low    1111.2 Hz, Q 2.071   1117.3 Hz, Q 2.077   0.55%     +0.27%
+fs_room                1010.9 Hz, Q 2.046   1013.2 Hz, Q 2.043   0.23%     -0.14%
+sf_hot_low_supply      910.1 Hz, Q 2.067    909.6 Hz, Q 2.075    0.05%     +0.39%
+=====================  ===================  ===================  ========  =======
 
-The model's Q is still 2.4 to 3.6% below the transistors' at every corner, and its centre sits up
-to 0.9% high at the hot corners. Neither has been traced. The DDA inputs also draw a conductance
-at 1 kHz (0.08 to 0.3 nS a pin at sf_hot_low_supply) that the model leaves out, but in the closed
-form it moves Q by only 0.4% there, and in the wrong direction. Without c_x and beta the same bench
-gave Q 1.74 at tt (12% low), and it could not derive x3 at ss_cold and ss_cold_r_low_c_high, where a
-follower gain above 1 left a DDA with one gain for both sides without a loop gain.
+Q now agrees within 0.4% at every corner, where it was 2.4 to 3.6% low before x2's bulk coupling
+was added. The centre still sits up to 0.55% high at the hot corners, which has not been traced.
+The DDA inputs also draw a conductance at 1 kHz (0.08 to 0.3 nS a pin at sf_hot_low_supply) that
+the model leaves out. Without c_x and beta the same bench gave Q 1.74 at tt (12% low), and it could
+not derive x3 at ss_cold and ss_cold_r_low_c_high, where a follower gain above 1 left a DDA with one
+gain for both sides without a loop gain.
+
+``python3 sim/model_nodes.py RUN_FOLDER`` takes a model bench's run folder and compares each block's
+output on transistors with the model's prediction from the same node voltages, at 0.5, 1 and 2 kHz.
+At tt every block agrees within 0.1% and 0.07 degree at 1 kHz (run of 2026-12-25 on the folder
+above).
 
 Testbenches and runner
 ----------------------
@@ -196,6 +271,12 @@ genshade_ac           vout / vin at the frequencies of ``+freqs=FILE``, written 
                       once, ``+amplitude``, ``+settle``, ``+ictl_f`` and ``+ictl_q`` are optional
 genshade_thd          a sine of ``+amplitude`` at ``+freq``, then time and vout over 10 periods at
                       256 points a period, to ``+out=FILE``
+genshade_osc_check    the oscillator mode with the amplitude block off against the filter's centre
+                      and the characteristic equation's growth rate (see Oscillator mode); prints
+                      both, then PASS or ends in $fatal
+genshade_osc          start-up: osc raised at ``+edge`` with ``+seed`` volts put on C2, then time,
+                      osc, out and out_q every ``+every`` steps until ``+stop``, to ``+out=FILE``;
+                      ``+amp_enable=0`` leaves the amplitude block off
 ====================  ==========================================================================
 
 The control currents default to ta3_ictl and ta4_ictl, the setting at which the curves were taken.
@@ -253,3 +334,45 @@ genshade_check on model_design                     23 s        0.6 s
 Icarus spends about 20 us on each 100 ns step, so a centre near 1 kHz costs it 35 ms of model
 time: 18 ms for the coarse sweep and about 17 ms for the fine one. The Icarus times were taken
 with one other simulation running on the machine.
+
+Oscillator results
+------------------
+
+genshade_osc_check on model_ideal.params (``make model-check``, 2026-12-25, both simulators gave the
+same digits) puts the oscillator at A2 = 1 at 995.491 Hz against the filter's 995.491 Hz, and grows
+at 114.196 /s at A2 = 1.1 against 114.198 /s from the equation. On model_lead.params the C1 series
+resistor's lead alone pulls the oscillator 0.250% under the filter's centre, and on
+model_design.params the damping path's delays pull it 1.13% under, so the check is run on the ideal
+set. The start-up on model_ideal.params with the target amplitude block reads 44.7 ms, the time that
+114.2 /s takes from 0.2 mV to 90% of the final 36.5 mV at out, and v1 settles at 100.5 mV peak.
+
+The transistor filter's own parameters tell a different story. On the model bench's parameter files
+of 2026-12-25 the oscillator runs 2.65 to 3.55% under the filter's centre at every corner, and it
+sustains at A2 = 0.876 to 0.975, not at 1 (``python3 -m model.run linear``). At tt, setting c_va2,
+TA4's c_x and cc_va2 to zero brings the gap from -3.14% to -1.65%, so half of it is the damping
+path's delay and the rest lies in the followers and the main loop. Because the sustaining A2 lies
+under 1, ictl_q set 10% above A2 = 1 starts every corner faster than the equation's (A2 - 1) g2 /
+(2 C2) says, and the proportional block then settles v1 above 100 mV.
+
+``make model-startup`` (doc/records/model_startup.txt, commit e442181, Verilator) gives, with ictl_q
+10% above A2 = 1, the seed of 0.2 mV and the target amplitude block:
+
+=====================  ==========  ========  ===========  ==========  ========  ===========  ==========
+corner                 start-up    growth    oscillator   filter      gap       v1 (out_q)   out
+=====================  ==========  ========  ===========  ==========  ========  ===========  ==========
+tt                     30.5 ms     170 /s    943.0 Hz     977.7 Hz    -3.55%    115.2 mV     38.2 mV
+ss_cold                49.0 ms     102 /s    839.0 Hz     872.6 Hz    -3.85%    104.7 mV     33.7 mV
+ff_hot                 21.8 ms     246 /s    999.4 Hz     1038.9 Hz   -3.80%    124.2 mV     44.0 mV
+ss_cold_r_low_c_high   39.8 ms     130 /s    780.8 Hz     806.2 Hz    -3.15%    112.3 mV     38.7 mV
+ff_hot_r_high_c_low    22.7 ms     232 /s    1067.7 Hz    1117.3 Hz   -4.44%    121.4 mV     40.3 mV
+fs_room                29.7 ms     174 /s    973.8 Hz     1013.2 Hz   -3.89%    114.2 mV     38.1 mV
+sf_hot_low_supply      32.1 ms     163 /s    876.2 Hz     909.6 Hz    -3.67%    114.9 mV     39.0 mV
+=====================  ==========  ========  ===========  ==========  ========  ===========  ==========
+
+The filter column is the model's own centre from the model bench. The growth rates follow the
+equation with the sustaining A2 in place of 1: at tt, 1000 /s times 1.1 - 0.923 is 177 /s against
+170 /s measured. The gap at 100 mV is 0.3 to 1.2% wider than the linear one, which we put down to
+TA2's g falling with amplitude (v1 is TA2's input), without a separate run. With
+the target block's figures v1 rises above 120 mV at ff_hot and ff_hot_r_high_c_low, and ss_cold
+starts in 49.0 ms against 50 ms, so both depend on the amplitude block that is built.
+

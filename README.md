@@ -32,7 +32,7 @@ The filter runs on transistors with the drawn and extracted DDTA in all four pos
 | power | at most 4 uW | 2.09 uW | tt |
 | function_tt, function | 24 dB, 20 dB | 25.2 dB, 21.4 dB | tt, ss_cold_r_low_c_high |
 | startup | at most 300 ms | 128 ms | ss_cold_r_low_c_high |
-| model_fc | within 5% | 0.86% (model 1209.2 Hz against 1198.9 Hz; 0.09% at tt) | ff_hot_r_high_c_low |
+| model_fc | within 5% | 0.55% (model 1117.3 Hz against 1111.2 Hz; 0.003% at tt; signoff sim of the model bench, 2026-12-25) | ff_hot_r_high_c_low |
 | follower_pm (ddta) | at least 50 deg | 64.9 / 69.0 / 65.3 deg | tt / ss_cold / ff_hot |
 | DRC, LVS (ddta) | zero errors, match | clean in Magic and KLayout, 125 devices matched | |
 
@@ -122,9 +122,9 @@ Every MOS has its junction areas, and matched devices are repeated instances of 
 
 ### Real-number model
 
-model/genshade.sv is the biquad as node equations on real variables, stepped by exponential Euler on a 100 ns sample clock (doc/model.rst). Each DDA is a one-pole amplifier on its two divided bulk signals, with its own plus-side balance, and each TA is its DC curve as an odd and even polynomial to order 7, less its input-to-output capacitance times the rate of its input. The model bench measures every parameter on the blocks at the corner, never through the filter's netlist, so a wiring slip in cells/genshade.spice moves the transistors but not the model, which the fault rs1_to_vcm_model shows (74.5% on model_fc at tt). `make model-check` compares the model with the closed-form response in both simulators to 0.25% and 0.25 degree.
+model/genshade.sv is the biquad as node equations on real variables, stepped by exponential Euler on a 100 ns sample clock (doc/model.rst). Each DDA is a one-pole amplifier on its two divided bulk signals, with its own plus-side balance, and each TA is its DC curve as an odd and even polynomial to order 7, less its input-to-output capacitance times the rate of its input. x2's input capacitors carry the current of its moving bulks into va2 and v1. The model has the oscillator mode as well: TA4's inputs exchanged, in parked, and the amplitude block as a detector averaging |v1| that takes TA4's current down in proportion. The model bench measures every parameter on the blocks at the corner, never through the filter's netlist, so a wiring slip in cells/genshade.spice moves the transistors but not the model, which the fault rs1_to_vcm_model shows (74.5% on model_fc at tt). `make model-check` compares the model with the closed-form response in both simulators to 0.25% and 0.25 degree.
 
-On the model bench's runs of 2026-12-24 the model's centre lies within 0.09% of the transistors' at tt and 0.86% at worst (ff_hot_r_high_c_low), and its Q is 2.4 to 3.6% under theirs at every corner (1.928 against 1.992 at tt), which has not been traced. The records in doc/records come from it: along the Q-hold law Q drifts 0.4% from 0.8 to 1.6 kHz at tt, THD at 50 mV reads 0.06 to 0.25% against 0.14 to 0.33% on transistors, and one THD point takes 0.4 s in Verilator and 20 s in Icarus against 91 s on transistors.
+On the model bench's runs of 2026-12-25 (`make model-params`, commit cf0a072) the model's centre lies within 0.003% of the transistors' at tt and 0.55% at worst (ff_hot_r_high_c_low), and its Q within 0.4% at every corner (2.047 against 2.049 at tt). Q was 2.4 to 3.6% low until x2's bulk coupling went in (doc/failures.rst). In oscillator mode the same parameters put the oscillator 2.65 to 3.55% under the filter's centre at every corner, sustaining at A2 = 0.876 to 0.975, and the start-up from 0.2 mV with ictl_q 10% above A2 = 1 takes 21.8 to 49.0 ms (doc/records/model_startup.txt, on the amplitude block's target figures). Along the Q-hold law the model's Q now drifts 3.2% from 0.8 to 1.6 kHz at tt, against 3.9% on transistors and 0.4% on the model before the bulk coupling, whose term grows with the centre squared (doc/records/model_tuning.txt, 2026-12-25). The records model_thd.txt and model_speed.txt were made before the bulk coupling: THD at 50 mV reads 0.06 to 0.25% against 0.14 to 0.33% on transistors, and one THD point takes 0.4 s in Verilator and 20 s in Icarus against 91 s on transistors.
 
 ngspice's raw files are read by meas/raw.py rather than spicelib's RawRead, because RawRead 1.6.4 read a two-plot file whose first plot was cut short without an error.
 
@@ -148,6 +148,7 @@ ngspice's raw files are read by meas/raw.py rather than spicelib's RawRead, beca
 | `make mismatch-split` | the same spread on the schematic with mismatch in one group of devices at a time, each group's share of fc and Q (about 30 minutes) |
 | `make doc/ddta_layout.png` | the picture of the drawn DDTA |
 | `make model-params` | the model bench at the seven corners, one at a time, leaving each model.params in build/records/model (needs `make schematic layout model`) |
+| `make model-startup` | on the parameters of `make model-params`, the oscillator's start-up on the model at every corner and its linear frequency and sustaining A2, into doc/records/model_startup.txt |
 | `make model-tuning` | on the parameters of `make model-params`, the model's centre and Q along the Q-hold law from 0.5 to 2 kHz at tt, ss_cold and ff_hot, into doc/records/model_tuning.txt and doc/model_tuning.png |
 | `make model-thd` | THD against input amplitude on the model at its centre at the seven corners, beside the thd bench's 50 mV figure, into doc/records/model_thd.txt and doc/curve_thd.png |
 | `make model-speed` | one THD point at tt timed on the model in Icarus and Verilator and on transistors, into doc/records/model_speed.txt |
