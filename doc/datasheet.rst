@@ -310,13 +310,15 @@ figures at 150 and 200 mV rest on that clamp.
 .. figure:: model_tuning.png
 
    Centre and Q along the Q-hold law from 0.5 to 2 kHz at tt, ss_cold and ff_hot, on the
-   real-number model (``make model-tuning``, 2026-12-24).
+   real-number model (``make model-tuning``, 2026-12-25, on the model bench's parameters of that
+   day).
 
-On the model the Q-hold law holds Q within 0.4% from 0.8 to 1.6 kHz at tt, where the transistor
-tuning bench gives 3.9%. Below f_core the law asks for negative gains, so both currents are zero
-there and the centre stays at f_core. At ff_hot the model's f_core is 895 Hz, 9.5% under the
-transistors' 989 Hz, because the model takes the shadow TAs' g in proportion to their control
-currents and knows nothing of their leakage at that corner (see the open items).
+On the model Q drifts 3.2% along the Q-hold law from 0.8 to 1.6 kHz at tt (1.997 to 2.053), where
+the transistor tuning bench gives 3.9%. Most of the rise comes from x2's input capacitor on va2,
+whose coupling to x2's moving bulk grows with the centre squared. Below f_core the law asks for
+negative gains, so both currents are zero there and the centre stays at f_core. At ff_hot the
+model's f_core is 804 Hz, because the model takes the shadow TAs' g in proportion to their control
+currents and knows nothing of what they conduct with no control current (see the open items).
 
 .. figure:: ddta_layout.png
 
