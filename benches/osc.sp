@@ -1,4 +1,4 @@
-genshade osc: the filter's centre with osc low, then the oscillator's frequency by AC in oscillator mode with A2 held just below 1
+genshade osc: the filter's centre with osc low, then the oscillator's frequency by AC in oscillator mode with A2 held near 1
 .include ../cells/genshade.spice
 .include fixture.spice
 
@@ -24,8 +24,9 @@ meas ac fc_peak max_at vm(out)
 set fc_peak = $&fc_peak
 
 * Oscillator mode at the same ictl_f. In this mode va2 = (1 - A2) vo, so A2 comes from the stage
-* gain at 100 Hz, and ictl_q is scaled on it as the tuning bench does until A2 = 0.95, where the
-* loop is a resonance of Q near 50 whose peak is the oscillator's frequency.
+* gain at 100 Hz, and ictl_q is scaled on it as the tuning bench does until A2 = 0.95. The loop
+* sustains within a few percent of A2 = 1 (0.92 at tt on the model), so it is then a resonance of
+* high Q, and the AC peak is its frequency whichever side of sustaining A2 lies.
 alterparam osc_on = 1
 set a2_target = 0.95
 set i_q = 2.6n

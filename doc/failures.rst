@@ -126,3 +126,7 @@ The model's Q sat 2.4 to 3.6% under the transistors' at every corner. sim/model_
 The start-up seed decayed before the mode edge
 ----------------------------------------------
 The first start-up runs of the model put the 0.2 mV seed on C2 at time zero and raised osc at 1 ms. In that millisecond the filter damped the seed by exp(-1.6), and the start-up read 64 ms where the growth rate gives 45 ms. The seed is now put on C2 at the edge itself, and the start-up on model_ideal.params reads 44.7 ms against 44.7 ms from the growth rate.
+
+The oscillator runs 3% under the filter's centre
+------------------------------------------------
+The plan budgets the oscillator within 1% of the filter's centre at the same control currents. On the model bench's parameters of 2026-12-25 the model's linear equations put it 2.65 to 3.55% under the centre at every corner (``python3 -m model.run linear``), and it sustains at A2 = 0.876 to 0.975 rather than at 1. The transistors agree: benches/osc.sp, run through sim/run.sh on the schematic at tt on 2026-12-25 with genshade_core's x4 and x2 inputs switched by ideal controlled sources in place of the mode cell, gave 962.3 Hz against the filter's 993.0 Hz (-3.09%). At tt, setting the va2 node's capacitance, TA4's c_x and x2's bulk coupling to zero in the model halves the gap to -1.65%, so the damping path's delay is about half of it and the rest lies in the followers and the main loop. Row osc_match will not be met until the damping path is made faster or the oscillator is trimmed against its own count with a known offset; the mode cell and its sizing are where this is decided.
