@@ -287,13 +287,15 @@ seen to fail on copies of the model with TA4's sign swapped (133% off at 1 kHz o
 model_ideal.params), with C2 doubled (55% off), with the sign of c_x swapped (17% off at 1 kHz on
 model_design.params) and with x3's balance left out (1.3% off at 1.4 kHz on model_design.params).
 
-model/run.py builds and runs both simulators (``python3 -m model.run build|check|centre|thd``),
+model/run.py builds and runs both simulators (``python3 -m model.run
+build|check|osc-check|centre|thd|startup``), and ``python3 -m model.run linear`` solves the linear
+equations without a simulator (model/linear.py),
 and the model bench imports it as ``model.run``. centre() drives 18 tones from 200 Hz to 6 kHz
 together, finds the peak, and then drives about a dozen tones from fc / (1 + 1/Q) to
 fc (1 + 1/Q) together, settled for eight envelope time constants (2Q / w0), for meas.centre.
 Every failure raises ModelError, and the command exits non-zero. ``make model`` builds both
 simulators into build/model/, and ``make model-check`` runs genshade_check in both on the three
-linear sets in tests/cases/.
+linear sets in tests/cases/ and genshade_osc_check on model_ideal.params.
 
 Results
 -------
