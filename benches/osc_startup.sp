@@ -10,7 +10,7 @@ genshade osc_startup: the oscillator's start-up from a seed the size of the outp
 vmid mid 0 dc {vdd/2}
 bburst burst mid v=time < {edge} ? 0.4m*sin(2*3.14159265*{f_burst}*time) : 0
 rsource burst in 10k
-vosc osc 0 dc 0 pwl(0 {osc_before*vdd} {edge} {osc_before*vdd} {edge + 1u} {vdd})
+vosc osc 0 dc {osc_before*vdd} pwl(0 {osc_before*vdd} {edge} {osc_before*vdd} {edge + 1u} {vdd})
 * a current into out_q drives the loop for the stage gain, in is parked in oscillator mode
 iprobe 0 out_q dc 0 ac 1n
 xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 osc out_q genshade_core
