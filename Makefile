@@ -272,7 +272,7 @@ model-startup: model
 	@record=doc/records/model_startup.txt; \
 	{ echo "# written by make model-startup on $$(date -u +%F), commit $$(git rev-parse --short HEAD), Verilator, on the"; \
 	  echo "# model.params of make model-params and the amplitude block's targets in $(MODEL_AMPLITUDE);"; \
-	  echo "# ictl_q 10% above A2 = 1, 0.2 mV on C2 at the mode edge"; } > $$record; \
+	  echo "# ictl_q 10% above A2 = 1, a burst on in rings out to 0.2 mV before the mode edge"; } > $$record; \
 	for corner in $(MODEL_CORNERS); do \
 	  params=$(MODEL_RECORDS)/$$corner/spec/model/$$corner/model.params; \
 	  test -s $$params || { echo "no $$params, run make model-params"; exit 1; }; \

@@ -59,16 +59,16 @@ def response(p, f, ta4_scale=1.0, ta3_scale=1.0):
     return complex(np.linalg.solve(matrix(p, s, False, ta4_scale, ta3_scale), input_column(p, s))[W3])
 
 
-def pole(p, guess, osc=False, ta4_scale=1.0):
+def pole(p, guess, osc=False, ta4_scale=1.0, ta3_scale=1.0):
     """The root of det M(s) nearest the guess, by Newton's method on the determinant."""
     # Near a pair of poles that almost meet, the steps only halve, so the loop ends on a small
     # step rather than on a count.
     s = complex(guess)
     step = s
     for _ in range(200):
-        value = np.linalg.det(matrix(p, s, osc, ta4_scale))
+        value = np.linalg.det(matrix(p, s, osc, ta4_scale, ta3_scale))
         step_size = 1e-7 * abs(s)
-        slope = (np.linalg.det(matrix(p, s + step_size, osc, ta4_scale)) - value) / step_size
+        slope = (np.linalg.det(matrix(p, s + step_size, osc, ta4_scale, ta3_scale)) - value) / step_size
         if slope == 0:
             break
         step = value / slope

@@ -37,11 +37,13 @@ for _k in range(1, 5):
 # the amplitude block's, which only the oscillator with its loop closed needs, all or none
 AMPLITUDE_NAMES = ["amp_ref", "amp_gain", "amp_tau"]
 
-# start-up: the seed on C2 is the .noise rms at out, and ictl_q sits EXCESS above A2 = 1
+# Start-up: ictl_q sits EXCESS above A2 = 1, and a burst on in rings out to SEED, the .noise rms
+# there, before the edge, as the osc_startup bench does on transistors. The burst runs for
+# BURST_TIME, some ten envelope time constants of the filter at that ictl_q.
 SEED = 0.2e-3
 EXCESS = 0.1
-STARTUP_EDGE = 1e-3
-STARTUP_STOP = 80e-3
+BURST_TIME = 5e-3
+STARTUP_STOP = 90e-3
 STARTUP_EVERY = 20
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -314,8 +316,11 @@ def thd(sim, build_dir, params, freq, amplitude, ictl_f=None, ictl_q=None, workd
 
 
 def startup(sim, build_dir, params, ictl_f=None, excess=EXCESS, seed=SEED, stop=STARTUP_STOP, workdir=None,
-            amplitude_loop=True):
-    """Start-up of the oscillator mode from a seed on C2, with ictl_q at excess above A2 = 1.
+            amplitude_loop=True, burst=True):
+    """Start-up of the oscillator mode with ictl_q at excess above A2 = 1.
+
+    With burst, a tone on in at the filter's own centre at that ictl_q rings out to seed before
+    the mode edge; without it, seed is put on C2 at the edge.
 
     Returns a dict of the start-up time from the mode edge to 90% of out's final amplitude, the
     final amplitudes of out and out_q, the oscillation frequency over the last tenth of the run
@@ -328,8 +333,19 @@ def startup(sim, build_dir, params, ictl_f=None, excess=EXCESS, seed=SEED, stop=
         raise ModelError(f"excess {excess} and seed {seed} must be numbers, the excess above -1 and the seed above 0")
     ictl_q = (1 + excess) * sustaining_ictl_q(values)
     plusargs = _controls(ictl_f, ictl_q)
-    plusargs.update(seed=f"{seed:.12e}", edge=f"{STARTUP_EDGE:.12e}", stop=f"{stop:.12e}", every=STARTUP_EVERY,
-                    amp_enable=int(amplitude_loop))
+    plusargs.update(stop=f"{stop:.12e}", every=STARTUP_EVERY, amp_enable=int(amplitude_loop))
+    if burst:
+        from .linear import pole, response
+
+        scale4 = ictl_q / values["ta4_ictl"]
+        scale3 = 1.0 if ictl_f is None else ictl_f / values["ta3_ictl"]
+        w0 = math.sqrt(values["ta1_g"] * values["ta2_g"] * (1 + scale3 * values["ta3_g"] * values["r_s1"])
+                       / (values["c1"] * values["c2"]))
+        burst_freq = abs(pole(values, complex(-w0 / 4, w0), False, scale4, scale3)) / (2 * math.pi)
+        gain = abs(response(values, burst_freq, scale4, scale3))
+        plusargs.update(burst=f"{seed / gain:.12e}", burst_freq=f"{burst_freq:.12e}", edge=f"{BURST_TIME:.12e}")
+    else:
+        plusargs.update(seed=f"{seed:.12e}", edge=f"{1e-3:.12e}")
     with _workdir(workdir) as folder:
         out_path = Path(folder) / "osc.txt"
         out_path.unlink(missing_ok=True)
@@ -412,7 +428,9 @@ def main(argv=None):
     startup_command = add("startup", controls=True)
     startup_command.add_argument("--amplitude", type=Path, help="amplitude block parameters to add to --params")
     startup_command.add_argument("--excess", type=float, default=EXCESS, help="A2 - 1 that ictl_q is set to")
-    startup_command.add_argument("--seed", type=float, default=SEED, help="vo at the start (V)")
+    startup_command.add_argument("--seed", type=float, default=SEED, help="amplitude at out before the edge (V)")
+    startup_command.add_argument("--seed-on-c2", dest="seed_on_c2", action="store_true",
+                                 help="put the seed on C2 at the edge instead of ringing the filter up to it")
     startup_command.add_argument("--stop", type=float, default=STARTUP_STOP)
     add("centre", controls=True)
     thd_command = add("thd", controls=True)
@@ -437,7 +455,7 @@ def main(argv=None):
                 if arguments.amplitude is not None:
                     params = with_amplitude(params, arguments.amplitude, Path(folder) / "startup.params")
                 figures = startup(arguments.sim, arguments.build, params, arguments.ictl_f, arguments.excess,
-                                  arguments.seed, arguments.stop, folder)
+                                  arguments.seed, arguments.stop, folder, burst=not arguments.seed_on_c2)
             for name, value in figures.items():
                 print(f"{name} = {value:.6g}")
         elif arguments.command == "centre":
