@@ -125,8 +125,13 @@ The model's Q sat 2.4 to 3.6% under the transistors' at every corner. sim/model_
 
 The start-up seed decayed before the mode edge
 ----------------------------------------------
-The first start-up runs of the model put the 0.2 mV seed on C2 at time zero and raised osc at 1 ms. In that millisecond the filter damped the seed by exp(-1.6), and the start-up read 64 ms where the growth rate gives 45 ms. The seed is now put on C2 at the edge itself, and the start-up on model_ideal.params reads 44.7 ms against 44.7 ms from the growth rate.
+The first start-up runs of the model put the 0.2 mV seed on C2 at time zero and raised osc at 1 ms. In that millisecond the filter damped the seed by exp(-1.6), and the start-up read 64 ms where the growth rate gives 45 ms. The seed is now rung up by a burst on in that the mode edge ends, as the osc_startup bench does on transistors, and the start-up on model_ideal.params reads 44.8 ms against 44.7 ms from the growth rate.
 
 The oscillator runs 3% under the filter's centre
 ------------------------------------------------
 The plan budgets the oscillator within 1% of the filter's centre at the same control currents. On the model bench's parameters of 2026-12-25 the model's linear equations put it 2.65 to 3.55% under the centre at every corner (``python3 -m model.run linear``), and it sustains at A2 = 0.876 to 0.975 rather than at 1. The transistors agree: benches/osc.sp, run through sim/run.sh on the schematic at tt on 2026-12-25 with genshade_core's x4 and x2 inputs switched by ideal controlled sources in place of the mode cell, gave 962.3 Hz against the filter's 993.0 Hz (-3.09%). At tt, setting the va2 node's capacitance, TA4's c_x and x2's bulk coupling to zero in the model halves the gap to -1.65%, so the damping path's delay is about half of it and the rest lies in the followers and the main loop. Row osc_match will not be met until the damping path is made faster or the oscillator is trimmed against its own count with a known offset; the mode cell and its sizing are where this is decided.
+
+The mode edge took most of the seed away on transistors
+-------------------------------------------------------
+benches/osc_startup.sp, run for 40 ms on the extracted ddta at tt on 2026-12-25 with genshade_core's x4 and x2 inputs switched by ideal controlled sources in place of the mode cell, rang out to 0.204 mV before the edge, but the oscillation after it started from about 0.026 mV and grew at 153 /s at the ictl_q of 5.84 nA that the stage gain gives for A2 = 1.1 (the model, at its own A2 = 1.1, grows at 170 /s). At that rate the start-up to 90% of 38 mV at out would take about 47 ms against the 50 ms row. The model keeps the whole seed across the edge, so the loss comes from the switching itself, most likely the step that TA4's input takes when it moves from fb4 to its mirror about vcm, whose kick adds to the ringing with a phase that the burst does not control. The transistor start-up figure therefore depends on the mode cell's switching, and the model's start-up figures are optimistic by ln(8) / 153 /s, about 14 ms, until the switch is known.
+

@@ -149,8 +149,9 @@ Until the block benches measure the amplitude block, its parameters are targets,
 tests/cases/model_amplitude.params: amp_ref 50 mV, amp_gain 6.6 /V and amp_tau 1 ms, which
 settle v_1 at 100 mV peak with ictl_q 10% above A_2 = 1.
 
-``python3 -m model.run startup`` sets ictl_q 10% above A_2 = 1 (``--excess``), raises osc at 1 ms
-with a seed of 0.2 mV on C_2, the .noise rms at out, and measures with meas/oscillation.py the time
+``python3 -m model.run startup`` sets ictl_q 10% above A_2 = 1 (``--excess``), rings the filter
+with a burst on in at its own centre for that ictl_q until out carries 0.2 mV, the .noise rms
+there, raises osc at 5 ms and stops the burst, and measures with meas/oscillation.py the time
 from the edge until the envelope of out first reaches 90% of its final amplitude, the growth rate on
 the way up (between 2 and 20% of the final amplitude), and the frequency and both amplitudes over
 the last tenth of the run. ``--amplitude FILE`` adds the block's parameters to a file that has
@@ -274,8 +275,9 @@ genshade_thd          a sine of ``+amplitude`` at ``+freq``, then time and vout 
 genshade_osc_check    the oscillator mode with the amplitude block off against the filter's centre
                       and the characteristic equation's growth rate (see Oscillator mode); prints
                       both, then PASS or ends in $fatal
-genshade_osc          start-up: osc raised at ``+edge`` with ``+seed`` volts put on C2, then time,
-                      osc, out and out_q every ``+every`` steps until ``+stop``, to ``+out=FILE``;
+genshade_osc          start-up: a burst of ``+burst`` volts at ``+burst_freq`` on in until ``+edge``,
+                      where osc rises and ``+seed`` volts are added on C2, then time, osc, out and
+                      out_q every ``+every`` steps until ``+stop``, to ``+out=FILE``;
                       ``+amp_enable=0`` leaves the amplitude block off
 ====================  ==========================================================================
 
@@ -356,19 +358,20 @@ path's delay and the rest lies in the followers and the main loop. Because the s
 under 1, ictl_q set 10% above A2 = 1 starts every corner faster than the equation's (A2 - 1) g2 /
 (2 C2) says, and the proportional block then settles v1 above 100 mV.
 
-``make model-startup`` (doc/records/model_startup.txt, commit e442181, Verilator) gives, with ictl_q
-10% above A2 = 1, the seed of 0.2 mV and the target amplitude block:
+``make model-startup`` (doc/records/model_startup.txt, 2026-12-25, commit 05ff300, Verilator)
+gives, with ictl_q 10% above A2 = 1, a burst that rings out to 0.2 mV before the edge and the
+target amplitude block:
 
 =====================  ==========  ========  ===========  ==========  ========  ===========  ==========
 corner                 start-up    growth    oscillator   filter      gap       v1 (out_q)   out
 =====================  ==========  ========  ===========  ==========  ========  ===========  ==========
-tt                     30.5 ms     170 /s    943.0 Hz     977.7 Hz    -3.55%    115.2 mV     38.2 mV
-ss_cold                49.0 ms     102 /s    839.0 Hz     872.6 Hz    -3.85%    104.7 mV     33.7 mV
+tt                     30.8 ms     170 /s    943.0 Hz     977.7 Hz    -3.55%    115.2 mV     38.2 mV
+ss_cold                49.7 ms     102 /s    839.0 Hz     872.6 Hz    -3.85%    104.7 mV     33.7 mV
 ff_hot                 21.8 ms     246 /s    999.4 Hz     1038.9 Hz   -3.80%    124.2 mV     44.0 mV
-ss_cold_r_low_c_high   39.8 ms     130 /s    780.8 Hz     806.2 Hz    -3.15%    112.3 mV     38.7 mV
+ss_cold_r_low_c_high   40.0 ms     130 /s    780.8 Hz     806.2 Hz    -3.15%    112.3 mV     38.7 mV
 ff_hot_r_high_c_low    22.7 ms     232 /s    1067.7 Hz    1117.3 Hz   -4.44%    121.4 mV     40.3 mV
-fs_room                29.7 ms     174 /s    973.8 Hz     1013.2 Hz   -3.89%    114.2 mV     38.1 mV
-sf_hot_low_supply      32.1 ms     163 /s    876.2 Hz     909.6 Hz    -3.67%    114.9 mV     39.0 mV
+fs_room                29.8 ms     174 /s    973.8 Hz     1013.2 Hz   -3.89%    114.2 mV     38.1 mV
+sf_hot_low_supply      32.2 ms     163 /s    876.2 Hz     909.6 Hz    -3.67%    114.9 mV     39.0 mV
 =====================  ==========  ========  ===========  ==========  ========  ===========  ==========
 
 The filter column is the model's own centre from the model bench. The growth rates follow the
@@ -376,5 +379,5 @@ equation with the sustaining A2 in place of 1: at tt, 1000 /s times 1.1 - 0.923 
 170 /s measured. The gap at 100 mV is 0.3 to 1.2% wider than the linear one, which we put down to
 TA2's g falling with amplitude (v1 is TA2's input), without a separate run. With
 the target block's figures v1 rises above 120 mV at ff_hot and ff_hot_r_high_c_low, and ss_cold
-starts in 49.0 ms against 50 ms, so both depend on the amplitude block that is built.
+starts in 49.7 ms against 50 ms, so both depend on the amplitude block that is built.
 
