@@ -14,10 +14,13 @@ import numpy as np
 
 from meas.centre import centre as measure_centre
 from meas.errors import MeasureError
+from meas.oscillation import frequency as measure_frequency
+from meas.oscillation import startup as measure_startup
+from meas.oscillation import swing as measure_swing
 from meas.spectrum import thd as measure_thd
 
 SOURCES = Path(__file__).resolve().parent
-BENCHES = ("genshade_check", "genshade_ac", "genshade_thd")
+BENCHES = ("genshade_check", "genshade_ac", "genshade_thd", "genshade_osc_check", "genshade_osc")
 SIMULATORS = ("icarus", "verilator")
 
 # step and DFT spacing of the testbenches (model/sine.svh)
@@ -26,10 +29,22 @@ DECIMATION = 8
 
 TIMEOUT_S = 1800
 
-NAMES = ["c1", "c2", "c_v1", "c_vo", "c_va1", "c_va2", "r_lead", "r_s1", "r_s2", "ta3_ictl", "ta4_ictl"]
+NAMES = ["c1", "c2", "c_v1", "c_vo", "c_va1", "c_va2", "cc_v1", "cc_va2", "r_lead", "r_s1", "r_s2", "ta3_ictl", "ta4_ictl"]
 for _k in range(1, 5):
     NAMES += [f"ta{_k}_g"] + [f"ta{_k}_a{n}" for n in range(2, 8)] + [f"ta{_k}_umax", f"ta{_k}_ro", f"ta{_k}_cx"]
-    NAMES += [f"dda{_k}_div", f"dda{_k}_gain", f"dda{_k}_pole", f"dda{_k}_balance"]
+    NAMES += [f"dda{_k}_div", f"dda{_k}_gain", f"dda{_k}_pole", f"dda{_k}_balance", f"dda{_k}_leak"]
+
+# the amplitude block's, which only the oscillator with its loop closed needs, all or none
+AMPLITUDE_NAMES = ["amp_ref", "amp_gain", "amp_tau"]
+
+# Start-up: ictl_q sits EXCESS above A2 = 1, and a burst on in rings out to SEED, the .noise rms
+# there, before the edge, as the osc_startup bench does on transistors. The burst runs for
+# BURST_TIME, some ten envelope time constants of the filter at that ictl_q.
+SEED = 0.2e-3
+EXCESS = 0.1
+BURST_TIME = 5e-3
+STARTUP_STOP = 90e-3
+STARTUP_EVERY = 20
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
@@ -67,7 +82,7 @@ def read_params(path):
         if len(words) != 2:
             raise ModelError(f"{path} line {number}: {words[0]} should be followed by one value, found {len(words) - 1}")
         name, value = words
-        if name not in NAMES:
+        if name not in NAMES + AMPLITUDE_NAMES:
             raise ModelError(f"{path} line {number}: unknown parameter {name}")
         if name in values:
             raise ModelError(f"{path} line {number}: {name} given again (first on line {lines[name]})")
@@ -79,7 +94,32 @@ def read_params(path):
     missing = [name for name in NAMES if name not in values]
     if missing:
         raise ModelError(f"{path}: parameter {missing[0]} is missing" + (f" (and {len(missing) - 1} more)" if len(missing) > 1 else ""))
+    given = [name for name in AMPLITUDE_NAMES if name in values]
+    if given and len(given) != len(AMPLITUDE_NAMES):
+        raise ModelError(f"{path}: give {', '.join(AMPLITUDE_NAMES)} together, found only {', '.join(given)}")
     return values
+
+
+def with_amplitude(params, amplitude, target):
+    """Writes the filter's parameter file and the amplitude block's into one file at target."""
+    values = read_params(params)
+    if any(name in values for name in AMPLITUDE_NAMES):
+        raise ModelError(f"{params} already holds amplitude block parameters")
+    try:
+        extra = Path(amplitude).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read amplitude block parameters {amplitude}: {error.strerror}") from None
+    Path(target).write_text(Path(params).read_text().rstrip("\n") + f"\n# amplitude block, from {amplitude}\n" + extra)
+    merged = read_params(target)
+    missing = [name for name in AMPLITUDE_NAMES if name not in merged]
+    if missing:
+        raise ModelError(f"{amplitude} holds no {', '.join(missing)}")
+    return target
+
+
+def sustaining_ictl_q(values):
+    """The ictl_q at which TA4's g times R_S2 is 1, A2 = 1 in the model's terms."""
+    return values["ta4_ictl"] / (values["ta4_g"] * values["r_s2"])
 
 
 def _tool(name):
@@ -275,14 +315,91 @@ def thd(sim, build_dir, params, freq, amplitude, ictl_f=None, ictl_q=None, workd
         raise ModelError(f"THD of genshade_thd's record: {error}") from None
 
 
-def check(sim, build_dir, params):
-    """Runs the self-check on a parameter file and returns its printout; raises on a failed point."""
+def startup(sim, build_dir, params, ictl_f=None, excess=EXCESS, seed=SEED, stop=STARTUP_STOP, workdir=None,
+            amplitude_loop=True, burst=True):
+    """Start-up of the oscillator mode with ictl_q at excess above A2 = 1.
+
+    With burst, a tone on in at the filter's own centre at that ictl_q rings out to seed before
+    the mode edge; without it, seed is put on C2 at the edge.
+
+    Returns a dict of the start-up time from the mode edge to 90% of out's final amplitude, the
+    final amplitudes of out and out_q, the oscillation frequency over the last tenth of the run
+    and the growth rate on the way up.
+    """
+    values = read_params(params)
+    if amplitude_loop and not all(name in values for name in AMPLITUDE_NAMES):
+        raise ModelError(f"{params} holds no amplitude block parameters ({', '.join(AMPLITUDE_NAMES)})")
+    if not (math.isfinite(excess) and excess > -1 and math.isfinite(seed) and seed > 0):
+        raise ModelError(f"excess {excess} and seed {seed} must be numbers, the excess above -1 and the seed above 0")
+    ictl_q = (1 + excess) * sustaining_ictl_q(values)
+    plusargs = _controls(ictl_f, ictl_q)
+    plusargs.update(stop=f"{stop:.12e}", every=STARTUP_EVERY, amp_enable=int(amplitude_loop))
+    if burst:
+        from .linear import pole, response
+
+        scale4 = ictl_q / values["ta4_ictl"]
+        scale3 = 1.0 if ictl_f is None else ictl_f / values["ta3_ictl"]
+        w0 = math.sqrt(values["ta1_g"] * values["ta2_g"] * (1 + scale3 * values["ta3_g"] * values["r_s1"])
+                       / (values["c1"] * values["c2"]))
+        burst_freq = abs(pole(values, complex(-w0 / 4, w0), False, scale4, scale3)) / (2 * math.pi)
+        gain = abs(response(values, burst_freq, scale4, scale3))
+        plusargs.update(burst=f"{seed / gain:.12e}", burst_freq=f"{burst_freq:.12e}", edge=f"{BURST_TIME:.12e}")
+    else:
+        plusargs.update(seed=f"{seed:.12e}", edge=f"{1e-3:.12e}")
+    with _workdir(workdir) as folder:
+        out_path = Path(folder) / "osc.txt"
+        out_path.unlink(missing_ok=True)
+        plusargs["out"] = out_path
+        _simulate(sim, build_dir, "genshade_osc", params, plusargs)
+        rows = _table(out_path, 4, "genshade_osc")
+
+    t, mode, out, quadrature = rows.T
+    rises = np.nonzero(np.diff(mode) > 0.5)[0]
+    if len(rises) != 1:
+        raise ModelError(f"genshade_osc raised osc {len(rises)} times")
+    edge = t[rises[0] + 1]
+    try:
+        result = measure_startup(t, out, edge, growth_band=(0.02, 0.2))
+        settle = t[-1] - 0.1 * (t[-1] - edge)
+        f_osc, _ = measure_frequency(t, out, settle=settle)
+        out_swing = measure_swing(t, out, f_osc, settle=settle)
+        q_swing = measure_swing(t, quadrature, f_osc, settle=settle)
+    except MeasureError as error:
+        raise ModelError(f"start-up of the model on {params}: {error}") from None
+    return {
+        "startup_ms": 1e3 * result.time,
+        "growth_per_s": result.growth_per_s,
+        "f_osc_hz": f_osc,
+        "amp_out_mv": 1e3 * out_swing.peak,
+        "amp_q_mv": 1e3 * q_swing.peak,
+        "ictl_q_na": 1e9 * ictl_q,
+    }
+
+
+def check(sim, build_dir, params, bench="genshade_check"):
+    """Runs a self-check (genshade_check or genshade_osc_check) on a parameter file and returns its printout; raises on a failed point."""
+    if bench not in ("genshade_check", "genshade_osc_check"):
+        raise ModelError(f"{bench} is not a self-check")
     # Verilator's own report lines start with "- "
-    output = "".join(line for line in _simulate(sim, build_dir, "genshade_check", params, {}).splitlines(True)
+    output = "".join(line for line in _simulate(sim, build_dir, bench, params, {}).splitlines(True)
                      if not line.startswith("- "))
-    if "genshade_check: PASS" not in output:
-        raise ModelError(f"genshade_check in {sim} on {params} did not pass:\n{output}")
+    if f"{bench}: PASS" not in output:
+        raise ModelError(f"{bench} in {sim} on {params} did not pass:\n{output}")
     return output
+
+
+def linear_figures(paths, without):
+    from .linear import oscillator
+
+    for path in paths:
+        values = read_params(path)
+        for name in without:
+            if name not in values:
+                raise ModelError(f"{path} has no parameter {name}")
+            values[name] = 0.0
+        f_filter, f_osc, a2 = oscillator(values)
+        print(f"{path}: filter {f_filter:.2f} Hz, oscillator {f_osc:.2f} Hz ({100 * (f_osc / f_filter - 1):+.2f}%), "
+              f"sustaining A2 {a2:.3f}")
 
 
 def main(argv=None):
@@ -301,8 +418,20 @@ def main(argv=None):
             command.add_argument("--workdir", type=Path)
         return command
 
+    linear_command = commands.add_parser("linear", help="the filter's natural frequency and the oscillator's, from the linear equations")
+    linear_command.add_argument("params", nargs="+", type=Path)
+    linear_command.add_argument("--without", nargs="*", default=[], metavar="NAME",
+                                help="parameters set to zero first, to show what each contributes")
     add("build", params=False)
     add("check")
+    add("osc-check")
+    startup_command = add("startup", controls=True)
+    startup_command.add_argument("--amplitude", type=Path, help="amplitude block parameters to add to --params")
+    startup_command.add_argument("--excess", type=float, default=EXCESS, help="A2 - 1 that ictl_q is set to")
+    startup_command.add_argument("--seed", type=float, default=SEED, help="amplitude at out before the edge (V)")
+    startup_command.add_argument("--seed-on-c2", dest="seed_on_c2", action="store_true",
+                                 help="put the seed on C2 at the edge instead of ringing the filter up to it")
+    startup_command.add_argument("--stop", type=float, default=STARTUP_STOP)
     add("centre", controls=True)
     thd_command = add("thd", controls=True)
     thd_command.add_argument("--freq", required=True, type=float)
@@ -310,10 +439,25 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.command == "build":
+        if arguments.command == "linear":
+            linear_figures(arguments.params, arguments.without)
+        elif arguments.command == "build":
             build(arguments.sim, arguments.build)
         elif arguments.command == "check":
             print(check(arguments.sim, arguments.build, arguments.params), end="")
+        elif arguments.command == "osc-check":
+            print(check(arguments.sim, arguments.build, arguments.params, "genshade_osc_check"), end="")
+        elif arguments.command == "startup":
+            if arguments.ictl_q is not None:
+                raise ModelError("the start-up sets ictl_q from --excess")
+            with _workdir(arguments.workdir) as folder:
+                params = arguments.params
+                if arguments.amplitude is not None:
+                    params = with_amplitude(params, arguments.amplitude, Path(folder) / "startup.params")
+                figures = startup(arguments.sim, arguments.build, params, arguments.ictl_f, arguments.excess,
+                                  arguments.seed, arguments.stop, folder, burst=not arguments.seed_on_c2)
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
         elif arguments.command == "centre":
             result = centre(arguments.sim, arguments.build, arguments.params, arguments.ictl_f, arguments.ictl_q,
                             arguments.workdir)
