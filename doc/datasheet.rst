@@ -59,7 +59,7 @@ transconductances that the control currents set, the response from in to out is
    H(s) = \frac{s C_1 g_2}{s^2 C_1 C_2 + s C_1 g_2 (1 + A_2) + g_1 g_2 (1 + A_1)}
 
 so that the centre moves as sqrt(1 + A1) and Q as sqrt(1 + A1) / (1 + A2). The gain at the
-centre is 1 / (1 + A2), about -2.2 dB at the nominal setting. Both shadow gains are 1 + A, never
+centre is 1 / (1 + A2), -2.9 dB at the nominal setting at tt (fc bench). Both shadow gains are 1 + A, never
 1 - A, so no setting of the control currents can make the filter unstable. With both control
 currents at zero the filter falls back to its core, 707 Hz with Q = 2.15 at tt.
 
@@ -264,15 +264,17 @@ Typical curves
 Each curve is drawn by ``make datasheet-curves`` from the transistor runs of ``make
 datasheet-runs``, which runs each bench with ``signoff sim`` on the genshade configuration, one
 corner at a time, with the drawn DDTA extracted. The figures here come from those runs on
-2026-12-24, and every picture names its bench, corners and date. The centres of these runs agree
+2026-12-25 (commit a573b1c), and every picture names its bench, corners and date. The THD curve
+comes from the model's record, which was made on 2026-12-24 before C1 and C2 grew and has not
+been redrawn. The centres of these runs agree
 with the sign-off run to the last digit given above.
 
 .. figure:: curve_ac.png
 
    Response from the source to out at the nominal setting at the seven corners (bench fc).
 
-The centre spreads from 802 Hz (ss_cold_r_low_c_high) to 1199 Hz (ff_hot_r_high_c_low), and Q
-from 1.93 to 2.10. The peak gain is -1.6 to -2.8 dB.
+The centre spreads from 806 Hz (ss_cold_r_low_c_high) to 1111 Hz (ff_hot_r_high_c_low), and Q
+from 1.95 to 2.18. The peak gain is -1.9 to -3.5 dB.
 
 .. figure:: curve_tuning.png
 
@@ -333,7 +335,7 @@ A1 and A2 grow almost in proportion to the control currents, because TA3 and TA4
 inversion. The tuning bench finds f_core and Q_core with both currents off, then trims each pair of
 currents until the measured A1 and A2 follow the law for Q = 2, and measures the centre and Q that
 result. The table gives the currents at 27 C from the tuning runs of ``make datasheet-runs`` on
-2026-12-24 (extracted DDTA).
+2026-12-25 (extracted DDTA, commit a573b1c).
 
 +---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
 | setting | tt                       | ss_cold                  | ff_hot                   |
@@ -341,35 +343,35 @@ result. The table gives the currents at 27 C from the tuning runs of ``make data
 | (Hz)    | centre | ictl_f | ictl_q | centre | ictl_f | ictl_q | centre | ictl_f | ictl_q |
 |         | (Hz)   | (nA)   | (nA)   | (Hz)   | (nA)   | (nA)   | (Hz)   | (nA)   | (nA)   |
 +=========+========+========+========+========+========+========+========+========+========+
-| 780     | 790    | 0.05   | 0.44   | 781    | 0.69   | 0.97   | 995    | 0.00   | 0.56   |
+| 780     | 785    | 0.51   | 0.90   | 784    | 1.32   | 1.44   | -      | -      | -      |
 +---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
-| 800     | 799    | 0.09   | 0.48   | 801    | 0.85   | 1.12   | 995    | 0.00   | 0.56   |
+| 800     | 806    | 0.66   | 1.05   | 805    | 1.51   | 1.60   | 817    | 0.12   | 1.04   |
 +---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
-| 900     | 907    | 0.75   | 1.17   | 905    | 1.74   | 1.87   | 995    | 0.00   | 0.56   |
+| 900     | 910    | 1.53   | 1.84   | 910    | 2.60   | 2.40   | 910    | 0.97   | 1.84   |
 +---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
-| 1000    | 1011   | 1.53   | 1.88   | 1010   | 2.80   | 2.66   | 995    | 0.00   | 0.57   |
+| 1000    | 1014   | 2.55   | 2.65   | 1015   | 3.88   | 3.24   | 1013   | 1.93   | 2.75   |
 +---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
-| 1100    | 1116   | 2.45   | 2.61   | 1116   | 4.03   | 3.48   | 1018   | 0.23   | 1.37   |
+| 1100    | 1119   | 3.73   | 3.49   | 1122   | 5.40   | 4.11   | 1116   | 3.01   | 3.67   |
 +---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
-| 1200    | 1221   | 3.49   | 3.37   | 1223   | 5.47   | 4.33   | 1100   | 1.03   | 2.12   |
+| 1200    | 1225   | 5.08   | 4.35   | 1230   | 7.19   | 5.01   | 1220   | 4.23   | 4.62   |
 +---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
-| 1300    | 1328   | 4.66   | 4.14   | 1331   | 7.15   | 5.21   | 1194   | 1.88   | 2.84   |
+| 1300    | 1332   | 6.59   | 5.23   | 1340   | 9.30   | 5.95   | 1325   | 5.60   | 5.59   |
 +---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
-| 1400    | 1435   | 5.96   | 4.92   | 1441   | 9.10   | 6.12   | 1289   | 2.75   | 3.56   |
+| 1400    | 1439   | 8.29   | 6.13   | 1451   | 11.82  | 6.92   | 1430   | 7.12   | 6.57   |
 +---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
-| 1500    | 1544   | 7.42   | 5.73   | 1552   | 11.39  | 7.07   | 1385   | 3.69   | 4.29   |
+| 1500    | 1548   | 10.18  | 7.04   | 1564   | 14.89  | 7.92   | 1536   | 8.80   | 7.57   |
 +---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
-| 1600    | 1653   | 9.02   | 6.54   | 1665   | 14.14  | 8.04   | 1481   | 4.71   | 5.03   |
+| 1600    | 1658   | 12.28  | 7.96   | 1678   | 18.80  | 8.97   | 1642   | 10.66  | 8.58   |
 +---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
-| 1700    | 1764   | 10.78  | 7.37   | 1779   | 17.52  | 9.06   | 1577   | 5.81   | 5.77   |
+| 1700    | 1769   | 14.60  | 8.90   | 1791   | 23.98  | 10.06  | 1750   | 12.68  | 9.61   |
 +---------+--------+--------+--------+--------+--------+--------+--------+--------+--------+
 
 The setting is the centre that the bench's law aims at. Where a setting lies below 1.01 f_core
-the bench aims at 1.01 f_core instead, so the lowest rows at tt and ff_hot repeat a centre. The
-table is printed by ``python3 doc/curves.py --tables`` from the same runs. Along the law the
-centres land from 0.3% below to 4.6% above their settings at tt and ss_cold. Q stays between 2.05
-and 2.18 at tt and between 2.10 and 2.13 at ss_cold, and the Q drift row reads 3.9% at tt over 0.8
-to 1.6 kHz.
+the bench aims at 1.01 f_core instead, so at ff_hot the 800 Hz setting aims at 811 Hz and the
+780 Hz setting, which would repeat it, is left out. The table is printed by ``python3
+doc/curves.py --tables`` from the same runs. Along the law the centres land from 0.6% to 5.4%
+above their settings at tt and ss_cold. Q stays between 2.10 and 2.18 at tt and between 2.08 and
+2.10 at ss_cold, and the Q drift row reads 2.9% at tt over 0.8 to 1.6 kHz.
 
 The range reached at each corner is given below (``make tuning-corners``, extracted DDTA,
 2026-12-24; f_core and Q_core from the trim bench's runs). The bottom of each sweep lies 1% above
