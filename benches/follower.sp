@@ -16,7 +16,7 @@ vsig src 0 dc {vdd/2}
 rsource src vo 10k
 
 * x3 as in genshade_core, with w brought out
-xdut vo vo fb fb w fb va1 ib_dda ib_ta vcm vdd 0 bp bm ta_src_p ta_src_n ddta
+xdut vo vo fb fb w fb va1 ib_dda ib_ta vcm vdd 0 bp bm ta_src_p ta_src_n vcm ddta
 xr_s1 va1 fb 0 sky130_fd_pr__res_xhigh_po_0p35 l={1355*rtc}  ; R_S1 of cells/genshade.spice, 10 MOhm
 cload fb 0 2p                                          ; out pin
 cw_fb fb 0 40f                                         ; wire estimate of the level above
@@ -40,7 +40,7 @@ dwell_yp2 0 vo sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
 dwell_ym1 0 fb sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
 dwell_ym2 0 fb sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
 dwell_ta_in 0 fb sky130_fd_pr__model__parasitic__diode_ps2nw area=200.3 pj=124.9
-dwell_vcm 0 vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
+dwell_ta_ref 0 vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
 
 * loop break, closed at DC through the series source
 vinj fb w dc 0 ac 0

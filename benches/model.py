@@ -29,7 +29,7 @@ NGSPICE_MINUTES = 10
 CURVE_STEP = 5e-3
 
 # wells of one ddta in genshade_core, by the port that each sits on
-WELLS = ("bp", "bm", "yp1", "yp2", "ym1", "ym2", "ta_in", "vcm")
+WELLS = ("bp", "bm", "yp1", "yp2", "ym1", "ym2", "ta_in", "ta_ref")
 WIRES = ("v1", "vo", "va1", "va2", "fb1", "fb2", "fb3", "fb4")
 
 

@@ -5,8 +5,8 @@ genshade model blocks: TA curves and output admittance, DDA followers in their f
 * body, read from the device lines of cells/genshade.spice, so that those values have one source.
 
 * one ddta with the well junctions that genshade_core gives each instance, and its tail nodes out
-.subckt ddta_site yp1 yp2 ym1 ym2 w ta_in ota ib_dda ib_ta vcm vdd vss bp bm ta_src_p ta_src_n
-xdda yp1 yp2 ym1 ym2 w ta_in ota ib_dda ib_ta vcm vdd vss bp bm ta_src_p ta_src_n ddta
+.subckt ddta_site yp1 yp2 ym1 ym2 w ta_in ota ib_dda ib_ta vcm vdd vss bp bm ta_src_p ta_src_n ta_ref
+xdda yp1 yp2 ym1 ym2 w ta_in ota ib_dda ib_ta vcm vdd vss bp bm ta_src_p ta_src_n ta_ref ddta
 dwell_bp vss bp sky130_fd_pr__model__parasitic__diode_ps2nw area={well_bp_area} pj={well_bp_pj}
 dwell_bm vss bm sky130_fd_pr__model__parasitic__diode_ps2nw area={well_bm_area} pj={well_bm_pj}
 dwell_yp1 vss yp1 sky130_fd_pr__model__parasitic__diode_ps2nw area={well_yp1_area} pj={well_yp1_pj}
@@ -14,7 +14,7 @@ dwell_yp2 vss yp2 sky130_fd_pr__model__parasitic__diode_ps2nw area={well_yp2_are
 dwell_ym1 vss ym1 sky130_fd_pr__model__parasitic__diode_ps2nw area={well_ym1_area} pj={well_ym1_pj}
 dwell_ym2 vss ym2 sky130_fd_pr__model__parasitic__diode_ps2nw area={well_ym2_area} pj={well_ym2_pj}
 dwell_ta_in vss ta_in sky130_fd_pr__model__parasitic__diode_ps2nw area={well_ta_in_area} pj={well_ta_in_pj}
-dwell_vcm vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area={well_vcm_area} pj={well_vcm_pj}
+dwell_ta_ref vss ta_ref sky130_fd_pr__model__parasitic__diode_ps2nw area={well_ta_ref_area} pj={well_ta_ref_pj}
 .ends ddta_site
 
 * TA curves: four ddta on the filter's bias, TA3 and TA4 on the fixture's control sinks. Each DDA
@@ -31,11 +31,11 @@ vdrive ta_in hold_ta dc 0 ac 1 pwl(0 0 1m -0.25 2m -0.25 12m 0.25 13m 0.25 23m -
 vsense_f ictl_f_ta ictl_f dc 0
 vsense_q ictl_q_ta ictl_q dc 0
 
-xta1 vcm_ta vcm_ta hold_ta w1_ta w1_ta ta_in ota1 ib_dda1_ta ib_ta1 vcm_ta vdd 0 bp1_ta bm1_ta src_p1_ta src_n1_ta ddta_site
-xta2 hold_ta hold_ta hold_ta w2_ta w2_ta ta_in ota2 ib_dda2_ta ib_ta2 vcm_ta vdd 0 bp2_ta bm2_ta src_p2_ta src_n2_ta ddta_site
-xta3 hold_ta hold_ta w3_ta w3_ta w3_ta ta_in ota3 ib_dda3_ta ictl_f_ta vcm_ta vdd 0 bp3_ta bm3_ta src_p3_ta src_n3_ta ddta_site
+xta1 vcm_ta vcm_ta hold_ta w1_ta w1_ta ta_in ota1 ib_dda1_ta ib_ta1 vcm_ta vdd 0 bp1_ta bm1_ta src_p1_ta src_n1_ta vcm_ta ddta_site
+xta2 hold_ta hold_ta hold_ta w2_ta w2_ta ta_in ota2 ib_dda2_ta ib_ta2 vcm_ta vdd 0 bp2_ta bm2_ta src_p2_ta src_n2_ta vcm_ta ddta_site
+xta3 hold_ta hold_ta w3_ta w3_ta w3_ta ta_in ota3 ib_dda3_ta ictl_f_ta vcm_ta vdd 0 bp3_ta bm3_ta src_p3_ta src_n3_ta vcm_ta ddta_site
 xta3_bleed ictl_f_ta src_p3_ta src_n3_ta vdd 0 bleed
-xta4 hold_ta hold_ta w4_ta w4_ta w4_ta ta_in ota4 ib_dda4_ta ictl_q_ta vcm_ta vdd 0 bp4_ta bm4_ta src_p4_ta src_n4_ta ddta_site
+xta4 hold_ta hold_ta w4_ta w4_ta w4_ta ta_in ota4 ib_dda4_ta ictl_q_ta vcm_ta vdd 0 bp4_ta bm4_ta src_p4_ta src_n4_ta vcm_ta ddta_site
 xta4_bleed ictl_q_ta src_p4_ta src_n4_ta vdd 0 bleed
 vout1 ota1 hold_ta dc 0 ac 0
 vout2 ota2 hold_ta dc 0 ac 0
@@ -52,7 +52,7 @@ ehold_f hold_f 0 vcm_f 0 1
 
 * x1: plus inputs at vcm, ym1 driven, ym2 and ta_in on w; TA1 held at vcm
 vx1_ym1 x1_ym1 hold_f dc 0 ac 1
-xf1 vcm_f vcm_f x1_ym1 x1_w x1_w x1_w x1_ota ib_dda1_f ib_ta1_f vcm_f vdd 0 x1_bp x1_bm x1_src_p x1_src_n ddta_site
+xf1 vcm_f vcm_f x1_ym1 x1_w x1_w x1_w x1_ota ib_dda1_f ib_ta1_f vcm_f vdd 0 x1_bp x1_bm x1_src_p x1_src_n vcm_f ddta_site
 vx1_ota x1_ota hold_f dc 0
 cx1_w x1_w 0 {cw_fb1}
 
@@ -60,13 +60,13 @@ cx1_w x1_w 0 {cw_fb1}
 vx2_yp1 x2_yp1 hold_f dc 0 ac 1
 vx2_yp2 x2_yp2 hold_f dc 0 ac 0
 vx2_ym1 x2_ym1 hold_f dc 0 ac 0
-xf2 x2_yp1 x2_yp2 x2_ym1 x2_w x2_w x2_w x2_ota ib_dda2_f ib_ta2_f vcm_f vdd 0 x2_bp x2_bm x2_src_p x2_src_n ddta_site
+xf2 x2_yp1 x2_yp2 x2_ym1 x2_w x2_w x2_w x2_ota ib_dda2_f ib_ta2_f vcm_f vdd 0 x2_bp x2_bm x2_src_p x2_src_n vcm_f ddta_site
 vx2_ota x2_ota hold_f dc 0
 cx2_w x2_w 0 {cw_fb2}
 
 * x3: both plus inputs driven, both minus inputs and ta_in on w; TA3 into R_S1 back to w, out pin load
 vx3_yp x3_yp hold_f dc 0 ac 1
-xf3 x3_yp x3_yp x3_w x3_w x3_w x3_w x3_ota ib_dda3_f ictl_f_f vcm_f vdd 0 x3_bp x3_bm x3_src_p x3_src_n ddta_site
+xf3 x3_yp x3_yp x3_w x3_w x3_w x3_w x3_ota ib_dda3_f ictl_f_f vcm_f vdd 0 x3_bp x3_bm x3_src_p x3_src_n vcm_f ddta_site
 xf3_bleed ictl_f_f x3_src_p x3_src_n vdd 0 bleed
 xx3_rs x3_ota x3_w 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs1*rtc}
 cx3_out x3_w 0 2p
@@ -74,7 +74,7 @@ cx3_w x3_w 0 {cw_fb3}
 
 * x4: as x3, with R_S2 and no pin
 vx4_yp x4_yp hold_f dc 0 ac 1
-xf4 x4_yp x4_yp x4_w x4_w x4_w x4_w x4_ota ib_dda4_f ictl_q_f vcm_f vdd 0 x4_bp x4_bm x4_src_p x4_src_n ddta_site
+xf4 x4_yp x4_yp x4_w x4_w x4_w x4_w x4_ota ib_dda4_f ictl_q_f vcm_f vdd 0 x4_bp x4_bm x4_src_p x4_src_n vcm_f ddta_site
 xf4_bleed ictl_q_f x4_src_p x4_src_n vdd 0 bleed
 xx4_rs x4_ota x4_w 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2*rtc}
 cx4_w x4_w 0 {cw_fb4}
@@ -92,21 +92,21 @@ ehold_s hold_s 0 vcm_s 0 1
 vs1_yp1 s1_yp1 hold_s dc 0 ac 1
 vs1_yp2 s1_yp2 hold_s dc 0 ac 0
 vs1_ym1 s1_ym1 hold_s dc 0 ac 0
-xs1 s1_yp1 s1_yp2 s1_ym1 s1_w s1_w s1_w s1_ota ib_dda1_s ib_ta1_s vcm_s vdd 0 s1_bp s1_bm s1_src_p s1_src_n ddta_site
+xs1 s1_yp1 s1_yp2 s1_ym1 s1_w s1_w s1_w s1_ota ib_dda1_s ib_ta1_s vcm_s vdd 0 s1_bp s1_bm s1_src_p s1_src_n vcm_s ddta_site
 vs1_ota s1_ota hold_s dc 0
 cs1_w s1_w 0 {cw_fb1}
 
 vs2_yp1 s2_yp1 hold_s dc 0 ac 1
 vs2_yp2 s2_yp2 hold_s dc 0 ac 0
 vs2_ym1 s2_ym1 hold_s dc 0 ac 0
-xs2 s2_yp1 s2_yp2 s2_ym1 s2_w s2_w s2_w s2_ota ib_dda2_s ib_ta2_s vcm_s vdd 0 s2_bp s2_bm s2_src_p s2_src_n ddta_site
+xs2 s2_yp1 s2_yp2 s2_ym1 s2_w s2_w s2_w s2_ota ib_dda2_s ib_ta2_s vcm_s vdd 0 s2_bp s2_bm s2_src_p s2_src_n vcm_s ddta_site
 vs2_ota s2_ota hold_s dc 0
 cs2_w s2_w 0 {cw_fb2}
 
 vs3_yp1 s3_yp1 hold_s dc 0 ac 1
 vs3_yp2 s3_yp2 hold_s dc 0 ac 0
 vs3_ym1 s3_ym1 hold_s dc 0 ac 0
-xs3 s3_yp1 s3_yp2 s3_ym1 s3_w s3_w s3_w s3_ota ib_dda3_s ictl_f_s vcm_s vdd 0 s3_bp s3_bm s3_src_p s3_src_n ddta_site
+xs3 s3_yp1 s3_yp2 s3_ym1 s3_w s3_w s3_w s3_ota ib_dda3_s ictl_f_s vcm_s vdd 0 s3_bp s3_bm s3_src_p s3_src_n vcm_s ddta_site
 xs3_bleed ictl_f_s s3_src_p s3_src_n vdd 0 bleed
 xs3_rs s3_ota s3_w 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs1*rtc}
 cs3_out s3_w 0 2p
@@ -115,7 +115,7 @@ cs3_w s3_w 0 {cw_fb3}
 vs4_yp1 s4_yp1 hold_s dc 0 ac 1
 vs4_yp2 s4_yp2 hold_s dc 0 ac 0
 vs4_ym1 s4_ym1 hold_s dc 0 ac 0
-xs4 s4_yp1 s4_yp2 s4_ym1 s4_w s4_w s4_w s4_ota ib_dda4_s ictl_q_s vcm_s vdd 0 s4_bp s4_bm s4_src_p s4_src_n ddta_site
+xs4 s4_yp1 s4_yp2 s4_ym1 s4_w s4_w s4_w s4_ota ib_dda4_s ictl_q_s vcm_s vdd 0 s4_bp s4_bm s4_src_p s4_src_n vcm_s ddta_site
 xs4_bleed ictl_q_s s4_src_p s4_src_n vdd 0 bleed
 xs4_rs s4_ota s4_w 0 sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2*rtc}
 cs4_w s4_w 0 {cw_fb4}

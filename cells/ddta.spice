@@ -1,5 +1,5 @@
 * ddta: multiple-input bulk-driven DDA with a Miller class-A stage, and a bulk-driven TA
-.subckt ddta yp1 yp2 ym1 ym2 w ta_in ota ib_dda ib_ta vcm vdd vss bp bm ta_src_p ta_src_n
+.subckt ddta yp1 yp2 ym1 ym2 w ta_in ota ib_dda ib_ta vcm vdd vss bp bm ta_src_p ta_src_n ta_ref
 
 * DDA bias reference
 xbias_diode ib_dda ib_dda vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit at ib_dda, 15 nA in x1, x2 and x4 and 45 nA in x3; L=4 for mirror accuracy
@@ -118,13 +118,13 @@ xgate_ref  ta_vgate ta_vgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16
 
 * TA input pair, bulk-driven
 xin_p      ta_dr_p ta_vgate ta_src_p ta_in sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 20 nA; W/L 16 sets the tail VSD, 64 um2 for matching
-xin_n      ta_dr_n ta_vgate ta_src_n vcm   sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; matched to xin_p
+xin_n      ta_dr_n ta_vgate ta_src_n ta_ref sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; matched to xin_p
 
 * Triode degeneration, k = 0.5 in total, split 12 to 20 on purpose. Only ta_in moves,
 * so the curvature of gmb against bulk voltage gives HD2, and the wider device on the
-* vcm well cancels most of it.
+* reference well cancels most of it.
 xdeg_p     ta_src_n ta_vgate ta_src_p ta_in sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 12 of the 32 um of degeneration, for HD2 cancellation
-xdeg_n     ta_src_p ta_vgate ta_src_n vcm   sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; 20 of the 32 um of degeneration, for HD2 cancellation
+xdeg_n     ta_src_p ta_vgate ta_src_n ta_ref sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; 20 of the 32 um of degeneration, for HD2 cancellation
 
 * Every nfet mirror device below is one self-cascode unit: an 8/1 upper device over a
 * 2/2 lower device with a shared gate. The aspect ratio of 8 between them holds the
@@ -139,7 +139,7 @@ xdiode_p2_bot ta_mid_dp2 ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=
 xdiode_p3_top ta_dr_p ta_dr_p ta_mid_dp3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
 xdiode_p3_bot ta_mid_dp3 ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
 
-* TA mirror input, vcm side (3 units)
+* TA mirror input, reference side (3 units)
 xdiode_n1_top ta_dr_n ta_dr_n ta_mid_dn1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
 xdiode_n1_bot ta_mid_dn1 ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 nA, unit
 xdiode_n2_top ta_dr_n ta_dr_n ta_mid_dn2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 5 nA, unit
@@ -164,7 +164,7 @@ xsink_3_bot ta_mid_s3 ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.5
 xsink_4_top ota ta_dr_p ta_mid_s4 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; 5 nA, unit
 xsink_4_bot ta_mid_s4 ta_dr_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; 5 nA, unit
 
-* TA flip, vcm side, 3 units (1:1 of the diode current)
+* TA flip, reference side, 3 units (1:1 of the diode current)
 xflip_n1_top ta_flip ta_dr_n ta_mid_fn1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 5 nA, unit
 xflip_n1_bot ta_mid_fn1 ta_dr_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 5 nA, unit
 xflip_n2_top ta_flip ta_dr_n ta_mid_fn2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 5 nA, unit

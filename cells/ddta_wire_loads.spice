@@ -6,7 +6,7 @@ cest_dm dm vss 62f ; estimate
 cest_src src vss 40f ; estimate
 cest_w w vss 138f ; estimate
 cwell_p  ta_in vss 47f   ; estimate, n-well of xin_p and xdeg_p to substrate plus wire
-cwell_n  vcm   vss 52f   ; estimate, n-well of xin_n and xdeg_n to substrate plus wire
+cwell_n  ta_ref vss 52f  ; estimate, n-well of xin_n and xdeg_n to substrate plus wire
 cw_dr_p  ta_dr_p  vss 83f    ; estimate
 cw_dr_n  ta_dr_n  vss 77f    ; estimate
 cw_flip  ta_flip  vss 106f    ; estimate

@@ -7,18 +7,18 @@
 .subckt genshade_core in vcm ibias ictl_f ictl_q vdd vss w1 fb1 w2 fb2 w3 fb3 w4 fb4
 
 * x1: integrator 1, w1 = 2 vcm - va1, TA1 into C1
-x1 vcm vcm va1 fb1 w1 fb1 v1 ib_dda1 ib_ta1 vcm vdd vss bp1 bm1 ta_src_p1 ta_src_n1 ddta
+x1 vcm vcm va1 fb1 w1 fb1 v1 ib_dda1 ib_ta1 vcm vdd vss bp1 bm1 ta_src_p1 ta_src_n1 vcm ddta
 
 * x2: integrator 2, w2 = v1 + in - va2, TA2 into C2
-x2 v1 in va2 fb2 w2 fb2 vo ib_dda2 ib_ta2 vcm vdd vss bp2 bm2 ta_src_p2 ta_src_n2 ddta
+x2 v1 in va2 fb2 w2 fb2 vo ib_dda2 ib_ta2 vcm vdd vss bp2 bm2 ta_src_p2 ta_src_n2 vcm ddta
 
 * x3: centre stage and output follower, va1 = (1 + A1) vo
-x3 vo vo fb3 fb3 w3 fb3 va1 ib_dda3 ictl_f vcm vdd vss bp3 bm3 ta_src_p3 ta_src_n3 ddta
+x3 vo vo fb3 fb3 w3 fb3 va1 ib_dda3 ictl_f vcm vdd vss bp3 bm3 ta_src_p3 ta_src_n3 vcm ddta
 xbleed3 ictl_f ta_src_p3 ta_src_n3 vdd vss bleed
 xr_s1 va1 fb3 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rs1*rtc}   ; R_S1, 10 MOhm, so that 1.6 kHz at ss_cold needs about 0.6 uS from TA3, 0.1 V above its pin's sink
 
 * x4: Q stage, va2 = (1 + A2) vo
-x4 vo vo fb4 fb4 w4 fb4 va2 ib_dda4 ictl_q vcm vdd vss bp4 bm4 ta_src_p4 ta_src_n4 ddta
+x4 vo vo fb4 fb4 w4 fb4 va2 ib_dda4 ictl_q vcm vdd vss bp4 bm4 ta_src_p4 ta_src_n4 vcm ddta
 xbleed4 ictl_q ta_src_p4 ta_src_n4 vdd vss bleed
 xr_s2 va2 fb4 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2*rtc}   ; R_S2, 5 MOhm, half of R_S1 as before
 
@@ -110,7 +110,7 @@ dwell_yp2_1 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98
 dwell_ym1_1 vss va1 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
 dwell_ym2_1 vss fb1 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
 dwell_ta_in_1 vss fb1 sky130_fd_pr__model__parasitic__diode_ps2nw area=200.3 pj=124.9
-dwell_vcm_1 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
+dwell_ta_ref_1 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
 dwell_bp_2 vss bp2 sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226
 dwell_bm_2 vss bm2 sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226
 dwell_yp1_2 vss v1 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
@@ -118,7 +118,7 @@ dwell_yp2_2 vss in sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.
 dwell_ym1_2 vss va2 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
 dwell_ym2_2 vss fb2 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
 dwell_ta_in_2 vss fb2 sky130_fd_pr__model__parasitic__diode_ps2nw area=200.3 pj=124.9
-dwell_vcm_2 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
+dwell_ta_ref_2 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
 dwell_bp_3 vss bp3 sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226
 dwell_bm_3 vss bm3 sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226
 dwell_yp1_3 vss vo sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
@@ -126,7 +126,7 @@ dwell_yp2_3 vss vo sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.
 dwell_ym1_3 vss fb3 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
 dwell_ym2_3 vss fb3 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
 dwell_ta_in_3 vss fb3 sky130_fd_pr__model__parasitic__diode_ps2nw area=200.3 pj=124.9
-dwell_vcm_3 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
+dwell_ta_ref_3 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
 dwell_bp_4 vss bp4 sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226
 dwell_bm_4 vss bm4 sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226
 dwell_yp1_4 vss vo sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
@@ -134,7 +134,7 @@ dwell_yp2_4 vss vo sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.
 dwell_ym1_4 vss fb4 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
 dwell_ym2_4 vss fb4 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
 dwell_ta_in_4 vss fb4 sky130_fd_pr__model__parasitic__diode_ps2nw area=200.3 pj=124.9
-dwell_vcm_4 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
+dwell_ta_ref_4 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
 
 .ends genshade_core
 

@@ -280,7 +280,7 @@ band ta 0 {
      ta_mid_s1 ta_mid_s2 ta_mid_s3 ta_mid_s4 ta_mid_fn1 ta_mid_fn2 ta_mid_fn3
      ta_mid_fp1 ta_mid_fp2 ta_mid_fp3 ta_mid_so1 ta_mid_so2 ta_mid_so3 ta_mid_so4}
     ota ta_flip ta_dr_p ta_dr_n vdd
-    ta_gate_n ta_vgate vlift ib_ta ta_src_p ta_src_n ta_in vcm
+    ta_gate_n ta_vgate vlift ib_ta ta_src_p ta_src_n ta_in vcm ta_ref
 }
 band dda 66 {
     vss vdd vlift ib_dda ps_ref src dm
@@ -377,11 +377,11 @@ mirror_unit xflip_dummy_r $plvt $pfet_unit vdd vdd vdd vdd
 # halves keep widths of 7 um and more, in the schematic's model bin.
 row ta above 14
 mos xin_p_a $plvt 16 2 1 {ta_dr_p ta_vgate ta_src_p ta_in} gap 2.2
-mos xdeg_n_a $plvt 10 2 1 {ta_src_p ta_vgate ta_src_n vcm} gap 2.2
-mos xin_n_a $plvt 16 2 1 {ta_dr_n ta_vgate ta_src_n vcm}
+mos xdeg_n_a $plvt 10 2 1 {ta_src_p ta_vgate ta_src_n ta_ref} gap 2.2
+mos xin_n_a $plvt 16 2 1 {ta_dr_n ta_vgate ta_src_n ta_ref}
 mos xdeg_p $plvt 12 2 1 {ta_src_n ta_vgate ta_src_p ta_in} gap 2.2
-mos xin_n_b $plvt 16 2 1 {ta_dr_n ta_vgate ta_src_n vcm} gap 2.2
-mos xdeg_n_b $plvt 10 2 1 {ta_src_p ta_vgate ta_src_n vcm}
+mos xin_n_b $plvt 16 2 1 {ta_dr_n ta_vgate ta_src_n ta_ref} gap 2.2
+mos xdeg_n_b $plvt 10 2 1 {ta_src_p ta_vgate ta_src_n ta_ref}
 mos xin_p_b $plvt 16 2 1 {ta_dr_p ta_vgate ta_src_p ta_in} gap 2.2
 
 # DDA mirror load, MPPM between dummies, each side 2 x 6 fingers of 10/0.5
@@ -536,7 +536,7 @@ foreach key [lsort [array names reach]] {
 
 # ports, labelled on their tracks in the subcircuit's order
 set index 1
-foreach net {yp1 yp2 ym1 ym2 w ta_in ota ib_dda ib_ta vcm vdd vss bp bm ta_src_p ta_src_n} {
+foreach net {yp1 yp2 ym1 ym2 w ta_in ota ib_dda ib_ta vcm vdd vss bp bm ta_src_p ta_src_n ta_ref} {
     set key [expr {[info exists extent(dda,$net)] ? "dda,$net" : "ta,$net"}]
     lassign $extent($key) yt left right
     box values [dbu $left] [dbu [expr {$yt - $track_half}]] [dbu [expr {$left + 0.4}]] [dbu [expr {$yt + $track_half}]]

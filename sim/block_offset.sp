@@ -9,7 +9,7 @@ xvcm vcm vdd 0 vcm
 * x1 as in the filter with its minus input at vcm, and its TA output held at VDD/2
 vdrive ym1 vcm dc 0
 vout ota 0 dc {vdd/2}
-xdut vcm vcm ym1 fb fb fb ota ib_dda1 ib_ta1 vcm vdd 0 bp bm ta_src_p ta_src_n ddta
+xdut vcm vcm ym1 fb fb fb ota ib_dda1 ib_ta1 vcm vdd 0 bp bm ta_src_p ta_src_n vcm ddta
 cfb fb 0 20f
 cbp bp 0 100f
 cbm bm 0 100f
@@ -17,7 +17,7 @@ cbm bm 0 100f
 * a second ddta whose TA input sits at vcm and whose output is held at VDD/2, for the TA offset
 vdrive_2 ta_in_2 vcm dc 0
 vout_2 ota_2 0 dc {vdd/2}
-xdut_2 vcm vcm w_2 w_2 w_2 ta_in_2 ota_2 ib_dda2 ib_ta2 vcm vdd 0 bp_2 bm_2 ta_src_p_2 ta_src_n_2 ddta
+xdut_2 vcm vcm w_2 w_2 w_2 ta_in_2 ota_2 ib_dda2 ib_ta2 vcm vdd 0 bp_2 bm_2 ta_src_p_2 ta_src_n_2 vcm ddta
 cbp_2 bp_2 0 100f
 cbm_2 bm_2 0 100f
 

@@ -10,7 +10,7 @@ xvcm vcm vdd 0 vcm
 * because their currents would move the vcm divider.
 vtone ym1 0 dc {vdd/2} sin({vdd/2} 0.1 1k)
 vout ota 0 dc {vdd/2}
-xdut vcm vcm ym1 fb fb fb ota ib_dda1 ib_ta1 vcm vdd 0 bp bm ta_src_p ta_src_n ddta
+xdut vcm vcm ym1 fb fb fb ota ib_dda1 ib_ta1 vcm vdd 0 bp bm ta_src_p ta_src_n vcm ddta
 cfb fb 0 20f
 cbp bp 0 100f
 cbm bm 0 100f

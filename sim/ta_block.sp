@@ -11,13 +11,13 @@ xvcm vcm vdd 0 vcm
 vdrive ta_in vcm dc 0
 vhold hold 0 dc {vdd/2}
 vout ota hold dc 0
-xdut vcm vcm w w w ta_in ota ib_dda1 ib_ta1 vcm vdd 0 bp bm ta_src_p ta_src_n ddta
+xdut vcm vcm w w w ta_in ota ib_dda1 ib_ta1 vcm vdd 0 bp bm ta_src_p ta_src_n vcm ddta
 cbp bp 0 100f
 cbm bm 0 100f
 
 * TA2 as TA1's load on the bias, output at vcm
 vout_2 ota_2 0 dc {vdd/2}
-xload vcm vcm w_2 w_2 w_2 vcm ota_2 ib_dda2 ib_ta2 vcm vdd 0 bp_2 bm_2 ta_src_p_2 ta_src_n_2 ddta
+xload vcm vcm w_2 w_2 w_2 vcm ota_2 ib_dda2 ib_ta2 vcm vdd 0 bp_2 bm_2 ta_src_p_2 ta_src_n_2 vcm ddta
 cbp_2 bp_2 0 100f
 cbm_2 bm_2 0 100f
 

@@ -12,7 +12,7 @@ vdrive ta_in vcm dc 0 ac 1
 vout ota vcm dc 0
 
 * the DDA part closed as a follower at vcm
-xdut vcm vcm w w w ta_in ota ib_dda ib_ta vcm vdd 0 bp bm ta_src_p ta_src_n ddta
+xdut vcm vcm w w w ta_in ota ib_dda ib_ta vcm vdd 0 bp bm ta_src_p ta_src_n vcm ddta
 cbp bp 0 100f
 cbm bm 0 100f
 
