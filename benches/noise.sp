@@ -5,7 +5,7 @@ genshade noise: output noise from 100 Hz to 10 kHz over the gain at the centre
 vsig src 0 dc {vdd/2} ac 1
 rsource src in 10k
 * the core with each follower closed on its own net, so the resistor nodes are one level down
-xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 genshade_core
+xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 0 out_q genshade_core
 cload out 0 2p
 
 * res_xhigh_po makes no body noise in .noise, so each poly resistor gets the 4kT/R of a plain

@@ -5,7 +5,7 @@ genshade startup: out and the DDA bulks against their DC operating point after a
 vsig src 0 dc {vdd/2}
 rsource src in 10k
 * the core with each follower closed on its own net, so that the bulks are one level down
-xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 genshade_core
+xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 0 out_q genshade_core
 cload out 0 2p
 
 .control

@@ -7,7 +7,7 @@ genshade thd: 50 mV peak at the centre found at this corner
 vmid mid 0 dc {vdd/2 - v1_shift}
 vsig src mid dc 0 sin(0 50m 1k) ac 1
 rsource src in 10k
-xdut in out vcm ibias ictl_f ictl_q vdd 0 genshade
+xdut in out vcm ibias ictl_f ictl_q vdd 0 0 out_q genshade
 cload out 0 2p
 
 .control

@@ -7,7 +7,7 @@ vtone_low t1 mid dc 0 sin(0 20m 100)
 vtone_centre t2 t1 dc 0 sin(0 20m 1k)
 vtone_high src t2 dc 0 sin(0 20m 10k)
 rsource src in 10k
-xdut in out vcm ibias ictl_f ictl_q vdd 0 genshade
+xdut in out vcm ibias ictl_f ictl_q vdd 0 0 out_q genshade
 cload out 0 2p
 
 .control

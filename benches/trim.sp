@@ -5,7 +5,7 @@ genshade trim: the filter with control sinks that benches/trim.py sets between a
 vsig src 0 dc {vdd/2} ac 1
 rsource src in 10k
 * the core with each follower closed on its own net, so that va1, va2 and vo are one level down
-xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 genshade_core
+xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 0 out_q genshade_core
 cload out 0 2p
 
 * The control sinks follow the fixture's law, but take their current at 27 C in nA from a

@@ -4,23 +4,29 @@
 * so each length is scaled by rtc, which the benches set from their temperature (benches/resistor_tc.spice).
 .param l_rs1=1355 l_rs2=678 l_lead=199 rtc=1
 
-.subckt genshade_core in vcm ibias ictl_f ictl_q vdd vss w1 fb1 w2 fb2 w3 fb3 w4 fb4
+.subckt genshade_core in vcm ibias ictl_f ictl_q vdd vss w1 fb1 w2 fb2 w3 fb3 w4 fb4 osc out_q
 
 * x1: integrator 1, w1 = 2 vcm - va1, TA1 into C1
 x1 vcm vcm va1 fb1 w1 fb1 v1 ib_dda1 ib_ta1 vcm vdd vss bp1 bm1 ta_src_p1 ta_src_n1 vcm ddta
 
-* x2: integrator 2, w2 = v1 + in - va2, TA2 into C2
-x2 v1 in va2 fb2 w2 fb2 vo ib_dda2 ib_ta2 vcm vdd vss bp2 bm2 ta_src_p2 ta_src_n2 vcm ddta
+* x2: integrator 2, w2 = v1 + in - va2, TA2 into C2; in reaches it through the mode switch (in2)
+x2 v1 in2 va2 fb2 w2 fb2 vo ib_dda2 ib_ta2 vcm vdd vss bp2 bm2 ta_src_p2 ta_src_n2 vcm ddta
 
 * x3: centre stage and output follower, va1 = (1 + A1) vo
 x3 vo vo fb3 fb3 w3 fb3 va1 ib_dda3 ictl_f vcm vdd vss bp3 bm3 ta_src_p3 ta_src_n3 vcm ddta
 xbleed3 ictl_f ta_src_p3 ta_src_n3 vdd vss bleed
 xr_s1 va1 fb3 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rs1*rtc}   ; R_S1, 10 MOhm, so that 1.6 kHz at ss_cold needs about 0.6 uS from TA3, 0.1 V above its pin's sink
 
-* x4: Q stage, va2 = (1 + A2) vo
-x4 vo vo fb4 fb4 w4 fb4 va2 ib_dda4 ictl_q vcm vdd vss bp4 bm4 ta_src_p4 ta_src_n4 vcm ddta
+* x4: Q stage, va2 = (1 + A2) vo; its TA inputs come through the mode switch, which exchanges
+* them in oscillator mode, so that va2 = (1 - A2) vo there
+x4 vo vo fb4 fb4 w4 ta_in4 va2 ib_dda4 ictl_q vcm vdd vss bp4 bm4 ta_src_p4 ta_src_n4 ta_ref4 ddta
 xbleed4 ictl_q ta_src_p4 ta_src_n4 vdd vss bleed
 xr_s2 va2 fb4 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2*rtc}   ; R_S2, 5 MOhm, half of R_S1 as before
+
+* mode switch: TA4's exchange, x2's parked input and out_q. vref4 is the reference that v1's DC
+* servo will drive in oscillator mode; until that block is placed it is vcm itself.
+xmode osc fb4 vcm vref4 ta_in4 ta_ref4 in in2 fb2 out_q vdd vss mode
+vref4_tie vref4 vcm dc 0
 
 xbias ibias ib_dda1 ib_dda2 ib_dda3 ib_dda4 ib_ta1 ib_ta2 vdd vss bias
 xvcm vcm vdd vss vcm
@@ -114,7 +120,7 @@ dwell_ta_ref_1 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj
 dwell_bp_2 vss bp2 sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226
 dwell_bm_2 vss bm2 sky130_fd_pr__model__parasitic__diode_ps2nw area=363.5 pj=226
 dwell_yp1_2 vss v1 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
-dwell_yp2_2 vss in sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
+dwell_yp2_2 vss in2 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
 dwell_ym1_2 vss va2 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
 dwell_ym2_2 vss fb2 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
 dwell_ta_in_2 vss fb2 sky130_fd_pr__model__parasitic__diode_ps2nw area=200.3 pj=124.9
@@ -133,12 +139,15 @@ dwell_yp1_4 vss vo sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.
 dwell_yp2_4 vss vo sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
 dwell_ym1_4 vss fb4 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
 dwell_ym2_4 vss fb4 sky130_fd_pr__model__parasitic__diode_ps2nw area=114.6 pj=98.3
-dwell_ta_in_4 vss fb4 sky130_fd_pr__model__parasitic__diode_ps2nw area=200.3 pj=124.9
-dwell_ta_ref_4 vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
+dwell_ta_in_4 vss ta_in4 sky130_fd_pr__model__parasitic__diode_ps2nw area=200.3 pj=124.9
+dwell_ta_ref_4 vss ta_ref4 sky130_fd_pr__model__parasitic__diode_ps2nw area=239.9 pj=104.3
+
+* the well of the mode cell's out_q pfet, on fb2, an estimate until the cell is drawn
+dwell_out_q vss fb2 sky130_fd_pr__model__parasitic__diode_ps2nw area=95 pj=40
 
 .ends genshade_core
 
 * the IP: each follower closed on its own feedback net, out is x3's
-.subckt genshade in out vcm ibias ictl_f ictl_q vdd vss
-xcore in vcm ibias ictl_f ictl_q vdd vss w1 w1 w2 w2 out out w4 w4 genshade_core
+.subckt genshade in out vcm ibias ictl_f ictl_q vdd vss osc out_q
+xcore in vcm ibias ictl_f ictl_q vdd vss w1 w1 w2 w2 out out w4 w4 osc out_q genshade_core
 .ends genshade

@@ -4,7 +4,7 @@ genshade bulk operating point: source-to-bulk voltage of every input device, and
 
 vsig src 0 dc {vdd/2}
 rsource src in 10k
-xdut in out vcm ibias ictl_f ictl_q vdd 0 genshade
+xdut in out vcm ibias ictl_f ictl_q vdd 0 0 out_q genshade
 cload out 0 2p
 
 .control

@@ -5,7 +5,7 @@ genshade centre factors: core TA g, its bias, A1 and A2, follower gains and capa
 * the filter at the nominal setting
 vsig src 0 dc {vdd/2} ac 1
 rsource src in 10k
-xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 genshade_core
+xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 0 out_q genshade_core
 cload out 0 2p
 
 * Replica of the core TA bias and of TA1 and TA2 on their own vcm divider, each TA driven on
@@ -20,8 +20,8 @@ vdrive_1 in1_r vcm_r dc 0 ac 1
 vdrive_2 in2_r vcm_r dc 0 ac 1
 vout_1 ota1_r 0 dc {vdd/2}
 vout_2 ota2_r 0 dc {vdd/2}
-xta1_r vcm_r vcm_r w1_r w1_r w1_r in1_r ota1_r dda1_r ta1_x vcm_r vdd 0 bp1_r bm1_r ta_src_p1_r ta_src_n1_r ddta
-xta2_r vcm_r vcm_r w2_r w2_r w2_r in2_r ota2_r dda2_r ta2_x vcm_r vdd 0 bp2_r bm2_r ta_src_p2_r ta_src_n2_r ddta
+xta1_r vcm_r vcm_r w1_r w1_r w1_r in1_r ota1_r dda1_r ta1_x vcm_r vdd 0 bp1_r bm1_r ta_src_p1_r ta_src_n1_r vcm_r ddta
+xta2_r vcm_r vcm_r w2_r w2_r w2_r in2_r ota2_r dda2_r ta2_x vcm_r vdd 0 bp2_r bm2_r ta_src_p2_r ta_src_n2_r vcm_r ddta
 cbp1_r bp1_r 0 100f
 cbm1_r bm1_r 0 100f
 cbp2_r bp2_r 0 100f

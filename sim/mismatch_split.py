@@ -135,7 +135,7 @@ def run(out, run_name, seed):
     body = body.replace(".include ../benches/fixture.spice", f".include {ROOT}/benches/fixture.spice")
     (folder / "run.sp").write_text(
         deck[0] + header + switches + f".include {out}/split/models.spice\n.include {out}/split/ddta.spice\n"
-        f".include {out}/split/bias.spice\n.include {out}/split/bleed.spice\n.include {ROOT}/cells/vcm.spice\n" + body)
+        f".include {out}/split/bias.spice\n.include {out}/split/bleed.spice\n.include {ROOT}/cells/vcm.spice\n.include {ROOT}/cells/mode.spice\n" + body)
     (folder / ".spiceinit").write_text((ROOT / "sim/spiceinit").read_text())
     log = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(log.stdout + log.stderr)

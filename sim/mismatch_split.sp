@@ -4,7 +4,7 @@ genshade mismatch split: centre, Q, core TA currents and shadow gains of one see
 
 vsig src 0 dc {vdd/2} ac 1
 rsource src in 10k
-xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 genshade_core
+xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 0 out_q genshade_core
 cload out 0 2p
 
 .control

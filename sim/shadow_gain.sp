@@ -6,7 +6,7 @@ genshade shadow gains: A1 and A2 at the control currents of a trim at ff_hot_r_h
 * the fixture's PTAT law scales them to the run's temperature, as the drift bench does.
 vsig src 0 dc {vdd/2} ac 1
 rsource src in 10k
-xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 genshade_core
+xdut in vcm ibias ictl_f ictl_q vdd 0 w1 w1 w2 w2 out out w4 w4 0 out_q genshade_core
 cload out 0 2p
 
 .control
