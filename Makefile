@@ -8,7 +8,7 @@ TYPICAL_BENCHES := fc tone thd noise power
 ICTL_F_800 := 0.662n
 ICTL_Q_800 := 1.054n
 
-.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors mismatch-split tuning-corners ddta-blocks resistor-tc thd-v1-offset trim-drift trim-mismatch trim-pins clean
+.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors mismatch-split tuning-corners ddta-blocks resistor-tc thd-v1-offset trim-drift trim-mismatch trim-pins mode-switch osc-match clean
 
 all: schematic layout
 
@@ -201,6 +201,24 @@ trim-pins: schematic layout
 	-$(SIGNOFF) sim $(TRIM_PINS_ARGS) -j 2 --out $(TRIM_RECORDS)/pins
 	$(PYTHON) benches/trim_records.py corners --keep-failed --command "signoff sim $(TRIM_PINS_ARGS)" $(TRIM_RECORDS)/pins/spec/trim_pins doc/records/trim_pins.txt
 	@cat doc/records/trim_pins.txt
+
+# The mode cell's switches at the corners where one of them is weakest or leaks most: each
+# switch's on-resistance and open conductance, and the parking level
+MODE_SWITCH_CORNERS := "tt 27 0.60" "ss 0 0.57" "sf 0 0.57" "ff 70 0.63" "fs 70 0.63"
+mode-switch: schematic
+	@for corner in $(MODE_SWITCH_CORNERS); do \
+	  set -- $$corner; echo "== mode switches at $$*"; \
+	  sim/run.sh build/review/mode_switch/$$1_$$2 sim/mode_switch.sp $$@ || exit 1; \
+	done
+
+# The oscillator against the filter's centre at the same ictl_f, at 0.8, 1 and 1.6 kHz, at tt and
+# on ff_hot_r_high_c_low (about 15 minutes each on a free core)
+OSC_MATCH_CORNERS := "tt 27 0.60" "ff 70 0.63 high low"
+osc-match: schematic
+	@for corner in $(OSC_MATCH_CORNERS); do \
+	  set -- $$corner; echo "== oscillator against filter at $$*"; \
+	  sim/run.sh build/review/osc_match/$$1_$$2 sim/osc_match.sp $$@ | grep -E '^(f_|match|ictl)' || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -13,11 +13,13 @@ vta_in4 ta_in4 0 dc {vdd/2}
 vta_ref4 ta_ref4 0 dc {vdd/2}
 vin2 in2 0 dc {vdd/2}
 vout_q out_q 0 dc {vdd/2}
-xdut osc fb4 vcm vref4 ta_in4 ta_ref4 in in2 fb2 out_q vdd 0 mode
+xdut osc fb4 vcm vref4 ta_in4 ta_ref4 in in2 fb2 out_q c2_osc vdd 0 mode
 
 * a second cell whose in2 is left open, for the parking level
-xprobe osc probe_fb4 probe_vcm probe_vref4 probe_ta_in4 probe_ta_ref4 probe_in probe_in2 probe_fb2 probe_out_q vdd 0 mode
+xprobe osc probe_fb4 probe_vcm probe_vref4 probe_ta_in4 probe_ta_ref4 probe_in probe_in2 probe_fb2 probe_out_q probe_c2_osc vdd 0 mode
 cprobe probe_in2 0 1p
+cunit c2_osc 0 1.8p
+cprobe_unit probe_c2_osc 0 1.8p
 
 .options gmin=1e-15
 
