@@ -42,7 +42,7 @@ Block diagram
              +-------------+    +-------/\/\/-------+-------> va1 = (1 + A1) vo
                 TA3, I = ictl_f  ------------------>+
              +-------------+
-      vo --->|   x4 ddta   |----+     R_S2 5 MOhm
+      vo --->|   x4 ddta   |----+     R_S2 1.25 MOhm
              | follower w4 |    +-------/\/\/-------+-------> va2 = (1 + A2) vo
              +-------------+                        |
                 TA4, I = ictl_q  ------------------>+
@@ -82,8 +82,9 @@ in the supply power.
      - level at tt / ss_cold / ff_hot
    * - in
      - input
-     - Band-pass input. It drives one 1 pF input capacitor of x2 and its small n-well. The
-       testbenches drive it from 10 kOhm at VDD/2.
+     - Band-pass input. It drives one 1 pF input capacitor of x2 and its small n-well through
+       an nfet switch (0.27 MOhm at tt) that opens in oscillator mode. The testbenches drive it
+       from 10 kOhm at VDD/2.
      - DC at VDD/2 (300 / 285 / 315 mV), set by the driving stage, for which vcm is provided
    * - out
      - output
@@ -106,6 +107,16 @@ in the supply power.
      - bias
      - Q control current, sunk by the SoC, PTAT. Sets gS2 and so A2.
      - 376 / 204 / 576 mV at 2.0 nA (nominal setting)
+   * - osc
+     - input, digital
+     - Mode: vss for the filter, vdd for the oscillator, which runs at the filter's centre. It
+       drives the gates of the mode switches (about 4 pF) and an inverter.
+     - 0 or vdd, static
+   * - out_q
+     - output
+     - x2's follower output in oscillator mode, in quadrature with out. Open in filter mode,
+       where it is held only by the switch's leakage to x2's output.
+     - about VDD/2 in oscillator mode
    * - vdd
      - supply
      - 0.6 V supply.
@@ -412,7 +423,7 @@ out, and runs these steps:
 
 1. Set both control currents to zero and measure the centre and Q, which are f_core and Q_core.
 2. Set ictl_f and ictl_q from the control law for 1 kHz and Q = 2, with the shadow stages' gains
-   per nA at 27 C on tt: A1 = 0.41 per nA of ictl_f and A2 = 0.20 per nA of ictl_q.
+   per nA at 27 C on tt: A1 = 0.41 per nA of ictl_f and A2 = 0.043 per nA of ictl_q.
 3. Measure the centre and Q, and correct both currents. ictl_f scales with f^2 - f_core^2. A2 is
    read as Q_core (fc / f_core) / Q - 1 and scaled by the Q that the corrected centre will give
    over 2.

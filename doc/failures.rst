@@ -114,3 +114,43 @@ With the bleed in place the shadow gains read within 0.012 of zero with both pin
 The bleed takes too much once the pin carries current
 -----------------------------------------------------
 The bleed is sized for a pin with no current, where the TA reference runs at VSD near zero. With current on the pin the tails carry less excess than the bleed takes: at 1.08 nA (27 C) on ff, 70 C, 0.63 V with high resistors, A1 reads 0.594 without the bleed, 0.393 with it and 0.469 on tt (sim/shadow_gain.sp, schematic). Trimmed at 27 C, the centre then falls by 3.80% at 70 C on ff_hot_r_high_c_low, where the larger capacitors ask for A1 = 0.51 (-2.93% with nine units of C1 and A1 = 0.24). drift_fc is pending there.
+
+A pfet in the mode switch leaked fb4 into vcm
+---------------------------------------------
+The first mode cell made TA4's four switches transmission gates, each pfet in a well on its own
+source side, which is eight times stronger than an nfet alone at ss, 0 C. With 50 mV across an
+open gate, sim/mode_switch.sp read 24 nS at ff, 70 C and 88 nS at fs, 70 C from fb4 into the TA
+input that the closed switch beside it holds at vcm, so vcm's 1 MOhm would have carried a few
+percent of vo into TA1, TA2 and x1. The short pfet's channel and its drain junction to the well
+both conduct between the two nets. Every switch on TA4 and on x2's input is now an lvt nfet alone,
+bulk on vss, whose open conductance is at most 0.004 nS at 70 C. Its resistance at mid-rail is
+1.4 MOhm at ss, 0 C for 400 um, and only out_q, which carries no reference, keeps a pfet.
+
+A planted fault no longer applied
+---------------------------------
+tests/faults/rs1_to_vcm.patch quoted an older comment on R_S1 (0.5 uS from TA3, where the netlist
+now says 0.6 uS), so `git apply --check` refused it on main already. The patches are regenerated
+against the netlist with the TA reference port and the mode switch, and all four apply.
+
+The oscillator ran 3 to 4% below the filter's centre
+----------------------------------------------------
+The first run of sim/osc_match.sp at tt, with R_S2 at 5 MOhm and the mode switch in place, put
+the oscillator 2.7%, 3.0% and 4.3% below the filter's centre at 0.8, 1 and 1.6 kHz, about 18 us
+of delay on the damping path, where the plan had estimated 6 us. Besides R_S2 into x2's 1 pF input
+(5 us) and the x2 and x4 followers (2.6 and 1.9 us), TA4's mirror poles at 2 to 5 nA add several
+microseconds, and they follow its current. R_S2 at a third with three times the current left 2.0%
+and 2.7% at 1 and 1.6 kHz. R_S2 is now 1.25 MOhm with four times the current, x2 and x4 run at
+twice their DDA current (30 nA of ib_dda), and one of C2's 50 units is opened in oscillator mode,
+which lifts the oscillator by 1%. The gap is -0.54% at 1 kHz at tt and -0.76% on
+ff_hot_r_high_c_low, but -1.13% at 1.6 kHz there. Faster still, the filter's centre at the nominal
+setting fell from 977.7 to 964.2 Hz at tt, because the delay had been raising it, and ictl_f at the
+nominal setting went from 2.17 to 2.31 nA.
+
+reset put the filter back while the oscillator was measured
+-----------------------------------------------------------
+The first version of sim/osc_match.sp switched the mode and its drives with alter, then set each
+control current with alterparam and reset. reset parses the deck again and restores every
+source that alter changed, so the "oscillator" sweeps ran the filter with its damping raised
+and read a peak that looked plausible. The mode and both drives are now parameters of the deck,
+set with alterparam like the currents, and each sweep reads A2 = 1 - va2/vo back, which is near 1
+only in oscillator mode.

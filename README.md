@@ -72,10 +72,10 @@ The nominal setting puts the centre at 974 Hz with Q = 2.0 (extracted, tt). The 
 | f_core, Q_core (control currents off) | 785 Hz, 2.16 |
 | C1, C2 | 16.2 pF, 81 pF (9 and 45 units of 1.8 pF, so C2/C1 = 5 exactly) |
 | g1, g2 (core TAs, 4.8 nA each) | 185 nS |
-| R_S1, R_S2 | 10 MOhm, 5 MOhm (res_xhigh_po) |
+| R_S1, R_S2 | 10 MOhm, 1.25 MOhm (res_xhigh_po) |
 | resistor in series with C1 | 1.63 MOhm (R C1 = 26 us) |
 | A1 at the nominal setting | 0.51 (fc-factors, schematic) |
-| ictl_f, ictl_q at the nominal setting (27 C, PTAT) | 1.23 nA, 2.0 nA |
+| ictl_f, ictl_q at the nominal setting (27 C, PTAT) | 2.31 nA, 10.4 nA |
 | ictl_f, ictl_q at 0.8 kHz and at 1.6 kHz | 0.09 and 0.49 nA, and 9.0 and 6.5 nA |
 
 The Q-hold law is 1 + A2 = (Q_core / Q) sqrt(1 + A1), with 1 + A1 = (f / f_core)^2. The loop x3, R_S1, x1, TA1, x2, TA2 holds delay that would lift Q with the centre, and the resistor in series with C1 gives the same amount of phase lead. Both scale with w0, so the law holds over the whole range.
@@ -88,12 +88,38 @@ Each pseudo-resistor takes its gate from a copy of its own source side shifted b
 
 Mismatch moves the centre too. `make mismatch-fc` (30 samples at tt on the extracted ddta, the run that rows fc_mismatch and q_mismatch judge) gives fc 980.5 Hz mean with 42.4 Hz sigma (4.33%, 905 to 1063 Hz) and Q 2.014 with 0.096 sigma (4.78%), against 1.5% and 2%, so both rows are pending. `make mismatch-split` turns the kit's mismatch on in one group of devices at a time on the schematic. The TA's nfet mirror units (2/2 lower devices) give 3.9% of the centre and 3.6% of Q, the bias 1.3% and 0.6% (2.9% and 0.6% before its change), the pfet mirror units 0.75% and 0.89%, and the shadow TAs 1.0% and 1.8%. Larger mirror units slow the TA in proportion, so the mirror is left as it is; doc/design_review.rst (mismatch of the centre and Q) has the arithmetic.
 
+### Oscillator mode switch
+
+With osc at vdd the filter becomes an oscillator at its own centre. The mode cell (cells/mode.spice) exchanges TA4's two bulk inputs, so that TA4 takes vref4 - fb4 instead of fb4 - vcm and va2 = (1 - A2) vo, parks x2's in input, and connects out_q to x2's follower output. The ddta has a TA reference port of its own (ta_ref) for this, apart from the vcm that lifts its pair gates. vref4 is the reference that v1's DC servo will drive in oscillator mode, and it is tied to vcm until that block is in place.
+
+| switch | device | closed in | resistance at ss, 0 C / sf, 0 C / tt / ff, 70 C | open, at ff / fs, 70 C |
+|---|---|---|---|---|
+| fb4 to ta_in4 (xfb4_in), fb4 to ta_ref4 (xfb4_ref) | lvt nfet 400/0.5 | filter, oscillator | 1365 / 209 / 136 / 13.6 kOhm | 0.0035 / 0.0007 nS |
+| vcm to ta_ref4 (xvcm_ref), vref4 to ta_in4 (xvref4_in) | lvt nfet 200/0.5 | filter, oscillator | 2733 / 418 / 273 / 27.2 kOhm | 0.0018 / 0.0004 nS |
+| in to x2 (xin_pin) | lvt nfet 200/0.5 | filter | 2732 / 418 / 273 / 27.2 kOhm | 0.0018 / 0.0004 nS |
+| parking node to x2 (xin_park) | lvt nfet 50/0.5 | oscillator | DC only | |
+| fb2 to out_q (xout_q_n, xout_q_p) | lvt nfet 200/0.5 and lvt pfet 84/0.35 | oscillator | 217 / 288 / 6.3 / 0.8 kOhm | 47 / 176 nS |
+
+The figures come from `make mode-switch` (sim/mode_switch.sp, 1 mV across a closed switch, 50 mV across an open one, schematic, commit dc05bb7, 2026-12-25). Every switch that can reach vcm, vref4 or the in pin is an nfet alone. A pfet beside it is stronger at ss, 0 C, but an open one passed 24 to 88 nS at 70 C from fb4 into the TA input that vcm holds, and vcm's 1 MOhm would have carried that signal into TA1, TA2 and x1. out_q carries no reference, so its switch keeps a pfet for the pin's 2 pF.
+
+x2's in input is parked on a divider of its own (four of the vcm cell's 1 MOhm units, switched off in filter mode), not on vcm. Its 1 pF carries x2's bulk signal, which through vcm would reach every TA's reference and pull the frequency. On the divider it only reaches x2's plus input, as a small damping term that the amplitude loop takes up. The parking level lies within 1.1 mV of mid-rail at every corner above, and the divider takes 150 nA in oscillator mode only.
+
+Every delay on the damping path (x4, TA4, R_S2 into x2's 1 pF input, x2) raises the filter's centre by (g2 / 2 C2)(1 + A2) times the delay and leaves the oscillator's frequency alone. With R_S2 at 5 MOhm and ictl_q at 2.6 nA the oscillator ran 2.7%, 3.0% and 4.3% below the filter's centre at 0.8, 1 and 1.6 kHz (tt), about 18 us of delay, most of it in R_S2 and in TA4's mirror poles at a few nA. R_S2 is now 1.25 MOhm with four times the current (ictl_q 10.4 nA at the nominal setting), x2 and x4 run their DDAs at 30 nA of ib_dda instead of 15, and one of C2's 50 units is opened in oscillator mode, which lifts the oscillator by 1%:
+
+| setting | tt: filter, oscillator | ff_hot_r_high_c_low: filter, oscillator |
+|---|---|---|
+| 0.8 kHz (816 Hz at ff_hot_r_high_c_low, 1% above its f_core) | 807.8 Hz, -0.44% | 815.9 Hz, -0.64% |
+| 1 kHz | 1014.6 Hz, -0.54% | 1007.1 Hz, -0.76% |
+| 1.6 kHz | 1638.0 Hz, -0.95% | 1636.3 Hz, -1.13% |
+
+These come from `make osc-match` (sim/osc_match.sp, schematic, commit 9477594, 2026-12-25): the filter's centre from in with the Q-hold law's currents, then the oscillator's pole pair at the same ictl_f from a source in x1's follower loop, with A2 at about 0.8 and 0.85 and the peak taken on to A2 = 1. The oscillator is within 1% of the filter at 1 kHz at both corners, but 1.13% low at 1.6 kHz on ff_hot_r_high_c_low, against a budget of 0.5% there.
+
 ### Trim
 
 Every die is trimmed once at test, at 27 C and 0.60 V. The SoC holds ibias, ictl_f and ictl_q as PTAT sinks, so a current set at 27 C scales with absolute temperature afterwards. The test program needs only the centre and Q at out (an AC sweep on the tester), and runs these steps:
 
 1. Set ictl_f and ictl_q to zero and measure the centre and Q. These are f_core and Q_core.
-2. Take the Q-hold law's 1 + A1 = (1 kHz / f_core)^2 and 1 + A2 = (Q_core / 2) sqrt(1 + A1), and set ictl_f = A1 / 0.41 nA^-1 and ictl_q = A2 / 0.20 nA^-1, the shadow stages' gains per nA at 27 C on tt.
+2. Take the Q-hold law's 1 + A1 = (1 kHz / f_core)^2 and 1 + A2 = (Q_core / 2) sqrt(1 + A1), and set ictl_f = A1 / 0.41 nA^-1 and ictl_q = A2 / 0.043 nA^-1, the shadow stages' gains per nA at 27 C on tt.
 3. Measure the centre fc and Q. Scale ictl_f by (1 kHz^2 - f_core^2) / (fc^2 - f_core^2). Read 1 + A2 as Q_core (fc / f_core) / Q, ask for it times Q (1 kHz / fc) / 2, and scale ictl_q in proportion to A2.
 4. Repeat step 3 until the centre lies within 0.2% of 1 kHz and Q within 0.2% of 2, at most three times, and store both settings.
 
@@ -146,6 +172,8 @@ ngspice's raw files are read by meas/raw.py rather than spicelib's RawRead, beca
 | `make offset-low` | the offset bench at the 0.8 kHz setting, 200 samples, with the 95% upper bound on sigma |
 | `make mismatch-fc` | fc and Q over the 30 fixed seeds at tt |
 | `make mismatch-split` | the same spread on the schematic with mismatch in one group of devices at a time, each group's share of fc and Q (about 30 minutes) |
+| `make mode-switch` | the mode cell's switches at tt, ss and sf at 0 C and ff and fs at 70 C: resistance closed, conductance open, the parking level |
+| `make osc-match` | the oscillator against the filter's centre at 0.8, 1 and 1.6 kHz, at tt and on ff_hot_r_high_c_low (about 15 minutes each) |
 | `make doc/ddta_layout.png` | the picture of the drawn DDTA |
 | `make model-params` | the model bench at the seven corners, one at a time, leaving each model.params in build/records/model (needs `make schematic layout model`) |
 | `make model-tuning` | on the parameters of `make model-params`, the model's centre and Q along the Q-hold law from 0.5 to 2 kHz at tt, ss_cold and ff_hot, into doc/records/model_tuning.txt and doc/model_tuning.png |
