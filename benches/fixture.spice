@@ -1,6 +1,6 @@
 * testbench fixture: supply, PTAT pin currents, output load, resistor temperature coefficient
 .include resistor_tc.spice
-.param ibias_nom=100n ictl_f_nom=2.31n ictl_q_nom=10.4n
+.param ibias_nom=100n ictl_f_nom=2.31n ictl_q_nom=5.2n
 
 * the startup bench rewrites the PWL into a ramp; elsewhere it is flat
 vsupply vdd 0 dc {vdd} pwl(0 {vdd} 10u {vdd})

@@ -10,7 +10,7 @@ cload out 0 2p
 
 * res_xhigh_po makes no body noise in .noise, so each poly resistor gets the 4kT/R of a plain
 * resistor of its value, carried in by a noiseless current-controlled source. The values follow
-* cells/genshade.spice (R_S1 10 MOhm, R_S2 1.25 MOhm, the 1.47 MOhm lead resistor on C1, each scaled
+* cells/genshade.spice (R_S1 10 MOhm, R_S2 2.5 MOhm, the 1.47 MOhm lead resistor on C1, each scaled
 * by rtc) and the vcm divider's Thevenin resistance (1 MOhm). The DDAs' 1.2 MOhm nulling resistors are left out:
 * each sits in series with 0.2 pF, and by hand its noise refers to the DDA input as under
 * 10 nV/sqrt(Hz) at 10 kHz.
@@ -20,7 +20,7 @@ fnoise_s1 xdut.va1 out vnoise_s1 1
 rnoise_lead nn_lead 0 {1.47meg*rtc}
 vnoise_lead nn_lead 0 dc 0
 fnoise_lead xdut.v1 xdut.c1_top vnoise_lead 1
-rnoise_s2 nn_s2 0 {1.25meg*rtc}
+rnoise_s2 nn_s2 0 {2.5meg*rtc}
 vnoise_s2 nn_s2 0 dc 0
 fnoise_s2 xdut.va2 w4 vnoise_s2 1
 rnoise_vcm nn_vcm 0 1meg

@@ -49,7 +49,7 @@ foreach f_set 780 800 900 1000 1100 1200 1300 1400 1500 1600 1700
   set a1 = $&a1
   set a2 = $&a2
   let i_f = $a1/3.5e8
-  let i_q = $a2/7e8
+  let i_q = $a2/3.5e8
   set i_f = $&i_f
   set i_q = $&i_q
   repeat 4

@@ -2,7 +2,7 @@
 
 * Lengths of the filter's own poly resistors. ngspice drops res_xhigh_po's temperature coefficient,
 * so each length is scaled by rtc, which the benches set from their temperature (benches/resistor_tc.spice).
-.param l_rs1=1355 l_rs2=170 l_lead=199 rtc=1
+.param l_rs1=1355 l_rs2=339 l_lead=199 rtc=1
 
 .subckt genshade_core in vcm ibias ictl_f ictl_q vdd vss w1 fb1 w2 fb2 w3 fb3 w4 fb4 osc out_q
 
@@ -20,11 +20,12 @@ xr_s1 va1 fb3 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rs1*rtc}   ; R_S1, 10 MOh
 * x4: Q stage, va2 = (1 + A2) vo; its TA inputs come through the mode switch, which exchanges
 * them in oscillator mode, so that va2 = (1 - A2) vo there. Every delay on the damping path
 * (x4, TA4, R_S2 into x2's 1 pF input, x2) raises the filter's centre by (g2 / 2 C2)(1 + A2) times
-* it and leaves the oscillator's alone. R_S2 is a quarter of its first 5 MOhm, so that R_S2 C and
-* TA4's mirror poles, which follow its current, are four times shorter.
+* it and leaves the oscillator's alone. R_S2 is half of its first 5 MOhm, so that R_S2 C and
+* TA4's mirror poles, which follow its current, are twice as short; a quarter would ask 77 nA of
+* ictl_q at 1.6 kHz at ss_cold, with the pin at 48 mV.
 x4 vo vo fb4 fb4 w4 ta_in4 va2 ib_dda4 ictl_q vcm vdd vss bp4 bm4 ta_src_p4 ta_src_n4 ta_ref4 ddta
 xbleed4 ictl_q ta_src_p4 ta_src_n4 vdd vss bleed
-xr_s2 va2 fb4 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2*rtc}   ; R_S2, 1.25 MOhm with four times the TA4 current of 5 MOhm; see the note above x4
+xr_s2 va2 fb4 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2*rtc}   ; R_S2, 2.5 MOhm with twice the TA4 current of 5 MOhm; see the note above x4
 
 * mode switch: TA4's exchange, x2's parked input and out_q. vref4 is the reference that v1's DC
 * servo will drive in oscillator mode; until that block is placed it is vcm itself.
@@ -96,7 +97,7 @@ xc2_45 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_46 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_47 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_48 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc2_49 vo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_49 vo c2_osc sky130_fd_pr__cap_mim_m3_1 w=30 l=30   ; bottom plate through the mode switch, open in oscillator mode
 xc2_50 vo c2_osc sky130_fd_pr__cap_mim_m3_1 w=30 l=30   ; bottom plate through the mode switch, open in oscillator mode
 
 * wire loads, estimates

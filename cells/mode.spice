@@ -42,10 +42,10 @@ xpark_on_n park_bot osc vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as
 xout_q_n out_q osc fb2 vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6   ; 2.6 Mohm at ss, 0 C
 xout_q_p out_q oscb fb2 fb2 sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 ad=24.4 as=24.4 pd=168.6 ps=168.6   ; 0.25 Mohm at ss, 0 C; well on fb2, whose junction to the substrate genshade_core carries
 
-* The delays left on the damping path (about 8 us at tt) still put the oscillator about 1.5% below
-* the filter's centre, so the oscillator runs with one of C2's 50 units open, which lifts it by 1%.
-* The switch sits on the unit's bottom plate at vss, where it has the full gate drive.
-xc2_unit c2_osc oscb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; tens of kOhm with 1.8 pF, a pole far above 1 MHz
+* The delays left on the damping path still put the oscillator about 2% below the filter's centre
+* at 1 kHz, so the oscillator runs with two of C2's 50 units open, which lifts it by 2%. The switch
+* sits on the units' bottom plate at vss, where it has the full gate drive.
+xc2_unit c2_osc oscb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; tens of kOhm with 3.6 pF, a pole far above 1 MHz
 
 * wire loads, estimates
 cw_osc osc vss 20f

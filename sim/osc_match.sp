@@ -51,7 +51,7 @@ foreach f_set 800 1000 1600
   set a1 = $&a1
   set a2 = $&a2
   let i_f = $a1/3.5e8
-  let i_q = $a2/7e8
+  let i_q = $a2/3.5e8
   set i_f = $&i_f
   set i_q = $&i_q
   alterparam ictl_f_nom = $i_f
@@ -65,7 +65,7 @@ foreach f_set 800 1000 1600
 
   * A2 per ampere from a second current, because the shadow TA's g near zero current
   * leaves a small offset
-  let i_probe = 1/7e8
+  let i_probe = 1/3.5e8
   set i_probe = $&i_probe
   alterparam ictl_q_nom = $i_probe
   reset

@@ -13,7 +13,7 @@ class Filter:
     for what the law leaves out (loop delay).
     """
 
-    def __init__(self, f0=785.0, q0=2.16, leak=(0.0, 0.0), per_amp=(3.5e8, 4.4e7), fc_factor=1.0, q_factor=1.0):
+    def __init__(self, f0=785.0, q0=2.16, leak=(0.0, 0.0), per_amp=(3.5e8, 8.8e7), fc_factor=1.0, q_factor=1.0):
         self.f0, self.q0, self.leak, self.per_amp = f0, q0, leak, per_amp
         self.fc_factor, self.q_factor = fc_factor, q_factor
         self.labels = []
@@ -32,7 +32,7 @@ def test_trim_known_answer():
     result = trim(Filter())
     # 1 + A1 = (1000 / 785)^2 and 1 + A2 = 1.08 (1000 / 785)
     assert result.ictl_f == pytest.approx(((1000 / 785) ** 2 - 1) / 3.5e8, rel=1e-4)
-    assert result.ictl_q == pytest.approx((1.08 * 1000 / 785 - 1) / 4.4e7, rel=1e-3)
+    assert result.ictl_q == pytest.approx((1.08 * 1000 / 785 - 1) / 8.8e7, rel=1e-3)
     assert result.final.fc_hz == pytest.approx(1000.0, rel=1e-4)
     assert result.final.q == pytest.approx(2.0, rel=1e-3)
     assert result.q_held
@@ -82,7 +82,7 @@ def test_trim_q_correction_below_the_core_leaves_ictl_q_off():
 
 def test_trim_reads_at_most_the_count():
     # a stage at a quarter of the gain the law expects per amp still converges, within the count
-    plant = Filter(per_amp=(3.5e8 / 4, 4.4e7 * 3))
+    plant = Filter(per_amp=(3.5e8 / 4, 8.8e7 * 3))
     result = trim(plant, reads=6)
     assert result.reads <= 6
     assert result.final.fc_hz == pytest.approx(1000.0, rel=1e-3)
@@ -116,7 +116,7 @@ def test_trim_garbled_core_fails(reading):
 
 def test_trim_dead_stage_fails():
     # a stage whose gain never moves with its current
-    plant = Filter(per_amp=(0.0, 4.4e7))
+    plant = Filter(per_amp=(0.0, 8.8e7))
     with pytest.raises(MeasureError, match="does not rise"):
         trim(plant)
 
@@ -143,15 +143,15 @@ def test_trim_at_pins_known_answer():
     result = trim_at_pins(blind(plant), gains=plant.per_amp)
     assert result.reads == 1
     assert result.ictl_f == pytest.approx(((1000 / 785) ** 2 - 1) / 3.5e8, rel=1e-6)
-    assert result.ictl_q == pytest.approx((1.08 * 1000 / 785 - 1) / 4.4e7, rel=1e-6)
+    assert result.ictl_q == pytest.approx((1.08 * 1000 / 785 - 1) / 8.8e7, rel=1e-6)
     assert result.final.fc_hz == pytest.approx(1000.0, rel=1e-6)
     assert result.final.q == pytest.approx(2.0, rel=1e-6)
 
 
 def test_trim_at_pins_corrects_wrong_design_gains():
     # stages at 0.6 and 1.5 times the design gains, with the law's errors on top and a leaking core
-    plant = Filter(f0=880.0, leak=(0.1, 0.05), per_amp=(0.6 * 3.5e8, 1.5 * 4.4e7), fc_factor=1.01, q_factor=1.05)
-    result = trim_at_pins(blind(plant), gains=(3.5e8, 4.4e7))
+    plant = Filter(f0=880.0, leak=(0.1, 0.05), per_amp=(0.6 * 3.5e8, 1.5 * 8.8e7), fc_factor=1.01, q_factor=1.05)
+    result = trim_at_pins(blind(plant), gains=(3.5e8, 8.8e7))
     assert 1 < result.reads <= 4
     assert result.final.fc_hz == pytest.approx(1000.0, rel=2e-3)
     assert result.final.q == pytest.approx(2.0, rel=2e-3)
