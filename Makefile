@@ -212,7 +212,7 @@ mode-switch: schematic
 	done
 
 # The oscillator against the filter's centre at the same ictl_f, at 0.8, 1 and 1.6 kHz, at tt and
-# on ff_hot_r_high_c_low (about 15 minutes each on a free core)
+# on ff_hot_r_high_c_low (about 5 minutes each on a free core)
 OSC_MATCH_CORNERS := "tt 27 0.60" "ff 70 0.63 high low"
 osc-match: schematic
 	@for corner in $(OSC_MATCH_CORNERS); do \

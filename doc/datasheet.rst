@@ -42,7 +42,7 @@ Block diagram
              +-------------+    +-------/\/\/-------+-------> va1 = (1 + A1) vo
                 TA3, I = ictl_f  ------------------>+
              +-------------+
-      vo --->|   x4 ddta   |----+     R_S2 1.25 MOhm
+      vo --->|   x4 ddta   |----+     R_S2 2.5 MOhm
              | follower w4 |    +-------/\/\/-------+-------> va2 = (1 + A2) vo
              +-------------+                        |
                 TA4, I = ictl_q  ------------------>+
@@ -423,7 +423,7 @@ out, and runs these steps:
 
 1. Set both control currents to zero and measure the centre and Q, which are f_core and Q_core.
 2. Set ictl_f and ictl_q from the control law for 1 kHz and Q = 2, with the shadow stages' gains
-   per nA at 27 C on tt: A1 = 0.41 per nA of ictl_f and A2 = 0.043 per nA of ictl_q.
+   per nA at 27 C on tt: A1 = 0.41 per nA of ictl_f and A2 = 0.092 per nA of ictl_q.
 3. Measure the centre and Q, and correct both currents. ictl_f scales with f^2 - f_core^2. A2 is
    read as Q_core (fc / f_core) / Q - 1 and scaled by the Q that the corrected centre will give
    over 2.

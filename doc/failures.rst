@@ -139,12 +139,15 @@ the oscillator 2.7%, 3.0% and 4.3% below the filter's centre at 0.8, 1 and 1.6 k
 of delay on the damping path, where the plan had estimated 6 us. Besides R_S2 into x2's 1 pF input
 (5 us) and the x2 and x4 followers (2.6 and 1.9 us), TA4's mirror poles at 2 to 5 nA add several
 microseconds, and they follow its current. R_S2 at a third with three times the current left 2.0%
-and 2.7% at 1 and 1.6 kHz. R_S2 is now 1.25 MOhm with four times the current, x2 and x4 run at
-twice their DDA current (30 nA of ib_dda), and one of C2's 50 units is opened in oscillator mode,
-which lifts the oscillator by 1%. The gap is -0.54% at 1 kHz at tt and -0.76% on
-ff_hot_r_high_c_low, but -1.13% at 1.6 kHz there. Faster still, the filter's centre at the nominal
-setting fell from 977.7 to 964.2 Hz at tt, because the delay had been raising it, and ictl_f at the
-nominal setting went from 2.17 to 2.31 nA.
+and 2.7% at 1 and 1.6 kHz. A quarter, with x2 and x4 at twice their DDA current and one of C2's
+50 units opened in oscillator mode, left -0.54% at 1 kHz at tt and -1.13% at 1.6 kHz on
+ff_hot_r_high_c_low, but the tuning bench then asked 77 nA of ictl_q at 1.6 kHz at ss_cold, where
+the pin sits at 48 mV. R_S2 is now 2.5 MOhm with twice the current, x2 and x4 keep their doubled
+DDA current, and two units of C2 open in oscillator mode, which lifts the oscillator by 2%. The gap
+is within 0.27% at 0.8 and 1 kHz at tt and on ff_hot_r_high_c_low, and -0.55% and -0.66% at
+1.6 kHz. With a quarter of the resistor the filter's centre at the nominal setting had fallen from
+977.7 to 964.2 Hz at tt, because the delay had been raising it, so ictl_f at the nominal setting
+went from 2.17 to 2.31 nA.
 
 reset put the filter back while the oscillator was measured
 -----------------------------------------------------------

@@ -79,7 +79,7 @@ def trim(measure, f=1000.0, q=2.0, start=(2.17e-9, 2.6e-9), off=1e-15, reads=6, 
 
 
 # design gains of the shadow stages per ampere at 27 C on tt (trim bench at tt), for the first setting
-DESIGN_GAINS = (0.41e9, 0.086e9)
+DESIGN_GAINS = (0.41e9, 0.092e9)
 
 
 def trim_at_pins(measure, f=1000.0, q=2.0, gains=DESIGN_GAINS, off=1e-15, reads=4, tolerance=2e-3):

@@ -72,10 +72,10 @@ The nominal setting puts the centre at 974 Hz with Q = 2.0 (extracted, tt). The 
 | f_core, Q_core (control currents off) | 785 Hz, 2.16 |
 | C1, C2 | 16.2 pF, 81 pF (9 and 45 units of 1.8 pF, so C2/C1 = 5 exactly) |
 | g1, g2 (core TAs, 4.8 nA each) | 185 nS |
-| R_S1, R_S2 | 10 MOhm, 1.25 MOhm (res_xhigh_po) |
+| R_S1, R_S2 | 10 MOhm, 2.5 MOhm (res_xhigh_po) |
 | resistor in series with C1 | 1.63 MOhm (R C1 = 26 us) |
 | A1 at the nominal setting | 0.51 (fc-factors, schematic) |
-| ictl_f, ictl_q at the nominal setting (27 C, PTAT) | 2.31 nA, 10.4 nA |
+| ictl_f, ictl_q at the nominal setting (27 C, PTAT) | 2.31 nA, 5.2 nA |
 | ictl_f, ictl_q at 0.8 kHz and at 1.6 kHz | 0.09 and 0.49 nA, and 9.0 and 6.5 nA |
 
 The Q-hold law is 1 + A2 = (Q_core / Q) sqrt(1 + A1), with 1 + A1 = (f / f_core)^2. The loop x3, R_S1, x1, TA1, x2, TA2 holds delay that would lift Q with the centre, and the resistor in series with C1 gives the same amount of phase lead. Both scale with w0, so the law holds over the whole range.
@@ -104,22 +104,38 @@ The figures come from `make mode-switch` (sim/mode_switch.sp, 1 mV across a clos
 
 x2's in input is parked on a divider of its own (four of the vcm cell's 1 MOhm units, switched off in filter mode), not on vcm. Its 1 pF carries x2's bulk signal, which through vcm would reach every TA's reference and pull the frequency. On the divider it only reaches x2's plus input, as a small damping term that the amplitude loop takes up. The parking level lies within 1.1 mV of mid-rail at every corner above, and the divider takes 150 nA in oscillator mode only.
 
-Every delay on the damping path (x4, TA4, R_S2 into x2's 1 pF input, x2) raises the filter's centre by (g2 / 2 C2)(1 + A2) times the delay and leaves the oscillator's frequency alone. With R_S2 at 5 MOhm and ictl_q at 2.6 nA the oscillator ran 2.7%, 3.0% and 4.3% below the filter's centre at 0.8, 1 and 1.6 kHz (tt), about 18 us of delay, most of it in R_S2 and in TA4's mirror poles at a few nA. R_S2 is now 1.25 MOhm with four times the current (ictl_q 10.4 nA at the nominal setting), x2 and x4 run their DDAs at 30 nA of ib_dda instead of 15, and one of C2's 50 units is opened in oscillator mode, which lifts the oscillator by 1%:
+Every delay on the damping path (x4, TA4, R_S2 into x2's 1 pF input, x2) raises the filter's centre by (g2 / 2 C2)(1 + A2) times the delay and leaves the oscillator's frequency alone. With R_S2 at 5 MOhm and ictl_q at 2.6 nA the oscillator ran 2.7%, 3.0% and 4.3% below the filter's centre at 0.8, 1 and 1.6 kHz (tt), about 18 us of delay, most of it in R_S2 and in TA4's mirror poles at a few nA. R_S2 is now 2.5 MOhm with twice the current (ictl_q 5.2 nA at the nominal setting), x2 and x4 run their DDAs at 30 nA of ib_dda instead of 15, and two of C2's 50 units are opened in oscillator mode, which lifts the oscillator by 2%. A quarter of the resistor would shorten the delay further, but the tuning bench then asked 77 nA of ictl_q at 1.6 kHz at ss_cold, with the pin at 48 mV.
 
-| setting | tt: filter, oscillator | ff_hot_r_high_c_low: filter, oscillator |
+| setting | tt: filter, oscillator against it | ff_hot_r_high_c_low: filter, oscillator against it |
 |---|---|---|
-| 0.8 kHz (816 Hz at ff_hot_r_high_c_low, 1% above its f_core) | 807.8 Hz, -0.44% | 815.9 Hz, -0.64% |
-| 1 kHz | 1014.6 Hz, -0.54% | 1007.1 Hz, -0.76% |
-| 1.6 kHz | 1638.0 Hz, -0.95% | 1636.3 Hz, -1.13% |
+| 0.8 kHz (817 Hz at ff_hot_r_high_c_low, 1% above its f_core) | 800.3 Hz, +0.27% | 817.5 Hz, +0.14% |
+| 1 kHz | 1006.2 Hz, +0.08% | 1009.8 Hz, -0.07% |
+| 1.6 kHz | 1628.7 Hz, -0.55% | 1644.2 Hz, -0.66% |
 
-These come from `make osc-match` (sim/osc_match.sp, schematic, commit 9477594, 2026-12-25): the filter's centre from in with the Q-hold law's currents, then the oscillator's pole pair at the same ictl_f from a source in x1's follower loop, with A2 at about 0.8 and 0.85 and the peak taken on to A2 = 1. The oscillator is within 1% of the filter at 1 kHz at both corners, but 1.13% low at 1.6 kHz on ff_hot_r_high_c_low, against a budget of 0.5% there.
+These come from `make osc-match` (sim/osc_match.sp, schematic, commit 81d63a4, 2026-12-25): the filter's centre from in with the Q-hold law's currents, then the oscillator's pole pair at the same ictl_f from a source in x1's follower loop, with A2 at about 0.86 and 0.9 and the peak taken on to A2 = 1. The oscillator lies within 1% of the filter at every setting at both corners. The other corners have not been run, and at 1.6 kHz the gap is 0.66% against a budget of 0.5% there. The C2 units make the gap a fixed 2% step, while the delay term grows with (1 + A2) and falls with the TA4 current, so the gap moves with the setting.
+
+Filter mode keeps its rows with the switches and the new damping path in place. `signoff sim` on the extracted ddta (commit 81d63a4, 2026-12-25) against the same runs on commit 55a91e2, the last before the mode switch:
+
+| bench, corner | before | after |
+|---|---|---|
+| fc, Q at tt | 977.7 Hz, 2.049 | 981.0 Hz, 2.047 |
+| fc, Q at ss_cold, ff_hot | 872.5 Hz, 1.952; 1035.6 Hz, 2.181 | 877.3 Hz, 1.928; 1040.8 Hz, 2.151 |
+| fc, Q at ss_cold_r_low_c_high, ff_hot_r_high_c_low | 806.2 Hz, 2.080; 1111.2 Hz, 2.071 | 811.4 Hz, 2.054; 1116.7 Hz, 2.036 |
+| fc, Q at fs_room, sf_hot_low_supply | 1010.9 Hz, 2.046; 910.1 Hz, 2.067 | 1014.0 Hz, 2.036; 915.1 Hz, 2.064 |
+| pm at tt, ff_hot_r_high_c_low (x3 the worst; x4) | 65.1, 63.5 deg; x4 77.8, 78.0 deg | 65.1, 63.5 deg; x4 71.5, 68.9 deg |
+| power, noise, THD at tt | 2.13 uW, 212.2 uVrms, 0.38% | 2.72 uW, 208.8 uVrms, 0.37% |
+| tone rejection at tt, ff_hot_r_high_c_low | 25.4 dB, 25.5 dB | 25.4 dB, 24.7 dB |
+| trim at tt, ss_cold_r_low_c_high, ff_hot_r_high_c_low | 0.25%, 0.33%, 0.04%; Q 2.000, 2.006, 1.984 | 0.14%, 0.19%, 0.00%; Q 2.007, 2.014, 1.993 |
+| trim_drift at ff_hot_r_high_c_low | -3.80%, Q 2.007 | -3.72%, Q 1.982 |
+
+The supply power rises by 0.59 uW, nearly all of it the doubled DDA current of x2 and x4, and the park divider adds 90 nW in oscillator mode only. drift_fc stays pending as before.
 
 ### Trim
 
 Every die is trimmed once at test, at 27 C and 0.60 V. The SoC holds ibias, ictl_f and ictl_q as PTAT sinks, so a current set at 27 C scales with absolute temperature afterwards. The test program needs only the centre and Q at out (an AC sweep on the tester), and runs these steps:
 
 1. Set ictl_f and ictl_q to zero and measure the centre and Q. These are f_core and Q_core.
-2. Take the Q-hold law's 1 + A1 = (1 kHz / f_core)^2 and 1 + A2 = (Q_core / 2) sqrt(1 + A1), and set ictl_f = A1 / 0.41 nA^-1 and ictl_q = A2 / 0.043 nA^-1, the shadow stages' gains per nA at 27 C on tt.
+2. Take the Q-hold law's 1 + A1 = (1 kHz / f_core)^2 and 1 + A2 = (Q_core / 2) sqrt(1 + A1), and set ictl_f = A1 / 0.41 nA^-1 and ictl_q = A2 / 0.092 nA^-1, the shadow stages' gains per nA at 27 C on tt.
 3. Measure the centre fc and Q. Scale ictl_f by (1 kHz^2 - f_core^2) / (fc^2 - f_core^2). Read 1 + A2 as Q_core (fc / f_core) / Q, ask for it times Q (1 kHz / fc) / 2, and scale ictl_q in proportion to A2.
 4. Repeat step 3 until the centre lies within 0.2% of 1 kHz and Q within 0.2% of 2, at most three times, and store both settings.
 
@@ -173,7 +189,7 @@ ngspice's raw files are read by meas/raw.py rather than spicelib's RawRead, beca
 | `make mismatch-fc` | fc and Q over the 30 fixed seeds at tt |
 | `make mismatch-split` | the same spread on the schematic with mismatch in one group of devices at a time, each group's share of fc and Q (about 30 minutes) |
 | `make mode-switch` | the mode cell's switches at tt, ss and sf at 0 C and ff and fs at 70 C: resistance closed, conductance open, the parking level |
-| `make osc-match` | the oscillator against the filter's centre at 0.8, 1 and 1.6 kHz, at tt and on ff_hot_r_high_c_low (about 15 minutes each) |
+| `make osc-match` | the oscillator against the filter's centre at 0.8, 1 and 1.6 kHz, at tt and on ff_hot_r_high_c_low (about 5 minutes each on a free core) |
 | `make doc/ddta_layout.png` | the picture of the drawn DDTA |
 | `make model-params` | the model bench at the seven corners, one at a time, leaving each model.params in build/records/model (needs `make schematic layout model`) |
 | `make model-tuning` | on the parameters of `make model-params`, the model's centre and Q along the Q-hold law from 0.5 to 2 kHz at tt, ss_cold and ff_hot, into doc/records/model_tuning.txt and doc/model_tuning.png |
