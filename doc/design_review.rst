@@ -157,7 +157,7 @@ The first whole filter on transistors was reviewed by reading its netlists, benc
 Review of the second stage
 --------------------------
 
-The plan's second stage (trim and oscillator mode) was reviewed by hand analysis and a small linear model, and the review of the last landings added two findings measured on the project's own decks. The findings that concern the oscillator mode (S1, S2, S4, S5) belong to that mode and are not built yet. The last column gives what each test or run gave on 2026-12-24.
+The plan's second stage (trim and oscillator mode) was reviewed by hand analysis and a small linear model, and the review of the last landings added two findings measured on the project's own decks. Of the findings that concern the oscillator mode, S1 is answered by the mode switch; S2, S4 and S5 belong to the amplitude block and the oscillator's benches, which are not built yet. The last column gives what each test or run gave on 2026-12-24, and on 2026-12-25 for S1.
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +169,12 @@ The plan's second stage (trim and oscillator mode) was reviewed by hand analysis
      - fix, or the reason for none
      - test or run
      - what it gave
+   * - S1
+     - The oscillator runs below the filter's centre by the delay on the damping path, which the filter's centre carries with (1 + A2) and the oscillator does not.
+     - serious
+     - Measured, the delay was about 18 us, three times the estimate, with TA4's mirror poles at a few nA a large share. R_S2 went from 5 to 2.5 MOhm with twice the TA4 current, x2 and x4 run at twice their DDA current, and two of C2's 50 units are opened in oscillator mode (+2%). x2's in input is parked on a divider of its own in oscillator mode, not on vcm. A quarter of R_S2 would have asked 77 nA of ictl_q at 1.6 kHz at ss_cold, with the pin at 48 mV.
+     - ``make osc-match`` (sim/osc_match.sp) at 0.8, 1 and 1.6 kHz at tt and on ff_hot_r_high_c_low. The osc_match row and the other corners wait for the oscillator's benches.
+     - Before: -2.7, -3.0 and -4.3% at tt. After (commit 81d63a4): +0.27, +0.08 and -0.55% at tt, +0.14, -0.07 and -0.66% on ff_hot_r_high_c_low, against 0.5% at 1.6 kHz there.
    * - S3
      - ngspice drops res_xhigh_po's temperature coefficient, so a drift figure after trim would leave out about -2% of fc and +3% of Q at 70 C.
      - serious
