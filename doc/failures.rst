@@ -135,3 +135,45 @@ The mode edge took most of the seed away on transistors
 -------------------------------------------------------
 benches/osc_startup.sp, run for 40 ms on the extracted ddta at tt on 2026-12-25 with genshade_core's x4 and x2 inputs switched by ideal controlled sources in place of the mode cell, rang out to 0.204 mV before the edge, but the oscillation after it started from about 0.026 mV and grew at 153 /s at the ictl_q of 5.84 nA that the stage gain gives for A2 = 1.1 (the model, at its own A2 = 1.1, grows at 170 /s). At that rate the start-up to 90% of 38 mV at out would take about 47 ms against the 50 ms row. The model keeps the whole seed across the edge, so the loss comes from the switching itself, most likely the step that TA4's input takes when it moves from fb4 to its mirror about vcm, whose kick adds to the ringing with a phase that the burst does not control. The transistor start-up figure therefore depends on the mode cell's switching, and the model's start-up figures are optimistic by ln(8) / 153 /s, about 14 ms, until the switch is known.
 
+A pfet in the mode switch leaked fb4 into vcm
+---------------------------------------------
+The first mode cell made TA4's four switches transmission gates, each pfet in a well on its own
+source side, which is eight times stronger than an nfet alone at ss, 0 C. With 50 mV across an
+open gate, sim/mode_switch.sp read 24 nS at ff, 70 C and 88 nS at fs, 70 C from fb4 into the TA
+input that the closed switch beside it holds at vcm, so vcm's 1 MOhm would have carried a few
+percent of vo into TA1, TA2 and x1. The short pfet's channel and its drain junction to the well
+both conduct between the two nets. Every switch on TA4 and on x2's input is now an lvt nfet alone,
+bulk on vss, whose open conductance is at most 0.004 nS at 70 C. Its resistance at mid-rail is
+1.4 MOhm at ss, 0 C for 400 um, and only out_q, which carries no reference, keeps a pfet.
+
+A planted fault no longer applied
+---------------------------------
+tests/faults/rs1_to_vcm.patch quoted an older comment on R_S1 (0.5 uS from TA3, where the netlist
+now says 0.6 uS), so `git apply --check` refused it on main already. The patches are regenerated
+against the netlist with the TA reference port and the mode switch, and all four apply.
+
+The oscillator ran 3 to 4% below the filter's centre
+----------------------------------------------------
+The first run of sim/osc_match.sp at tt, with R_S2 at 5 MOhm and the mode switch in place, put
+the oscillator 2.7%, 3.0% and 4.3% below the filter's centre at 0.8, 1 and 1.6 kHz, about 18 us
+of delay on the damping path, where the plan had estimated 6 us. Besides R_S2 into x2's 1 pF input
+(5 us) and the x2 and x4 followers (2.6 and 1.9 us), TA4's mirror poles at 2 to 5 nA add several
+microseconds, and they follow its current. R_S2 at a third with three times the current left 2.0%
+and 2.7% at 1 and 1.6 kHz. A quarter, with x2 and x4 at twice their DDA current and one of C2's
+50 units opened in oscillator mode, left -0.54% at 1 kHz at tt and -1.13% at 1.6 kHz on
+ff_hot_r_high_c_low, but the tuning bench then asked 77 nA of ictl_q at 1.6 kHz at ss_cold, where
+the pin sits at 48 mV. R_S2 is now 2.5 MOhm with twice the current, x2 and x4 keep their doubled
+DDA current, and two units of C2 open in oscillator mode, which lifts the oscillator by 2%. The gap
+is within 0.27% at 0.8 and 1 kHz at tt and on ff_hot_r_high_c_low, and -0.55% and -0.66% at
+1.6 kHz. With a quarter of the resistor the filter's centre at the nominal setting had fallen from
+977.7 to 964.2 Hz at tt, because the delay had been raising it, so ictl_f at the nominal setting
+went from 2.17 to 2.31 nA.
+
+reset put the filter back while the oscillator was measured
+-----------------------------------------------------------
+The first version of sim/osc_match.sp switched the mode and its drives with alter, then set each
+control current with alterparam and reset. reset parses the deck again and restores every
+source that alter changed, so the "oscillator" sweeps ran the filter with its damping raised
+and read a peak that looked plausible. The mode and both drives are now parameters of the deck,
+set with alterparam like the currents, and each sweep reads A2 = 1 - va2/vo back, which is near 1
+only in oscillator mode.
