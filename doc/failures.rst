@@ -114,3 +114,31 @@ With the bleed in place the shadow gains read within 0.012 of zero with both pin
 The bleed takes too much once the pin carries current
 -----------------------------------------------------
 The bleed is sized for a pin with no current, where the TA reference runs at VSD near zero. With current on the pin the tails carry less excess than the bleed takes: at 1.08 nA (27 C) on ff, 70 C, 0.63 V with high resistors, A1 reads 0.594 without the bleed, 0.393 with it and 0.469 on tt (sim/shadow_gain.sp, schematic). Trimmed at 27 C, the centre then falls by 3.80% at 70 C on ff_hot_r_high_c_low, where the larger capacitors ask for A1 = 0.51 (-2.93% with nine units of C1 and A1 = 0.24). drift_fc is pending there.
+
+The amplitude block's injection switch gave out at 1 nA
+-------------------------------------------------------
+The first amplitude block passed its injection into ictl_q through an nfet switch of W/L 10 with its gate on osc. With ictl_q at 0.34 V that switch had 0.26 V of gate drive at tt and stopped near 1 nA, so the net current of the block hardly moved above 80 mV of out_q (sim/amplitude_block.sp on the block alone). At ff, 70 C ictl_q sits 0.53 V up, where an nfet switch has no drive at all, and the oscillator ran to 240 mV on v1 at ff_hot_r_high_c_low. At ss, 0 C the pin sits 0.15 to 0.2 V up, where the pfet switch of the sink had too little drive, so the start-up boost was lost and the oscillator did not start at 0.8 kHz on ss_cold_r_low_c_high within 50 ms. The injection now passes a pfet switch whose source is the injection node (held low in filter mode, so the switch is then off by 0.3 V), and the sink passes an nfet and a pfet in parallel.
+
+The DC servo took part in the damping
+-------------------------------------
+With a 0.65 nA tail and 9 pF the servo's unity gain was near 1000 rad/s. The servo sees v1's full swing, and its output reaches va2 through TA4, so it adds A2 times w_s C2 / g2 (about 0.5) to the damping term as if A2 were larger, and its share falls as its pair saturates with amplitude. The amplitude then depended on the servo more than on the detector. The servo now runs at 0.23 nA into 18 pF, about 100 rad/s with its pair saturated, which keeps its share under 0.05 of A2.
+
+The servo's output had no room at ff, 70 C
+------------------------------------------
+The servo's pfet pair has its gates at VDD/2, and at ff, 70 C the lvt pair conducts with its sources only 0.25 V up, so a plain mirror load left the output (vref4, near VDD/2) at the sources' level and the servo stopped: v1 sat 80 mV below vcm. Both drains now fold onto nfet diodes and the output is rebuilt from an nfet copy and a pfet mirror, which leaves vref4 its whole range. TA4's bulk junctions on vref4 still take 33 pA at ff, 70 C, which the servo must supply, and with its 0.23 nA tail that costs about 20 mV of v1's DC level there.
+
+One-sided detection beat with vo into second harmonic
+-----------------------------------------------------
+An exponential detector on the positive peaks of out_q alone leaves a ripple at f on its average, and through TA4's current it modulates A2 at f. va2 carries (1 - A2) vo, so the ripple times vo lands at 2f in out_q: 2.5 to 3.3% of second harmonic there at tt. A second detector, a pfet on the negative peaks with its current added through one fast mirror, moves the ripple to 2f, and twelve units on the average set its pole near 175 Hz. THD at out_q fell to 0.3 to 1.5% at tt.
+
+The negative-peak detector's bias kept its edge charge
+------------------------------------------------------
+The negative-peak detector's gate first took its reset from the timer node directly. That freed it within 0.3 ms of the edge, before vbp had come down from the kick of the edge, and its coupling capacitors kept the difference, so vgp sat 68 mV above vbp and that detector hardly conducted. Its reset now follows the same inverter as the other detector's, and vbp is fed by eight units so that it settles within the reset. At ff, 70 C a 1/1 lvt reset device leaked enough when off to pull vgp 38 mV below vbp against the pseudo-resistors' 10 GOhm, so the p side is now an nfet for the slow corners beside a 0.42/20 pfet for the fast ones.
+
+lvt pfet mirrors at ff, 70 C
+----------------------------
+The averaging and injection mirrors were first 1/4 lvt pfet units. At ff, 70 C such a unit conducts 50 pA at VSG = 0, about its whole share of the average, so the diode ran at 25 mV and its copies carried twice its current. Units of 0.42/20 fixed ff but left the detector's drain at 0.1 V at ss, 0 C. Units of 1/8 hold both (vavg 0.19 V at ss_cold_r_low_c_high, 0.54 V at ff_hot_r_high_c_low).
+
+An integral path wound up
+-------------------------
+A slow integrator on a seventh of the average was tried as a second path to the injection, so that the amplitude would not depend on the SoC's margin on ictl_q. Its node sat at the rail from the edge until the amplitude first overshot, and it then took 15 to 20 ms to come back, so at tt the amplitude ran from 124 mV down through 68 mV, and at ff_hot_r_high_c_low the oscillation died at 40 ms. It was taken out. A clamp on its node or a preset near the output device's threshold would be the next attempt.

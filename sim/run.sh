@@ -11,7 +11,7 @@ mkdir -p "$out"
   "$root/sim/header.sh" "$@"
   [ -f "$root/build/schematic/ddta.spice" ] || { echo "run.sh: run make schematic first" >&2; exit 1; }
   echo ".include $root/build/schematic/ddta.spice"
-  for cell in bias vcm bleed; do echo ".include $root/cells/$cell.spice"; done
+  for cell in bias vcm bleed amplitude; do echo ".include $root/cells/$cell.spice"; done
   tail -n +2 "$deck" | sed -E "s|^\.include +([^/].*)$|.include $deck_dir/\1|"
 } > "$out/run.sp"
 
