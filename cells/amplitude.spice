@@ -107,8 +107,9 @@ xinj_2 inj vavg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2
 xinj_3 inj vavg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; unit
 xinj_4 inj vavg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; unit
 xinj_5 inj vavg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; unit
-xinj_on ictl_q osc_b inj vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; switch; a pfet, because ictl_q sits 0.53 V up at ff, 70 C, where an nfet gate had 0.1 V of drive
-xinj_off inj osc_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; holds inj low in filter mode, which reverse-biases xinj_on's gate; standard nfet
+xinj_on_n inj osc ictl_q vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; switch for ictl_q down to 0.15 V at ss, 0 C; off by ictl_q's own level in filter mode
+xinj_on_p ictl_q osc_b inj vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; switch for ictl_q up to 0.55 V at ff, 70 C, where inj rises near vdd; W/L 1/48, because a 2/1 device leaked 0.5 to 1.8 nA there in filter mode
+xinj_hold inj osc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; holds inj at vdd in filter mode, where it would float; standard pfet, off in oscillator mode
 
 * Integral path. xint integrates a seventh of the average against a fixed share of vb and adds
 * its output to the injection through vi, so the average, and with it the amplitude, ends at the
@@ -142,15 +143,17 @@ xclamp_high clamp_top clamp_top clamp_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=
 xclamp_low clamp_mid clamp_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; eight times xint_out
 xclamp vdd clamp_top xint vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; sources into xint only when it falls below the clamp
 
-* sink from ictl_q, 6 units of xdet_ref; three of them offset the integral path, so that it can act both ways
-xsink_on_n ictl_q osc sink vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; switch for ictl_q down to 0.2 V at ss, 0 C, where the pfet half has too little drive
-xsink_on_p ictl_q osc_b sink vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; switch for ictl_q up to 0.53 V at ff, 70 C
-xsink_1 sink vb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; unit of xdet_ref
-xsink_2 sink vb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; unit
-xsink_3 sink vb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; unit
-xsink_4 sink vb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; unit
-xsink_5 sink vb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; unit
-xsink_6 sink vb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; unit
+* Sink from ictl_q, 6 units of xdet_ref; three of them offset the integral path, so that it can act
+* both ways. The switch sits under the units and is a standard nfet: a switch on ictl_q itself leaked
+* several nA at ff, 70 C in filter mode, where ictl_q sits 0.54 V up, and took Q from 2.00 to 1.60.
+xsink_on sink_low osc vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58   ; W/L 100 at the full supply of gate drive drops under 1 mV at 1.5 nA at ss, 0 C; off at VGS = 0 in filter mode
+xsink_hold sink_low osc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; holds the units' sources at vdd in filter mode, which leaves them reverse-biased; a floating node there stopped the operating point converging at ss, 0 C
+xsink_1 ictl_q vb sink_low vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; unit of xdet_ref
+xsink_2 ictl_q vb sink_low vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; unit
+xsink_3 ictl_q vb sink_low vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; unit
+xsink_4 ictl_q vb sink_low vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; unit
+xsink_5 ictl_q vb sink_low vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; unit
+xsink_6 ictl_q vb sink_low vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; unit
 
 * servo tail
 xcopy_servo servo_tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; 0.23 nA; TA4's bulk junctions on vref4 take 33 pA at ff, 70 C, which costs about 20 mV of error there

@@ -117,7 +117,11 @@ The bleed is sized for a pin with no current, where the TA reference runs at VSD
 
 The amplitude block's injection switch gave out at 1 nA
 -------------------------------------------------------
-The first amplitude block passed its injection into ictl_q through an nfet switch of W/L 10 with its gate on osc. With ictl_q at 0.34 V that switch had 0.26 V of gate drive at tt and stopped near 1 nA, so the net current of the block hardly moved above 80 mV of out_q (sim/amplitude_block.sp on the block alone). At ff, 70 C ictl_q sits 0.53 V up, where an nfet switch has no drive at all, and the oscillator ran to 240 mV on v1 at ff_hot_r_high_c_low. At ss, 0 C the pin sits 0.15 to 0.2 V up, where the pfet switch of the sink had too little drive, so the start-up boost was lost and the oscillator did not start at 0.8 kHz on ss_cold_r_low_c_high within 50 ms. The injection now passes a pfet switch whose source is the injection node (held low in filter mode, so the switch is then off by 0.3 V), and the sink passes an nfet and a pfet in parallel.
+The first amplitude block passed its injection into ictl_q through an nfet switch of W/L 10 with its gate on osc. With ictl_q at 0.34 V that switch had 0.26 V of gate drive at tt and stopped near 1 nA, so the net current of the block hardly moved above 80 mV of out_q (sim/amplitude_block.sp on the block alone). At ff, 70 C ictl_q sits 0.53 V up, where an nfet switch has no drive at all, and the oscillator ran to 240 mV on v1 at ff_hot_r_high_c_low. At ss, 0 C the pin sits 0.15 to 0.2 V up, where the pfet switch of the sink had too little drive, so the start-up boost was lost and the oscillator did not start at 0.8 kHz on ss_cold_r_low_c_high within 50 ms. The injection now passes an nfet and a pfet in parallel, and the sink units sit over a standard nfet switch to vss (see the next note for why).
+
+Switches on ictl_q leaked in filter mode at ff, 70 C
+----------------------------------------------------
+With the block in place in filter mode, ff_hot_r_high_c_low gave Q = 1.60 against 2.00 without it (scratch filter-mode check, schematic ddta). ictl_q sits 0.54 to 0.56 V up there, within 0.1 V of vdd, so an lvt switch on it cannot be held off by its gate: the sink's nfet switch (W/L 20, VGS near zero) leaked several nA into the sink, and a pfet injection switch of W/L 2 leaked 1.8 nA into its node when that node was held at vss, and 0.47 nA the other way when it floated. The sink's switch is now a standard nfet under the sink units, which are then off with their sources floating, and the injection passes an nfet (off by ictl_q's own level) beside a pfet of W/L 1/48, with its node left to float up to vdd. With the block in filter mode Q now moves by 0.04% at ff_hot_r_high_c_low and by less than 0.02% at tt and ss_cold_r_low_c_high.
 
 The DC servo took part in the damping
 -------------------------------------
@@ -129,7 +133,7 @@ The servo's pfet pair has its gates at VDD/2, and at ff, 70 C the lvt pair condu
 
 One-sided detection beat with vo into second harmonic
 -----------------------------------------------------
-An exponential detector on the positive peaks of out_q alone leaves a ripple at f on its average, and through TA4's current it modulates A2 at f. va2 carries (1 - A2) vo, so the ripple times vo lands at 2f in out_q: 2.5 to 3.3% of second harmonic there at tt. A second detector, a pfet on the negative peaks with its current added through one fast mirror, moves the ripple to 2f, and twelve units on the average set its pole near 175 Hz. THD at out_q fell to 0.3 to 1.5% at tt.
+An exponential detector on the positive peaks of out_q alone leaves a ripple at f on its average, and through TA4's current it modulates A2 at f. va2 carries (1 - A2) vo, so the ripple times vo lands at 2f in out_q: 2.5 to 3.3% of second harmonic there at tt. A second detector, a pfet on the negative peaks with its current added through one fast mirror, moves the ripple to 2f, and the average now has twelve capacitor units. THD at out_q fell to 0.3 to 1.5% at tt with the proportional path alone.
 
 The negative-peak detector's bias kept its edge charge
 ------------------------------------------------------
@@ -139,6 +143,15 @@ lvt pfet mirrors at ff, 70 C
 ----------------------------
 The averaging and injection mirrors were first 1/4 lvt pfet units. At ff, 70 C such a unit conducts 50 pA at VSG = 0, about its whole share of the average, so the diode ran at 25 mV and its copies carried twice its current. Units of 0.42/20 fixed ff but left the detector's drain at 0.1 V at ss, 0 C. Units of 1/8 hold both (vavg 0.19 V at ss_cold_r_low_c_high, 0.54 V at ff_hot_r_high_c_low).
 
-An integral path wound up
--------------------------
-A slow integrator on a seventh of the average was tried as a second path to the injection, so that the amplitude would not depend on the SoC's margin on ictl_q. Its node sat at the rail from the edge until the amplitude first overshot, and it then took 15 to 20 ms to come back, so at tt the amplitude ran from 124 mV down through 68 mV, and at ff_hot_r_high_c_low the oscillation died at 40 ms. It was taken out. A clamp on its node or a preset near the output device's threshold would be the next attempt.
+The proportional loop left the amplitude to the corner
+-------------------------------------------------------
+With the proportional path alone, the amplitude settled where the block's net current matched the
+margin that the SoC puts on ictl_q plus whatever extra current TA4 needed at the corner and setting.
+With a 5% margin v1 read 107 to 116 mV at tt, 78 to 109 mV on ss_cold_r_low_c_high and 112 to 129 mV
+on ff_hot_r_high_c_low (0.8, 1 and 1.6 kHz). An integral path now brings the average of the detectors
+to a fixed share of their bias. Its first form, a bare integrator, sat at vss from the edge until the
+amplitude first overshot and then took 15 to 20 ms to come back: at tt v1 ran from 124 mV down
+through 68 mV, and at ff_hot_r_high_c_low the oscillation died at 40 ms. A follower now clamps the
+integrator just below the level where its output conducts. With a lower proportional gain (three
+copies instead of five) the loop rang with a period of about 22 ms on ss_cold_r_low_c_high, so the
+proportional path keeps five.
