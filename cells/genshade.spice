@@ -27,10 +27,12 @@ x4 vo vo fb4 fb4 w4 ta_in4 va2 ib_dda4 ictl_q vcm vdd vss bp4 bm4 ta_src_p4 ta_s
 xbleed4 ictl_q ta_src_p4 ta_src_n4 vdd vss bleed
 xr_s2 va2 fb4 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rs2*rtc}   ; R_S2, 2.5 MOhm with twice the TA4 current of 5 MOhm; see the note above x4
 
-* mode switch: TA4's exchange, x2's parked input and out_q. vref4 is the reference that v1's DC
-* servo will drive in oscillator mode; until that block is placed it is vcm itself.
-xmode osc fb4 vcm vref4 ta_in4 ta_ref4 in in2 fb2 out_q c2_osc vdd vss mode
-vref4_tie vref4 vcm dc 0
+* mode switch: TA4's exchange, x2's parked input and out_q
+xmode osc osc_b fb4 vcm vref4 ta_in4 ta_ref4 in in2 fb2 out_q c2_osc vdd vss mode
+
+* amplitude loop on TA4's current and v1's DC servo on vref4, TA4's reference in oscillator mode;
+* off in filter mode, where vref4 rests on vcm
+xamp w2 v1 osc osc_b vcm vref4 ictl_q ibias vdd vss amplitude
 
 xbias ibias ib_dda1 ib_dda2 ib_dda3 ib_dda4 ib_ta1 ib_ta2 vdd vss bias
 xvcm vcm vdd vss vcm

@@ -1,5 +1,5 @@
 * mode: filter or oscillator, set by osc (vdd selects the oscillator)
-.subckt mode osc fb4 vcm vref4 ta_in4 ta_ref4 in in2 fb2 out_q c2_osc vdd vss
+.subckt mode osc oscb fb4 vcm vref4 ta_in4 ta_ref4 in in2 fb2 out_q c2_osc vdd vss
 
 * Every switch but the parking divider's sits at mid-rail with 0.3 V of gate drive. A pfet there
 * would help the lvt nfet at ss, 0 C, but it leaks 24 nS at ff, 70 C and 88 nS at fs, 70 C from
@@ -7,7 +7,7 @@
 * of vo. So every switch on TA4 and on x2's input is an nfet alone, bulk on vss, and only out_q,
 * which carries no reference, has a pfet beside its nfet.
 
-* osc complement
+* osc complement, also the amplitude block's switch drive
 xinv_p oscb osc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; about 4 pF of switch gates, with no timing to meet; L=1 for its off current at ff, 70 C
 xinv_n oscb osc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as xinv_p
 
