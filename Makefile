@@ -8,7 +8,7 @@ TYPICAL_BENCHES := fc tone thd noise power
 ICTL_F_800 := 0.662n
 ICTL_Q_800 := 1.054n
 
-.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors mismatch-split tuning-corners ddta-blocks resistor-tc thd-v1-offset trim-drift trim-mismatch trim-pins mode-switch osc-match clean
+.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors mismatch-split tuning-corners ddta-blocks resistor-tc thd-v1-offset trim-drift trim-mismatch trim-pins mode-switch osc-tuning osc-v1-dc osc-startup-corners clean
 
 all: schematic layout
 
@@ -212,13 +212,37 @@ mode-switch: schematic
 	done
 
 # The oscillator against the filter's centre at the same ictl_f, at 0.8, 1 and 1.6 kHz, at tt and
-# on ff_hot_r_high_c_low (about 5 minutes each on a free core)
+# on ff_hot_r_high_c_low: the oscillator's tuning by ictl_f alone, with the match at each point
+# (schematic, about 5 minutes each on a free core), into doc/records/osc_tuning.txt
 OSC_MATCH_CORNERS := "tt 27 0.60" "ff 70 0.63 high low"
-osc-match: schematic
-	@for corner in $(OSC_MATCH_CORNERS); do \
-	  set -- $$corner; echo "== oscillator against filter at $$*"; \
-	  sim/run.sh build/review/osc_match/$$1_$$2 sim/osc_match.sp $$@ | grep -E '^(f_|match|ictl)' || exit 1; \
-	done
+osc-tuning: schematic
+	@{ echo "# run: make osc-tuning, sim/osc_match.sp through sim/run.sh, schematic ddta with its wire loads, commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"; \
+	  for corner in $(OSC_MATCH_CORNERS); do \
+	    set -- $$corner; echo "== oscillator against filter at $$*"; \
+	    sim/run.sh build/review/osc_match/$$1_$$2 sim/osc_match.sp $$@ | grep -E '^(f_|match|ictl)' || exit 1; \
+	  done; } > doc/records/osc_tuning.txt.new
+	mv doc/records/osc_tuning.txt.new doc/records/osc_tuning.txt
+	@cat doc/records/osc_tuning.txt
+
+# v1's DC level in oscillator mode at the operating point over the 30 fixed seeds at tt (schematic),
+# into doc/records/osc_v1_dc.txt
+osc-v1-dc: schematic
+	@{ echo "# run: make osc-v1-dc, sim/osc_v1_dc.sp over seeds 1 to 30 at tt through sim/seed_stats.sh, schematic ddta with its wire loads, commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"; \
+	  sim/osc_v1_dc.sh build/review/osc_v1_dc; } > doc/records/osc_v1_dc.txt.new
+	mv doc/records/osc_v1_dc.txt.new doc/records/osc_v1_dc.txt
+	@cat doc/records/osc_v1_dc.txt
+
+# The transistor start-up at the corners that CI leaves to the model (about 9 CPU minutes each),
+# into doc/records/osc_startup_corners.txt
+OSC_STARTUP_CORNERS := ss_cold,ff_hot,ss_cold_r_low_c_high,ff_hot_r_high_c_low,fs_room,sf_hot_low_supply
+osc-startup-corners: schematic layout
+	rm -rf build/records/osc_startup
+	-$(SIGNOFF) sim $(CONFIG) osc_startup --corner $(OSC_STARTUP_CORNERS) --samples 0 -j 6 --out build/records/osc_startup > build/records/osc_startup.log 2>&1
+	@{ echo "# run: make osc-startup-corners, signoff sim $(CONFIG) osc_startup --corner $(OSC_STARTUP_CORNERS), extracted ddta, commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"; \
+	  grep -E '^osc_startup ' build/records/osc_startup.log || { echo "osc-startup-corners: no figures in build/records/osc_startup.log" >&2; exit 1; }; \
+	  grep -E '^row ' build/records/osc_startup.log; } > doc/records/osc_startup_corners.txt.new
+	mv doc/records/osc_startup_corners.txt.new doc/records/osc_startup_corners.txt
+	@cat doc/records/osc_startup_corners.txt
 
 clean:
 	rm -rf build

@@ -24,23 +24,24 @@ meas ac fc_peak max_at vm(out)
 set fc_peak = $&fc_peak
 
 * Oscillator mode at the same ictl_f. In this mode va2 = (1 - A2) vo, so A2 comes from the stage
-* gain at 100 Hz, and ictl_q is scaled on it as the tuning bench does until A2 = 0.95. The loop
+* gain at the filter's centre (at 100 Hz v1's DC servo, whose unity gain lies near 20 Hz, still
+* adds to it through vref4), and ictl_q is scaled on it as the tuning bench does until A2 = 0.95. The loop
 * sustains within a few percent of A2 = 1 (0.92 at tt on the model), so it is then a resonance of
 * high Q, and the AC peak is its frequency whichever side of sustaining A2 lies.
 alterparam osc_on = 1
 set a2_target = 0.95
-set i_q = 2.6n
+set i_q = 8n
 repeat 6
   alterparam ictl_q_nom = $i_q
   reset
-  ac lin 1 100 100
+  ac lin 1 $fc_peak $fc_peak
   let a2_now = 1 - real(v(xdut.va2)/v(xdut.vo))
   let i_q = $i_q*$a2_target/a2_now
   set i_q = $&i_q
 end
 alterparam ictl_q_nom = $i_q
 reset
-ac lin 1 100 100
+ac lin 1 $fc_peak $fc_peak
 let a2_osc = 1 - real(v(xdut.va2)/v(xdut.vo))
 let ictl_q_osc_na = $i_q*1e9
 print a2_osc ictl_q_osc_na

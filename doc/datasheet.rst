@@ -102,11 +102,11 @@ in the supply power.
    * - ictl_f
      - bias
      - Centre control current, sunk by the SoC, PTAT. Sets gS1 and so A1.
-     - 373 / 201 / 566 mV at 2.17 nA (nominal setting)
+     - 370 / 198 / 564 mV at 2.31 nA (nominal setting; operating point on the schematic, sim/run.sh, 2026-12-25)
    * - ictl_q
      - bias
      - Q control current, sunk by the SoC, PTAT. Sets gS2 and so A2.
-     - XXXPIN mV at 5.2 nA (nominal setting)
+     - 335 / 166 / 532 mV at 5.2 nA (nominal setting; the same run)
    * - osc
      - input, digital
      - Mode: vss for the filter, vdd for the oscillator, which runs at the filter's centre. It

@@ -218,3 +218,41 @@ through 68 mV, and at ff_hot_r_high_c_low the oscillation died at 40 ms. A follo
 integrator just below the level where its output conducts. With a lower proportional gain (three
 copies instead of five) the loop rang with a period of about 22 ms on ss_cold_r_low_c_high, so the
 proportional path keeps five.
+
+The oscillator's stage gain at 100 Hz read v1's servo
+-----------------------------------------------------
+The osc bench first set ictl_q from the stage gain va2/vo = 1 - A2 at 100 Hz in oscillator mode,
+as the tuning bench does in filter mode. With the amplitude block in place, v1's DC servo drives
+vref4, TA4's input in oscillator mode, and with its unity gain near 20 Hz it still adds a large
+term at 100 Hz: the search settled at 0.47 nA of ictl_q for a reading of A2 = 0.98, and the AC run
+found no resonance (sim/run.sh at tt, 2026-12-25: the gain read 0.37 at 100 Hz and 0.88 at 1 kHz
+with no control current). The osc bench now reads A2 at the filter's centre, where the servo has
+no gain left.
+
+A start from .ic on C1 and C2 kicked the oscillator
+----------------------------------------------------
+The first osc_wave deck started ten periods from .ic on vo, v1 and C1's lead node, as if the pair
+sat on its limit cycle. The nodes that .ic leaves free, the DDAs' bulk coupling capacitors and the
+amplitude block's averages among them, start at the operating point of the forced nodes, and v1
+leapt to 160 to 190 mV in the first period whether vo started 37 or 15 mV off. The amplitude block
+answered the overshoot with its whole injection, its integral node rose from 0.21 to 0.48 V, and
+the oscillation died within 6 ms and stayed off for the rest of the 20 ms run (sim/run.sh at tt,
+schematic, 2026-12-25). The deck now rings the filter up with a burst on in before the mode edge,
+as osc_startup does, and measures the last 10 ms of 45.
+
+The SoC's margin on ictl_q, read in oscillator mode, left the integral path at its floor
+----------------------------------------------------------------------------------------------
+osc_wave and osc_startup first set ictl_q for A2 = 1.1 read in oscillator mode, where the amplitude
+block at rest already sinks about 0.9 nA into ictl_q. That left the SoC's own current about 1%
+above sustaining, the integral path sat at its clamp, and the proportional path alone set v1 at
+83 mV at tt (schematic, 50 ms). The SoC sets ictl_q in filter mode, where the block is off, so the
+benches now take A2 = 1.05 there, 5% above sustaining, and the block adds its own margin at rest.
+
+The integral path held v1 at 120 mV after R_S2 was halved
+----------------------------------------------------------
+The amplitude block was sized on a core with R_S2 at 5 MOhm. With R_S2 at 2.5 MOhm and twice TA4's
+current, its integral path's reference of 1.3 detector units held v1 at 118 to 122 mV at tt, at the
+top of the 80 to 120 mV window, where the hot corners would leave it. The reference at 0.8 units
+gave 77 mV, but the loop then rang with a period of about 25 ms, from 138 mV down to 59 mV and back
+(five proportional units; 50 ms runs at tt, schematic, 2026-12-25). Eight proportional units damp
+it (76 to 78 mV from 32 ms on), and the reference is now 1.1 units for about 100 mV.

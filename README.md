@@ -11,9 +11,12 @@ genshade is a 0.6 V band-pass filter IP for the SKY130 analog front end of a bio
               +------------+                +---------------+
    vo --+--> x3 ddta (centre stage): w3 -> fb3 = out;  TA3 (I = ictl_f) into R_S1 tied to fb3:  va1 = (1 + A1) vo
         +--> x4 ddta (Q stage):      w4 -> fb4;        TA4 (I = ictl_q) into R_S2 tied to fb4:  va2 = (1 + A2) vo
+                                                                    |
+   osc ---> mode cell: TA4 takes vref4 - fb4 (va2 = (1 - A2) vo), in parked, 2 of C2's 50 units open, w2 -> out_q
+        \-> amplitude block: detects out_q, adds to or takes from ictl_q (A2); servo from v1 onto vref4
 ```
 
-H(s) = s C1 g2 / (s^2 C1 C2 + s C1 g2 (1 + A2) + g1 g2 (1 + A1)), with A1 = gS1 R_S1 and A2 = gS2 R_S2.
+H(s) = s C1 g2 / (s^2 C1 C2 + s C1 g2 (1 + A2) + g1 g2 (1 + A1)), with A1 = gS1 R_S1 and A2 = gS2 R_S2. With osc at vdd the same core is a quadrature oscillator at its own centre: the damping term becomes C1 g2 (1 - A2), the amplitude block holds A2 where the swing of v1 (out_q) stays near 100 mV, and out_q lags out by 90 degrees.
 
 ## Results
 
@@ -92,7 +95,7 @@ Mismatch moves the centre too. `make mismatch-fc` (30 samples at tt on the extra
 
 ### Oscillator mode switch
 
-With osc at vdd the filter becomes an oscillator at its own centre. The mode cell (cells/mode.spice) exchanges TA4's two bulk inputs, so that TA4 takes vref4 - fb4 instead of fb4 - vcm and va2 = (1 - A2) vo, parks x2's in input, and connects out_q to x2's follower output. The ddta has a TA reference port of its own (ta_ref) for this, apart from the vcm that lifts its pair gates. vref4 is the reference that v1's DC servo will drive in oscillator mode, and it is tied to vcm until that block is in place.
+With osc at vdd the filter becomes an oscillator at its own centre. The mode cell (cells/mode.spice) exchanges TA4's two bulk inputs, so that TA4 takes vref4 - fb4 instead of fb4 - vcm and va2 = (1 - A2) vo, parks x2's in input, and connects out_q to x2's follower output. The ddta has a TA reference port of its own (ta_ref) for this, apart from the vcm that lifts its pair gates. vref4 is the reference that v1's DC servo drives in oscillator mode; in filter mode the amplitude block holds it on vcm and every one of its currents is off.
 
 | switch | device | closed in | resistance at ss, 0 C / sf, 0 C / tt / ff, 70 C | open, at ff / fs, 70 C |
 |---|---|---|---|---|
