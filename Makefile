@@ -279,7 +279,7 @@ DATASHEET_TUNING_CORNERS := tt ss_cold ff_hot
 # the exit status is ignored here; each run must still leave its raw file, which curves.py reads.
 datasheet-runs: schematic layout
 	@for run in $(foreach corner,$(DATASHEET_FC_CORNERS),fc:$(corner)) noise:tt \
-	    $(foreach corner,$(DATASHEET_TUNING_CORNERS),tuning:$(corner)); do \
+	    $(foreach corner,$(DATASHEET_TUNING_CORNERS),tuning:$(corner)) osc_startup:tt; do \
 	  bench=$${run%%:*}; corner=$${run#*:}; out=$(DATASHEET_RUNS)/$$bench/$$corner; \
 	  echo "== $$bench at $$corner"; rm -rf $$out; mkdir -p $$out; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --out $$out > $$out.log 2>&1; \
@@ -289,6 +289,7 @@ datasheet-runs: schematic layout
 
 datasheet-curves:
 	$(PYTHON) doc/curves.py --runs $(DATASHEET_RUNS) --out doc
+	$(PYTHON) doc/curves.py --osc-only --runs $(DATASHEET_RUNS) --out doc
 
 # model records
 MODEL_RECORDS := build/records/model

@@ -3,16 +3,16 @@ genshade osc_wave: about ten periods of the oscillator at its settled amplitude,
 .include fixture.spice
 
 * The oscillation starts as in osc_startup, from a burst on in that rings the filter at its centre
-* before the mode edge, but 150 times larger, so that v1 is near half its final amplitude at the
-* edge. The swing overshoots by about a third while the amplitude loop's integral path charges from
-* the level it rests at in filter mode, and settles within about 30 ms; the last 10 ms are measured. A start from .ic on
-* C1 and C2 was tried first: the nodes it leaves free (the bulks' coupling capacitors, the block's
-* averages) start away from the limit cycle, v1 leapt to about 190 mV, and the amplitude loop
-* then held the oscillator off for longer than the run. After the edge in is held at VDD/2 through
-* its source resistance, as the SoC leaves it in oscillator mode.
+* before the mode edge, but thirty times larger, so that v1 starts some 20 dB under its final
+* amplitude and the amplitude loop has settled 35 ms after the edge; the last 10 ms are measured. A
+* start from .ic on C1 and C2 was tried first: the nodes it leaves free (the bulks' coupling
+* capacitors, the block's averages) start away from the limit cycle, v1 leapt to about 190 mV, and
+* the amplitude loop then held the oscillator off for longer than the run. A burst ten times larger
+* again shifted the bulks' DC levels at ss_cold and set the amplitude loop ringing. After the edge
+* in is held at VDD/2 through its source resistance, as the SoC leaves it in oscillator mode.
 .param f_burst=1k edge=3m osc_before=0
 vmid mid 0 dc {vdd/2} ac 1
-bburst burst mid v=time < {edge} ? 60m*sin(2*3.14159265*{f_burst}*time) : 0
+bburst burst mid v=time < {edge} ? 6m*sin(2*3.14159265*{f_burst}*time) : 0
 rsource burst in 10k
 vosc osc 0 dc {osc_before*vdd} pwl(0 {osc_before*vdd} {edge} {osc_before*vdd} {edge + 1u} {vdd})
 * the AC drive of the stage-gain search is vmid's, through in in filter mode

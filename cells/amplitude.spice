@@ -101,16 +101,12 @@ xc_avg_10 vavg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30   ; 1.8 pF
 xc_avg_11 vavg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30   ; 1.8 pF
 xc_avg_12 vavg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30   ; 1.8 pF
 
-* proportional injection into ictl_q, 8 units (8/7 of the average); with 5 units the loop rang
-* with a period of about 25 ms once the integral path held v1 near 100 mV
+* proportional injection into ictl_q, 5 units (5/7 of the average)
 xinj_1 inj vavg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; unit of xavg
 xinj_2 inj vavg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; unit
 xinj_3 inj vavg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; unit
 xinj_4 inj vavg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; unit
 xinj_5 inj vavg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; unit
-xinj_6 inj vavg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; unit
-xinj_7 inj vavg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; unit
-xinj_8 inj vavg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; unit
 xinj_on_n inj osc ictl_q vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; switch for ictl_q down to 0.15 V at ss, 0 C; off by ictl_q's own level in filter mode
 xinj_on_p ictl_q osc_b inj vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; switch for ictl_q up to 0.55 V at ff, 70 C, where inj rises near vdd; W/L 1/48, because a 2/1 device leaked 0.5 to 1.8 nA there in filter mode
 xinj_hold inj osc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; holds inj at vdd in filter mode, where it would float; standard pfet, off in oscillator mode
@@ -122,7 +118,7 @@ xinj_hold inj osc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 * at which xint_out carries an eighth of the clamp current, because a bare integrator wound down to
 * vss during start-up and came back 20 ms late.
 xint_copy xint vavg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; unit of xavg, a seventh of the average
-xint_ref xint vb vss vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=8 ad=1.276 as=1.276 pd=9.68 ps=9.68   ; 1.1 units of xdet_ref; sets v1 near 100 mV at 27 C (1.3 units gave 120 mV and 0.8 units 77 mV, tt)
+xint_ref xint vb vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=8 ad=1.218 as=1.218 pd=9.28 ps=9.28   ; 1.05 units of xdet_ref; sets v1 near 100 mV at 27 C (1.3 units gave 122 mV at tt and 124 mV on ss_cold_r_low_c_high, 1.1 units 110 and 121 mV, osc_wave)
 xint_off xint osc_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; empties the integrator in filter mode
 xc_int_1 xint vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   ; 1.8 pF; ten units keep the integral path slower than the proportional one, so the loop stays damped
 xc_int_2 xint vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30   ; 1.8 pF

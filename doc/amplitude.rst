@@ -28,7 +28,7 @@ Two paths act on ictl_q from vavg:
 * a proportional path, five copies of a seventh of the average injected into ictl_q, less six units
   of the detector bias sunk from it. At rest it sinks about 1 nA more than it injects, which speeds
   the start-up.
-* an integral path, in which xint integrates a seventh of the average against 1.3 units of the
+* an integral path, in which xint integrates a seventh of the average against 1.05 units of the
   detector bias and feeds its output back into the injection. It brings the average, and with it
   the amplitude, to the same level whatever the margin the SoC puts on ictl_q and whatever TA4's gain
   at the corner. A clamp holds xint just below the level where its output starts to conduct, so that
@@ -82,10 +82,11 @@ and bleed.
 Operation
 ---------
 
-The SoC sets ictl_q about 5% above the current that gives A2 = 1 in filter mode at the same corner
-(5.59 nA at tt against 5.32 nA). The block adds its own margin at the edge, because its sink exceeds
-its injection while the swing is small. The settled amplitude does not depend on the SoC's margin as
-long as the integral path has room, from about 0.6 nA less injection to several nA more.
+The SoC sets ictl_q for A2 = 1.15 in filter mode, where the block is off (about 13.5 nA at tt with
+R_S2 at 2.5 MOhm). 5% was too little at the cold corners, where the parked input and the bulks'
+coupling add damping in oscillator mode (doc/failures.rst). The block adds its own margin at the
+edge, because its sink exceeds its injection while the swing is small, and the integral path takes
+the SoC's margin back as the swing grows.
 
 Checks
 ------
@@ -95,16 +96,17 @@ deck                     what it runs                                           
 =======================  ================================================================  =============
 sim/amplitude_block.sp   the block alone: net current into ictl_q against the swing, and   committed
                          its leakage into ictl_q, vcm, out_q and v1 in filter mode
-sim/osc_startup.sp       start-up from the oscillator-mode operating point with a seed     scratch copy
+sim/osc_startup.sp       start-up from the oscillator-mode operating point with a seed     sim/run.sh
                          of 10 fC into out (edge=0), or from the mode edge (edge=1), with
                          sim/osc_measure.py for the amplitudes, THD, phase, v1's DC level,
                          power and start-up time
-sim/osc_step.sp          the same, with a 5% step of TA4's current at 45 ms                scratch copy
-sim/osc_v1_dc.sp         v1's DC level at the oscillator-mode operating point, over the   scratch copy
+sim/osc_step.sp          the same, with a 5% step of TA4's current at 45 ms                sim/run.sh
+sim/osc_v1_dc.sp         v1's DC level at the oscillator-mode operating point, over the   make osc-v1-dc
                          30 seeds by sim/osc_v1_dc.sh
 =======================  ================================================================  =============
 
-The oscillator decks are written against genshade_core with the ports osc and out_q and need the
-mode cell. They ran as equivalent decks on a scratch copy of the circuit in oscillator mode: the
-schematic ddta with its wire loads and a ta_ref port, TA4's inputs exchanged and vref4 on its
-reference side by hand, x2's in input on an ideal VDD/2, and the block instantiated as above.
+These decks run through sim/run.sh on the schematic ddta with its wire loads, with the block in
+genshade_core. The oscillator's rows are judged by the benches benches/osc.sp, osc_wave.sp and
+osc_startup.sp through signoff on the extracted ddta. The figures in doc/failures.rst that name an
+earlier circuit were taken on a scratch copy of the core in oscillator mode, before the mode cell
+and the block were placed in genshade_core.

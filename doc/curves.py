@@ -21,6 +21,7 @@ CONFIGURATION = "genshade"
 FC_CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_r_low_c_high", "ff_hot_r_high_c_low", "fs_room", "sf_hot_low_supply"]
 TUNING_CORNERS = ["tt", "ss_cold", "ff_hot"]
 THD_RECORD = ROOT / "doc" / "records" / "model_thd.txt"
+OSC_TUNING_RECORD = ROOT / "doc" / "records" / "osc_tuning.txt"
 
 # the noise row's band
 NOISE_BAND = (100.0, 10e3)
@@ -377,6 +378,101 @@ def print_tables(runs):
         print(f"{corner:22s} {run['centre'].fc_hz:8.1f} {run['centre'].q:6.3f} {20 * math.log10(run['centre'].peak_gain):6.2f}")
 
 
+# oscillator mode
+
+def osc_startup_wave(runs, corner="tt"):
+    """out and out_q of the osc_startup bench's transient, with the edge from v(osc)."""
+    folder = run_folder(runs, "osc_startup", corner)
+    path, plots = raw_of(folder, "osc_startup")
+    try:
+        plot = find_plot(plots, "tran")
+        signals = {name: np.real(np.asarray(vector(plot, name), dtype=complex)) for name in ("time", "v(out)", "v(out_q)", "v(osc)")}
+    except (RawError, MeasureError) as error:
+        raise CurveError(f"{path}: {error}") from None
+    high = np.nonzero(signals["v(osc)"] > 0.5 * np.max(signals["v(osc)"]))[0]
+    if high.size == 0:
+        raise CurveError(f"{path}: osc never rises, so there is no mode edge")
+    signals["edge"] = signals["time"][high[0]]
+    return dict(signals, date=run_date(path), netlist=netlist_of(folder))
+
+
+def read_osc_tuning(path):
+    """The oscillator against the filter per corner from make osc-tuning's record."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CurveError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or not lines[0].startswith("# run:"):
+        raise CurveError(f"{path}: the first line does not name its run")
+    corners, current = {}, None
+    for number, line in enumerate(lines[1:], start=2):
+        if line.startswith("== "):
+            current = corners.setdefault(line[3:].replace("oscillator against filter at ", "").strip(), {})
+            continue
+        match = re.fullmatch(r"(f_filter_hz|f_osc_hz|match_pct|ictl_f_na)_(\d+) = ([-+0-9.eE]+)", line.strip())
+        if match is None:
+            continue
+        if current is None:
+            raise CurveError(f"{path} line {number}: a figure before any corner")
+        current.setdefault(int(match.group(2)), {})[match.group(1)] = float(match.group(3))
+    if not corners:
+        raise CurveError(f"{path}: no corner in the record")
+    for corner, settings in corners.items():
+        for setting, figures in settings.items():
+            missing = {"f_filter_hz", "f_osc_hz", "match_pct", "ictl_f_na"} - set(figures)
+            if missing:
+                raise CurveError(f"{path}: {corner} at {setting} Hz has no {', '.join(sorted(missing))}")
+    return dict(run=lines[0][6:].strip(), corners=corners)
+
+
+def draw_osc_wave(runs, out):
+    run = osc_startup_wave(runs)
+    pyplot = _pyplot()
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=FIGURE_SIZE)
+    t = (run["time"] - run["edge"]) * 1e3
+    mid = np.mean(run["v(out)"][t > t[-1] - 10])
+    mid_q = np.mean(run["v(out_q)"][t > t[-1] - 10])
+    left.plot(t, (run["v(out_q)"] - mid_q) * 1e3, lw=0.5, label="out_q")
+    left.plot(t, (run["v(out)"] - mid) * 1e3, lw=0.5, label="out")
+    left.set_xlabel("time after the mode edge (ms)")
+    left.set_ylabel("about its mean (mV)")
+    left.set_title("start-up from the burst seed")
+    left.legend(fontsize=8)
+    left.grid(True, alpha=0.3)
+    last = t > t[-1] - 3
+    right.plot(t[last], (run["v(out)"][last] - mid) * 1e3, label="out")
+    right.plot(t[last], (run["v(out_q)"][last] - mid_q) * 1e3, label="out_q")
+    right.set_xlabel("time after the mode edge (ms)")
+    right.set_title("the last 3 ms: out_q in quadrature with out")
+    right.legend(fontsize=8)
+    right.grid(True, alpha=0.3)
+    caption = describe("osc_startup", ["tt"], [run["date"]], [run["netlist"]])
+    finish(pyplot, figure, caption, Path(out) / "curve_osc_wave.png")
+
+
+def draw_osc_tuning(record, out):
+    pyplot = _pyplot()
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=FIGURE_SIZE)
+    for corner, settings in record["corners"].items():
+        keys = sorted(settings)
+        current = [settings[k]["ictl_f_na"] for k in keys]
+        line = left.plot(current, [settings[k]["f_osc_hz"] for k in keys], "o-", label=f"oscillator, {corner}")[0]
+        left.plot(current, [settings[k]["f_filter_hz"] for k in keys], "x--", color=line.get_color(), label=f"filter, {corner}")
+        right.plot([settings[k]["f_filter_hz"] for k in keys], [settings[k]["match_pct"] for k in keys], "o-", color=line.get_color(), label=corner)
+    left.set_xlabel("ictl_f at 27 C (nA)")
+    left.set_ylabel("frequency (Hz)")
+    left.set_title("tuning by ictl_f alone")
+    left.legend(fontsize=7)
+    left.grid(True, alpha=0.3)
+    right.axhspan(-1, 1, color="0.9")
+    right.set_xlabel("filter's centre (Hz)")
+    right.set_ylabel("oscillator against the filter (%)")
+    right.set_title("the match, within the 1% row (shaded)")
+    right.legend(fontsize=7)
+    right.grid(True, alpha=0.3)
+    finish(pyplot, figure, f"run: {record['run']}", Path(out) / "curve_osc_tuning.png", caption_size=6)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet curves from the runs of make datasheet-runs.")
     parser.add_argument("--runs", default=str(ROOT / "build" / "datasheet"))
@@ -384,7 +480,24 @@ def main(argv=None):
     parser.add_argument("--thd-record", default=str(THD_RECORD))
     parser.add_argument("--tables", action="store_true", help="print the control-law and centre tables, draw nothing")
     parser.add_argument("--thd-only", action="store_true", help="draw the THD curve alone, from its record")
+    parser.add_argument("--osc-only", action="store_true",
+                        help="draw the oscillator's curves alone, from the osc_startup run at tt and make osc-tuning's record")
+    parser.add_argument("--osc-tuning-record", default=str(OSC_TUNING_RECORD))
     args = parser.parse_args(argv)
+
+    if args.osc_only:
+        failed = []
+        try:
+            draw_osc_wave(args.runs, args.out)
+        except CurveError as error:
+            failed.append(f"oscillator wave: {error}")
+        try:
+            draw_osc_tuning(read_osc_tuning(args.osc_tuning_record), args.out)
+        except CurveError as error:
+            failed.append(f"oscillator tuning: {error}")
+        for line in failed:
+            print(f"curves: {line}", file=sys.stderr)
+        return 1 if failed else 0
 
     if args.thd_only:
         try:

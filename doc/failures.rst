@@ -246,13 +246,32 @@ osc_wave and osc_startup first set ictl_q for A2 = 1.1 read in oscillator mode, 
 block at rest already sinks about 0.9 nA into ictl_q. That left the SoC's own current about 1%
 above sustaining, the integral path sat at its clamp, and the proportional path alone set v1 at
 83 mV at tt (schematic, 50 ms). The SoC sets ictl_q in filter mode, where the block is off, so the
-benches now take A2 = 1.05 there, 5% above sustaining, and the block adds its own margin at rest.
+benches now set A2 there (1.15, see below), and the block adds its own margin at rest.
 
 The integral path held v1 at 120 mV after R_S2 was halved
 ----------------------------------------------------------
 The amplitude block was sized on a core with R_S2 at 5 MOhm. With R_S2 at 2.5 MOhm and twice TA4's
 current, its integral path's reference of 1.3 detector units held v1 at 118 to 122 mV at tt, at the
-top of the 80 to 120 mV window, where the hot corners would leave it. The reference at 0.8 units
-gave 77 mV, but the loop then rang with a period of about 25 ms, from 138 mV down to 59 mV and back
-(five proportional units; 50 ms runs at tt, schematic, 2026-12-25). Eight proportional units damp
-it (76 to 78 mV from 32 ms on), and the reference is now 1.1 units for about 100 mV.
+top of the 80 to 120 mV window, and 124 mV on ss_cold_r_low_c_high (osc_wave). Two other settings
+were run. A reference of 0.8 units gave 77 mV, but the loop rang with a period of about 25 ms,
+from 138 mV down to 59 mV and back (50 ms at tt, schematic). Eight proportional units with 1.1
+units damped that ringing but left v1 at 63 to 78 mV at tt within 45 ms, because the integral
+path took longer to charge than the run. Five proportional units with a reference of 1.1 units
+gave v1 92 to 121 mV over the seven corners, and the reference is now 1.05 units.
+
+The first burst for osc_wave moved the bulks
+--------------------------------------------
+A burst of 60 mV on in rang v1 to half its final swing before the edge, but at ss_cold it left
+out and out_q 15 mV below their mean for the rest of the run: the large swing shifts the DC
+levels of the DDAs' bulks, which sit on pseudo-resistors of tens of GOhm. The oscillation then
+died there, and at tt the loop rang with a period of about 45 ms. The burst is now 6 mV, which
+starts v1 some 20 dB under its final swing.
+
+The SoC's 5% margin did not sustain the oscillator at the cold corners
+----------------------------------------------------------------------
+With ictl_q at A2 = 1.05 in filter mode, osc_wave read v1 at 7 mV at ss_cold and 18 mV on
+ss_cold_r_low_c_high 45 ms after the edge, still growing or dying, while the warm corners settled
+at 99 to 118 mV. The parked input and the bulks' coupling add damping in oscillator mode that is
+largest at the cold corners (the osc bench's resonance at A2 = 0.95 has a Q of 14 at ss_cold
+against 46 at tt). With 10% the cold corners reached 34 and 82 mV, and with 15% every corner
+settles (92 to 121 mV), so the SoC now sets A2 = 1.15 in filter mode.

@@ -15,8 +15,8 @@ cload out 0 2p
 cload_q out_q 0 2p
 
 .control
-* the oscillator's setting at tt: ictl_q 10% above A2 = 1 in oscillator mode (11.07 nA, osc_wave)
-alterparam ictl_q_nom = 11.07n
+* the oscillator's setting at tt: ictl_q at A2 = 1.15 in filter mode (13.47 nA, osc_wave)
+alterparam ictl_q_nom = 13.47n
 reset
 save v(out) v(out_q) v(xdut.v1) v(vdd) i(vsupply) v(xdut.vref4) v(ictl_q)
 tran 5u 50m 0 5u

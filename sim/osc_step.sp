@@ -4,7 +4,7 @@ genshade oscillator amplitude loop: envelope step response to a 5% step of ictl_
 
 * Start-up as in the start-up deck, then a step of TA4 current; the envelope of out_q after 45 ms
 * shows the loop's own response and its margin
-.param edge=0 i_seed=1n i_step=0.55n
+.param edge=0 i_seed=1n i_step=0.67n
 vosc osc 0 dc {vdd*(1-edge)} pwl(0 {vdd*(1-edge)} 1m {vdd*(1-edge)} 1.01m {vdd})
 iseed 0 out dc 0 pulse(0 {i_seed*(1-edge)} 20u 1u 1u 10u)
 * 5% more sink on ictl_q at 45 ms, once the amplitude has settled
@@ -16,8 +16,8 @@ cload out 0 2p
 cload_q out_q 0 2p
 
 .control
-* the oscillator's setting at tt: ictl_q 10% above A2 = 1 in oscillator mode (11.07 nA, osc_wave)
-alterparam ictl_q_nom = 11.07n
+* the oscillator's setting at tt: ictl_q at A2 = 1.15 in filter mode (13.47 nA, osc_wave)
+alterparam ictl_q_nom = 13.47n
 reset
 save v(out) v(out_q) v(xdut.v1) v(vdd) i(vsupply) v(xdut.vref4) v(ictl_q)
 tran 5u 70m 0 5u

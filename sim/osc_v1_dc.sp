@@ -10,8 +10,8 @@ cload out 0 2p
 cload_q out_q 0 2p
 
 .control
-* the oscillator's setting at tt: ictl_q 10% above A2 = 1 in oscillator mode (11.07 nA, osc_wave)
-alterparam ictl_q_nom = 11.07n
+* the oscillator's setting at tt: ictl_q at A2 = 1.15 in filter mode (13.47 nA, osc_wave)
+alterparam ictl_q_nom = 13.47n
 reset
 op
 let v1_mv = (v(xdut.v1) - v(vcm))*1e3

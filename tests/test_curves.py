@@ -206,3 +206,41 @@ def test_thd_only_draws_the_curve_alone(tmp_path):
 def test_thd_only_without_record_fails(tmp_path):
     assert curves.main(["--thd-only", "--thd-record", str(tmp_path / "model_thd.txt"), "--out", str(tmp_path)]) == 1
     assert not list(tmp_path.glob("*.png"))
+
+
+# oscillator tuning record
+
+TUNING_RECORD = """# run: make osc-tuning, test record
+== oscillator against filter at tt 27 0.60
+f_filter_hz_800 = 800.5
+f_osc_hz_800 = 802.0
+match_pct_800 = 0.19
+ictl_f_na_800 = 0.66
+f_filter_hz_1600 = 1601.0
+f_osc_hz_1600 = 1590.0
+match_pct_1600 = -0.69
+ictl_f_na_1600 = 12.3
+"""
+
+
+def test_osc_tuning_known_record(tmp_path):
+    path = tmp_path / "osc_tuning.txt"
+    path.write_text(TUNING_RECORD)
+    record = curves.read_osc_tuning(path)
+    assert list(record["corners"]) == ["tt 27 0.60"]
+    assert record["corners"]["tt 27 0.60"][1600]["match_pct"] == pytest.approx(-0.69)
+    assert record["corners"]["tt 27 0.60"][800]["ictl_f_na"] == pytest.approx(0.66)
+
+
+def test_osc_tuning_missing_figure_fails(tmp_path):
+    path = tmp_path / "osc_tuning.txt"
+    path.write_text(TUNING_RECORD.replace("match_pct_1600 = -0.69\n", ""))
+    with pytest.raises(curves.CurveError, match="no match_pct"):
+        curves.read_osc_tuning(path)
+
+
+def test_osc_tuning_unnamed_run_fails(tmp_path):
+    path = tmp_path / "osc_tuning.txt"
+    path.write_text(TUNING_RECORD.split("\n", 1)[1])
+    with pytest.raises(curves.CurveError, match="does not name its run"):
+        curves.read_osc_tuning(path)
