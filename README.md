@@ -57,7 +57,7 @@ make typical    # the filter at the typical corner: fc, tone, thd, noise and pow
 make test       # the measurement tests, the model's self-check, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages (numpy, pytest, matplotlib) and checks the tools first, then calls `make test`. The whole run took 19 min 1 s on 8 cores in CI's run of the landing of commit be42f6a (a clean clone, 2026-12-24). The trim rows came later and add about 29 CPU minutes, counted from the runs of 2026-12-24 on a shared machine: 4 for the trim and trim_drift benches at the seven corners (13 to 21 s of ngspice a trim, 19 to 22 s a drift run), 23 for the 60 mismatch samples of `make trim-mismatch` (20 to 63 s a trim at ss_cold_r_low_c_high, about 4 s for a sample at ff_hot_r_high_c_low that stops at f_core), and 2 for the planted fault's trims. On 8 cores that is about 4 minutes more; CI has not been timed with them.
+`.ci/run` installs the Python packages (numpy, pytest, matplotlib) and checks the tools first, then calls `make test`. The whole run took 30 min 4 s on 8 cores in a run of `.ci/run` on a clean clone of commit 79376c9 with an empty HOME (2026-12-25), with the trim rows, the 60 mismatch trims and four planted faults; one to three other single-threaded simulations shared the machine during that run, so the figure is an upper bound for an idle machine. The spec check took 1091 s of it and the faults 378 s.
 
 The project needs ngspice 45, Magic, netgen, KLayout, Icarus Verilog 13 and Verilator 5 (for the real-number model), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command. signoff judges every row of the specification over the corners and mismatch, and DRC, LVS and extraction of the drawn DDTA, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make layout` draws the DDTA from layout/ddta.tcl into build/layout/.
 
