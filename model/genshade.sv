@@ -20,6 +20,9 @@ module genshade_model #(
   output real  vout_q
 );
 
+  // the mode cell opens two of C2's fifty units in oscillator mode
+  localparam real C2_OPEN_OSC = 2.0 / 50.0;
+
   localparam real PI = 3.14159265358979323846;
 
   // parameters, named as in the file
@@ -42,7 +45,7 @@ module genshade_model #(
 
   // step factors
   real omega [1:4], step_w [1:4];
-  real step_vo, step_va1, step_va2, step_detector;
+  real step_vo, step_vo_osc, step_va1, step_va2, step_detector;
   real lead [0:1][0:1], lead_in [0:1];
 
   // TA curves, held flat beyond their fitted range
@@ -62,7 +65,7 @@ module genshade_model #(
   // one step
   always @(posedge clk) begin
     // integrator 2, from x2's output and change in the step before
-    vo += step_vo * (ta_current(2, 1.0, w2, w2 - w_last[2]) - vo / ta_ro[2]);
+    vo += (osc ? step_vo_osc : step_vo) * (ta_current(2, 1.0, w2, w2 - w_last[2]) - vo / ta_ro[2]);
 
     // centre stage, x3 drives out
     w_last[3] = w3;
@@ -172,6 +175,7 @@ module genshade_model #(
     end
 
     step_vo = node_step(c2 + c_vo, 1 / ta_ro[2]);
+    step_vo_osc = node_step(c2 * (1 - C2_OPEN_OSC) + c_vo, 1 / ta_ro[2]);
     step_va1 = node_step(c_va1, 1 / ta_ro[3] + 1 / r_s1);
     step_va2 = node_step(c_va2, 1 / ta_ro[4] + 1 / r_s2);
     step_detector = has_amplitude ? one_minus_exp(STEP / amp_tau) : 0;

@@ -104,7 +104,7 @@ module genshade_osc_check;
   endfunction
 
   initial begin
-    real sustain, w_filter, f_filter, f_osc, sigma_sustain, sigma_excess, sigma_expected, frequency_error, growth_error;
+    real sustain, w_filter, f_filter, f_expected, c2_osc, f_osc, sigma_sustain, sigma_excess, sigma_expected, frequency_error, growth_error;
 
     #1;
     ictl_f = real_plusarg("ictl_f", dut.ta3_ictl);
@@ -126,16 +126,20 @@ module genshade_osc_check;
     sigma_sustain = growth();
     run((1 + EXCESS) * sustain);
     sigma_excess = growth();
-    sigma_expected = EXCESS * dut.ta_g[2] / (2 * (dut.c2 + dut.c_vo));
+    // the mode cell opens part of C2 in oscillator mode, which lifts the oscillator over the filter
+    c2_osc = dut.c2 * (1 - dut.C2_OPEN_OSC) + dut.c_vo;
+    f_expected = f_filter * $sqrt((dut.c2 + dut.c_vo) / c2_osc);
+    sigma_expected = EXCESS * dut.ta_g[2] / (2 * c2_osc);
 
-    frequency_error = f_osc / f_filter - 1;
+    frequency_error = f_osc / f_expected - 1;
     growth_error = (sigma_excess - sigma_sustain) / sigma_expected - 1;
     $display("genshade_osc_check on %s", dut.path);
-    $display("filter centre %.3f Hz, oscillator at A2 = 1 %.3f Hz, error %.4f%%", f_filter, f_osc, 100 * frequency_error);
+    $display("filter centre %.3f Hz, with C2 as the mode cell leaves it %.3f Hz, oscillator at A2 = 1 %.3f Hz, error %.4f%%",
+             f_filter, f_expected, f_osc, 100 * frequency_error);
     $display("growth at A2 = 1 %.3f /s, at A2 = %.2f %.3f /s, difference %.3f /s against %.3f /s from the equation, error %.3f%%",
              sigma_sustain, 1 + EXCESS, sigma_excess, sigma_excess - sigma_sustain, sigma_expected, 100 * growth_error);
     if (!(frequency_error < FREQUENCY_TOLERANCE && frequency_error > -FREQUENCY_TOLERANCE))
-      $fatal(1, "genshade_osc_check: FAIL, the oscillator is %.3f%% off the filter's centre", 100 * frequency_error);
+      $fatal(1, "genshade_osc_check: FAIL, the oscillator is %.3f%% off the filter's centre with C2 as the mode cell leaves it", 100 * frequency_error);
     if (!(growth_error < GROWTH_TOLERANCE && growth_error > -GROWTH_TOLERANCE))
       $fatal(1, "genshade_osc_check: FAIL, the growth rate is %.3f%% off the equation's", 100 * growth_error);
     $display("genshade_osc_check: PASS");

@@ -8,6 +8,9 @@ from .run import ModelError
 
 W1, W2, W3, W4, V1, VC1, VO, VA1, VA2 = range(9)
 
+# the mode cell opens two of C2's fifty units in oscillator mode, as genshade.sv does
+C2_OPEN_OSC = 2.0 / 50.0
+
 
 def matrix(p, s, osc=False, ta4_scale=1.0, ta3_scale=1.0):
     """M x = b for the nine states at s, with b = vin times the column from input()."""
@@ -41,7 +44,7 @@ def matrix(p, s, osc=False, ta4_scale=1.0, ta3_scale=1.0):
     m[V1, W1] = -(p["ta1_g"] - s * p["ta1_cx"])
     m[VC1, VC1] = s * p["c1"] + 1 / p["r_lead"]
     m[VC1, V1] = -1 / p["r_lead"]
-    m[VO, VO] = s * (p["c2"] + p["c_vo"]) + 1 / p["ta2_ro"]
+    m[VO, VO] = s * (p["c2"] * (1 - C2_OPEN_OSC if osc else 1) + p["c_vo"]) + 1 / p["ta2_ro"]
     m[VO, W2] = -(p["ta2_g"] - s * p["ta2_cx"])
     return m
 

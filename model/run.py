@@ -37,13 +37,13 @@ for _k in range(1, 5):
 # the amplitude block's, which only the oscillator with its loop closed needs, all or none
 AMPLITUDE_NAMES = ["amp_ref", "amp_gain", "amp_tau"]
 
-# Start-up: ictl_q sits EXCESS above A2 = 1 (the SoC sets A2 = 1.15 in filter mode, where the
-# transistors add damping in oscillator mode that the model leaves out; 10% is the slower start),
-# and a burst on in rings out to SEED, the .noise rms
-# there, before the edge, as the osc_startup bench does on transistors. The burst runs for
-# BURST_TIME, some ten envelope time constants of the filter at that ictl_q.
+# Start-up: ictl_q sits EXCESS above A2 = 1, as the SoC sets it (A2 = 1.15 in filter mode; the
+# amplitude block's sink at rest, about 8% more at tt on transistors, is left out), and a burst on
+# in rings out to SEED, the .noise rms there, before the edge, as the osc_startup bench does on
+# transistors. The burst runs for BURST_TIME, some ten envelope time constants of the filter at that
+# ictl_q.
 SEED = 0.2e-3
-EXCESS = 0.1
+EXCESS = 0.15
 BURST_TIME = 5e-3
 STARTUP_STOP = 90e-3
 STARTUP_EVERY = 20

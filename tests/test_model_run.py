@@ -259,7 +259,7 @@ AMPLITUDE = CASES / "model_amplitude.params"
 def test_amplitude_parameters_come_together(tmp_path):
     merged = run.with_amplitude(IDEAL, AMPLITUDE, tmp_path / "merged.params")
     values = run.read_params(merged)
-    assert [values[name] for name in run.AMPLITUDE_NAMES] == [50e-3, 6.6, 1e-3]
+    assert [values[name] for name in run.AMPLITUDE_NAMES] == [44e-3, 6.6, 1e-3]
     with pytest.raises(run.ModelError, match="together"):
         run.read_params(edited(tmp_path, append="amp_ref 50e-3\namp_tau 1e-3\n"))
     with pytest.raises(run.ModelError, match="already holds"):
@@ -273,7 +273,8 @@ def test_sustaining_current():
 
 def test_osc_check_passes_on_the_ideal_set(icarus):
     output = run.check("icarus", icarus, IDEAL, "genshade_osc_check")
-    assert "oscillator at A2 = 1 995.49" in output
+    # the mode cell opens 2 of C2's 50 units, which lifts the oscillator by 1/sqrt(0.96) on this set
+    assert "oscillator at A2 = 1 1016.0" in output
 
 
 def test_osc_check_fails_where_the_lead_slows_the_oscillator(icarus):
@@ -287,12 +288,12 @@ def test_startup_follows_the_growth_rate(icarus, tmp_path):
     params = run.with_amplitude(IDEAL, AMPLITUDE, tmp_path / "merged.params")
     values = run.read_params(IDEAL)
     figures = run.startup("icarus", icarus, params, stop=60e-3)
-    sigma = run.EXCESS * values["ta2_g"] / (2 * values["c2"])
+    sigma = run.EXCESS * values["ta2_g"] / (2 * (values["c2"] * (1 - linear.C2_OPEN_OSC) + values["c_vo"]))
     assert figures["growth_per_s"] == pytest.approx(sigma, rel=0.01)
     # from the seed to 90% of the final amplitude at that rate
     assert figures["startup_ms"] == pytest.approx(1e3 * math.log(0.9 * figures["amp_out_mv"] / 1e3 / run.SEED) / sigma, rel=0.01)
     assert figures["amp_q_mv"] == pytest.approx(100, rel=0.03)
-    assert figures["f_osc_hz"] == pytest.approx(analytic_centre_hz(values), rel=0.005)
+    assert figures["f_osc_hz"] == pytest.approx(analytic_centre_hz(values) * osc_lift(values), rel=0.005)
 
 
 def test_startup_needs_the_amplitude_block(icarus):
@@ -306,15 +307,21 @@ def test_startup_without_growth_fails(icarus, tmp_path):
         run.startup("icarus", icarus, params, excess=-0.05, stop=20e-3)
 
 
+def osc_lift(values):
+    """The oscillator over the filter's centre from the C2 units that the mode cell opens."""
+    return ((values["c2"] + values["c_vo"]) / (values["c2"] * (1 - linear.C2_OPEN_OSC) + values["c_vo"])) ** 0.5
+
+
 def test_linear_oscillator_on_the_ideal_set():
     f_filter, f_osc, a2 = linear.oscillator(run.read_params(IDEAL))
     assert f_filter == pytest.approx(analytic_centre_hz(run.read_params(IDEAL)), rel=1e-6)
-    assert f_osc == pytest.approx(f_filter, rel=1e-6)
+    assert f_osc == pytest.approx(f_filter * osc_lift(run.read_params(IDEAL)), rel=1e-6)
     assert a2 == pytest.approx(1.0, rel=1e-6)
 
 
 def test_linear_oscillator_on_the_design_set():
     # the damping path's delays no longer lift the oscillator as they lift the filter
-    f_filter, f_osc, a2 = linear.oscillator(run.read_params(CASES / "model_design.params"))
-    assert f_osc < 0.98 * f_filter
+    values = run.read_params(CASES / "model_design.params")
+    f_filter, f_osc, a2 = linear.oscillator(values)
+    assert f_osc < 0.98 * f_filter * osc_lift(values)
     assert a2 > 1.2
