@@ -8,7 +8,7 @@ TYPICAL_BENCHES := fc tone thd noise power
 ICTL_F_800 := 0.662n
 ICTL_Q_800 := 1.054n
 
-.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors mismatch-split tuning-corners ddta-blocks resistor-tc thd-v1-offset trim-drift trim-mismatch trim-pins mode-switch osc-tuning osc-v1-dc osc-startup-corners clean
+.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors mismatch-split tuning-corners ddta-blocks resistor-tc thd-v1-offset trim-drift trim-mismatch trim-pins mode-switch osc-tuning osc-v1-dc osc-worst osc-startup-corners clean
 
 all: schematic layout
 
@@ -231,6 +231,17 @@ osc-v1-dc: schematic
 	  sim/osc_v1_dc.sh build/review/osc_v1_dc; } > doc/records/osc_v1_dc.txt.new
 	mv doc/records/osc_v1_dc.txt.new doc/records/osc_v1_dc.txt
 	@cat doc/records/osc_v1_dc.txt
+
+# The oscillator at 1.6 kHz on the cold crossing with the seed whose v1 lies furthest from VDD/2 in
+# doc/records/osc_v1_dc.txt (seed 17, -8.5 mV), 45 ms on the schematic, into doc/records/osc_worst.txt
+OSC_WORST_SEED := 17
+osc-worst: schematic
+	sim/run.sh build/review/osc_worst sim/osc_worst.sp ss 0 0.57 low high $(OSC_WORST_SEED) > build/review/osc_worst.log
+	@{ echo "# run: make osc-worst, sim/osc_worst.sp through sim/run.sh at ss, 0 C, 0.57 V, low resistors, high capacitors, seed $(OSC_WORST_SEED), schematic ddta with its wire loads, commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"; \
+	  cat build/review/osc_worst.log; \
+	  $(PYTHON) -m meas oscillation build/review/osc_worst/osc_wave.raw --settle 35e-3; } > doc/records/osc_worst.txt.new
+	mv doc/records/osc_worst.txt.new doc/records/osc_worst.txt
+	@cat doc/records/osc_worst.txt
 
 # The transistor start-up at the corners that CI leaves to the model (about 9 CPU minutes each),
 # into doc/records/osc_startup_corners.txt

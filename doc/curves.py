@@ -432,8 +432,8 @@ def draw_osc_wave(runs, out):
     t = (run["time"] - run["edge"]) * 1e3
     mid = np.mean(run["v(out)"][t > t[-1] - 10])
     mid_q = np.mean(run["v(out_q)"][t > t[-1] - 10])
+    left.plot(t, (run["v(out)"] - mid) * 1e3, lw=0.5, label="out", zorder=3)
     left.plot(t, (run["v(out_q)"] - mid_q) * 1e3, lw=0.5, label="out_q")
-    left.plot(t, (run["v(out)"] - mid) * 1e3, lw=0.5, label="out")
     left.set_xlabel("time after the mode edge (ms)")
     left.set_ylabel("about its mean (mV)")
     left.set_title("start-up from the burst seed")
@@ -443,7 +443,7 @@ def draw_osc_wave(runs, out):
     right.plot(t[last], (run["v(out)"][last] - mid) * 1e3, label="out")
     right.plot(t[last], (run["v(out_q)"][last] - mid_q) * 1e3, label="out_q")
     right.set_xlabel("time after the mode edge (ms)")
-    right.set_title("the last 3 ms: out_q in quadrature with out")
+    right.set_title("the last 3 ms, out_q in quadrature")
     right.legend(fontsize=8)
     right.grid(True, alpha=0.3)
     caption = describe("osc_startup", ["tt"], [run["date"]], [run["netlist"]])

@@ -49,6 +49,8 @@ Block diagram
 
       ibias ---> bias: DDA currents of x1 to x4, TA1 and TA2 currents
       vdd ---> vcm divider, 4 x 1 MOhm with 10.8 pF ---> vcm (pin, and the reference of every TA)
+      osc ---> mode cell: TA4's inputs exchanged, in parked, 2 of C2's 50 units open, w2 -> out_q
+      osc ---> amplitude block: out_q detected onto ictl_q; servo from v1 onto vref4, TA4's reference
 
 x1 follows 2 vcm - va1 and x2 follows v1 + in - va2. Each TA turns its follower's output less vcm
 into a current. With A1 = gS1 R_S1 and A2 = gS2 R_S2, where gS1 and gS2 are the TA3 and TA4
@@ -550,6 +552,60 @@ to 2.009. f_core spreads from 546 to 650 Hz over the samples at ss_cold_r_low_c_
 741 to 857 Hz at ff_hot_r_high_c_low (``make trim-mismatch``, doc/records/trim_mismatch.txt,
 commit 94eb254).
 
+Oscillator mode
+---------------
+
+With osc at vdd the same four DDTAs run as a quadrature oscillator at the filter's own centre, so
+that the SoC can measure the centre on the chip against its own clock (source paper, section
+II.C). The mode cell exchanges TA4's inputs, so that the damping term becomes C1 g2 (1 - A2); it
+parks x2's in input on a divider of its own, opens two of C2's fifty units, which lifts the
+oscillator by 2% against the delays that lift only the filter's centre, and connects out_q to x2's
+follower output. The amplitude block (doc/amplitude.rst) detects the swing of out_q, which is v1,
+and adds to or takes from ictl_q until A2 holds it near 100 mV; a slow servo on TA4's reference in
+oscillator mode holds v1's DC level at vcm. In filter mode every current of the block is off.
+
+To trim the centre against the SoC's clock:
+
+1. Trim the filter as above, or start from the stored setting, and note the ictl_q that gives
+   A2 = 1 in filter mode (the control law's A2 per nA).
+2. Set ictl_q 15% above it (A2 = 1.15 in filter mode) and raise osc. The amplitude block takes the
+   margin back as the swing grows. 5% did not sustain the oscillation at the cold corners.
+3. After the start-up (14 ms at tt on transistors, at most 48 ms on the model over the corners),
+   count out's periods against the clock, and move ictl_f until the count reads 1 kHz. One
+   hundred periods give 1% in 0.1 s.
+4. Lower osc and put ictl_q back to its filter setting. The oscillator runs 0.15 to 0.92% below
+   the filter's centre at the same ictl_f (osc_match), which the SoC may add as a known offset.
+
+.. list-table:: Oscillator rows, extracted ddta (osc, osc_wave and osc_startup benches, FIGURES_RUN)
+   :header-rows: 1
+   :widths: 20 11 11 11 11 11 12 13
+
+   * - corner
+     - oscillator, filter (Hz)
+     - match
+     - phase out_q to out
+     - v1 peak, DC + peak
+     - out peak
+     - THD out, out_q
+     - supply power
+OSC_TABLE
+
+osc_startup reads 13.8 ms from the mode edge to 90% of the final swing at tt on transistors, and
+the model reads 19.4 to 48.0 ms at the seven corners, against 50 ms. The model's oscillation
+frequency lies within 0.33% of the transistors' at every corner (model_osc). From the burst seed
+the swing overshoots to about 160 mV on out_q at tt and then rings with a period of about 25 ms,
+still 86 to 122 mV at 70 ms: the amplitude loop's settling is an open item.
+
+.. figure:: curve_osc_wave.png
+
+   out and out_q at tt from the osc_startup bench (extracted ddta, signoff sim, 2026-12-25), from the
+   mode edge, and the last 3 ms, where out_q lags out by a quarter period.
+
+.. figure:: curve_osc_tuning.png
+
+   The oscillator and the filter's centre at 0.8, 1 and 1.6 kHz on ictl_f alone, at tt and on
+   ff_hot_r_high_c_low (``make osc-tuning``, doc/records/osc_tuning.txt, schematic ddta).
+
 Area and power
 --------------
 
@@ -649,3 +705,16 @@ These rows and parts are not met or not built yet. Each stays listed until it is
      - 3.87% and 4.97% sigma at tt against 1.5% and 2%. The TA's nfet mirror units gave 3.9% of
        the centre and 3.6% of Q in the last split, and larger units slow the TA in proportion
        (doc/design_review.rst).
+   * - oscillator amplitude (osc_amplitude)
+     - v1's peak 120.9 mV at ss_cold_r_low_c_high against 80 to 120 mV, and 91 to 114 mV at the
+       other corners. The integral path holds the detectors' average, so the swing goes with
+       n Ut, and the loop is still ringing in the measured window.
+   * - oscillator THD stretch (osc_thd_stretch)
+     - 1.53% at ff_hot and 1.47% at ss_cold_r_low_c_high against the 1% goal; the 2% row is met at
+       every corner. The detectors' ripple at 2f modulates A2.
+   * - settling of the amplitude loop
+     - After a start-up from the noise-sized seed the swing overshoots to about 160 mV at tt and
+       rings with a period of about 25 ms for longer than the 70 ms run.
+   * - oscillator records
+     - The transistor start-ups at the corners other than tt (``make osc-startup-corners``) and the
+       1.6 kHz transient on the cold crossing with the worst seed have not been run.

@@ -157,7 +157,7 @@ The first whole filter on transistors was reviewed by reading its netlists, benc
 Review of the second stage
 --------------------------
 
-The plan's second stage (trim and oscillator mode) was reviewed by hand analysis and a small linear model, and the review of the last landings added two findings measured on the project's own decks. Of the findings that concern the oscillator mode, S1 is answered by the mode switch; S2, S4 and S5 belong to the amplitude block and the oscillator's benches, which are not built yet. The last column gives what each test or run gave on 2026-12-24, and on 2026-12-25 for S1.
+The plan's second stage (trim and oscillator mode) was reviewed by hand analysis and a small linear model, and the review of the last landings added two findings measured on the project's own decks. Of the findings that concern the oscillator mode, S1 is answered by the mode switch, S2 by the amplitude block, and S4 and S5 by the oscillator's benches. The last column gives what each test or run gave on 2026-12-24, and on 2026-12-25 for S1, S2, S4 and S5.
 
 .. list-table::
    :header-rows: 1
@@ -175,12 +175,30 @@ The plan's second stage (trim and oscillator mode) was reviewed by hand analysis
      - Measured, the delay was about 18 us, three times the estimate, with TA4's mirror poles at a few nA a large share. R_S2 went from 5 to 2.5 MOhm with twice the TA4 current, x2 and x4 run at twice their DDA current, and two of C2's 50 units are opened in oscillator mode (+2%). x2's in input is parked on a divider of its own in oscillator mode, not on vcm. A quarter of R_S2 would have asked 77 nA of ictl_q at 1.6 kHz at ss_cold, with the pin at 48 mV.
      - ``make osc-match`` (sim/osc_match.sp) at 0.8, 1 and 1.6 kHz at tt and on ff_hot_r_high_c_low. The osc_match row and the other corners wait for the oscillator's benches.
      - Before: -2.7, -3.0 and -4.3% at tt. After (commit 81d63a4): +0.27, +0.08 and -0.55% at tt, +0.14, -0.07 and -0.66% on ff_hot_r_high_c_low, against 0.5% at 1.6 kHz there.
+   * - S2
+     - v1 swings 2.2 to 5.1 times vo and carries the offsets of TA4, TA2 and x2 in oscillator mode, so a loop that held vo would leave v1's DC error plus peak past its linear range.
+     - serious
+     - The amplitude block detects out_q, which is v1, with two exponential detectors and acts on A2 through ictl_q, with a proportional and a clamped integral path. A slow servo (unity gain near 20 Hz) from v1 onto vref4, TA4's reference in oscillator mode, holds v1's DC level at vcm.
+     - Rows osc_amplitude and osc_v1_excursion at every corner (osc_wave), ``make osc-v1-dc`` (v1's DC level at the operating point over the 30 seeds). The 1.6 kHz transient on the cold crossing with the worst seed has not been run.
+     - v1's peak 91 to 121 mV and DC error plus peak at most 128 mV over the corners (signoff sim of osc_wave). The seeds: see doc/records/osc_v1_dc.txt.
    * - S3
      - ngspice drops res_xhigh_po's temperature coefficient, so a drift figure after trim would leave out about -2% of fc and +3% of Q at 70 C.
      - serious
      - The filter's resistor lengths are parameters scaled by rtc, and every bench sets rtc from its own temperature with the kit's tc1 = -2.47e-3 and tc2 = 2.7e-6 per K around 25 C (benches/resistor_tc.spice, through the fixture). The netlist that LVS reads is untouched. The ddta's nulling resistor and the vcm divider keep their 25 C value. The divider's four equal units hold their ratio. Scaling the nulling resistor to its 70 C value moved x3's margin from 60.4 to 61.3 deg at ff_hot_r_high_c_low (pm_schematic, one run on a scratch copy of the schematic), so leaving it out errs on the safe side there.
      - ``make resistor-tc`` (doc/records/resistor_tc.txt), and every row, which is now judged with the coefficient.
      - R_S1 10.63, 9.94 and 8.94 MOhm at 0, 27 and 70 C, R_S2 5.32, 4.98 and 4.47 MOhm, the C1 series resistor 1.73, 1.62 and 1.46 MOhm. At ff_hot the centre moved from 1120.8 to 1097.4 Hz and Q from 2.100 to 2.140 (fc bench, extracted ddta), and model_fc from 0.53% to 0.42%.
+   * - S4
+     - Oscillator transients at seven corners would take CI far past 30 minutes.
+     - serious
+     - The frequency comes from AC in oscillator mode with A2 at 0.95 (osc). Amplitude, phase, THD and power come from 45 ms transients measured over their last 10 ms (osc_wave), not from .ic, which kicked the oscillator off its limit cycle (doc/failures.rst). The start-up runs on transistors at tt and on the model at every corner.
+     - The CPU time of the osc_startup run at tt, and CI's whole run.
+     - osc_startup at tt took 301 s of wall time for 70 ms with its AC search (4.3 s a simulated ms), and osc_wave 228 to 251 s a corner for 45 ms with its AC search, seven at once on 8 cores (signoff sim, 2026-12-25). CI's time is in the README.
+   * - S5
+     - A transient has no noise, so the start-up depends on whatever step the mode edge gives.
+     - minor
+     - A burst on in through its source resistance rings the filter at its centre to about 0.2 mV at out before the edge, the size of the .noise rms, and stops at the edge.
+     - Row osc_startup (transistors, tt) and osc_startup_model (the model, every corner).
+     - 13.8 ms at tt on transistors; 19.4 to 48.0 ms on the model. The model gives the same start-up from the burst as from its own growth rate within 1% (tests/test_model_run.py).
    * - S6
      - The centre spread by 4.6 to 4.8% sigma from mismatch, each core TA was read as the remainder of a 49 nA sink after a 44 nA shunt, and at ff_hot the centre could not be trimmed below about 995 Hz.
      - serious

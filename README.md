@@ -93,7 +93,7 @@ Each pseudo-resistor takes its gate from a copy of its own source side shifted b
 
 Mismatch moves the centre too. `make mismatch-fc` (30 samples at tt on the extracted ddta, the run that rows fc_mismatch and q_mismatch judge) gives fc 981.8 Hz mean with 38.0 Hz sigma (3.87%, 885 to 1060 Hz) and Q 2.067 with 0.103 sigma (4.97%), against 1.5% and 2%, so both rows are pending (2026-12-24, after C1 and C2 grew; 4.33% and 4.78% before). `make mismatch-split` turns the kit's mismatch on in one group of devices at a time on the schematic. Before C1 and C2 grew, the TA's nfet mirror units (2/2 lower devices) give 3.9% of the centre and 3.6% of Q, the bias 1.3% and 0.6% (2.9% and 0.6% before its change), the pfet mirror units 0.75% and 0.89%, and the shadow TAs 1.0% and 1.8%. Larger mirror units slow the TA in proportion, so the mirror is left as it is; doc/design_review.rst (mismatch of the centre and Q) has the arithmetic.
 
-### Oscillator mode switch
+### Oscillator mode
 
 With osc at vdd the filter becomes an oscillator at its own centre. The mode cell (cells/mode.spice) exchanges TA4's two bulk inputs, so that TA4 takes vref4 - fb4 instead of fb4 - vcm and va2 = (1 - A2) vo, parks x2's in input, and connects out_q to x2's follower output. The ddta has a TA reference port of its own (ta_ref) for this, apart from the vcm that lifts its pair gates. vref4 is the reference that v1's DC servo drives in oscillator mode; in filter mode the amplitude block holds it on vcm and every one of its currents is off.
 
@@ -117,9 +117,11 @@ Every delay on the damping path (x4, TA4, R_S2 into x2's 1 pF input, x2) raises 
 | 1 kHz | 1006.2 Hz, +0.08% | 1009.8 Hz, -0.07% |
 | 1.6 kHz | 1628.7 Hz, -0.55% | 1644.2 Hz, -0.66% |
 
-These come from `make osc-match` (sim/osc_match.sp, schematic, commit 81d63a4, 2026-12-25): the filter's centre from in with the Q-hold law's currents, then the oscillator's pole pair at the same ictl_f from a source in x1's follower loop, with A2 at about 0.86 and 0.9 and the peak taken on to A2 = 1. The oscillator lies within 1% of the filter at every setting at both corners. The other corners have not been run, and at 1.6 kHz the gap is 0.66% against a budget of 0.5% there. The C2 units make the gap a fixed 2% step, while the delay term grows with (1 + A2) and falls with the TA4 current, so the gap moves with the setting.
+These come from `make osc-match` (now `make osc-tuning`; sim/osc_match.sp, schematic, commit 81d63a4, 2026-12-25, before the amplitude block was placed; doc/records/osc_tuning.txt has the run on the present circuit): the filter's centre from in with the Q-hold law's currents, then the oscillator's pole pair at the same ictl_f from a source in x1's follower loop, with A2 at about 0.86 and 0.9 and the peak taken on to A2 = 1. The oscillator lies within 1% of the filter at every setting at both corners. The osc bench now reads the match at every corner at the nominal setting (osc_match, see Results), and at 1.6 kHz the gap is 0.66% against the plan's budget of 0.5% there. The C2 units make the gap a fixed 2% step, while the delay term grows with (1 + A2) and falls with the TA4 current, so the gap moves with the setting.
 
-Filter mode keeps its rows with the switches and the new damping path in place. `signoff sim` on the extracted ddta (commit 81d63a4, 2026-12-25) against the same runs on commit 55a91e2, the last before the mode switch:
+On the present circuit, with the amplitude block in place (`make osc-tuning`, doc/records/osc_tuning.txt, schematic, commit 38076e1), the oscillator lies -0.53, -0.59 and -0.93% from the filter at 800, 1006 and 1629 Hz at tt, and -0.79, -0.90 and -1.13% at 816, 998 and 1563 Hz on ff_hot_r_high_c_low (doc/curve_osc_tuning.png). The top point there misses the 1% of osc_match and stays in signoff/pending (osc_tuning_match).
+
+Filter mode keeps its rows with the switches and the new damping path in place. `signoff sim` on the extracted ddta (commit 81d63a4, 2026-12-25, before the amplitude block was placed) against the same runs on commit 55a91e2, the last before the mode switch; the Results above are CI's run with the block in place:
 
 | bench, corner | before | after |
 |---|---|---|
@@ -134,6 +136,10 @@ Filter mode keeps its rows with the switches and the new damping path in place. 
 | trim_drift at ff_hot_r_high_c_low | -3.80%, Q 2.007 | -3.72%, Q 1.982 |
 
 The supply power rises by 0.59 uW, nearly all of it the doubled DDA current of x2 and x4, and the park divider adds 90 nW in oscillator mode only. drift_fc stays pending as before.
+
+The amplitude block (cells/amplitude.spice, doc/amplitude.rst) holds v1's swing in oscillator mode. Two exponential detectors on out_q, one for each half cycle, charge an average that acts on ictl_q through a proportional path and a clamped integral path: more injection into ictl_q means less TA4 current, a lower A2 and a falling swing. A slow servo from v1 onto vref4 holds v1's DC level at vcm. The SoC sets ictl_q for A2 = 1.15 in filter mode before it raises osc; the block sinks about 0.9 nA more than it injects at rest, which speeds the start, and takes the margin back as the swing grows. With 5% the cold corners did not sustain within 45 ms (doc/failures.rst).
+
+The oscillator's benches run on the extracted ddta. osc reads the filter's centre with osc low and the oscillator's frequency by AC with A2 at 0.95, read at the centre in oscillator mode. osc_wave rings the filter up with a 6 mV burst on in, raises osc at 3 ms and measures the last 10 of 45 ms: phase of out_q against out, the swings, v1's DC error plus peak, THD of both outputs and the supply power. osc_startup seeds the oscillator with a burst that rings out to about 0.2 mV at out, the .noise rms there, and reads the time from the edge to 90% of the final swing. model_osc runs the model's start-up at the corner's block parameters and compares its frequency with the osc bench's. The start-up overshoots and the loop then rings with a period of about 25 ms (doc/curve_osc_wave.png), which stays open in signoff/pending.
 
 ### Trim
 
@@ -194,7 +200,10 @@ ngspice's raw files are read by meas/raw.py rather than spicelib's RawRead, beca
 | `make mismatch-fc` | fc and Q over the 30 fixed seeds at tt |
 | `make mismatch-split` | the same spread on the schematic with mismatch in one group of devices at a time, each group's share of fc and Q (about 30 minutes) |
 | `make mode-switch` | the mode cell's switches at tt, ss and sf at 0 C and ff and fs at 70 C: resistance closed, conductance open, the parking level |
-| `make osc-match` | the oscillator against the filter's centre at 0.8, 1 and 1.6 kHz, at tt and on ff_hot_r_high_c_low (about 5 minutes each on a free core) |
+| `make osc-tuning` | the oscillator against the filter's centre at 0.8, 1 and 1.6 kHz by ictl_f alone, at tt and on ff_hot_r_high_c_low (about 5 minutes each on a free core), into doc/records/osc_tuning.txt |
+| `make osc-v1-dc` | v1's DC level in oscillator mode at the operating point over the 30 seeds at tt, into doc/records/osc_v1_dc.txt |
+| `make osc-worst` | the oscillator at 1.6 kHz on the cold crossing with the worst of the 30 seeds of `make osc-v1-dc`, into doc/records/osc_worst.txt |
+| `make osc-startup-corners` | the transistor start-up at the six corners other than tt (about 9 CPU minutes each), into doc/records/osc_startup_corners.txt |
 | `make doc/ddta_layout.png` | the picture of the drawn DDTA |
 | `make model-params` | the model bench at the seven corners, one at a time, leaving each model.params in build/records/model (needs `make schematic layout model`) |
 | `make model-startup` | on the parameters of `make model-params`, the oscillator's start-up on the model at every corner and its linear frequency and sustaining A2, into doc/records/model_startup.txt |
