@@ -638,3 +638,8 @@ These rows and parts are not met or not built yet. Each stays listed until it is
      - 3.87% and 4.97% sigma at tt against 1.5% and 2%. The TA's nfet mirror units gave 3.9% of
        the centre and 3.6% of Q in the last split, and larger units slow the TA in proportion
        (doc/design_review.rst).
+   * - oscillator mode
+     - Built and judged on its own line (commit 38076e1). There every oscillator row was met at
+       every corner, but filter mode lost THD with v1 shifted at ss_cold and the trim's zero-current
+       operating point at the cold corners. It is not placed in this netlist, so the pins osc and
+       out_q are not yet part of this IP (doc/failures.rst).

@@ -135,3 +135,48 @@ The mode edge took most of the seed away on transistors
 -------------------------------------------------------
 benches/osc_startup.sp, run for 40 ms on the extracted ddta at tt on 2026-12-25 with genshade_core's x4 and x2 inputs switched by ideal controlled sources in place of the mode cell, rang out to 0.204 mV before the edge, but the oscillation after it started from about 0.026 mV and grew at 153 /s at the ictl_q of 5.84 nA that the stage gain gives for A2 = 1.1 (the model, at its own A2 = 1.1, grows at 170 /s). At that rate the start-up to 90% of 38 mV at out would take about 47 ms against the 50 ms row. The model keeps the whole seed across the edge, so the loss comes from the switching itself, most likely the step that TA4's input takes when it moves from fb4 to its mirror about vcm, whose kick adds to the ringing with a phase that the burst does not control. The transistor start-up figure therefore depends on the mode cell's switching, and the model's start-up figures are optimistic by ln(8) / 153 /s, about 14 ms, until the switch is known.
 
+
+Placing the mode cell and the amplitude block weakened filter mode at the cold corners
+-----------------------------------------------------------------------------------------
+The oscillator mode was built and placed in genshade_core on a line of its own, merged into this
+history without its files (commits 38076e1 for the circuit and dd865a7 for its documents). That
+line has:
+
+* the mode cell, with TA4's inputs exchanged, x2's in parked, two of C2's fifty units opened and
+  out_q switched to x2's follower;
+* the ddta's own TA reference port;
+* R_S2 at 2.5 MOhm with twice TA4's current, and x2 and x4 at 30 nA of DDA current;
+* the amplitude block, with v1's DC servo on TA4's reference;
+* the oscillator's benches and rows;
+* the model's open C2 units.
+
+``.ci/run`` on a clean clone of 38076e1 (2026-12-25) met every oscillator row at every corner:
+
+* osc_match: -0.15 to -0.92%;
+* osc_phase: 90.5 to 91.8 deg;
+* v1's peak 91 to 121 mV, and its DC error plus peak at most 128 mV;
+* osc_thd: at most 1.53%;
+* power_osc: 2.87 uW;
+* osc_startup: 13.8 ms on transistors at tt, and osc_startup_model 19 to 48 ms;
+* model_osc_frequency: within 0.33%.
+
+The same run found filter mode weaker than on this netlist:
+
+* thd_v1_shifted read 4.25% at ss_cold with in 50 mV above mid-rail, against 0.75% at worst
+  before. The nfet switch from the in pin to x2 (200 um) has only 0.24 V of gate drive there, and
+  its resistance moves with the signal. Two switches of 800 um gave 1.83% in one run.
+* The trim bench's first operating point, with both control currents at zero, settled at
+  ss_cold with vo at vss and out at 41 mV, so the trim failed there and on 8 of the 30 seeds at
+  ss_cold_r_low_c_high. The right operating point exists: a nodeset at mid-rail finds it. Either
+  of the amplitude block's connections to ictl_q, left out, let the solver find it, but not once
+  the input switch was widened. Whether a die can settle there has not been decided.
+* follower_gain read 0.865 for x2 at 100 Hz at sf_hot_low_supply with in 50 mV off mid-rail
+  (0.941 before). The amplitude block and the input switch's width do not change it. Its cause
+  has not been found.
+* Planted fault ta4_same_both_modes was not counted as caught, because the osc bench stops with no
+  resonance instead of giving a figure.
+* damping_from_va1, which is caught by trim_q, was not counted either, because trim_q failed
+  without it.
+
+The filter on this netlist is therefore the one of commit 79376c9. The oscillator mode waits in
+signoff/pending until it is placed without those losses.

@@ -122,6 +122,39 @@ The specification names pfet_01v8 for the bulk-driven devices. We use pfet_01v8_
 
 Every MOS has its junction areas, and matched devices are repeated instances of one unit. The ddta's schematic (cells/ddta.spice) holds no ideal element, because LVS reads it; its wire and well loads, taken from the extraction, sit in cells/ddta_wire_loads.spice, which `make schematic` puts into the schematic copies. Each floating n-well's junction to the substrate is a ps2nw diode in genshade_core with the drawn well's area, carrying the junction current only (sim/well_diode.spice sets its capacitance multipliers to zero, because the extraction already holds the wells' capacitance). The pseudo-resistors reach tens of GOhm, so the benches set ngspice's gmin to 1 fS (benches/fixture.spice). res_xhigh_po has no body noise in ngspice, so the noise bench adds each poly resistor's 4kT/R itself through a noiseless controlled source. ngspice also drops its temperature coefficient, so R_S1, R_S2 and the C1 series resistor take their lengths from parameters in cells/genshade.spice scaled by rtc, which every bench sets from its temperature with the kit's coefficient (benches/resistor_tc.spice, included by the fixture), so every row is judged with it. The ddta's nulling resistor and the vcm divider keep their 25 C value, because the ddta's netlist is the one LVS reads and the divider's ratio does not move. `make resistor-tc` prints each value at 0, 27 and 70 C (doc/records/resistor_tc.txt): R_S1 is 10.63, 9.94 and 8.94 MOhm.
 
+### Oscillator mode (not placed)
+
+The quadrature oscillator mode has been built and judged on a line of its own. It is merged into this history without its files; the circuit is at commit 38076e1 and its documents at dd865a7 (`git show 38076e1:cells/mode.spice`, `git show dd865a7:doc/amplitude.rst`). That line has:
+
+- a mode cell that exchanges TA4's inputs, parks x2's in, opens two of C2's fifty units and switches out_q to x2's follower;
+- the ddta's own TA reference port;
+- R_S2 at 2.5 MOhm with twice TA4's current;
+- an amplitude block of two exponential detectors on out_q acting on ictl_q, with v1's DC servo on TA4's reference;
+- the oscillator's benches and rows;
+- the model's open C2 units.
+
+`.ci/run` on a clean clone of 38076e1 (2026-12-25, 48 min 38 s on 8 cores, with other simulations on the machine) met every oscillator row at every corner:
+
+| row | figure |
+|---|---|
+| osc_match | -0.15 to -0.92% |
+| osc_phase | 90.5 to 91.8 deg |
+| osc_amplitude | v1's peak 91 to 121 mV |
+| osc_v1_excursion | DC error plus peak at most 128 mV |
+| osc_thd | at most 1.53% (1.47 and 1.53% miss the 1% stretch) |
+| power_osc | 2.87 uW at tt |
+| osc_startup | 13.8 ms on transistors at tt |
+| osc_startup_model | 19 to 48 ms on the model |
+| model_osc_frequency | within 0.33% |
+
+The same run found filter mode weaker at the cold corners (doc/failures.rst), so this netlist stays the filter of 79376c9 and the mode waits in signoff/pending:
+
+- THD with v1 shifted rose to 4.25% at ss_cold, through the input switch;
+- the trim's zero-current operating point failed at ss_cold and on 8 of 30 seeds at ss_cold_r_low_c_high;
+- x2's follower gain fell to 0.865 at sf_hot_low_supply.
+
+The oscillator benches in benches/ and the model's oscillator mode on this line are the earlier versions, written against the mode cell's interface before it was placed.
+
 ### Real-number model
 
 model/genshade.sv is the biquad as node equations on real variables, stepped by exponential Euler on a 100 ns sample clock (doc/model.rst). Each DDA is a one-pole amplifier on its two divided bulk signals, with its own plus-side balance, and each TA is its DC curve as an odd and even polynomial to order 7, less its input-to-output capacitance times the rate of its input. x2's input capacitors carry the current of its moving bulks into va2 and v1. The model has the oscillator mode as well: TA4's inputs exchanged, in parked, and the amplitude block as a detector averaging |v1| that takes TA4's current down in proportion. The model bench measures every parameter on the blocks at the corner, never through the filter's netlist, so a wiring slip in cells/genshade.spice moves the transistors but not the model, which the fault rs1_to_vcm_model shows (74.5% on model_fc at tt). `make model-check` compares the model with the closed-form response in both simulators to 0.25% and 0.25 degree, and its oscillator mode with the filter's centre (0.25%) and the characteristic equation's growth rate (2%).
