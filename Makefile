@@ -46,8 +46,10 @@ doc/ddta_layout.png: build/layout/ddta.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 # The filter at typical, with its figures
+# The typical die: tt without mismatch. The rows over the 30 mismatch seeds (offset, fc_mismatch,
+# q_mismatch) are judged by make test; two of them are pending, and a missed row makes signoff sim exit 1.
 typical: schematic layout
-	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt
+	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt --samples 0
 
 # Extractor tests, the model's self-check, then the whole sign-off; only SIGNOFF PASS is signed off, OPEN lists what is pending
 test: pytest model-check signoff

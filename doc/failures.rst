@@ -180,3 +180,11 @@ The same run found filter mode weaker than on this netlist:
 
 The filter on this netlist is therefore the one of commit 79376c9. The oscillator mode waits in
 signoff/pending until it is placed without those losses.
+
+make typical failed in a fresh clone once the mismatch rows came
+----------------------------------------------------------------
+fc_mismatch and q_mismatch judge the fc bench over the 30 seeds, so ``make typical``, which runs the
+fc bench at tt, ran the seeds too. Both rows are pending, and a missed row makes signoff sim exit
+1, so the README's main command ended in an error in a fresh clone (commit d4c4eb9, 2026-12-25)
+after printing every figure. The typical target now runs the typical die without mismatch
+(--samples 0), which exits 0, and the rows over the seeds are judged by ``make test``.

@@ -53,11 +53,11 @@ The drawn DDTA is 294 by 152 um (44 542 um2), with 2879 fF of extracted wiring a
 Two commands do everything on a fresh machine with the tools below on PATH:
 
 ```
-make typical    # the filter at the typical corner: fc, tone, thd, noise and power, with their figures
+make typical    # the filter at the typical corner without mismatch: fc, tone, thd, noise and power, with their figures
 make test       # the measurement tests, the model's self-check, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages (numpy, pytest, matplotlib) and checks the tools first, then calls `make test`. The whole run took 30 min 4 s on 8 cores in a run of `.ci/run` on a clean clone of commit 79376c9 with an empty HOME (2026-12-25), with the trim rows, the 60 mismatch trims and four planted faults; one to three other single-threaded simulations shared the machine during that run, so the figure is an upper bound for an idle machine. The spec check took 1091 s of it and the faults 378 s.
+`.ci/run` installs the Python packages (numpy, pytest, matplotlib) and checks the tools first, then calls `make test`. The whole run took 28 min 36 s on 8 cores in a run of `.ci/run` on a clean clone of commit d4c4eb9 with an empty HOME and nothing else running (2026-12-25), with the trim rows, the 60 mismatch trims and four planted faults. The spec check took 1043 s of it and the faults 338 s. `make typical` took 4 min 6 s in a fresh clone of the same commit, with the layout, and the rows over the 30 mismatch seeds are left to `make test`.
 
 The project needs ngspice 45, Magic, netgen, KLayout, Icarus Verilog 13 and Verilator 5 (for the real-number model), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command. signoff judges every row of the specification over the corners and mismatch, and DRC, LVS and extraction of the drawn DDTA, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make layout` draws the DDTA from layout/ddta.tcl into build/layout/.
 
