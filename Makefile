@@ -45,9 +45,8 @@ build/layout/ddta.gds: layout/ddta.tcl
 doc/ddta_layout.png: build/layout/ddta.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-# The filter at typical, with its figures
-# The typical die: tt without mismatch. The rows over the 30 mismatch seeds (offset, fc_mismatch,
-# q_mismatch) are judged by make test; two of them are pending, and a missed row makes signoff sim exit 1.
+# The filter at typical, with its figures: tt without mismatch. fc_mismatch and q_mismatch, on the fc
+# bench over the 30 seeds, are pending and judged by make test; a missed row makes signoff sim exit 1.
 typical: schematic layout
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt --samples 0
 

@@ -639,7 +639,8 @@ These rows and parts are not met or not built yet. Each stays listed until it is
        the centre and 3.6% of Q in the last split, and larger units slow the TA in proportion
        (doc/design_review.rst).
    * - oscillator mode
-     - Built and judged on its own line (commit 38076e1). There every oscillator row was met at
-       every corner, but filter mode lost THD with v1 shifted at ss_cold and the trim's zero-current
-       operating point at the cold corners. It is not placed in this netlist, so the pins osc and
+     - Built and judged on its own line (commit 38076e1). There every oscillator row but
+       osc_amplitude (120.9 against 120 mV at ss_cold_r_low_c_high) was met at every corner, and
+       filter mode lost THD with v1 shifted at ss_cold and the trim's zero-current operating point
+       at the cold corners. It is not placed in this netlist, so the pins osc and
        out_q are not yet part of this IP (doc/failures.rst).

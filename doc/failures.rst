@@ -150,12 +150,13 @@ line has:
 * the oscillator's benches and rows;
 * the model's open C2 units.
 
-``.ci/run`` on a clean clone of 38076e1 (2026-12-25) met every oscillator row at every corner:
+``.ci/run`` on a clean clone of 38076e1 (2026-12-25) met every oscillator row at every corner except
+osc_amplitude, where v1's peak read 120.9 mV at ss_cold_r_low_c_high against 120 mV:
 
 * osc_match: -0.15 to -0.92%;
 * osc_phase: 90.5 to 91.8 deg;
-* v1's peak 91 to 121 mV, and its DC error plus peak at most 128 mV;
-* osc_thd: at most 1.53%;
+* v1's peak 91 to 120.9 mV, and its DC error plus peak at most 128 mV;
+* osc_thd: at most 1.53%, which misses the 1% stretch at ff_hot and ss_cold_r_low_c_high;
 * power_osc: 2.87 uW;
 * osc_startup: 13.8 ms on transistors at tt, and osc_startup_model 19 to 48 ms;
 * model_osc_frequency: within 0.33%.

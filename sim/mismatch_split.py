@@ -17,7 +17,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous/models_fet.spice"
+# the kit's MOS models, under $PDK_ROOT, which the project's tools need set
+KIT_MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
 MODELS = {"sky130_fd_pr__nfet_01v8_lvt": "nfet_lvt_split", "sky130_fd_pr__pfet_01v8_lvt": "pfet_lvt_split",
           "sky130_fd_pr__nfet_01v8": "nfet_split"}
 
@@ -72,13 +73,24 @@ RUNS = {
 FIGURES = ["fc_hz", "q", "ib_ta1_na", "ib_ta2_na", "tail1_na", "tail2_na", "a1", "a2"]
 
 
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("mismatch_split: PDK_ROOT is not set, so the kit's models cannot be found")
+    return Path(root) / KIT_MODELS
+
+
 def split_models(out):
-    text = KIT.read_text()
+    kit = kit_models()
+    try:
+        text = kit.read_text()
+    except OSError as error:
+        sys.exit(f"mismatch_split: cannot read {kit}: {error.strerror}")
     blocks = []
     for kit_name, name in MODELS.items():
         match = re.search(rf"^\.subckt\s+{kit_name}\s.*?^\.ends {kit_name}\s*$", text, re.M | re.S)
         if not match:
-            sys.exit(f"mismatch_split: no {kit_name} in {KIT}")
+            sys.exit(f"mismatch_split: no {kit_name} in {kit}")
         block = match.group(0)
         block = re.sub(rf"^\.subckt\s+{kit_name}(.*)$", rf".subckt {name}\1 mmsel=1", block, count=1, flags=re.M)
         block, count = re.subn(r"mismatch_factor\*MC_MM_SWITCH", "mismatch_factor*MC_MM_SWITCH*mmsel", block)

@@ -133,13 +133,13 @@ The quadrature oscillator mode has been built and judged on a line of its own. I
 - the oscillator's benches and rows;
 - the model's open C2 units.
 
-`.ci/run` on a clean clone of 38076e1 (2026-12-25, 48 min 38 s on 8 cores, with other simulations on the machine) met every oscillator row at every corner:
+`.ci/run` on a clean clone of 38076e1 (2026-12-25, 48 min 38 s on 8 cores, with other simulations on the machine) met every oscillator row at every corner but one: v1's peak read 120.9 mV at ss_cold_r_low_c_high against osc_amplitude's 120 mV, a miss that line listed as pending. The 1% THD stretch was missed at two corners.
 
 | row | figure |
 |---|---|
 | osc_match | -0.15 to -0.92% |
 | osc_phase | 90.5 to 91.8 deg |
-| osc_amplitude | v1's peak 91 to 121 mV |
+| osc_amplitude | v1's peak 91 to 120.9 mV (120.9 misses the 120 mV limit, at ss_cold_r_low_c_high) |
 | osc_v1_excursion | DC error plus peak at most 128 mV |
 | osc_thd | at most 1.53% (1.47 and 1.53% miss the 1% stretch) |
 | power_osc | 2.87 uW at tt |
@@ -153,7 +153,7 @@ The same run found filter mode weaker at the cold corners (doc/failures.rst), so
 - the trim's zero-current operating point failed at ss_cold and on 8 of 30 seeds at ss_cold_r_low_c_high;
 - x2's follower gain fell to 0.865 at sf_hot_low_supply.
 
-The oscillator benches in benches/ and the model's oscillator mode on this line are the earlier versions, written against the mode cell's interface before it was placed.
+The oscillator benches in benches/ and the model's oscillator mode in this tree are the earlier versions, written against the mode cell's interface before the cell was placed; none of them is in signoff/genshade.toml.
 
 ### Real-number model
 
