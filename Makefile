@@ -8,7 +8,7 @@ TYPICAL_BENCHES := fc tone thd noise power
 ICTL_F_800 := 0.662n
 ICTL_Q_800 := 1.054n
 
-.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors mismatch-split tuning-corners ddta-blocks resistor-tc thd-v1-offset trim-drift trim-mismatch trim-pins clean
+.PHONY: all schematic layout typical test pytest signoff model model-check input-device bulk-op offset-low mismatch-fc crossings fc-factors f-core-grid mismatch-split tuning-corners ddta-blocks resistor-tc thd-v1-offset trim-drift trim-crossings trim-mismatch trim-pins clean
 
 all: schematic layout
 
@@ -116,8 +116,16 @@ crossings: schematic
 fc-factors: schematic
 	sim/fc_factors.sh build/review/fc_factors
 
-# The retuning sweep at every corner of the configuration, then the voltage left at the control
-# pins at ss, 0 C, 0.57 V over the control currents
+# f_core with both control pins off at every process, temperature, supply and passive corner
+# (225 points on the schematic copies), into doc/records/f_core_grid.txt
+f-core-grid: schematic
+	rm -rf build/review/f_core_grid
+	sim/f_core_grid.sh build/review/f_core_grid doc/records/f_core_grid.txt
+	@grep '^# [0-9]\|^# at' doc/records/f_core_grid.txt
+
+# The retuning sweep at every corner of the configuration, then the voltage left at the bias and
+# control pins over the control currents at ss, 0 C, 0.57 V with high passives and at sf, 0 C,
+# 0.57 V with typical ones
 TUNING_CORNERS := tt ss_cold ff_hot ss_cold_r_low_c_high ff_hot_r_high_c_low fs_room sf_hot_low_supply
 tuning-corners: schematic layout
 	@for corner in $(TUNING_CORNERS); do \
@@ -132,6 +140,8 @@ tuning-corners: schematic layout
 	done
 	@echo "== control pins at ss, 0 C, 0.57 V"
 	@sim/run.sh build/review/pin_headroom sim/pin_headroom.sp ss 0 0.57 high high
+	@echo "== control pins at sf, 0 C, 0.57 V"
+	@sim/run.sh build/review/pin_headroom_sf sim/pin_headroom.sp sf 0 0.57
 
 # Block benches of the ddta on the core TA bias at tt: the TA's g over +-150 mV and its output
 # resistance, x1's follower with 100 mV at 1 kHz, the DDA and TA offsets over 30 fixed mismatch
@@ -186,6 +196,16 @@ trim-drift: schematic layout
 	-$(SIGNOFF) sim $(TRIM_DRIFT_ARGS) -j 2 --out $(TRIM_RECORDS)/drift
 	$(PYTHON) benches/trim_records.py drift --command "signoff sim $(TRIM_DRIFT_ARGS)" $(TRIM_RECORDS)/drift/spec/trim_drift doc/records/trim_drift.txt
 	@cat doc/records/trim_drift.txt
+
+# The drift after the trim at 27 C and 0.60 V at the four crossings of 0 and 70 C with 0.57 and
+# 0.63 V, on each corner's process and passives, into doc/records/trim_crossings.txt
+TRIM_CROSSINGS_ARGS := $(CONFIG) trim_drift --corner tt,ss_cold,ff_hot,ss_cold_r_low_c_high,ff_hot_r_high_c_low,fs_room,sf_hot_low_supply --samples 0 --at temp=0,70 --at vdd=0.57,0.63
+
+trim-crossings: schematic layout
+	rm -rf $(TRIM_RECORDS)/crossings
+	-$(SIGNOFF) sim $(TRIM_CROSSINGS_ARGS) -j 2 --out $(TRIM_RECORDS)/crossings
+	$(PYTHON) benches/trim_records.py crossings --command "signoff sim $(TRIM_CROSSINGS_ARGS)" $(TRIM_RECORDS)/crossings/spec/trim_drift doc/records/trim_crossings.txt
+	@cat doc/records/trim_crossings.txt
 
 trim-mismatch: schematic layout
 	rm -rf $(TRIM_RECORDS)/mismatch

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Records from the trim benches' runs under signoff sim: the drift with and without the resistors' coefficient, the trim on mismatch, and the trim at each corner."""
+"""Records from the trim benches' runs under signoff sim: the drift with and without the resistors' coefficient, the drift at the crossings of supply and temperature, the trim on mismatch, and the trim at each corner."""
 
 import argparse
 import re
@@ -90,6 +90,13 @@ def drift(args):
         "coefficient out. Errors are against 1 kHz."], DRIFT_COLUMNS, 30)
 
 
+def crossings(args):
+    table(args, [
+        "Trimmed at 27 C and 0.60 V on each corner's process and passives, then run at each crossing",
+        "of supply and temperature on the same PTAT pin currents. Errors are against 1 kHz."],
+          DRIFT_COLUMNS, 34)
+
+
 def corners(args):
     table(args, [
         "The trim at each corner's own temperature and supply. Errors are against 1 kHz, and",
@@ -142,6 +149,8 @@ def main():
     commands = parser.add_subparsers(dest="record", required=True)
     command = commands.add_parser("drift")
     command.set_defaults(run=drift)
+    command = commands.add_parser("crossings")
+    command.set_defaults(run=crossings)
     command = commands.add_parser("mismatch")
     command.add_argument("--fc-limit", type=float, default=1.0)
     command.add_argument("--q-low", type=float, default=1.9)
