@@ -94,7 +94,7 @@ def crossings(args):
     table(args, [
         "Trimmed at 27 C and 0.60 V on each corner's process and passives, then run at each crossing",
         "of supply and temperature on the same PTAT pin currents. Errors are against 1 kHz."],
-          DRIFT_COLUMNS, 34)
+          DRIFT_COLUMNS, 42)
 
 
 def corners(args):
