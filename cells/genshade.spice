@@ -26,8 +26,8 @@ xbias ibias ib_dda1 ib_dda2 ib_dda3 ib_dda4 ib_ta1 ib_ta2 vdd vss bias
 xvcm vcm vdd vss vcm
 
 * C1, 10 units of 1.8 pF, and C2, 50 units, so C2/C1 = 5 sets Q_core with matched TAs; ten units
-* rather than nine put f_core at most 825 Hz at every corner and crossing, 3 sigma of mismatch and
-* 3% below 1 kHz, so that the trim can reach 1 kHz on every die
+* rather than nine put f_core at most 835 Hz at 27 C and 0.60 V on every process and passive corner,
+* 3 sigma of mismatch and 3% below 1 kHz, so that the trim there can reach 1 kHz on every die
 xr_lead v1 c1_top vss sky130_fd_pr__res_xhigh_po_0p35 l={l_lead*rtc}   ; 1.47 MOhm; R C1 = 26 us of phase lead cancels the loop delay that lifts Q with the centre
 xc1_1 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_2 c1_top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

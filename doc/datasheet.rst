@@ -67,8 +67,9 @@ Pins
 ----
 
 Levels are from ``make fc-factors`` on 2026-12-24, an operating point of the filter at the nominal
-setting on the schematic copies with the extraction's wire loads as estimates. Pin levels were not
-run at the skewed corners. The SoC sinks every
+setting on the schematic copies with the extraction's wire loads as estimates. The table's levels
+were not run at the skewed corners, and at sf, 0 C, 0.57 V the bias and control pins sit lower
+than at any corner of the table (see below). The SoC sinks every
 bias and control current from its pin, so the current flows from vdd through the IP and is counted
 in the supply power.
 
@@ -118,9 +119,14 @@ in the supply power.
 The control pins sit lowest at high current and low temperature. At ss, 0 C, 0.57 V with both
 control currents at 20 nA they sit 108 mV above vss, and at 30 nA 89 mV (``make tuning-corners``,
 schematic copies, 2026-12-24), while 1.6 kHz at ss_cold_r_low_c_high takes 31 nA of ictl_f, and ibias sits
-at 104 mV at ss_cold. Each current sink of the SoC must therefore hold its current with 100 mV
-across it. The testbenches model each
-sink as a PTAT current that falls by 1% at 92 mV and gives out below about 50 mV.
+at 104 mV at ss_cold. At sf, 0 C and 0.57 V the pins sit lower still. There ibias sits at 53 mV,
+and a control pin at 56 mV with 20 nA and 41 mV with 30 nA, below the 50 mV at which the
+testbenches' sink gives out (sim/pin_headroom.sp, which ``make tuning-corners`` runs at that
+point, typical passives, schematic copies, 2026-12-25). A sink that holds its current only down to 100 mV
+therefore loses current there and lowers the centre. Each current sink of the SoC must hold its
+current down to the lowest level that its pin reaches at the corners it serves. The testbenches
+model each sink as a PTAT current that falls by 1% at 92 mV and gives out below about 50 mV, so
+at sf, 0 C, 0.57 V their ibias sink passes 7% less than its setting.
 
 Currents are quoted by their value at 27 C throughout this document. At 0 C a PTAT pin carries
 0.91 times that value and at 70 C 1.14 times.
@@ -375,8 +381,12 @@ above their settings at tt and ss_cold. Q stays between 2.10 and 2.18 at tt and 
 
 The range reached at each corner is given below (``make tuning-corners``, extracted DDTA,
 2026-12-24; f_core and Q_core from the trim bench's runs). The bottom of each sweep lies 1% above
-f_core, so at the two hot ff corners the centre cannot go below 0.8 kHz, and the top of every
-sweep passes 1.6 kHz.
+f_core, so at the two hot ff corners the sweep does not reach 0.8 kHz, and the top of every sweep
+passes 1.6 kHz. The centre cannot go below f_core, and f_core lies above 800 Hz at 65 of the 225
+points of process, temperature, supply and passives (``make f-core-grid``, schematic copies,
+2026-12-25). These are 63 of the 90 points with low capacitors, on every process but sf, and fs
+at 70 C with typical passives at 0.60 and 0.63 V. The centre cannot reach 0.8 kHz at any of them.
+The highest f_core is 931 Hz, on fs at 70 C and 0.63 V with high resistors and low capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -527,10 +537,19 @@ coefficient.
      - 2.014
 
 Every corner trims, because the centre with both currents off lies at 607 to 804 Hz (the trim
-bench's f_core). The drift stays within 3% except at ff_hot_r_high_c_low, where the centre falls
-3.8% at 70 C. There the trim asks for A1 = 0.51, and on the same pin currents at 70 C A1 reads
-0.39: R_S1 is 10% lower, and the bleed blocks take a little more than the shadow TAs' off current
-once the pins carry current (see the control law). The cold corners run 2.4 to 2.7% low.
+bench's f_core). At the seven corners of sign-off the drift stays within 3% except at
+ff_hot_r_high_c_low, where the centre falls 3.8% at 70 C. There the trim asks for A1 = 0.51, and
+on the same pin currents at 70 C A1 reads 0.39: R_S1 is 10% lower, and the bleed blocks take a
+little more than the shadow TAs' off current once the pins carry current (see the control law).
+The cold corners run 2.4 to 2.7% low.
+
+At several crossings of supply and temperature that the seven corners leave out the drift is
+larger (``make trim-crossings``, doc/records/trim_crossings.txt, each corner's process and
+passives at 0 and 70 C with 0.57 and 0.63 V, extracted DDTA, 2026-12-25). The centre falls 4.7%
+on ff at 70 C and 0.57 V with low resistors and capacitors and 5.5% with high resistors and low
+capacitors, and 8.3% on sf at 0 C and 0.57 V, where the ibias pin's headroom adds to it (see
+Pins). It rises 5.5% on fs at 0 C and 0.63 V, and 2.7 to 3.2% on tt, ss and ff at 0 C and
+0.63 V. Q stays at 1.96 to 2.05.
 
 Mismatch spreads the untrimmed filter. Over the 30 fixed seeds at tt the centre at the nominal
 setting has a sigma of 3.87% (885 to 1060 Hz) and Q 4.97% (``make mismatch-fc``). After the trim
@@ -631,9 +650,11 @@ These rows and parts are not met or not built yet. Each stays listed until it is
        more than that, because the PTAT pin currents hold the TAs' g but nothing holds the
        resistor. The trim takes out what is there at 27 C.
    * - drift after trim (drift_fc)
-     - -3.8% at ff_hot_r_high_c_low against 3%. R_S1 is 10% lower at 70 C, and the bleed blocks
-       take a little more than the shadow TAs' off current once the pins carry current, so A1
-       falls from 0.51 to 0.39 on the currents of the 27 C trim.
+     - -3.8% at ff_hot_r_high_c_low against 3%, the worst of the seven corners. R_S1 is 10% lower
+       at 70 C, and the bleed blocks take a little more than the shadow TAs' off current once the
+       pins carry current, so A1 falls from 0.51 to 0.39 on the currents of the 27 C trim. At the
+       crossings of supply and temperature that the corners leave out the drift is larger, -8.3
+       to +5.5% (``make trim-crossings``).
    * - spread from mismatch (fc_mismatch, q_mismatch)
      - 3.87% and 4.97% sigma at tt against 1.5% and 2%. The TA's nfet mirror units gave 3.9% of
        the centre and 3.6% of Q in the last split, and larger units slow the TA in proportion

@@ -157,7 +157,7 @@ The first whole filter on transistors was reviewed by reading its netlists, benc
 Review of the second stage
 --------------------------
 
-The plan's second stage (trim and oscillator mode) was reviewed by hand analysis and a small linear model, and the review of the last landings added two findings measured on the project's own decks. The findings that concern the oscillator mode (S1, S2, S4, S5) belong to that mode and are not built yet. The last column gives what each test or run gave on 2026-12-24.
+The plan's second stage (trim and oscillator mode) was reviewed by hand analysis and a small linear model, and the review of the last landings added three findings measured on the project's own decks. The findings that concern the oscillator mode (S1, S2, S4, S5) belong to that mode and are not built yet. The last column gives what each test or run gave on 2026-12-24, and S8's on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -178,15 +178,21 @@ The plan's second stage (trim and oscillator mode) was reviewed by hand analysis
    * - S6
      - The centre spread by 4.6 to 4.8% sigma from mismatch, each core TA was read as the remainder of a 49 nA sink after a 44 nA shunt, and at ff_hot the centre could not be trimmed below about 995 Hz.
      - serious
-     - The shunt and the TA reference are diodes on one node and split the sink in a fixed ratio, so the tenfold count does not hold (see below). The bias chain got four times the area in each unit. The spread that is left comes from the TA's nfet mirror units, whose larger sizes slow the TA in proportion, so they are unchanged and the rows stay pending. The floor at ff_hot was the shadow TAs' tails carrying the lvt pfet's off current at VSG = 0. A bleed block beside each shadow TA (cells/bleed.spice) now takes it, and C1 and C2 grew from 9 and 45 to 10 and 50 units, so the core lies at most 825 Hz everywhere.
+     - The shunt and the TA reference are diodes on one node and split the sink in a fixed ratio, so the tenfold count does not hold (see below). The bias chain got four times the area in each unit. The spread that is left comes from the TA's nfet mirror units, whose larger sizes slow the TA in proportion, so they are unchanged and the rows stay pending. The floor at ff_hot was the shadow TAs' tails carrying the lvt pfet's off current at VSG = 0. A bleed block beside each shadow TA (cells/bleed.spice) now takes it, and C1 and C2 grew from 9 and 45 to 10 and 50 units, so the core lies at most 835 Hz at the trim's 27 C and 0.60 V on every process and passive corner.
      - Rows fc_mismatch and q_mismatch, ``make mismatch-split``, the trim rows on the 30 seeds at both passive crossings (trim_fc_mismatch and trim_q_mismatch, ``make trim-mismatch``).
-     - The centre's sigma went from 5.04 to 4.33% with the bias change and to 3.87% with the larger capacitors, and Q's from 4.64 to 4.78% and 4.97% (extracted ddta). f_core lies at 619 to 825 Hz at every corner and crossing (schematic). Every one of the 60 samples trims within 0.41% with Q 1.972 to 2.009 (doc/records/trim_mismatch.txt); before the bleed, 18 of 30 at ff_hot_r_high_c_low could not be trimmed.
+     - The centre's sigma went from 5.04 to 4.33% with the bias change and to 3.87% with the larger capacitors, and Q's from 4.64 to 4.78% and 4.97% (extracted ddta). f_core lies at 619 to 825 Hz at the points of ``make crossings`` and ``make fc-factors``, and at 551 to 931 Hz over the 225 points of ``make f-core-grid`` (schematic, 2026-12-25). Every one of the 60 samples trims within 0.41% with Q 1.972 to 2.009 (doc/records/trim_mismatch.txt); before the bleed, 18 of 30 at ff_hot_r_high_c_low could not be trimmed.
    * - S7
      - ``make typical`` failed in a fresh clone, because it did not build the drawn ddta, and CI skipped the curve script's test, because it did not install matplotlib.
      - serious
      - The typical target builds the layout, and .ci/run installs matplotlib.
      - ``make typical`` in a fresh clone, and CI's pytest line.
      - See the README's set-up section for the run.
+   * - S8
+     - Sink compliance, 0.8 kHz reach and drift after trim were stated for the whole range from a few points.
+     - minor
+     - Stated where each holds.
+     - ``make f-core-grid``, ``make trim-crossings``, ``make tuning-corners``
+     - Drift -8.3 to +5.5%, f_core up to 931 Hz.
 
 Mismatch of the centre and Q
 ----------------------------

@@ -109,7 +109,7 @@ The first cure for the shadow TAs' off current put the bleed devices inside the 
 
 Nine units of C1 left the core too fast for the trim
 ----------------------------------------------------
-With the bleed in place the shadow gains read within 0.012 of zero with both pins off, but the core itself sat at 880 to 915 Hz at ff and fs, 70 C, at 900 Hz on ff_hot_r_high_c_low and at 874 Hz on ss, 0 C with low resistors and capacitors (sim/f_core.sp on the schematic), above the 840 Hz that 3 sigma of the centre's mismatch (4.33%) and 3% leave below 1 kHz. C1 and C2 went from 9 and 45 units to 10 and 50, which keeps their ratio, the series resistor on C1 from 1.63 to 1.47 MOhm, which keeps its 26 us, and the nominal currents from 1.23 and 2.0 nA to 2.17 and 2.6 nA, which keep the centre and Q at the nominal setting. The core now lies at 619 to 825 Hz at every point, and the nominal setting at 826 to 1118 Hz.
+With the bleed in place the shadow gains read within 0.012 of zero with both pins off, but the core itself sat at 880 to 915 Hz at ff and fs, 70 C, at 900 Hz on ff_hot_r_high_c_low and at 874 Hz on ss, 0 C with low resistors and capacitors (sim/f_core.sp on the schematic), above the 840 Hz that 3 sigma of the centre's mismatch (4.33%) and 3% leave below 1 kHz. C1 and C2 went from 9 and 45 units to 10 and 50, which keeps their ratio, the series resistor on C1 from 1.63 to 1.47 MOhm, which keeps its 26 us, and the nominal currents from 1.23 and 2.0 nA to 2.17 and 2.6 nA, which keep the centre and Q at the nominal setting. The core now lies at 619 to 825 Hz at every point that ``make crossings`` and ``make fc-factors`` run, and the nominal setting at 826 to 1118 Hz.
 
 The bleed takes too much once the pin carries current
 -----------------------------------------------------

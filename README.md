@@ -1,6 +1,6 @@
 # genshade
 
-genshade is a 0.6 V band-pass filter IP for the SKY130 analog front end of a biopotential sensing chip. It is centred at 1 kHz with a design Q of 2, and the centre can be retuned from 0.8 to 1.6 kHz without moving Q. Two DDTA integrators form a biquad whose transconductances never move. Two more DDTAs, each loaded by a res_xhigh_po resistor, sit in the feedback paths as shadow gain stages: the centre stage (x3, control current ictl_f) scales the integrator loop gain, and the Q stage (x4, ictl_q) scales the damping term. Every DDTA is built on the multiple-input bulk-driven MOS technique, so the signals reach the bulks of pfet_01v8_lvt devices through MIM capacitor dividers.
+genshade is a 0.6 V band-pass filter IP for the SKY130 analog front end of a biopotential sensing chip. It is centred at 1 kHz with a design Q of 2, and at typical conditions the centre can be retuned from 0.8 to 1.6 kHz without moving Q. Two DDTA integrators form a biquad whose transconductances never move. Two more DDTAs, each loaded by a res_xhigh_po resistor, sit in the feedback paths as shadow gain stages: the centre stage (x3, control current ictl_f) scales the integrator loop gain, and the Q stage (x4, ictl_q) scales the damping term. Every DDTA is built on the multiple-input bulk-driven MOS technique, so the signals reach the bulks of pfet_01v8_lvt devices through MIM capacitor dividers.
 
 ```
                vcm   va1                     v1   in   va2
@@ -40,7 +40,7 @@ The filter runs on transistors with the drawn and extracted DDTA in all four pos
 
 The project adds rows of its own. fc_passive_crossings holds the centre at the passive crossings (met, as under fc), fc_skew and function_skew hold it at fs_room and sf_hot_low_supply (1011 and 910 Hz, at least 25.0 dB), fc_skew_ends repeats the centre at both skewed corners at 0 and 70 C and at 0.57 and 0.63 V (834 to 1065 Hz), and function_skew_ends the band-pass function at fs_room at those four points (at least 25.2 dB). thd_v1_shifted repeats THD with v1 moved 50 mV either way (0.75% worst, ff_hot). Until v1_offset is met, `make thd-v1-offset` moves v1 by its measured 3-sigma limits instead (-92 and +85 mV, 30 seeds at tt) at every corner: THD was 1.55% at worst (ff_hot, v1 low), under the 2% row but not the 1% stretch (doc/records/thd_v1_offset.txt, commit 67f165d, on the circuit before the bleed and the larger capacitors; not run since). bulk_error (at most 10 mV) is under 3.9 mV at every corner but sf_hot_low_supply, where it is 46.8 mV, and follower_gain (at least 0.97) reaches 0.941 there and 0.948 to 0.953 at the fast and skewed corners: both are not met. startup_bulk holds the slowest DDA bulk to 300 ms and reads 335 ms at ss_cold_r_low_c_high (not met). v1_offset holds the C1 node to 50 mV at 3 sigma and reads 89.5 mV (not met). fc_mismatch and q_mismatch hold sigma/mean of the centre and Q over the 30 seeds at tt to 1.5% and 2%, and read 3.87% and 4.97% (not met).
 
-The trim rows hold the part after its trim at test (see Trim below). trim_fc (within 1% of 1 kHz) and trim_q (1.9 to 2.1) judge the trim at the corner itself, drift_fc (within 3%) and drift_q judge a trim at 27 C and 0.60 V run at the corner's temperature and supply, and trim_fc_mismatch and trim_q_mismatch repeat the trim on the 30 fixed seeds at both passive crossings. The trimmed centre lies within 0.34% of 1 kHz with Q 1.984 to 2.007 at every corner, and every one of the 60 mismatch samples within 0.41% with Q 1.972 to 2.009. drift_q is met at every corner (1.998 to 2.014). After a trim at 27 C the centre moves by -3.80% at ff_hot_r_high_c_low, so drift_fc is not met there, by -2.87% at ff_hot, by -2.38% and -2.68% at the cold corners, and by at most 0.26% at tt, fs_room and sf_hot_low_supply.
+The trim rows hold the part after its trim at test (see Trim below). trim_fc (within 1% of 1 kHz) and trim_q (1.9 to 2.1) judge the trim at the corner itself, drift_fc (within 3%) and drift_q judge a trim at 27 C and 0.60 V run at the corner's temperature and supply, and trim_fc_mismatch and trim_q_mismatch repeat the trim on the 30 fixed seeds at both passive crossings. The trimmed centre lies within 0.34% of 1 kHz with Q 1.984 to 2.007 at every corner, and every one of the 60 mismatch samples within 0.41% with Q 1.972 to 2.009. drift_q is met at every corner (1.998 to 2.014). After a trim at 27 C the centre moves by -3.80% at ff_hot_r_high_c_low, so drift_fc is not met there, by -2.87% at ff_hot, by -2.38% and -2.68% at the cold corners, and by at most 0.26% at tt, fs_room and sf_hot_low_supply. At the crossings of supply and temperature that the corners leave out it moves by -8.3 to +5.5% (`make trim-crossings`, doc/records/trim_crossings.txt).
 
 The centre at the nominal setting is met at the passive crossings by 0.8% at the low end (806.2 Hz) and 7% at the top (1111.2 Hz). The capacitors alone take a ratio of 1.27 of the 1.5 that the row allows, the resistors and TA3 move sqrt(1 + A1) by another 2.4% between the two crossings (A1 is 0.76 and 0.84 there, `make fc-factors`, schematic), the core TA's g moves 4.6% from ss_cold to ff_hot, and the followers the rest, so the low end has little left.
 
@@ -80,9 +80,9 @@ The nominal setting puts the centre at 974 Hz with Q = 2.0 (extracted, tt). The 
 
 The Q-hold law is 1 + A2 = (Q_core / Q) sqrt(1 + A1), with 1 + A1 = (f / f_core)^2. The loop x3, R_S1, x1, TA1, x2, TA2 holds delay that would lift Q with the centre, and the resistor in series with C1 gives the same amount of phase lead. Both scale with w0, so the law holds over the whole range.
 
-The range of retuning depends on the corner (`make tuning-corners`, the tuning bench at the seven corners on the extracted ddta, 2026-12-24): 785 to 1769 Hz at tt, 784 to 1791 Hz at ss_cold, 780 to 1723 Hz at ss_cold_r_low_c_high, 789 to 1778 Hz at fs_room, 791 to 1776 Hz at sf_hot_low_supply, 817 to 1750 Hz at ff_hot and 818 to 1769 Hz at ff_hot_r_high_c_low. The bottom of each sweep lies 1% above f_core, so at the two hot ff corners it cannot reach 0.8 kHz, and the top reaches 1.6 kHz everywhere. 1.6 kHz takes 31 nA of ictl_f at ss_cold_r_low_c_high and 18.8 nA at ss_cold, and at ss, 0 C, 0.57 V a control pin sits 108 mV above vss at 20 nA and 89 mV at 30 nA, above the 50 mV at which its sink gives out.
+The range of retuning depends on the corner (`make tuning-corners`, the tuning bench at the seven corners on the extracted ddta, 2026-12-24): 785 to 1769 Hz at tt, 784 to 1791 Hz at ss_cold, 780 to 1723 Hz at ss_cold_r_low_c_high, 789 to 1778 Hz at fs_room, 791 to 1776 Hz at sf_hot_low_supply, 817 to 1750 Hz at ff_hot and 818 to 1769 Hz at ff_hot_r_high_c_low. The bottom of each sweep lies 1% above f_core, so at the two hot ff corners it does not reach 0.8 kHz, and the top reaches 1.6 kHz everywhere. The centre cannot go below f_core, which lies above 800 Hz at 65 of the 225 points of process, temperature, supply and passives (`make f-core-grid`, schematic copies, 2026-12-25), most of them with low capacitors, so the centre cannot reach 0.8 kHz there. 1.6 kHz takes 31 nA of ictl_f at ss_cold_r_low_c_high and 18.8 nA at ss_cold. At ss, 0 C, 0.57 V a control pin sits 108 mV above vss at 20 nA and 89 mV at 30 nA, above the 50 mV at which its sink gives out, but at sf, 0 C, 0.57 V it sits at 41 mV with 30 nA and ibias at 53 mV (doc/datasheet.rst, Pins).
 
-With both control currents off, the centre must lie at least 3 sigma of mismatch and 3% below 1 kHz at every corner and crossing, so that the trim can reach 1 kHz on every die. With the centre's sigma at 4.33%, as measured before the change below, that is 840 Hz (854 Hz with today's 3.87%). At zero pin current the shadow TA's reference diode xref runs at VSD = VSG near zero and carries almost nothing, while its tails xtail_p and xtail_n, at the same VSG but full VSD, carry the pfet_01v8_lvt's off current (about 0.2 nA a square at ff, 70 C, 1.5 pA at tt). Without a cure A1 read 0.19 and A2 0.10 at ff_hot with both pins off, and the centre there could not be brought below about 995 Hz. The bleed block (cells/bleed.spice), one beside each shadow TA, copies xref's missing reverse part with xrev, a pfet with its source and gate on the TA's reference node, and takes seven nfet copies of it from each tail. With both pins at 1 fA, A1 and A2 now stay within 0.012 of zero at every corner and crossing (sim/f_core.sp on the schematic). The core itself lay at 880 to 915 Hz at ff and fs, 70 C, so C1 and C2 went from 9 and 45 units to 10 and 50, and f_core now lies at 619 to 825 Hz at every point (`make crossings` and `make fc-factors`). The bleed is sized for a pin with no current, and takes a little more than the tails' excess once the pin carries current at 70 C on fast pfets, which lowers A1 there (see drift_fc in signoff/pending).
+With both control currents off, the centre must lie at least 3 sigma of mismatch and 3% below 1 kHz at every corner and crossing, so that the trim can reach 1 kHz on every die. With the centre's sigma at 4.33%, as measured before the change below, that is 840 Hz (854 Hz with today's 3.87%). At zero pin current the shadow TA's reference diode xref runs at VSD = VSG near zero and carries almost nothing, while its tails xtail_p and xtail_n, at the same VSG but full VSD, carry the pfet_01v8_lvt's off current (about 0.2 nA a square at ff, 70 C, 1.5 pA at tt). Without a cure A1 read 0.19 and A2 0.10 at ff_hot with both pins off, and the centre there could not be brought below about 995 Hz. The bleed block (cells/bleed.spice), one beside each shadow TA, copies xref's missing reverse part with xrev, a pfet with its source and gate on the TA's reference node, and takes seven nfet copies of it from each tail. With both pins at 1 fA, A1 and A2 now stay within 0.012 of zero at every corner and crossing (sim/f_core.sp on the schematic). The core itself lay at 880 to 915 Hz at ff and fs, 70 C, so C1 and C2 went from 9 and 45 units to 10 and 50, and f_core now lies at 619 to 825 Hz at the points that `make crossings` and `make fc-factors` run. Over all 225 points of `make f-core-grid` (schematic copies, 2026-12-25) it lies at 551 to 931 Hz. At the trim's 27 C and 0.60 V it stays at or below 835 Hz on every process and passive corner (fs with high resistors and low capacitors), under the 854 Hz that the trim needs. It does not stay under 854 Hz with fs and low capacitors at 0 C and 0.63 V (864 Hz) or at 70 C (895 to 931 Hz). The bleed is sized for a pin with no current, and takes a little more than the tails' excess once the pin carries current at 70 C on fast pfets, which lowers A1 there (see drift_fc in signoff/pending).
 
 Each core TA's reference shares a 49 nA sink with a shunt pfet whose well sits a PTAT voltage (vshunt, about 0.17 V at 27 C) below vdd. The two are diodes on one node, so they split the sink in a fixed ratio, about 4.8 nA to the TA at 27 C, and the shunt's share grows with the same body factor that raises the bulk-driven pair's g per unit of current. The core g then moves -3.7 / +0.75% over the corners (`make fc-factors`, schematic). Every copy of ibias that sets a g is a self-cascode unit at its diode's drain voltage. Both core TAs hang on one chain (the ibias diode, a copy of four units and the TA reference diode) and on vshunt, so an error there moves the centre alone. That chain's units have 512 um2 each, and vshunt comes from 16 well diodes and their sinks and two follower sources, all repeated copies of single devices, because larger or stacked devices changed the compensation over the corners.
 
@@ -171,11 +171,13 @@ ngspice's raw files are read by meas/raw.py rather than spicelib's RawRead, beca
 | `make bulk-op` | source-to-bulk voltage of every input device and each bulk's DC error, at the corners and the hot crossings |
 | `make crossings` | fc, pm, tone and the bulk operating point at the crossings of the specification's ranges |
 | `make fc-factors` | g1, g2, ib_ta1, A1, A2, the follower gains and the unit capacitance at the five corners and at fs and sf at both ends of temperature and supply, with fc from the formula beside the bench's, and f_core |
-| `make tuning-corners` | the tuning bench at the seven corners of the configuration, and the control pins' voltage at ss, 0 C, 0.57 V |
+| `make tuning-corners` | the tuning bench at the seven corners of the configuration, and the bias and control pins' voltage at ss, 0 C, 0.57 V and at sf, 0 C, 0.57 V |
+| `make f-core-grid` | f_core with both control pins off at every process, temperature (0, 27, 70 C), supply (0.57, 0.60, 0.63 V) and passive corner, 225 points on the schematic copies, into doc/records/f_core_grid.txt |
 | `make ddta-blocks` | the ddta's block benches: TA g over +-150 mV and its output resistance, the x1 follower's THD at 100 mV, the DDA's and TA's offset sigma over 30 seeds, TA g against its bias |
 | `make resistor-tc` | R_S1, R_S2, the C1 series resistor, the ddta's nulling resistor and a vcm divider unit at 0, 27 and 70 C with the coefficient the benches put back, into doc/records/resistor_tc.txt |
 | `make thd-v1-offset` | THD at every corner with v1 moved by its 3-sigma limits from the offset bench's 30 seeds, into doc/records/thd_v1_offset.txt |
 | `make trim-drift` | the drift bench at tt, trimmed at 27 C and run at 0 and 70 C, with the resistors' temperature coefficient and without it, into doc/records/trim_drift.txt |
+| `make trim-crossings` | the drift bench on each corner's process and passives, trimmed at 27 C and 0.60 V and run at 0 and 70 C with 0.57 and 0.63 V, into doc/records/trim_crossings.txt |
 | `make trim-pins` | the trim from out alone, as a test program runs it, at every corner, into doc/records/trim_pins.txt |
 | `make trim-mismatch` | the trim bench on the 30 fixed seeds at both passive crossings, sample by sample with the CPU time of each, into doc/records/trim_mismatch.txt |
 | `make offset-low` | the offset bench at the 0.8 kHz setting, 200 samples, with the 95% upper bound on sigma |
