@@ -30,14 +30,14 @@ echo "$points" | xargs -P 2 -L 1 sh -c '
     file="$out/${process}_${temp}_${vdd}_${res}_${cap}.txt"
     value=$(awk '$1 == "f_core_hz" { print $3 }' "$file" 2>/dev/null || true)
     if [ -z "$value" ]; then
-      echo "$process $temp $vdd $res $cap no figure"
+      echo "$process $temp $vdd $res $cap no figure, see $file"
       status=1
       continue
     fi
     printf "%s %s %s %s %s %.1f\n" "$process" "$temp" "$vdd" "$res" "$cap" "$value"
   done <<< "$points"
   exit $status
-) > "$record.new" || { cat "$record.new"; echo "f_core_grid: a point gave no figure" >&2; exit 1; }
+) > "$record.new" || { grep 'no figure' "$record.new" >&2; echo "f_core_grid: a point gave no figure" >&2; exit 1; }
 
 # summary
 awk '!/^#/ { n++; if (n == 1 || $6 < low) { low = $6; lowest = $1 " " $2 " C " $3 " V res " $4 " cap " $5 }
